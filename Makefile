@@ -1,0 +1,16 @@
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all sim test
+
+all: xschem
+
+include mk/xschem.mk
+
+sim: all
+	signoff sim signoff/tauringtrim.toml osc --corner tt
+
+# every configuration runs even after one fails, and the pending list is printed either way
+test: all
+	python3 -m pytest
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status

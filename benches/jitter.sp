@@ -1,0 +1,42 @@
+tauringtrim jitter: .noise of a loaded cell held at its crossing, and the ring at code 16, vc 0.80 v
+.include fixture.spice
+.param code=16 vc=0.8
+
+vctl vctl 0 {vdd-vc}
+ven enx 0 {vdig}
+.ic v(xdut.p1)={vdd-0.2} v(xdut.n1)={vdd-0.5}
+
+* a twin with inputs tied to outputs finds the crossing level; a low-pass brings it to the cell
+* with no ac, so only the cell under test and its loads make noise at its outputs
+xtwin hp hn hp hn vdd 0 vcp xdut.vcp0 xdut.vcp1 xdut.vcp2 xdut.vcp3 xdut.vcp4 xdut.tailb
++ xdut.ttail0 xdut.ttail1 xdut.ttail2 xdut.ttail3 xdut.ttail4 xdut.on0 xdut.on1 xdut.on2 xdut.on3 xdut.on4
++ xdut.off0 xdut.off1 xdut.off2 xdut.off3 xdut.off4 0 0 delay_cell
+rholdp hp ip 1
+rholdn hn in 1
+choldp ip 0 1
+choldn in 0 1
+xcell ip in op on vdd 0 vcp xdut.vcp0 xdut.vcp1 xdut.vcp2 xdut.vcp3 xdut.vcp4 xdut.tailb
++ xdut.ttail0 xdut.ttail1 xdut.ttail2 xdut.ttail3 xdut.ttail4 xdut.on0 xdut.on1 xdut.on2 xdut.on3 xdut.on4
++ xdut.off0 xdut.off1 xdut.off2 xdut.off3 xdut.off4 0 0 delay_cell
+xnext op on np nn vdd 0 vcp xdut.vcp0 xdut.vcp1 xdut.vcp2 xdut.vcp3 xdut.vcp4 xdut.tailb
++ xdut.ttail0 xdut.ttail1 xdut.ttail2 xdut.ttail3 xdut.ttail4 xdut.on0 xdut.on1 xdut.on2 xdut.on3 xdut.on4
++ xdut.off0 xdut.off1 xdut.off2 xdut.off3 xdut.off4 0 0 delay_cell
+xload op on vdd 0 buffer_load
+
+* reference source for .noise, connected to nothing that matters
+vnref nref 0 dc 0 ac 1
+rnref nref 0 1k
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+set wr_singlescale
+set wr_vecnames
+noise v(op,on) vnref dec 20 100k 20g
+setplot noise1
+wrdata jitter_noise.txt onoise_spectrum
+save v(xdut.p4) v(xdut.n4)
+tran 3p 10n 0 3p
+wrdata jitter_ring.txt v(xdut.p4) v(xdut.n4)
+.endc
+.end

@@ -1,0 +1,87 @@
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from benches import session
+from benches.session import SimulationError
+
+AMP_OUTPUT = 3
+
+
+def broken_at_vbn(text):
+    """Move the replica amplifier's output to its own node vbn_amp, for a probe between it and vbn."""
+    out, owner, found = [], None, 0
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() in (".subckt", ".ends"):
+            owner = words[1].lower() if words[0].lower() == ".subckt" else None
+        nodes = [word for word in words[1:] if "=" not in word]
+        if owner == "tauringtrim" and words and words[0][0].lower() == "x" and nodes[-1].lower() == "replica_amp":
+            if nodes[AMP_OUTPUT].lower() != "vbn":
+                raise SimulationError(f"replica_amp output is {nodes[AMP_OUTPUT]}, not vbn: {line}")
+            words[1 + AMP_OUTPUT] = "vbn_amp"
+            line, found = " ".join(words), found + 1
+        out.append(line)
+    if found != 1:
+        raise SimulationError(f"{found} replica_amp instances in tauringtrim, expected 1")
+    return "\n".join(out) + "\n"
+
+
+def loop_gain(spice, name):
+    """Middlebrook's injection at the break: T = (Tv Ti - 1) / (Tv + Ti + 2).
+
+    Tv = -v(vbn_amp)/v(vbn) with 1 V injected in series; Ti = i_amp/i_load with 1 A injected
+    into vbn, i_amp being the current that flows back into the amplifier's side.
+    """
+    spice.run("alter vprobe acmag=1", "alter iprobe acmag=0", "ac dec 20 1k 10g",
+              "let tv = -v(xdut.vbn_amp)/v(xdut.vbn)")
+    first = "".join(spice.run("echo plot=$curplot")).split("plot=")[-1].split()[0]
+    spice.run("alter vprobe acmag=0", "alter iprobe acmag=1", "ac dec 20 1k 10g",
+              f"let tt = (({first}.tv)*(-i(vprobe))/(1+i(vprobe))-1)/(({first}.tv)+(-i(vprobe))/(1+i(vprobe))+2)",
+              "let gain_db = db(tt)", "let phase_deg = 180/pi*cph(tt)",
+              f"wrdata {name} gain_db phase_deg", "destroy all")
+    table = np.loadtxt(Path(spice.deck.parent) / name, skiprows=1)
+    return table[:, 0], table[:, 1], table[:, -1]
+
+
+def margin(freq, gain_db, phase_deg):
+    if gain_db[0] <= 0:
+        raise SimulationError(f"loop gain {gain_db[0]:.3g} dB at {freq[0]:.3g} Hz, no unity crossing")
+    below = np.nonzero(gain_db <= 0)[0]
+    if len(below) == 0:
+        raise SimulationError("loop gain stays above unity up to the last frequency")
+    k = below[0]
+    share = gain_db[k - 1] / (gain_db[k - 1] - gain_db[k])
+    unity = np.exp(np.log(freq[k - 1]) + share * (np.log(freq[k]) - np.log(freq[k - 1])))
+    phase = phase_deg[k - 1] + share * (phase_deg[k] - phase_deg[k - 1])
+    return 180 + phase, unity, gain_db[0]
+
+
+def main():
+    env = session.environment()
+    folder, supply = Path(env["dir"]), float(env["vdd"])
+    body = ["vctl vctl 0 {vdd-vc}", "ven enx 0 {vdig}",
+            "* series voltage and shunt current injection at the break",
+            "vprobe xdut.vbn_amp xdut.vbn dc 0 ac 0", "iprobe 0 xdut.vbn dc 0 ac 0"]
+    deck, _ = session.write_deck(folder, "tauringtrim replica loop", body, Path.cwd(), broken_at_vbn)
+    with session.Session(deck, folder / "run.log") as spice:
+        spice.run("set num_threads=1", "set wr_singlescale", "set wr_vecnames")
+        for vc in (0.7, round(supply - 0.25, 4)):
+            for code in (0, 31):
+                spice.run(f"alterparam vc={vc}", f"alterparam code={code}", "reset")
+                pm, unity, dc = margin(*loop_gain(spice, f"loop_vc{vc}_code{code}.txt"))
+                print(f"vc {vc} code {code}: phase margin {pm:.2f} deg at {unity / 1e6:.4g} MHz, dc gain {dc:.1f} dB")
+                print(f"phase_margin_deg = {pm:.6g}")
+                print(f"unity_gain_mhz = {unity / 1e6:.6g}")
+                print(f"dc_gain_db = {dc:.6g}")
+        spice.close()
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, OSError, ValueError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        sys.exit(1)

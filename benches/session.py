@@ -1,0 +1,159 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from tauringtrim import measure
+
+# ngspice only warns of the last three, and then computes on with an empty vector or no initial condition
+ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|error:|simulation\(s\) aborted|timestep too small|no such command|"
+                   r"unable to open|too (few|many) parameters|undefined parameter|could not find|singular matrix|"
+                   r"warning from checkvalid|ic on non-existent node|warning: (upper|lower) limit", re.IGNORECASE)
+OUR_CELLS = ("delay_cell", "replica_amp", "trim_gates", "pin_buffer", "output_buffer", "buffer_load", "ring_core")
+SETTLE = 2e-9
+MIN_PERIODS = 4
+RING = ("v(xdut.p4)", "v(xdut.n4)")
+FREE_RUNNING = ["vctl vctl 0 {vdd+dv-vc}", "ven enx 0 {vdig}",
+                "* stage 1 off balance, so the ring starts without relying on numerical noise",
+                ".ic v(xdut.p1)={vdd+dv-0.2} v(xdut.n1)={vdd+dv-0.5}"]
+
+
+class SimulationError(RuntimeError):
+    """ngspice failed, so no figure of the run can stand."""
+
+
+def environment():
+    """Corner, folder and netlists that signoff hands a command bench."""
+    names = ("DIR", "HEADER", "NETLIST", "VDD", "CORNER")
+    missing = [name for name in names if not os.environ.get(f"SIGNOFF_{name}")]
+    if missing:
+        raise SimulationError(f"SIGNOFF_{', SIGNOFF_'.join(missing)} not set (run through signoff sim)")
+    return {name.lower(): os.environ[f"SIGNOFF_{name}"] for name in names}
+
+
+def flat_macro(path, root):
+    """The macro's SPICE with its own includes read in and continuation lines joined."""
+    lines = []
+    for line in Path(path).read_text().replace("\n+", " ").splitlines():
+        match = re.match(r"""\s*\.include\s+['"]?([^'"\s]+)""", line, re.IGNORECASE)
+        if not match:
+            lines.append(line)
+            continue
+        near = Path(path).parent / match[1]
+        lines += flat_macro(near if near.exists() else Path(root) / match[1], root).splitlines()
+    return "\n".join(lines) + "\n"
+
+
+def with_sense_sources(text):
+    """Give every own block inside tauringtrim and ring_core its own vdd node and a 0 V source from vdd.
+
+    The sources sit only in the bench's copy of the macro, so each block's supply current
+    can be read as i(v.xdut.vsense_NAME) or i(v.xdut.xcore.vsense_NAME).
+    """
+    out, owner, sensed = [], None, []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            owner = words[1].lower()
+        elif words and words[0].lower() == ".ends":
+            owner = None
+        nodes = [word for word in words[1:] if "=" not in word]
+        if owner in ("tauringtrim", "ring_core") and words and words[0][0].lower() == "x" \
+                and nodes and nodes[-1].lower() in OUR_CELLS and "vdd" in [node.lower() for node in nodes[:-1]]:
+            instance = words[0].lower()
+            words = [f"vdd_{instance}" if word.lower() == "vdd" else word for word in words]
+            out += [" ".join(words), f"vsense_{instance} vdd vdd_{instance} 0"]
+            sensed.append(("xdut." if owner == "tauringtrim" else "xdut.xcore.", instance, owner))
+            continue
+        out.append(line)
+    return "\n".join(out) + "\n", sensed
+
+
+class Session:
+    """One ngspice process in pipe mode, so that every run of a bench shares one mismatch draw."""
+
+    def __init__(self, deck, log):
+        self.deck, self.count = Path(deck), 0
+        self.log = open(log, "w")
+        env = dict(os.environ)
+        if not env.get("SPICE_USERINIT_DIR"):
+            env["SPICE_USERINIT_DIR"] = str(self.deck.parent)
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", self.deck.name], cwd=self.deck.parent, env=env, text=True, bufsize=1,
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.run()
+
+    def run(self, *commands):
+        """Send commands and return what ngspice printed; any error line raises."""
+        self.count += 1
+        marker = f"@@done{self.count}"
+        self.process.stdin.write("".join(f"{command}\n" for command in commands) + f"echo {marker}\n")
+        self.process.stdin.flush()
+        printed = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            printed.append(line)
+        else:
+            raise SimulationError(f"ngspice ended during: {'; '.join(commands)} (see {self.log.name})")
+        self.log.flush()
+        errors = [line.strip() for line in printed if ERROR.search(line)]
+        if errors:
+            raise SimulationError(f"{errors[0]} (see {self.log.name})")
+        return printed
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+            self.process.wait(60)
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        self.log.close()
+
+
+def write_deck(folder, title, body, root, edit=None):
+    """A deck that reads signoff's models and cells, the bench's own copy of the macro and the fixture."""
+    env = environment()
+    macro = flat_macro(Path(root) / "spice/tauringtrim.spice", root)
+    macro, sensed = with_sense_sources(edit(macro) if edit else macro)
+    (Path(folder) / "macro.spice").write_text(macro)
+    fixture = (Path(root) / "benches/fixture.spice").read_text()
+    fixture = re.sub(r"(?im)^\.include\s+\S*tauringtrim\.spice\s*$", ".include macro.spice", fixture)
+    (Path(folder) / "fixture.spice").write_text(fixture)
+    deck = Path(folder) / "run.sp"
+    deck.write_text("\n".join([title, f".include {env['header']}", f".include {env['netlist']}",
+                               ".include fixture.spice", *body, ".end", ""]))
+    return deck, sensed
+
+
+def ring_frequency(data, settle=SETTLE):
+    time = measure.column(data, "time")
+    return measure.frequency(time, measure.column(data, RING[0]), measure.column(data, RING[1]), settle,
+                             min_periods=MIN_PERIODS)
+
+
+def start(spice, vectors):
+    spice.run("set num_threads=1", "option method=gear reltol=1e-3", "set wr_singlescale", "set wr_vecnames",
+              f"save {' '.join(vectors)}")
+
+
+def stop_after(expected_hz):
+    """A transient long enough for three more periods than the measurement needs, at an expected frequency."""
+    seconds = SETTLE + (MIN_PERIODS + 3) / expected_hz + 0.3e-9
+    return f"{min(max(seconds, 5e-9), 12e-9) * 1e9:.2f}n"
+
+
+def ring_run(spice, name, vectors, stop="12n", **params):
+    """Set the parameters, run the ring from its .ic and return the waveforms."""
+    spice.run(*(f"alterparam {key}={value}" for key, value in params.items()), "reset",
+              f"tran 10p {stop} 0 10p", f"wrdata {name} {' '.join(vectors)}", "destroy all")
+    return measure.load_wrdata(Path(spice.deck.parent) / name)

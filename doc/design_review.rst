@@ -1,0 +1,102 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They were given the
+requirements and the plan only, worked concrete cases through it by hand, and reported the faults below,
+each with its failing case. A second set of cases (R1 to R3) was raised later against the same plan and
+was checked by simulation before the circuits were frozen. Each row names the bench or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR1
+     - Load current at Vsg 0.80 V spans 2.6 over the corners at L 0.13 um. A linear 5-bit trim reaches at
+       most 2.24 with a 4% first step, so code 31 misses 1.25 GHz at the slow corners.
+     - high
+     - Load units are 0.3 um long. The span of one unit and of the whole ring was measured at every corner
+       and the base count of 20 units was chosen from those runs (see Trim range and span).
+     - ``load_unit`` bench at every corner; ``trim`` bench (range and code of the largest step)
+   * - DR2
+     - An unfolded PMOS-input amplifier cannot raise vbn above vcp + Vsg, about 0.6 V, which the tails
+       need at ss_cold with a 0.25 V low level.
+     - high
+     - Folded-cascode amplifier with an uncascoded PMOS mirror, so vbn can reach about vdd - 0.15 V. No
+       switch in series with any tail.
+     - ``replica`` and ``loop`` benches at Vc = vdd - 0.25 V, codes 0 and 31, vbn printed
+   * - DR3
+     - At the ring crossing the tail node of a ring cell falls below the tail's saturation voltage while the
+       fully steered replica's does not, so the ring draws less than the replica sets.
+     - high
+     - The enable switch moved from the tail to the tail gate nets. The pair is 0.3 um long, where the kit's
+       NMOS threshold is lower than at 0.13 um, which lifts the tail node at the crossing (see the note on
+       the slow-corner deficit).
+     - ``supply`` bench at ss_cold; ``trim`` bench at ss_cold
+   * - DR4
+     - A PLL that drives vcp to 0 V makes the replica demand more than the tails can give. The ring must not
+       stop, and must recover.
+     - high
+     - Folded amplifier (DR2). The start-up case at vcp = 0 V is R3.
+     - ``vc_range`` row of the project
+   * - DR5
+     - About 500 frequency runs make one signoff run, and runs that start disabled must settle vbn first.
+     - medium
+     - Frequency runs start with en high and stage 1 set off balance by .ic. The 32-code sweep runs in one
+       ngspice process. The CPU time of one run was measured first and the transient lengths set from it.
+     - CPU record in the README
+   * - DR6
+     - Three copies of the output buffer's input stage as dummy loads add up to 0.75 mA.
+     - medium
+     - buffer_load keeps the input pair and carries no current.
+     - ``trim`` bench prints power and each block's current at tt
+   * - DR7
+     - A stopped ring read as 0 GHz passes a lone maximum, and a trim search with no edges ends with no
+       flag.
+     - medium
+     - The frequency measurement raises on too few crossings, a gap in the crossings or too small a swing.
+       The ``mc`` bench prints 0 for a sample that stops. The trim logic is not built yet.
+     - pytest on a flat and a half-stopped waveform; trim logic bench listed as pending
+   * - DR8
+     - The worst supply figure picked by sign hides a large negative value.
+     - medium
+     - The supply figure is the largest magnitude, from the two supplies simulated.
+     - pytest with (-0.7, 0.1), (0.1, -0.7) and a downward step
+   * - DR9
+     - A square-law model fitted high up misses 3% at ss_cold and Vc 0.70 V.
+     - medium
+     - The model is not built yet. Its current law must hold through moderate inversion and be fitted on
+       points either side of 0.70 V, never on the compared ones.
+     - listed as pending
+   * - DR10
+     - Every switched-on diode gate loads the output node, so frequency follows N / (1 + N c/Cf) and the
+       range falls well under what the span needs.
+     - high
+     - Units are kept narrow (0.3 um by 0.3 um), and the pair's gate capacitance makes up most of the fixed
+       node capacitance. The range, first step and needed range are recorded from the ring at every corner.
+     - ``trim`` bench at every corner
+   * - R1
+     - No bench looks at ck, so an output buffer that stops switching at a corner passes every row.
+     - medium
+     - The ``osc``, ``trim`` and ``startup`` benches measure ck at vdd/2 into a kit flip-flop and 10 fF, and
+       fail unless ck runs at the ring frequency with a rail-to-rail swing.
+     - ``osc``, ``trim``, ``startup``
+   * - R2
+     - Code 16 is not the centre of the trim range in ratio, so a range that covers the span end to end can
+       still leave code 31 short of 1.25 GHz at the slowest corner.
+     - high
+     - The ring is centred near 1.29 GHz at code 16 and tt, inside the centred row, so that code 31 at
+       ss_cold lies above 1.25 GHz and code 0 at ff_cold below it.
+     - ``trim`` bench at ss_cold and ff_cold, ``osc`` at tt
+   * - R3
+     - A PLL holds vcp at 0 V while en is low. When en rises the tails are driven hard, the cells pass
+       common mode, and four stages latch alternately high and low.
+     - high
+     - Found in simulation at tt with vcp at 0 V and code 31. The ring's tail gate nets are switched through
+       long, narrow pass devices, so the ring current ramps in over about a nanosecond and the differential
+       oscillation is established before the tails reach triode bias.
+     - ``startup`` bench at vcp 0 V and 0.25 V, codes 0 and 31

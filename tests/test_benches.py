@@ -1,0 +1,184 @@
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches import jitter, loop, session, trim, vc_range
+from benches.session import SimulationError
+from tauringtrim.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases" / "benches"
+NGSPICE = shutil.which("ngspice")
+
+
+def write_wrdata(path, columns):
+    names = list(columns)
+    table = np.column_stack([columns[name] for name in names])
+    np.savetxt(path, table, header=" ".join(names), comments="", fmt="%.12e")
+
+
+# the bench's copy of the macro
+
+def test_flat_macro_reads_includes_and_joins_lines():
+    text = session.flat_macro(CASES / "macro.spice", CASES)
+    assert ".subckt ring_core" in text
+    assert "xcore vcp vbn rlow p4 n4  vdd vss ring_core" in text
+    assert ".include" not in text
+
+
+def test_sense_sources_on_own_blocks_only():
+    text, sensed = session.with_sense_sources(session.flat_macro(CASES / "macro.spice", CASES))
+    assert ("xdut.xcore.", "xreplica", "ring_core") in sensed
+    assert ("xdut.", "xamp", "tauringtrim") in sensed
+    assert [instance for _, instance, _ in sensed] == ["xreplica", "xstage1", "xamp", "xcore", "xout"]
+    assert "xamp vcp rlow ibias vbn vdd_xamp vss replica_amp" in text
+    assert "vsense_xamp vdd vdd_xamp 0" in text
+    assert "xdecap vdd vss cap_cmim w=10u l=10u" in text
+
+
+def test_loop_break_moves_amplifier_output_only():
+    text = loop.broken_at_vbn(session.flat_macro(CASES / "macro.spice", CASES))
+    assert "xamp vcp rlow ibias vbn_amp vdd vss replica_amp" in text
+    assert "xout p4 n4 en_on en_off vbn ck vdd vss output_buffer" in text
+
+
+def test_loop_break_needs_one_amplifier():
+    with pytest.raises(SimulationError, match="0 replica_amp"):
+        loop.broken_at_vbn(".subckt tauringtrim vdd\nxcore vdd ring_core\n.ends\n")
+
+
+# ngspice in pipe mode
+
+@pytest.mark.skipif(NGSPICE is None, reason="ngspice is not installed")
+def test_session_raises_on_missing_vector(tmp_path):
+    shutil.copy(CASES / "broken.sp", tmp_path)
+    with session.Session(tmp_path / "broken.sp", tmp_path / "run.log") as spice:
+        spice.run("op")
+        with pytest.raises(SimulationError, match="nothere"):
+            spice.run("print v(nothere)")
+
+
+@pytest.mark.skipif(NGSPICE is None, reason="ngspice is not installed")
+def test_session_raises_when_ngspice_ends(tmp_path):
+    shutil.copy(CASES / "broken.sp", tmp_path)
+    with session.Session(tmp_path / "broken.sp", tmp_path / "run.log") as spice:
+        with pytest.raises(SimulationError, match="ngspice ended"):
+            spice.run("quit")
+
+
+@pytest.mark.skipif(NGSPICE is None, reason="ngspice is not installed")
+def test_probe_gives_loop_gain_of_known_loop(tmp_path):
+    # gm (ro || rl) with the pole of co + cl: 19.17 dB, unity at 13.18 MHz, 96.3 deg
+    shutil.copy(CASES / "loop_probe.sp", tmp_path)
+    with session.Session(tmp_path / "loop_probe.sp", tmp_path / "run.log") as spice:
+        spice.run("set wr_singlescale", "set wr_vecnames")
+        pm, unity, dc = loop.margin(*loop.loop_gain(spice, "probe.txt"))
+    gain = 1e-3 / (1 / 1e5 + 1 / 1e4)
+    pole = 1 / (2 * math.pi * 12e-12 / (1 / 1e5 + 1 / 1e4))
+    assert dc == pytest.approx(20 * math.log10(gain), abs=0.01)
+    assert unity == pytest.approx(pole * math.sqrt(gain ** 2 - 1), rel=0.01)
+    assert pm == pytest.approx(180 - math.degrees(math.atan(math.sqrt(gain ** 2 - 1))), abs=0.2)
+
+
+def test_margin_needs_a_unity_crossing():
+    freq = np.logspace(3, 9, 7)
+    with pytest.raises(SimulationError, match="no unity crossing"):
+        loop.margin(freq, np.full(7, -3.0), np.zeros(7))
+    with pytest.raises(SimulationError, match="stays above unity"):
+        loop.margin(freq, np.full(7, 3.0), np.zeros(7))
+
+
+# figures of the post scripts
+
+def test_noise_integrated_over_band():
+    freq = np.logspace(3, 10, 701)
+    rms = jitter.noise_rms(freq, np.full(freq.size, 1e-8), 1e9)
+    assert rms == pytest.approx(1e-8 * math.sqrt(1e9 - jitter.BAND_START), rel=1e-3)
+
+
+def test_noise_band_must_hold_points():
+    freq = np.logspace(3, 10, 8)
+    with pytest.raises(MeasureError, match="noise points"):
+        jitter.noise_rms(freq, np.ones(8), 1.2e9)
+
+
+def test_slew_of_sine_at_crossings():
+    time = np.linspace(0, 10e-9, 20001)
+    columns = {"time": time, "v(xdut.p4)": 0.6 + 0.2 * np.sin(2 * math.pi * 1.25e9 * time),
+               "v(xdut.n4)": 0.6 - 0.2 * np.sin(2 * math.pi * 1.25e9 * time)}
+    assert jitter.crossing_slew(columns) == pytest.approx(2 * math.pi * 1.25e9 * 0.4, rel=1e-3)
+
+
+def test_period_average_of_supply_current():
+    time = np.linspace(0, 10e-9, 10001)
+    phase = 2 * math.pi * 1.25e9 * time
+    columns = {"time": time, "v(xdut.p4)": 0.8 + 0.2 * np.sin(phase), "v(xdut.n4)": 0.8 - 0.2 * np.sin(phase),
+               "i(vsup)": -3e-3 + 1e-3 * np.sin(2 * phase)}
+    assert trim.period_average(columns, "i(vsup)") == pytest.approx(-3e-3, rel=1e-4)
+
+
+def ring_steps(freqs, stop_at=None):
+    time = np.arange(0, 72e-9, 2e-12)
+    bounds = vc_range.STARTS
+    rate = np.array(freqs)[np.clip(np.searchsorted(bounds, time, side="right") - 1, 0, len(freqs) - 1)]
+    phase = 2 * math.pi * np.concatenate([[0], np.cumsum(rate[1:] * np.diff(time))])
+    amplitude = np.where(time < stop_at, 0.3, 0.0) if stop_at else 0.3
+    return {"time": time, "v(xdut.p4)": 0.8 + amplitude * np.sin(phase), "v(xdut.n4)": 0.8 - amplitude * np.sin(phase)}
+
+
+def test_level_frequencies_follow_steps():
+    freqs = [1.0e9, 1.2e9, 1.4e9, 1.5e9, 1.4e9, 1.2e9, 1.0e9]
+    assert vc_range.level_frequencies(ring_steps(freqs)) == pytest.approx(freqs, rel=2e-3)
+
+
+def test_level_frequencies_catch_a_stop():
+    with pytest.raises(MeasureError):
+        vc_range.level_frequencies(ring_steps([1.0e9] * 7, stop_at=40e-9))
+
+
+# post scripts as signoff runs them
+
+def run_post(module, folder, vdd="1.2"):
+    env = {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": vdd}
+    return subprocess.run([sys.executable, "-m", module], cwd=Path(__file__).parents[1], env=env,
+                          capture_output=True, text=True)
+
+
+def test_osc_post_prints_figures(tmp_path):
+    time = np.linspace(0, 10e-9, 20001)
+    phase = 2 * math.pi * 1.25e9 * time
+    clock = 1.2 * (np.sin(phase) > 0)
+    write_wrdata(tmp_path / "osc.txt", {"time": time, "v(xdut.p4)": 0.8 + 0.2 * np.sin(phase),
+                                        "v(xdut.n4)": 0.8 - 0.2 * np.sin(phase), "v(ck)": clock})
+    done = run_post("benches.osc", tmp_path)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(figures["freq_ghz"]) == pytest.approx(1.25, rel=1e-3)
+    assert float(figures["ck_freq_ghz"]) == pytest.approx(1.25, rel=1e-3)
+    assert float(figures["ck_duty"]) == pytest.approx(0.5, abs=0.01)
+
+
+def test_osc_post_fails_on_stopped_ring(tmp_path):
+    time = np.linspace(0, 10e-9, 2001)
+    write_wrdata(tmp_path / "osc.txt", {"time": time, "v(xdut.p4)": np.full(time.size, 0.8),
+                                        "v(xdut.n4)": np.full(time.size, 0.8), "v(ck)": np.zeros(time.size)})
+    done = run_post("benches.osc", tmp_path)
+    assert done.returncode != 0
+    assert "not oscillating" in done.stderr
+    assert "freq_ghz" not in done.stdout
+
+
+def test_post_fails_without_its_file(tmp_path):
+    done = run_post("benches.supply", tmp_path)
+    assert done.returncode != 0
+    assert "no such file" in done.stderr
+
+
+def test_command_bench_needs_signoff(tmp_path):
+    done = run_post("benches.trim", tmp_path)
+    assert done.returncode != 0
+    assert "SIGNOFF_HEADER" in done.stderr

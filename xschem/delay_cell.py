@@ -1,0 +1,74 @@
+"""Writes xschem/delay_cell.sch and delay_cell.sym from sizes given as name=value (um, F)."""
+import os
+import sys
+
+from sheet import Sheet, symbol
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+
+PORTS = [('inp', 'in'), ('inn', 'in'), ('outp', 'out'), ('outn', 'out'), ('vdd', 'inout'), ('vss', 'inout'),
+         ('vcp', 'in')] + [(f'vcp{k}', 'in') for k in range(5)] + [('tailb', 'in')] + \
+        [(f'tail{k}', 'in') for k in range(5)] + [(f'on{k}', 'in') for k in range(5)] + \
+        [(f'off{k}', 'in') for k in range(5)] + [('kickp', 'in'), ('kickn', 'in')]
+
+size = dict(wl=0.3, ll=0.3, n0=21, wt=1.0, lt=0.3, wp=16, lp=0.3, ngp=8, wk=0.5, cw=5e-15, ws=0.075)
+for arg in sys.argv[1:]:
+    key, value = arg.split('=')
+    if key not in size:
+        sys.exit(f'unknown size {key}')
+    size[key] = float(value)
+n0 = int(size['n0'])
+wl, ll, wt, lt = size['wl'], size['ll'], size['wt'], size['lt']
+
+sheet = Sheet()
+sheet.ports(PORTS, -400, -900, pitch=25)
+pitch_x, pitch_y = 400, 260
+
+# pair, base tail and base loads
+x, y = 0, 0
+sheet.mos('nmos', 'm1', x, y, 'outp', 'inp', 'tail', 'vss', size['wp'], size['lp'], int(size['ngp']),
+          'pair, 0.3 um where the nmos threshold\nis low, tail node stays up at ss_cold')
+sheet.mos('nmos', 'm2', x + pitch_x, y, 'outn', 'inn', 'tail', 'vss', size['wp'], size['lp'], int(size['ngp']),
+          'pair, 0.3 um where the nmos threshold\nis low, tail node stays up at ss_cold')
+sheet.mos('nmos', 'tb', x + 2 * pitch_x, y, 'tail', 'tailb', 'vss', 'vss', wt * n0, lt, n0,
+          'base tail, n0 units of 1.0/0.3,\nsmall vdsat at the crossing')
+for i, side in enumerate(('outp', 'outn')):
+    s = side[-1]
+    sheet.mos('pmos', f'lb{s}', x + (3 + 2 * i) * pitch_x, y, side, 'vcp', 'vdd', 'vdd', wl * n0, ll, n0,
+              'base load, n0 = 21 units of 0.3/0.3,\nfirst trim step under 4%')
+    sheet.mos('pmos', f'db{s}', x + (4 + 2 * i) * pitch_x, y, side, side, 'vdd', 'vdd', wl * n0, ll, n0,
+              'base diode load, same unit')
+
+# start-up kick and wire load
+y += pitch_y
+sheet.mos('nmos', 'kp', x, y, 'outp', 'kickp', 'vss', 'vss', size['wk'], 0.13, 1, 'weak kick, 50 mV off balance')
+sheet.mos('nmos', 'kn', x + pitch_x, y, 'outn', 'kickn', 'vss', 'vss', size['wk'], 0.13, 1, 'weak kick, 50 mV off balance')
+sheet.cpara('cwp', x + 2 * pitch_x + 20, y, 'outp', 'vss', f"{size['cw']:.4g}", 'estimated wire load')
+sheet.cpara('cwn', x + 3 * pitch_x + 20, y, 'outn', 'vss', f"{size['cw']:.4g}", 'estimated wire load')
+
+# binary segments
+for k in range(5):
+    u = 2 ** k
+    switch_fingers = max(1, round(size['ws'] * u / 0.15))
+    switch_width = max(0.15, size['ws'] * u)
+    y += pitch_y
+    sheet.text(x - 300, y - 80, f'segment {k}', 0.4)
+    sheet.mos('nmos', f't{k}', x, y, 'tail', f'tail{k}', 'vss', 'vss', wt * u, lt, u, f'{u} tail unit' + 's' * (u > 1))
+    col = 1
+    for side in ('outp', 'outn'):
+        s = side[-1]
+        g = f'g{s}{k}'
+        sheet.mos('pmos', f'l{s}{k}', x + col * pitch_x, y, side, f'vcp{k}', 'vdd', 'vdd', wl * u, ll, u,
+                  f'{u} load unit' + 's' * (u > 1) + f' on vcp{k}')
+        sheet.mos('pmos', f'd{s}{k}', x + (col + 1) * pitch_x, y, side, g, 'vdd', 'vdd', wl * u, ll, u,
+                  f'{u} diode load unit' + 's' * (u > 1))
+        sheet.mos('nmos', f'sn{s}{k}', x + (col + 2) * pitch_x, y, g, f'on{k}', side, 'vss', switch_width, 0.13,
+                  switch_fingers, 'diode switch, width follows the\nsegment so every diode gate lags alike')
+        sheet.mos('pmos', f'sp{s}{k}', x + (col + 3) * pitch_x, y, g, f'off{k}', side, 'vdd', switch_width, 0.13,
+                  switch_fingers, 'diode switch, width follows the\nsegment so every diode gate lags alike')
+        sheet.mos('pmos', f'su{s}{k}', x + (col + 4) * pitch_x, y, g, f'on{k}', 'vdd', 'vdd', 0.15, 0.13, 1,
+                  'parks the diode gate at vdd')
+        col += 5
+
+sheet.write(os.path.join(HERE, 'delay_cell.sch'))
+symbol(os.path.join(HERE, 'delay_cell.sym'), PORTS)

@@ -1,0 +1,80 @@
+"""Writes xschem/replica_amp.sch and replica_amp.sym."""
+import os
+
+from sheet import PR, Sheet, num, symbol
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+
+PORTS = [('vcp', 'in'), ('rlow', 'in'), ('ibias', 'in'), ('vbn', 'out'), ('vdd', 'inout'), ('vss', 'inout')]
+
+sheet = Sheet()
+sheet.ports(PORTS, -500, -300, pitch=25)
+pitch_x, pitch_y = 500, 320
+
+
+def section(row, title):
+    y = row * pitch_y
+    sheet.text(-500, y - 90, title, 0.4)
+    return y
+
+
+def cmim(name, x, y, plus, minus, w, l, note=''):
+    sheet.items.append(f'C {{{PR}/cap_cmim.sym}} {num(x)} {num(y)} 0 0 '
+                       f'{{name={name} model=cap_cmim w={w} l={l} m=1 spiceprefix=X}}')
+    sheet.wire(x, y - 30, x, y - 50, plus)
+    sheet.label(x, y - 50, plus)
+    sheet.wire(x, y + 30, x, y + 50, minus)
+    sheet.label(x, y + 50, minus)
+    if note:
+        sheet.text(x - 40, y + 70, note)
+
+
+# bias
+y = section(0, 'bias')
+sheet.mos('nmos', 'mb1', 0, y, 'ibias', 'ibias', 'vss', 'vss', 2, 1, 1, 'ibias diode, its 10 uA\nsets every current')
+sheet.mos('nmos', 'mb2', pitch_x, y, 'pbias', 'ibias', 'vss', 'vss', 2, 1, 1, '10 uA into the\npmos bias diode')
+sheet.mos('pmos', 'mp6', 2 * pitch_x, y, 'pbias', 'pbias', 'vdd', 'vdd', 4, 1, 2, 'pmos bias diode at 10 uA')
+sheet.mos('pmos', 'mp9', 3 * pitch_x, y, 'vcasn', 'pbias', 'vdd', 'vdd', 2, 1, 1, '5 uA into the vcasn diode')
+sheet.mos('nmos', 'mb3', 4 * pitch_x, y, 'vcasn', 'vcasn', 'vss', 'vss', 0.5, 4, 1,
+          'long and narrow, vcasn about one\noverdrive above the sink gates')
+
+# input pair
+y = section(1, 'input pair')
+sheet.mos('pmos', 'mp5', 0, y, 'src', 'pbias', 'vdd', 'vdd', 8, 1, 4, '20 uA tail,\ntwice the bias diode')
+for i, (name, drain, gate) in enumerate((('mp1', 'fold1', 'vcp'), ('mp2', 'fold2', 'rlow'))):
+    sheet.mos('pmos', name, (1 + i) * pitch_x, y, drain, gate, 'src', 'src', 20, 0.5, 4,
+              'wide and 0.5 um long, weak inversion at 10 uA\nwell on src keeps headroom at vcp 0.44 V, ss_cold')
+
+# folding
+y = section(2, 'folding')
+sheet.mos('nmos', 'mn3', 0, y, 'fold1', 'ibias', 'vss', 'vss', 3, 1, 1, '15 uA sink, 1.5 x ibias diode\n5 uA left in the cascode')
+sheet.mos('nmos', 'mn4', pitch_x, y, 'fold2', 'ibias', 'vss', 'vss', 3, 1, 1, '15 uA sink, 1.5 x ibias diode\n5 uA left in the cascode')
+sheet.mos('nmos', 'mn5', 2 * pitch_x, y, 'vbn', 'vcasn', 'fold1', 'vss', 2, 0.5, 1, 'cascode, 0.5 um\nfor output resistance')
+sheet.mos('nmos', 'mn6', 3 * pitch_x, y, 'mirror', 'vcasn', 'fold2', 'vss', 2, 0.5, 1, 'cascode, 0.5 um\nfor output resistance')
+
+# mirror load
+y = section(3, 'mirror load')
+sheet.mos('pmos', 'mp8', 0, y, 'mirror', 'mirror', 'vdd', 'vdd', 2, 1, 1, 'as mp7')
+sheet.mos('pmos', 'mp7', pitch_x, y, 'vbn', 'mirror', 'vdd', 'vdd', 2, 1, 1,
+          'plain mirror, lets vbn rise to about\nvdd - 0.15 V for the tails at ss_cold')
+
+# vbn limiter
+y = section(4, 'vbn limiter')
+sheet.mos('pmos', 'md1', 0, y, 'vlimit', 'vlimit', 'vdd', 'vdd', 0.3, 4, 1, 'three equal diodes, bulk on source\nvlimit 2/3 vdd at any corner, nA')
+sheet.mos('pmos', 'md2', pitch_x, y, 'limit2', 'limit2', 'vlimit', 'vlimit', 0.3, 4, 1, 'as md1')
+sheet.mos('pmos', 'md3', 2 * pitch_x, y, 'vss', 'vss', 'limit2', 'limit2', 0.3, 4, 1, 'as md1')
+sheet.mos('nmos', 'ml1', 3 * pitch_x, y, 'vbn', 'vbn', 'limtail', 'vss', 4, 0.5, 2, 'sinks vbn above vlimit')
+sheet.mos('nmos', 'ml2', 4 * pitch_x, y, 'vdd', 'vlimit', 'limtail', 'vss', 4, 0.5, 2, 'limiter pair, equal to ml1')
+sheet.mos('nmos', 'ml3', 5 * pitch_x, y, 'limtail', 'ibias', 'vss', 'vss', 5, 1, 1,
+          '25 uA, above the largest\namplifier output of 15 uA')
+sheet.text(3 * pitch_x - 40, y + 140,
+           'vbn is held below vlimit because a vcp far below its range would drive the tails\n'
+           'into triode, where the ring can latch in common mode at start-up')
+
+# compensation
+y = section(5, 'compensation')
+cmim('cc', 20, y, 'vbn', 'vss', '75u', '75u',
+     '8.4 pF, dominant pole of the replica loop\nand reservoir for the ring tail gates at enable')
+
+sheet.write(os.path.join(HERE, 'replica_amp.sch'))
+symbol(os.path.join(HERE, 'replica_amp.sym'), PORTS)

@@ -1,0 +1,86 @@
+"""Writes xschem/trim_gates.sch and trim_gates.sym."""
+import os
+
+from sheet import Sheet, symbol
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+BITS = range(5)
+
+PORTS = [('vcp', 'in'), ('vbn', 'in'), ('en_on', 'in'), ('en_off', 'in')] + \
+        [(f'on{k}', 'in') for k in BITS] + [(f'off{k}', 'in') for k in BITS] + \
+        [(f'vcp{k}', 'out') for k in BITS] + [(f'rtail{k}', 'out') for k in BITS] + [('tailb', 'out')] + \
+        [(f'ttail{k}', 'out') for k in BITS] + [('vdd', 'inout'), ('vss', 'inout')]
+
+# finger widths in um. A bit k device has 2^k fingers, and a pass device has 3 more because the route to
+# the core loads every bit alike.
+VCP_PASS_N = 0.6
+VCP_PASS_P = 0.3
+VCP_PULLUP = 0.3
+RTAIL_PASS = 0.6
+RTAIL_PULLDOWN = 0.15
+TTAIL_PASS = 1.2
+TTAIL_PULLDOWN = 0.3
+TAILB_FINGERS = 24
+EXTRA = 3
+
+sheet = Sheet()
+sheet.ports(PORTS, -400, -1000, pitch=25)
+pitch_x, pitch_y = 400, 260
+
+for k in BITS:
+    u = 2 ** k
+    y = k * pitch_y
+    half = max(1, u // 2)
+    npass = u + EXTRA
+    sheet.text(-300, y - 80, f'bit {k}', 0.4)
+
+    # vcp_k is vcp while the bit is set, else vdd
+    sheet.mos('nmos', f'vcp_n{k}', 0, y, f'vcp{k}', f'on{k}', 'vcp', 'vss', VCP_PASS_N * npass, 0.13, npass,
+              'passes vcp, carries the low end')
+    sheet.mos('pmos', f'vcp_p{k}', pitch_x, y, f'vcp{k}', f'off{k}', 'vcp', 'vdd', VCP_PASS_P * u, 0.13, u,
+              'helps near vcp 0.6 V')
+    sheet.mos('pmos', f'vcp_up{k}', 2 * pitch_x, y, f'vcp{k}', f'on{k}', 'vdd', 'vdd', VCP_PULLUP * half, 0.13,
+              half, 'pull-up, full vsg')
+
+    # rtail_k is vbn while the bit is set, else vss
+    sheet.mos('nmos', f'rt_n{k}', 3 * pitch_x, y, f'rtail{k}', f'on{k}', 'vbn', 'vss', RTAIL_PASS * npass, 0.13,
+              npass, 'pass, 2^k tail units and the route')
+    sheet.mos('pmos', f'rt_p{k}', 4 * pitch_x, y, f'rtail{k}', f'off{k}', 'vbn', 'vbn', RTAIL_PASS * npass, 0.13,
+              npass, 'well on vbn, no body effect')
+    sheet.mos('nmos', f'rt_dn{k}', 5 * pitch_x, y, f'rtail{k}', f'off{k}', 'vss', 'vss', RTAIL_PULLDOWN * u, 0.13,
+              u, 'pull-down')
+
+    # ring enable of bit k
+    sheet.mos('nmos', f'na_a{k}', 6 * pitch_x, y, f'ring_off{k}', f'on{k}', f'nand_mid{k}', 'vss', 1, 0.13, 1, 'nand2')
+    sheet.mos('nmos', f'na_b{k}', 7 * pitch_x, y, f'nand_mid{k}', 'en_on', 'vss', 'vss', 1, 0.13, 1, 'nand2')
+    sheet.mos('pmos', f'na_pa{k}', 8 * pitch_x, y, f'ring_off{k}', f'on{k}', 'vdd', 'vdd', 1, 0.13, 1, 'nand2')
+    sheet.mos('pmos', f'na_pb{k}', 9 * pitch_x, y, f'ring_off{k}', 'en_on', 'vdd', 'vdd', 1, 0.13, 1, 'nand2')
+    sheet.mos('nmos', f'iv_n{k}', 10 * pitch_x, y, f'ring_on{k}', f'ring_off{k}', 'vss', 'vss', 1, 0.13, 1, 'drives the pass gates')
+    sheet.mos('pmos', f'iv_p{k}', 11 * pitch_x, y, f'ring_on{k}', f'ring_off{k}', 'vdd', 'vdd', 2, 0.13, 1, 'drives the pass gates')
+
+    # ttail_k is vbn while the bit is set and en is high, else vss
+    sheet.mos('nmos', f'tt_n{k}', 12 * pitch_x, y, f'ttail{k}', f'ring_on{k}', 'vbn', 'vss', TTAIL_PASS * npass, 0.13,
+              npass, 'pass, 4 x 2^k tail units and the route')
+    sheet.mos('pmos', f'tt_p{k}', 13 * pitch_x, y, f'ttail{k}', f'ring_off{k}', 'vbn', 'vbn', TTAIL_PASS * npass, 0.13,
+              npass, 'well on vbn, no body effect')
+    sheet.mos('nmos', f'tt_dn{k}', 14 * pitch_x, y, f'ttail{k}', f'ring_off{k}', 'vss', 'vss', TTAIL_PULLDOWN * u, 0.13,
+              u, 'pull-down')
+
+    # local wire loads
+    for i, net in enumerate((f'vcp{k}', f'rtail{k}', f'ttail{k}', f'ring_on{k}', f'ring_off{k}')):
+        sheet.cpara(f'cw_{net}', (15 + i) * pitch_x - 200 * i, y, net, 'vss', '2f' if i < 3 else '1f',
+                    'estimated wire load' if i == 0 else '')
+
+# ring base tail, vbn while en is high
+y = 5 * pitch_y
+sheet.text(-300, y - 80, 'base tail', 0.4)
+sheet.mos('nmos', 'tb_n', 0, y, 'tailb', 'en_on', 'vbn', 'vss', TTAIL_PASS * TAILB_FINGERS, 0.13, TAILB_FINGERS,
+          'pass, 4 x 20 tail units and the route')
+sheet.mos('pmos', 'tb_p', pitch_x, y, 'tailb', 'en_off', 'vbn', 'vbn', TTAIL_PASS * TAILB_FINGERS, 0.13,
+          TAILB_FINGERS, 'well on vbn, no body effect')
+sheet.mos('nmos', 'tb_dn', 2 * pitch_x, y, 'tailb', 'en_off', 'vss', 'vss', TTAIL_PULLDOWN * TAILB_FINGERS, 0.13,
+          TAILB_FINGERS, 'pull-down')
+sheet.cpara('cw_tailb', 3 * pitch_x, y, 'tailb', 'vss', '2f', 'estimated wire load')
+
+sheet.write(os.path.join(HERE, 'trim_gates.sch'))
+symbol(os.path.join(HERE, 'trim_gates.sym'), PORTS)
