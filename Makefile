@@ -1,3 +1,6 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all sim test

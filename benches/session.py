@@ -7,7 +7,7 @@ from tauringtrim import measure
 
 # ngspice only warns of the last three, and then computes on with an empty vector or no initial condition
 ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|error:|simulation\(s\) aborted|timestep too small|no such command|"
-                   r"unable to open|too (few|many) parameters|undefined parameter|could not find|singular matrix|"
+                   r"unable to open|too (few|many) parameters|undefined parameter|could not find|"
                    r"warning from checkvalid|ic on non-existent node|warning: (upper|lower) limit", re.IGNORECASE)
 OUR_CELLS = ("delay_cell", "replica_amp", "trim_gates", "pin_buffer", "output_buffer", "buffer_load", "ring_core")
 SETTLE = 2e-9
@@ -99,6 +99,11 @@ class Session:
             raise SimulationError(f"ngspice ended during: {'; '.join(commands)} (see {self.log.name})")
         self.log.flush()
         errors = [line.strip() for line in printed if ERROR.search(line)]
+
+        # a singular matrix met inside gmin stepping is harmless once the stepping completes
+        singular = [line.strip() for line in printed if "singular matrix" in line.lower()]
+        if singular and not any("gmin stepping completed" in line.lower() for line in printed):
+            errors += singular
         if errors:
             raise SimulationError(f"{errors[0]} (see {self.log.name})")
         return printed

@@ -64,6 +64,7 @@ def main():
         "error_pct": measure.error_pct(freqs[pick]), "f_vc_low_ghz": f_low / 1e9, "f_vc_high_ghz": f_high / 1e9,
         "min_step_pct": least, "max_step_pct": largest, "step_code": step_code, "code": pick,
         "f_trim_ghz": freqs[pick] / 1e9, "trim_range": freqs[-1] / freqs[0],
+        "f_code0_ghz": freqs[0] / 1e9, "f_code31_ghz": freqs[-1] / 1e9,
         "power_mw": supply * total * 1e3, "i_supply_ma": total * 1e3,
     }
     figures |= {name: period_average(runs[pick], vector) * 1e3 for name, vector in blocks.items()}

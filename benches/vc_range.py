@@ -4,10 +4,10 @@ from benches import post
 from tauringtrim import measure
 from tauringtrim.measure import MeasureError
 
-# level k of vcp starts at STARTS[k]; its frequency is taken after 3 ns, once vcp has mostly settled
-STARTS = np.array([0, 12.1, 22.1, 32.1, 42.1, 52.1, 62.1, 72]) * 1e-9
+# vcp holds each level over one of these windows, after a 20 ns ramp; frequency is taken 1 ns into it
+WINDOWS = [(0, 12e-9)] + [((32 + 32 * level) * 1e-9, (44 + 32 * level) * 1e-9) for level in range(6)]
 FALLING_VCP = np.array([1, 1, 1, -1, -1, -1])
-SETTLE = 3e-9
+SETTLE = 1e-9
 TOLERANCE_PCT = -0.1
 
 
@@ -15,7 +15,7 @@ def level_frequencies(data):
     time = measure.column(data, "time")
     plus, minus = measure.column(data, "v(xdut.p4)"), measure.column(data, "v(xdut.n4)")
     freqs = []
-    for start, end in zip(STARTS[:-1], STARTS[1:]):
+    for start, end in WINDOWS:
         inside = time <= end
         begin = max(start + SETTLE, post.SETTLE)
         freqs.append(measure.frequency(time[inside], plus[inside], minus[inside], begin, min_periods=3))

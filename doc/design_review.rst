@@ -41,8 +41,9 @@ was checked by simulation before the circuits were frozen. Each row names the be
      - A PLL that drives vcp to 0 V makes the replica demand more than the tails can give. The ring must not
        stop, and must recover.
      - high
-     - Folded amplifier (DR2). The start-up case at vcp = 0 V is R3.
-     - ``vc_range`` row of the project
+     - Folded amplifier (DR2), with its currents and compensation set so that vbn follows a vcp ramp of
+       8 mV/ns (see the note on the replica loop's slew). The start-up case at vcp = 0 V is R3.
+     - ``vc_range`` row of the project: vcp ramped to 0 V and back at codes 0 and 31
    * - DR5
      - About 500 frequency runs make one signoff run, and runs that start disabled must settle vbn first.
      - medium
@@ -76,8 +77,10 @@ was checked by simulation before the circuits were frozen. Each row names the be
      - Every switched-on diode gate loads the output node, so frequency follows N / (1 + N c/Cf) and the
        range falls well under what the span needs.
      - high
-     - Units are kept narrow (0.3 um by 0.3 um), and the pair's gate capacitance makes up most of the fixed
-       node capacitance. The range, first step and needed range are recorded from the ring at every corner.
+     - Units are kept small (0.3 um by 0.3 um), and the pair's gate capacitance makes up most of the fixed
+       node capacitance. The diode-gate switches are sized per unit, so every segment loads its node alike
+       (see the note on the trim step). The range, first step and needed range are recorded from the ring
+       at every corner.
      - ``trim`` bench at every corner
    * - R1
      - No bench looks at ck, so an output buffer that stops switching at a corner passes every row.
@@ -96,7 +99,7 @@ was checked by simulation before the circuits were frozen. Each row names the be
      - A PLL holds vcp at 0 V while en is low. When en rises the tails are driven hard, the cells pass
        common mode, and four stages latch alternately high and low.
      - high
-     - Found in simulation at tt with vcp at 0 V and code 31. The ring's tail gate nets are switched through
-       long, narrow pass devices, so the ring current ramps in over about a nanosecond and the differential
-       oscillation is established before the tails reach triode bias.
+     - Found in simulation at tt with vcp at 0 V and code 31. replica_amp limits vbn to two thirds of vdd,
+       above the 0.61 to 0.71 V that the top of the Vc range needs and below the level where the latch sets
+       in. See the note on the common-mode latch.
      - ``startup`` bench at vcp 0 V and 0.25 V, codes 0 and 31

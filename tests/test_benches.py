@@ -122,9 +122,9 @@ def test_period_average_of_supply_current():
 
 
 def ring_steps(freqs, stop_at=None):
-    time = np.arange(0, 72e-9, 2e-12)
-    bounds = vc_range.STARTS
-    rate = np.array(freqs)[np.clip(np.searchsorted(bounds, time, side="right") - 1, 0, len(freqs) - 1)]
+    time = np.arange(0, vc_range.WINDOWS[-1][1], 2e-12)
+    knots = [edge for window in vc_range.WINDOWS for edge in window]
+    rate = np.interp(time, knots, np.repeat(freqs, 2))
     phase = 2 * math.pi * np.concatenate([[0], np.cumsum(rate[1:] * np.diff(time))])
     amplitude = np.where(time < stop_at, 0.3, 0.0) if stop_at else 0.3
     return {"time": time, "v(xdut.p4)": 0.8 + amplitude * np.sin(phase), "v(xdut.n4)": 0.8 - amplitude * np.sin(phase)}

@@ -11,7 +11,7 @@ PORTS = [('inp', 'in'), ('inn', 'in'), ('outp', 'out'), ('outn', 'out'), ('vdd',
         [(f'tail{k}', 'in') for k in range(5)] + [(f'on{k}', 'in') for k in range(5)] + \
         [(f'off{k}', 'in') for k in range(5)] + [('kickp', 'in'), ('kickn', 'in')]
 
-size = dict(wl=0.3, ll=0.3, n0=21, wt=1.0, lt=0.3, wp=16, lp=0.3, ngp=8, wk=0.5, cw=5e-15, ws=0.075)
+size = dict(wl=0.26, ll=0.25, n0=20, wt=1.0, lt=0.3, wp=13, lp=0.3, ngp=6, wk=0.5, cw=5e-15, ws=0.15)
 for arg in sys.argv[1:]:
     key, value = arg.split('=')
     if key not in size:
@@ -35,7 +35,7 @@ sheet.mos('nmos', 'tb', x + 2 * pitch_x, y, 'tail', 'tailb', 'vss', 'vss', wt * 
 for i, side in enumerate(('outp', 'outn')):
     s = side[-1]
     sheet.mos('pmos', f'lb{s}', x + (3 + 2 * i) * pitch_x, y, side, 'vcp', 'vdd', 'vdd', wl * n0, ll, n0,
-              'base load, n0 = 21 units of 0.3/0.3,\nfirst trim step under 4%')
+              f'base load, {n0} units of {wl:g}/{ll:g},\nfirst trim step under 4%')
     sheet.mos('pmos', f'db{s}', x + (4 + 2 * i) * pitch_x, y, side, side, 'vdd', 'vdd', wl * n0, ll, n0,
               'base diode load, same unit')
 
@@ -51,6 +51,7 @@ for k in range(5):
     u = 2 ** k
     switch_fingers = max(1, round(size['ws'] * u / 0.15))
     switch_width = max(0.15, size['ws'] * u)
+    switch_length = round(0.13 * switch_width / (size['ws'] * u), 3)
     y += pitch_y
     sheet.text(x - 300, y - 80, f'segment {k}', 0.4)
     sheet.mos('nmos', f't{k}', x, y, 'tail', f'tail{k}', 'vss', 'vss', wt * u, lt, u, f'{u} tail unit' + 's' * (u > 1))
@@ -62,10 +63,10 @@ for k in range(5):
                   f'{u} load unit' + 's' * (u > 1) + f' on vcp{k}')
         sheet.mos('pmos', f'd{s}{k}', x + (col + 1) * pitch_x, y, side, g, 'vdd', 'vdd', wl * u, ll, u,
                   f'{u} diode load unit' + 's' * (u > 1))
-        sheet.mos('nmos', f'sn{s}{k}', x + (col + 2) * pitch_x, y, g, f'on{k}', side, 'vss', switch_width, 0.13,
-                  switch_fingers, 'diode switch, width follows the\nsegment so every diode gate lags alike')
-        sheet.mos('pmos', f'sp{s}{k}', x + (col + 3) * pitch_x, y, g, f'off{k}', side, 'vdd', switch_width, 0.13,
-                  switch_fingers, 'diode switch, width follows the\nsegment so every diode gate lags alike')
+        sheet.mos('nmos', f'sn{s}{k}', x + (col + 2) * pitch_x, y, g, f'on{k}', side, 'vss', switch_width, switch_length,
+                  switch_fingers, 'diode switch, w/l follows the\nsegment so every diode gate lags alike')
+        sheet.mos('pmos', f'sp{s}{k}', x + (col + 3) * pitch_x, y, g, f'off{k}', side, 'vdd', switch_width, switch_length,
+                  switch_fingers, 'diode switch, w/l follows the\nsegment so every diode gate lags alike')
         sheet.mos('pmos', f'su{s}{k}', x + (col + 4) * pitch_x, y, g, f'on{k}', 'vdd', 'vdd', 0.15, 0.13, 1,
                   'parks the diode gate at vdd')
         col += 5

@@ -34,7 +34,7 @@ C {ipin.sym} -400 -250 0 0 {name=p27 lab=off3}
 C {ipin.sym} -400 -225 0 0 {name=p28 lab=off4}
 C {ipin.sym} -400 -200 0 0 {name=p29 lab=kickp}
 C {ipin.sym} -400 -175 0 0 {name=p30 lab=kickn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=m1 l=0.3u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=m1 l=0.3u w=13u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -20 0 -40 0 {lab=inp}
 C {lab_pin.sym} -40 0 0 0 {name=l31 sig_type=std_logic lab=inp}
 N 20 -30 20 -50 {lab=outp}
@@ -45,7 +45,7 @@ N 20 0 110 0 {lab=vss}
 C {lab_pin.sym} 110 0 0 1 {name=l34 sig_type=std_logic lab=vss}
 T {pair, 0.3 um where the nmos threshold
 is low, tail node stays up at ss_cold} -40 70 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=m2 l=0.3u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=m2 l=0.3u w=13u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 380 0 360 0 {lab=inn}
 C {lab_pin.sym} 360 0 0 0 {name=l35 sig_type=std_logic lab=inn}
 N 420 -30 420 -50 {lab=outn}
@@ -56,7 +56,7 @@ N 420 0 510 0 {lab=vss}
 C {lab_pin.sym} 510 0 0 1 {name=l38 sig_type=std_logic lab=vss}
 T {pair, 0.3 um where the nmos threshold
 is low, tail node stays up at ss_cold} 360 70 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=tb l=0.3u w=21u ng=21 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=tb l=0.3u w=20u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 780 0 760 0 {lab=tailb}
 C {lab_pin.sym} 760 0 0 0 {name=l39 sig_type=std_logic lab=tailb}
 N 820 -30 820 -50 {lab=tail}
@@ -67,7 +67,7 @@ N 820 0 910 0 {lab=vss}
 C {lab_pin.sym} 910 0 0 1 {name=l42 sig_type=std_logic lab=vss}
 T {base tail, n0 units of 1.0/0.3,
 small vdsat at the crossing} 760 70 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=lbp l=0.3u w=6.3u ng=21 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=lbp l=0.25u w=5.2u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1180 0 1160 0 {lab=vcp}
 C {lab_pin.sym} 1160 0 0 0 {name=l43 sig_type=std_logic lab=vcp}
 N 1220 -30 1220 -50 {lab=vdd}
@@ -76,9 +76,9 @@ N 1220 30 1220 60 {lab=outp}
 C {lab_pin.sym} 1220 60 0 1 {name=l45 sig_type=std_logic lab=outp}
 N 1220 0 1310 0 {lab=vdd}
 C {lab_pin.sym} 1310 0 0 1 {name=l46 sig_type=std_logic lab=vdd}
-T {base load, n0 = 21 units of 0.3/0.3,
+T {base load, 20 units of 0.26/0.25,
 first trim step under 4%} 1160 70 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=dbp l=0.3u w=6.3u ng=21 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=dbp l=0.25u w=5.2u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1580 0 1560 0 {lab=outp}
 C {lab_pin.sym} 1560 0 0 0 {name=l47 sig_type=std_logic lab=outp}
 N 1620 -30 1620 -50 {lab=vdd}
@@ -88,7 +88,7 @@ C {lab_pin.sym} 1620 60 0 1 {name=l49 sig_type=std_logic lab=outp}
 N 1620 0 1710 0 {lab=vdd}
 C {lab_pin.sym} 1710 0 0 1 {name=l50 sig_type=std_logic lab=vdd}
 T {base diode load, same unit} 1560 70 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=lbn l=0.3u w=6.3u ng=21 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=lbn l=0.25u w=5.2u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1980 0 1960 0 {lab=vcp}
 C {lab_pin.sym} 1960 0 0 0 {name=l51 sig_type=std_logic lab=vcp}
 N 2020 -30 2020 -50 {lab=vdd}
@@ -97,9 +97,9 @@ N 2020 30 2020 60 {lab=outn}
 C {lab_pin.sym} 2020 60 0 1 {name=l53 sig_type=std_logic lab=outn}
 N 2020 0 2110 0 {lab=vdd}
 C {lab_pin.sym} 2110 0 0 1 {name=l54 sig_type=std_logic lab=vdd}
-T {base load, n0 = 21 units of 0.3/0.3,
+T {base load, 20 units of 0.26/0.25,
 first trim step under 4%} 1960 70 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=dbn l=0.3u w=6.3u ng=21 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=dbn l=0.25u w=5.2u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2380 0 2360 0 {lab=outn}
 C {lab_pin.sym} 2360 0 0 0 {name=l55 sig_type=std_logic lab=outn}
 N 2420 -30 2420 -50 {lab=vdd}
@@ -152,7 +152,7 @@ C {lab_pin.sym} 20 580 0 1 {name=l73 sig_type=std_logic lab=vss}
 N 20 520 110 520 {lab=vss}
 C {lab_pin.sym} 110 520 0 1 {name=l74 sig_type=std_logic lab=vss}
 T {1 tail unit} -40 590 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 520 0 0 {name=lp0 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 520 0 0 {name=lp0 l=0.25u w=0.26u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 380 520 360 520 {lab=vcp0}
 C {lab_pin.sym} 360 520 0 0 {name=l75 sig_type=std_logic lab=vcp0}
 N 420 490 420 470 {lab=vdd}
@@ -162,7 +162,7 @@ C {lab_pin.sym} 420 580 0 1 {name=l77 sig_type=std_logic lab=outp}
 N 420 520 510 520 {lab=vdd}
 C {lab_pin.sym} 510 520 0 1 {name=l78 sig_type=std_logic lab=vdd}
 T {1 load unit on vcp0} 360 590 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 520 0 0 {name=dp0 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 520 0 0 {name=dp0 l=0.25u w=0.26u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 780 520 760 520 {lab=gp0}
 C {lab_pin.sym} 760 520 0 0 {name=l79 sig_type=std_logic lab=gp0}
 N 820 490 820 470 {lab=vdd}
@@ -181,7 +181,7 @@ N 1220 550 1220 580 {lab=outp}
 C {lab_pin.sym} 1220 580 0 1 {name=l85 sig_type=std_logic lab=outp}
 N 1220 520 1310 520 {lab=vss}
 C {lab_pin.sym} 1310 520 0 1 {name=l86 sig_type=std_logic lab=vss}
-T {diode switch, width follows the
+T {diode switch, w/l follows the
 segment so every diode gate lags alike} 1160 590 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 520 0 0 {name=spp0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1580 520 1560 520 {lab=off0}
@@ -192,7 +192,7 @@ N 1620 550 1620 580 {lab=gp0}
 C {lab_pin.sym} 1620 580 0 1 {name=l89 sig_type=std_logic lab=gp0}
 N 1620 520 1710 520 {lab=vdd}
 C {lab_pin.sym} 1710 520 0 1 {name=l90 sig_type=std_logic lab=vdd}
-T {diode switch, width follows the
+T {diode switch, w/l follows the
 segment so every diode gate lags alike} 1560 590 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 520 0 0 {name=sup0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1980 520 1960 520 {lab=on0}
@@ -204,7 +204,7 @@ C {lab_pin.sym} 2020 580 0 1 {name=l93 sig_type=std_logic lab=gp0}
 N 2020 520 2110 520 {lab=vdd}
 C {lab_pin.sym} 2110 520 0 1 {name=l94 sig_type=std_logic lab=vdd}
 T {parks the diode gate at vdd} 1960 590 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 520 0 0 {name=ln0 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 520 0 0 {name=ln0 l=0.25u w=0.26u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2380 520 2360 520 {lab=vcp0}
 C {lab_pin.sym} 2360 520 0 0 {name=l95 sig_type=std_logic lab=vcp0}
 N 2420 490 2420 470 {lab=vdd}
@@ -214,7 +214,7 @@ C {lab_pin.sym} 2420 580 0 1 {name=l97 sig_type=std_logic lab=outn}
 N 2420 520 2510 520 {lab=vdd}
 C {lab_pin.sym} 2510 520 0 1 {name=l98 sig_type=std_logic lab=vdd}
 T {1 load unit on vcp0} 2360 590 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 520 0 0 {name=dn0 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 520 0 0 {name=dn0 l=0.25u w=0.26u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2780 520 2760 520 {lab=gn0}
 C {lab_pin.sym} 2760 520 0 0 {name=l99 sig_type=std_logic lab=gn0}
 N 2820 490 2820 470 {lab=vdd}
@@ -233,7 +233,7 @@ N 3220 550 3220 580 {lab=outn}
 C {lab_pin.sym} 3220 580 0 1 {name=l105 sig_type=std_logic lab=outn}
 N 3220 520 3310 520 {lab=vss}
 C {lab_pin.sym} 3310 520 0 1 {name=l106 sig_type=std_logic lab=vss}
-T {diode switch, width follows the
+T {diode switch, w/l follows the
 segment so every diode gate lags alike} 3160 590 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 520 0 0 {name=spn0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 3580 520 3560 520 {lab=off0}
@@ -244,7 +244,7 @@ N 3620 550 3620 580 {lab=gn0}
 C {lab_pin.sym} 3620 580 0 1 {name=l109 sig_type=std_logic lab=gn0}
 N 3620 520 3710 520 {lab=vdd}
 C {lab_pin.sym} 3710 520 0 1 {name=l110 sig_type=std_logic lab=vdd}
-T {diode switch, width follows the
+T {diode switch, w/l follows the
 segment so every diode gate lags alike} 3560 590 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 520 0 0 {name=sun0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 3980 520 3960 520 {lab=on0}
@@ -267,7 +267,7 @@ C {lab_pin.sym} 20 840 0 1 {name=l117 sig_type=std_logic lab=vss}
 N 20 780 110 780 {lab=vss}
 C {lab_pin.sym} 110 780 0 1 {name=l118 sig_type=std_logic lab=vss}
 T {2 tail units} -40 850 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 780 0 0 {name=lp1 l=0.3u w=0.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 780 0 0 {name=lp1 l=0.25u w=0.52u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 380 780 360 780 {lab=vcp1}
 C {lab_pin.sym} 360 780 0 0 {name=l119 sig_type=std_logic lab=vcp1}
 N 420 750 420 730 {lab=vdd}
@@ -277,7 +277,7 @@ C {lab_pin.sym} 420 840 0 1 {name=l121 sig_type=std_logic lab=outp}
 N 420 780 510 780 {lab=vdd}
 C {lab_pin.sym} 510 780 0 1 {name=l122 sig_type=std_logic lab=vdd}
 T {2 load units on vcp1} 360 850 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 780 0 0 {name=dp1 l=0.3u w=0.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 780 0 0 {name=dp1 l=0.25u w=0.52u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 780 780 760 780 {lab=gp1}
 C {lab_pin.sym} 760 780 0 0 {name=l123 sig_type=std_logic lab=gp1}
 N 820 750 820 730 {lab=vdd}
@@ -287,7 +287,7 @@ C {lab_pin.sym} 820 840 0 1 {name=l125 sig_type=std_logic lab=outp}
 N 820 780 910 780 {lab=vdd}
 C {lab_pin.sym} 910 780 0 1 {name=l126 sig_type=std_logic lab=vdd}
 T {2 diode load units} 760 850 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 780 0 0 {name=snp1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 780 0 0 {name=snp1 l=0.13u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1180 780 1160 780 {lab=on1}
 C {lab_pin.sym} 1160 780 0 0 {name=l127 sig_type=std_logic lab=on1}
 N 1220 750 1220 730 {lab=gp1}
@@ -296,9 +296,9 @@ N 1220 810 1220 840 {lab=outp}
 C {lab_pin.sym} 1220 840 0 1 {name=l129 sig_type=std_logic lab=outp}
 N 1220 780 1310 780 {lab=vss}
 C {lab_pin.sym} 1310 780 0 1 {name=l130 sig_type=std_logic lab=vss}
-T {diode switch, width follows the
+T {diode switch, w/l follows the
 segment so every diode gate lags alike} 1160 850 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 780 0 0 {name=spp1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 780 0 0 {name=spp1 l=0.13u w=0.3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1580 780 1560 780 {lab=off1}
 C {lab_pin.sym} 1560 780 0 0 {name=l131 sig_type=std_logic lab=off1}
 N 1620 750 1620 730 {lab=outp}
@@ -307,7 +307,7 @@ N 1620 810 1620 840 {lab=gp1}
 C {lab_pin.sym} 1620 840 0 1 {name=l133 sig_type=std_logic lab=gp1}
 N 1620 780 1710 780 {lab=vdd}
 C {lab_pin.sym} 1710 780 0 1 {name=l134 sig_type=std_logic lab=vdd}
-T {diode switch, width follows the
+T {diode switch, w/l follows the
 segment so every diode gate lags alike} 1560 850 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 780 0 0 {name=sup1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1980 780 1960 780 {lab=on1}
@@ -319,7 +319,7 @@ C {lab_pin.sym} 2020 840 0 1 {name=l137 sig_type=std_logic lab=gp1}
 N 2020 780 2110 780 {lab=vdd}
 C {lab_pin.sym} 2110 780 0 1 {name=l138 sig_type=std_logic lab=vdd}
 T {parks the diode gate at vdd} 1960 850 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 780 0 0 {name=ln1 l=0.3u w=0.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 780 0 0 {name=ln1 l=0.25u w=0.52u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2380 780 2360 780 {lab=vcp1}
 C {lab_pin.sym} 2360 780 0 0 {name=l139 sig_type=std_logic lab=vcp1}
 N 2420 750 2420 730 {lab=vdd}
@@ -329,7 +329,7 @@ C {lab_pin.sym} 2420 840 0 1 {name=l141 sig_type=std_logic lab=outn}
 N 2420 780 2510 780 {lab=vdd}
 C {lab_pin.sym} 2510 780 0 1 {name=l142 sig_type=std_logic lab=vdd}
 T {2 load units on vcp1} 2360 850 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 780 0 0 {name=dn1 l=0.3u w=0.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 780 0 0 {name=dn1 l=0.25u w=0.52u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2780 780 2760 780 {lab=gn1}
 C {lab_pin.sym} 2760 780 0 0 {name=l143 sig_type=std_logic lab=gn1}
 N 2820 750 2820 730 {lab=vdd}
@@ -339,7 +339,7 @@ C {lab_pin.sym} 2820 840 0 1 {name=l145 sig_type=std_logic lab=outn}
 N 2820 780 2910 780 {lab=vdd}
 C {lab_pin.sym} 2910 780 0 1 {name=l146 sig_type=std_logic lab=vdd}
 T {2 diode load units} 2760 850 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 780 0 0 {name=snn1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 780 0 0 {name=snn1 l=0.13u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3180 780 3160 780 {lab=on1}
 C {lab_pin.sym} 3160 780 0 0 {name=l147 sig_type=std_logic lab=on1}
 N 3220 750 3220 730 {lab=gn1}
@@ -348,9 +348,9 @@ N 3220 810 3220 840 {lab=outn}
 C {lab_pin.sym} 3220 840 0 1 {name=l149 sig_type=std_logic lab=outn}
 N 3220 780 3310 780 {lab=vss}
 C {lab_pin.sym} 3310 780 0 1 {name=l150 sig_type=std_logic lab=vss}
-T {diode switch, width follows the
+T {diode switch, w/l follows the
 segment so every diode gate lags alike} 3160 850 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 780 0 0 {name=spn1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 780 0 0 {name=spn1 l=0.13u w=0.3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 3580 780 3560 780 {lab=off1}
 C {lab_pin.sym} 3560 780 0 0 {name=l151 sig_type=std_logic lab=off1}
 N 3620 750 3620 730 {lab=outn}
@@ -359,7 +359,7 @@ N 3620 810 3620 840 {lab=gn1}
 C {lab_pin.sym} 3620 840 0 1 {name=l153 sig_type=std_logic lab=gn1}
 N 3620 780 3710 780 {lab=vdd}
 C {lab_pin.sym} 3710 780 0 1 {name=l154 sig_type=std_logic lab=vdd}
-T {diode switch, width follows the
+T {diode switch, w/l follows the
 segment so every diode gate lags alike} 3560 850 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 780 0 0 {name=sun1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 3980 780 3960 780 {lab=on1}
@@ -382,7 +382,7 @@ C {lab_pin.sym} 20 1100 0 1 {name=l161 sig_type=std_logic lab=vss}
 N 20 1040 110 1040 {lab=vss}
 C {lab_pin.sym} 110 1040 0 1 {name=l162 sig_type=std_logic lab=vss}
 T {4 tail units} -40 1110 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1040 0 0 {name=lp2 l=0.3u w=1.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1040 0 0 {name=lp2 l=0.25u w=1.04u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 380 1040 360 1040 {lab=vcp2}
 C {lab_pin.sym} 360 1040 0 0 {name=l163 sig_type=std_logic lab=vcp2}
 N 420 1010 420 990 {lab=vdd}
@@ -392,7 +392,7 @@ C {lab_pin.sym} 420 1100 0 1 {name=l165 sig_type=std_logic lab=outp}
 N 420 1040 510 1040 {lab=vdd}
 C {lab_pin.sym} 510 1040 0 1 {name=l166 sig_type=std_logic lab=vdd}
 T {4 load units on vcp2} 360 1110 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1040 0 0 {name=dp2 l=0.3u w=1.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1040 0 0 {name=dp2 l=0.25u w=1.04u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 780 1040 760 1040 {lab=gp2}
 C {lab_pin.sym} 760 1040 0 0 {name=l167 sig_type=std_logic lab=gp2}
 N 820 1010 820 990 {lab=vdd}
@@ -402,7 +402,7 @@ C {lab_pin.sym} 820 1100 0 1 {name=l169 sig_type=std_logic lab=outp}
 N 820 1040 910 1040 {lab=vdd}
 C {lab_pin.sym} 910 1040 0 1 {name=l170 sig_type=std_logic lab=vdd}
 T {4 diode load units} 760 1110 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1040 0 0 {name=snp2 l=0.13u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1040 0 0 {name=snp2 l=0.13u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1180 1040 1160 1040 {lab=on2}
 C {lab_pin.sym} 1160 1040 0 0 {name=l171 sig_type=std_logic lab=on2}
 N 1220 1010 1220 990 {lab=gp2}
@@ -411,9 +411,9 @@ N 1220 1070 1220 1100 {lab=outp}
 C {lab_pin.sym} 1220 1100 0 1 {name=l173 sig_type=std_logic lab=outp}
 N 1220 1040 1310 1040 {lab=vss}
 C {lab_pin.sym} 1310 1040 0 1 {name=l174 sig_type=std_logic lab=vss}
-T {diode switch, width follows the
+T {diode switch, w/l follows the
 segment so every diode gate lags alike} 1160 1110 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1040 0 0 {name=spp2 l=0.13u w=0.3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1040 0 0 {name=spp2 l=0.13u w=0.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1580 1040 1560 1040 {lab=off2}
 C {lab_pin.sym} 1560 1040 0 0 {name=l175 sig_type=std_logic lab=off2}
 N 1620 1010 1620 990 {lab=outp}
@@ -422,7 +422,7 @@ N 1620 1070 1620 1100 {lab=gp2}
 C {lab_pin.sym} 1620 1100 0 1 {name=l177 sig_type=std_logic lab=gp2}
 N 1620 1040 1710 1040 {lab=vdd}
 C {lab_pin.sym} 1710 1040 0 1 {name=l178 sig_type=std_logic lab=vdd}
-T {diode switch, width follows the
+T {diode switch, w/l follows the
 segment so every diode gate lags alike} 1560 1110 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1040 0 0 {name=sup2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1980 1040 1960 1040 {lab=on2}
@@ -434,7 +434,7 @@ C {lab_pin.sym} 2020 1100 0 1 {name=l181 sig_type=std_logic lab=gp2}
 N 2020 1040 2110 1040 {lab=vdd}
 C {lab_pin.sym} 2110 1040 0 1 {name=l182 sig_type=std_logic lab=vdd}
 T {parks the diode gate at vdd} 1960 1110 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1040 0 0 {name=ln2 l=0.3u w=1.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1040 0 0 {name=ln2 l=0.25u w=1.04u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2380 1040 2360 1040 {lab=vcp2}
 C {lab_pin.sym} 2360 1040 0 0 {name=l183 sig_type=std_logic lab=vcp2}
 N 2420 1010 2420 990 {lab=vdd}
@@ -444,7 +444,7 @@ C {lab_pin.sym} 2420 1100 0 1 {name=l185 sig_type=std_logic lab=outn}
 N 2420 1040 2510 1040 {lab=vdd}
 C {lab_pin.sym} 2510 1040 0 1 {name=l186 sig_type=std_logic lab=vdd}
 T {4 load units on vcp2} 2360 1110 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1040 0 0 {name=dn2 l=0.3u w=1.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1040 0 0 {name=dn2 l=0.25u w=1.04u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2780 1040 2760 1040 {lab=gn2}
 C {lab_pin.sym} 2760 1040 0 0 {name=l187 sig_type=std_logic lab=gn2}
 N 2820 1010 2820 990 {lab=vdd}
@@ -454,7 +454,7 @@ C {lab_pin.sym} 2820 1100 0 1 {name=l189 sig_type=std_logic lab=outn}
 N 2820 1040 2910 1040 {lab=vdd}
 C {lab_pin.sym} 2910 1040 0 1 {name=l190 sig_type=std_logic lab=vdd}
 T {4 diode load units} 2760 1110 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1040 0 0 {name=snn2 l=0.13u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1040 0 0 {name=snn2 l=0.13u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3180 1040 3160 1040 {lab=on2}
 C {lab_pin.sym} 3160 1040 0 0 {name=l191 sig_type=std_logic lab=on2}
 N 3220 1010 3220 990 {lab=gn2}
@@ -463,9 +463,9 @@ N 3220 1070 3220 1100 {lab=outn}
 C {lab_pin.sym} 3220 1100 0 1 {name=l193 sig_type=std_logic lab=outn}
 N 3220 1040 3310 1040 {lab=vss}
 C {lab_pin.sym} 3310 1040 0 1 {name=l194 sig_type=std_logic lab=vss}
-T {diode switch, width follows the
+T {diode switch, w/l follows the
 segment so every diode gate lags alike} 3160 1110 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 1040 0 0 {name=spn2 l=0.13u w=0.3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 1040 0 0 {name=spn2 l=0.13u w=0.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 3580 1040 3560 1040 {lab=off2}
 C {lab_pin.sym} 3560 1040 0 0 {name=l195 sig_type=std_logic lab=off2}
 N 3620 1010 3620 990 {lab=outn}
@@ -474,7 +474,7 @@ N 3620 1070 3620 1100 {lab=gn2}
 C {lab_pin.sym} 3620 1100 0 1 {name=l197 sig_type=std_logic lab=gn2}
 N 3620 1040 3710 1040 {lab=vdd}
 C {lab_pin.sym} 3710 1040 0 1 {name=l198 sig_type=std_logic lab=vdd}
-T {diode switch, width follows the
+T {diode switch, w/l follows the
 segment so every diode gate lags alike} 3560 1110 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 1040 0 0 {name=sun2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 3980 1040 3960 1040 {lab=on2}
@@ -497,7 +497,7 @@ C {lab_pin.sym} 20 1360 0 1 {name=l205 sig_type=std_logic lab=vss}
 N 20 1300 110 1300 {lab=vss}
 C {lab_pin.sym} 110 1300 0 1 {name=l206 sig_type=std_logic lab=vss}
 T {8 tail units} -40 1370 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1300 0 0 {name=lp3 l=0.3u w=2.4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1300 0 0 {name=lp3 l=0.25u w=2.08u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 380 1300 360 1300 {lab=vcp3}
 C {lab_pin.sym} 360 1300 0 0 {name=l207 sig_type=std_logic lab=vcp3}
 N 420 1270 420 1250 {lab=vdd}
@@ -507,7 +507,7 @@ C {lab_pin.sym} 420 1360 0 1 {name=l209 sig_type=std_logic lab=outp}
 N 420 1300 510 1300 {lab=vdd}
 C {lab_pin.sym} 510 1300 0 1 {name=l210 sig_type=std_logic lab=vdd}
 T {8 load units on vcp3} 360 1370 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1300 0 0 {name=dp3 l=0.3u w=2.4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1300 0 0 {name=dp3 l=0.25u w=2.08u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 780 1300 760 1300 {lab=gp3}
 C {lab_pin.sym} 760 1300 0 0 {name=l211 sig_type=std_logic lab=gp3}
 N 820 1270 820 1250 {lab=vdd}
@@ -517,7 +517,7 @@ C {lab_pin.sym} 820 1360 0 1 {name=l213 sig_type=std_logic lab=outp}
 N 820 1300 910 1300 {lab=vdd}
 C {lab_pin.sym} 910 1300 0 1 {name=l214 sig_type=std_logic lab=vdd}
 T {8 diode load units} 760 1370 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1300 0 0 {name=snp3 l=0.13u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1300 0 0 {name=snp3 l=0.13u w=1.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1180 1300 1160 1300 {lab=on3}
 C {lab_pin.sym} 1160 1300 0 0 {name=l215 sig_type=std_logic lab=on3}
 N 1220 1270 1220 1250 {lab=gp3}
@@ -526,9 +526,9 @@ N 1220 1330 1220 1360 {lab=outp}
 C {lab_pin.sym} 1220 1360 0 1 {name=l217 sig_type=std_logic lab=outp}
 N 1220 1300 1310 1300 {lab=vss}
 C {lab_pin.sym} 1310 1300 0 1 {name=l218 sig_type=std_logic lab=vss}
-T {diode switch, width follows the
+T {diode switch, w/l follows the
 segment so every diode gate lags alike} 1160 1370 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1300 0 0 {name=spp3 l=0.13u w=0.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1300 0 0 {name=spp3 l=0.13u w=1.2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1580 1300 1560 1300 {lab=off3}
 C {lab_pin.sym} 1560 1300 0 0 {name=l219 sig_type=std_logic lab=off3}
 N 1620 1270 1620 1250 {lab=outp}
@@ -537,7 +537,7 @@ N 1620 1330 1620 1360 {lab=gp3}
 C {lab_pin.sym} 1620 1360 0 1 {name=l221 sig_type=std_logic lab=gp3}
 N 1620 1300 1710 1300 {lab=vdd}
 C {lab_pin.sym} 1710 1300 0 1 {name=l222 sig_type=std_logic lab=vdd}
-T {diode switch, width follows the
+T {diode switch, w/l follows the
 segment so every diode gate lags alike} 1560 1370 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1300 0 0 {name=sup3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1980 1300 1960 1300 {lab=on3}
@@ -549,7 +549,7 @@ C {lab_pin.sym} 2020 1360 0 1 {name=l225 sig_type=std_logic lab=gp3}
 N 2020 1300 2110 1300 {lab=vdd}
 C {lab_pin.sym} 2110 1300 0 1 {name=l226 sig_type=std_logic lab=vdd}
 T {parks the diode gate at vdd} 1960 1370 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1300 0 0 {name=ln3 l=0.3u w=2.4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1300 0 0 {name=ln3 l=0.25u w=2.08u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2380 1300 2360 1300 {lab=vcp3}
 C {lab_pin.sym} 2360 1300 0 0 {name=l227 sig_type=std_logic lab=vcp3}
 N 2420 1270 2420 1250 {lab=vdd}
@@ -559,7 +559,7 @@ C {lab_pin.sym} 2420 1360 0 1 {name=l229 sig_type=std_logic lab=outn}
 N 2420 1300 2510 1300 {lab=vdd}
 C {lab_pin.sym} 2510 1300 0 1 {name=l230 sig_type=std_logic lab=vdd}
 T {8 load units on vcp3} 2360 1370 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1300 0 0 {name=dn3 l=0.3u w=2.4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1300 0 0 {name=dn3 l=0.25u w=2.08u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2780 1300 2760 1300 {lab=gn3}
 C {lab_pin.sym} 2760 1300 0 0 {name=l231 sig_type=std_logic lab=gn3}
 N 2820 1270 2820 1250 {lab=vdd}
@@ -569,7 +569,7 @@ C {lab_pin.sym} 2820 1360 0 1 {name=l233 sig_type=std_logic lab=outn}
 N 2820 1300 2910 1300 {lab=vdd}
 C {lab_pin.sym} 2910 1300 0 1 {name=l234 sig_type=std_logic lab=vdd}
 T {8 diode load units} 2760 1370 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1300 0 0 {name=snn3 l=0.13u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1300 0 0 {name=snn3 l=0.13u w=1.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3180 1300 3160 1300 {lab=on3}
 C {lab_pin.sym} 3160 1300 0 0 {name=l235 sig_type=std_logic lab=on3}
 N 3220 1270 3220 1250 {lab=gn3}
@@ -578,9 +578,9 @@ N 3220 1330 3220 1360 {lab=outn}
 C {lab_pin.sym} 3220 1360 0 1 {name=l237 sig_type=std_logic lab=outn}
 N 3220 1300 3310 1300 {lab=vss}
 C {lab_pin.sym} 3310 1300 0 1 {name=l238 sig_type=std_logic lab=vss}
-T {diode switch, width follows the
+T {diode switch, w/l follows the
 segment so every diode gate lags alike} 3160 1370 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 1300 0 0 {name=spn3 l=0.13u w=0.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 1300 0 0 {name=spn3 l=0.13u w=1.2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 3580 1300 3560 1300 {lab=off3}
 C {lab_pin.sym} 3560 1300 0 0 {name=l239 sig_type=std_logic lab=off3}
 N 3620 1270 3620 1250 {lab=outn}
@@ -589,7 +589,7 @@ N 3620 1330 3620 1360 {lab=gn3}
 C {lab_pin.sym} 3620 1360 0 1 {name=l241 sig_type=std_logic lab=gn3}
 N 3620 1300 3710 1300 {lab=vdd}
 C {lab_pin.sym} 3710 1300 0 1 {name=l242 sig_type=std_logic lab=vdd}
-T {diode switch, width follows the
+T {diode switch, w/l follows the
 segment so every diode gate lags alike} 3560 1370 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 1300 0 0 {name=sun3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 3980 1300 3960 1300 {lab=on3}
@@ -612,7 +612,7 @@ C {lab_pin.sym} 20 1620 0 1 {name=l249 sig_type=std_logic lab=vss}
 N 20 1560 110 1560 {lab=vss}
 C {lab_pin.sym} 110 1560 0 1 {name=l250 sig_type=std_logic lab=vss}
 T {16 tail units} -40 1630 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1560 0 0 {name=lp4 l=0.3u w=4.8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1560 0 0 {name=lp4 l=0.25u w=4.16u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 380 1560 360 1560 {lab=vcp4}
 C {lab_pin.sym} 360 1560 0 0 {name=l251 sig_type=std_logic lab=vcp4}
 N 420 1530 420 1510 {lab=vdd}
@@ -622,7 +622,7 @@ C {lab_pin.sym} 420 1620 0 1 {name=l253 sig_type=std_logic lab=outp}
 N 420 1560 510 1560 {lab=vdd}
 C {lab_pin.sym} 510 1560 0 1 {name=l254 sig_type=std_logic lab=vdd}
 T {16 load units on vcp4} 360 1630 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1560 0 0 {name=dp4 l=0.3u w=4.8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1560 0 0 {name=dp4 l=0.25u w=4.16u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 780 1560 760 1560 {lab=gp4}
 C {lab_pin.sym} 760 1560 0 0 {name=l255 sig_type=std_logic lab=gp4}
 N 820 1530 820 1510 {lab=vdd}
@@ -632,7 +632,7 @@ C {lab_pin.sym} 820 1620 0 1 {name=l257 sig_type=std_logic lab=outp}
 N 820 1560 910 1560 {lab=vdd}
 C {lab_pin.sym} 910 1560 0 1 {name=l258 sig_type=std_logic lab=vdd}
 T {16 diode load units} 760 1630 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1560 0 0 {name=snp4 l=0.13u w=1.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1560 0 0 {name=snp4 l=0.13u w=2.4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1180 1560 1160 1560 {lab=on4}
 C {lab_pin.sym} 1160 1560 0 0 {name=l259 sig_type=std_logic lab=on4}
 N 1220 1530 1220 1510 {lab=gp4}
@@ -641,9 +641,9 @@ N 1220 1590 1220 1620 {lab=outp}
 C {lab_pin.sym} 1220 1620 0 1 {name=l261 sig_type=std_logic lab=outp}
 N 1220 1560 1310 1560 {lab=vss}
 C {lab_pin.sym} 1310 1560 0 1 {name=l262 sig_type=std_logic lab=vss}
-T {diode switch, width follows the
+T {diode switch, w/l follows the
 segment so every diode gate lags alike} 1160 1630 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1560 0 0 {name=spp4 l=0.13u w=1.2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1560 0 0 {name=spp4 l=0.13u w=2.4u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1580 1560 1560 1560 {lab=off4}
 C {lab_pin.sym} 1560 1560 0 0 {name=l263 sig_type=std_logic lab=off4}
 N 1620 1530 1620 1510 {lab=outp}
@@ -652,7 +652,7 @@ N 1620 1590 1620 1620 {lab=gp4}
 C {lab_pin.sym} 1620 1620 0 1 {name=l265 sig_type=std_logic lab=gp4}
 N 1620 1560 1710 1560 {lab=vdd}
 C {lab_pin.sym} 1710 1560 0 1 {name=l266 sig_type=std_logic lab=vdd}
-T {diode switch, width follows the
+T {diode switch, w/l follows the
 segment so every diode gate lags alike} 1560 1630 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1560 0 0 {name=sup4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1980 1560 1960 1560 {lab=on4}
@@ -664,7 +664,7 @@ C {lab_pin.sym} 2020 1620 0 1 {name=l269 sig_type=std_logic lab=gp4}
 N 2020 1560 2110 1560 {lab=vdd}
 C {lab_pin.sym} 2110 1560 0 1 {name=l270 sig_type=std_logic lab=vdd}
 T {parks the diode gate at vdd} 1960 1630 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1560 0 0 {name=ln4 l=0.3u w=4.8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1560 0 0 {name=ln4 l=0.25u w=4.16u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2380 1560 2360 1560 {lab=vcp4}
 C {lab_pin.sym} 2360 1560 0 0 {name=l271 sig_type=std_logic lab=vcp4}
 N 2420 1530 2420 1510 {lab=vdd}
@@ -674,7 +674,7 @@ C {lab_pin.sym} 2420 1620 0 1 {name=l273 sig_type=std_logic lab=outn}
 N 2420 1560 2510 1560 {lab=vdd}
 C {lab_pin.sym} 2510 1560 0 1 {name=l274 sig_type=std_logic lab=vdd}
 T {16 load units on vcp4} 2360 1630 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1560 0 0 {name=dn4 l=0.3u w=4.8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1560 0 0 {name=dn4 l=0.25u w=4.16u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2780 1560 2760 1560 {lab=gn4}
 C {lab_pin.sym} 2760 1560 0 0 {name=l275 sig_type=std_logic lab=gn4}
 N 2820 1530 2820 1510 {lab=vdd}
@@ -684,7 +684,7 @@ C {lab_pin.sym} 2820 1620 0 1 {name=l277 sig_type=std_logic lab=outn}
 N 2820 1560 2910 1560 {lab=vdd}
 C {lab_pin.sym} 2910 1560 0 1 {name=l278 sig_type=std_logic lab=vdd}
 T {16 diode load units} 2760 1630 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1560 0 0 {name=snn4 l=0.13u w=1.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1560 0 0 {name=snn4 l=0.13u w=2.4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3180 1560 3160 1560 {lab=on4}
 C {lab_pin.sym} 3160 1560 0 0 {name=l279 sig_type=std_logic lab=on4}
 N 3220 1530 3220 1510 {lab=gn4}
@@ -693,9 +693,9 @@ N 3220 1590 3220 1620 {lab=outn}
 C {lab_pin.sym} 3220 1620 0 1 {name=l281 sig_type=std_logic lab=outn}
 N 3220 1560 3310 1560 {lab=vss}
 C {lab_pin.sym} 3310 1560 0 1 {name=l282 sig_type=std_logic lab=vss}
-T {diode switch, width follows the
+T {diode switch, w/l follows the
 segment so every diode gate lags alike} 3160 1630 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 1560 0 0 {name=spn4 l=0.13u w=1.2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 1560 0 0 {name=spn4 l=0.13u w=2.4u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 3580 1560 3560 1560 {lab=off4}
 C {lab_pin.sym} 3560 1560 0 0 {name=l283 sig_type=std_logic lab=off4}
 N 3620 1530 3620 1510 {lab=outn}
@@ -704,7 +704,7 @@ N 3620 1590 3620 1620 {lab=gn4}
 C {lab_pin.sym} 3620 1620 0 1 {name=l285 sig_type=std_logic lab=gn4}
 N 3620 1560 3710 1560 {lab=vdd}
 C {lab_pin.sym} 3710 1560 0 1 {name=l286 sig_type=std_logic lab=vdd}
-T {diode switch, width follows the
+T {diode switch, w/l follows the
 segment so every diode gate lags alike} 3560 1630 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 1560 0 0 {name=sun4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 3980 1560 3960 1560 {lab=on4}

@@ -40,22 +40,22 @@ sheet.mos('nmos', 'mb3', 4 * pitch_x, y, 'vcasn', 'vcasn', 'vss', 'vss', 0.5, 4,
 
 # input pair
 y = section(1, 'input pair')
-sheet.mos('pmos', 'mp5', 0, y, 'src', 'pbias', 'vdd', 'vdd', 8, 1, 4, '20 uA tail,\ntwice the bias diode')
+sheet.mos('pmos', 'mp5', 0, y, 'src', 'pbias', 'vdd', 'vdd', 16, 1, 8, '40 uA tail,\nfour times the bias diode')
 for i, (name, drain, gate) in enumerate((('mp1', 'fold1', 'vcp'), ('mp2', 'fold2', 'rlow'))):
     sheet.mos('pmos', name, (1 + i) * pitch_x, y, drain, gate, 'src', 'src', 20, 0.5, 4,
-              'wide and 0.5 um long, weak inversion at 10 uA\nwell on src keeps headroom at vcp 0.44 V, ss_cold')
+              'wide and 0.5 um long, weak inversion at 20 uA\nwell on src keeps headroom at vcp 0.44 V, ss_cold')
 
 # folding
 y = section(2, 'folding')
-sheet.mos('nmos', 'mn3', 0, y, 'fold1', 'ibias', 'vss', 'vss', 3, 1, 1, '15 uA sink, 1.5 x ibias diode\n5 uA left in the cascode')
-sheet.mos('nmos', 'mn4', pitch_x, y, 'fold2', 'ibias', 'vss', 'vss', 3, 1, 1, '15 uA sink, 1.5 x ibias diode\n5 uA left in the cascode')
-sheet.mos('nmos', 'mn5', 2 * pitch_x, y, 'vbn', 'vcasn', 'fold1', 'vss', 2, 0.5, 1, 'cascode, 0.5 um\nfor output resistance')
-sheet.mos('nmos', 'mn6', 3 * pitch_x, y, 'mirror', 'vcasn', 'fold2', 'vss', 2, 0.5, 1, 'cascode, 0.5 um\nfor output resistance')
+sheet.mos('nmos', 'mn3', 0, y, 'fold1', 'ibias', 'vss', 'vss', 6, 1, 2, '30 uA sink, 3 x ibias diode\n10 uA left in the cascode')
+sheet.mos('nmos', 'mn4', pitch_x, y, 'fold2', 'ibias', 'vss', 'vss', 6, 1, 2, '30 uA sink, 3 x ibias diode\n10 uA left in the cascode')
+sheet.mos('nmos', 'mn5', 2 * pitch_x, y, 'vbn', 'vcasn', 'fold1', 'vss', 4, 0.5, 2, 'cascode, 0.5 um\nfor output resistance')
+sheet.mos('nmos', 'mn6', 3 * pitch_x, y, 'mirror', 'vcasn', 'fold2', 'vss', 4, 0.5, 2, 'cascode, 0.5 um\nfor output resistance')
 
 # mirror load
 y = section(3, 'mirror load')
-sheet.mos('pmos', 'mp8', 0, y, 'mirror', 'mirror', 'vdd', 'vdd', 2, 1, 1, 'as mp7')
-sheet.mos('pmos', 'mp7', pitch_x, y, 'vbn', 'mirror', 'vdd', 'vdd', 2, 1, 1,
+sheet.mos('pmos', 'mp8', 0, y, 'mirror', 'mirror', 'vdd', 'vdd', 4, 1, 2, 'as mp7')
+sheet.mos('pmos', 'mp7', pitch_x, y, 'vbn', 'mirror', 'vdd', 'vdd', 4, 1, 2,
           'plain mirror, lets vbn rise to about\nvdd - 0.15 V for the tails at ss_cold')
 
 # vbn limiter
@@ -63,18 +63,18 @@ y = section(4, 'vbn limiter')
 sheet.mos('pmos', 'md1', 0, y, 'vlimit', 'vlimit', 'vdd', 'vdd', 0.3, 4, 1, 'three equal diodes, bulk on source\nvlimit 2/3 vdd at any corner, nA')
 sheet.mos('pmos', 'md2', pitch_x, y, 'limit2', 'limit2', 'vlimit', 'vlimit', 0.3, 4, 1, 'as md1')
 sheet.mos('pmos', 'md3', 2 * pitch_x, y, 'vss', 'vss', 'limit2', 'limit2', 0.3, 4, 1, 'as md1')
-sheet.mos('nmos', 'ml1', 3 * pitch_x, y, 'vbn', 'vbn', 'limtail', 'vss', 4, 0.5, 2, 'sinks vbn above vlimit')
-sheet.mos('nmos', 'ml2', 4 * pitch_x, y, 'vdd', 'vlimit', 'limtail', 'vss', 4, 0.5, 2, 'limiter pair, equal to ml1')
-sheet.mos('nmos', 'ml3', 5 * pitch_x, y, 'limtail', 'ibias', 'vss', 'vss', 5, 1, 1,
-          '25 uA, above the largest\namplifier output of 15 uA')
+sheet.mos('nmos', 'ml1', 3 * pitch_x, y, 'vbn', 'vbn', 'limtail', 'vss', 8, 0.5, 4, 'sinks vbn above vlimit')
+sheet.mos('nmos', 'ml2', 4 * pitch_x, y, 'vdd', 'vlimit', 'limtail', 'vss', 8, 0.5, 4, 'limiter pair, equal to ml1')
+sheet.mos('nmos', 'ml3', 5 * pitch_x, y, 'limtail', 'ibias', 'vss', 'vss', 8, 1, 2,
+          '40 uA, above the largest\namplifier output of 30 uA')
 sheet.text(3 * pitch_x - 40, y + 140,
            'vbn is held below vlimit because a vcp far below its range would drive the tails\n'
            'into triode, where the ring can latch in common mode at start-up')
 
 # compensation
 y = section(5, 'compensation')
-cmim('cc', 20, y, 'vbn', 'vss', '75u', '75u',
-     '8.4 pF, dominant pole of the replica loop\nand reservoir for the ring tail gates at enable')
+cmim('cc', 20, y, 'vbn', 'vss', '56u', '56u',
+     '4.7 pF, dominant pole of the replica loop\nand reservoir for the ring tail gates at enable')
 
 sheet.write(os.path.join(HERE, 'replica_amp.sch'))
 symbol(os.path.join(HERE, 'replica_amp.sym'), PORTS)

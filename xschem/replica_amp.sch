@@ -65,7 +65,7 @@ C {lab_pin.sym} 2110 0 0 1 {name=l26 sig_type=std_logic lab=vss}
 T {long and narrow, vcasn about one
 overdrive above the sink gates} 1960 70 0 0 0.25 0.25 {}
 T {input pair} -500 230 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 320 0 0 {name=mp5 l=1u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 320 0 0 {name=mp5 l=1u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -20 320 -40 320 {lab=pbias}
 C {lab_pin.sym} -40 320 0 0 {name=l27 sig_type=std_logic lab=pbias}
 N 20 290 20 270 {lab=vdd}
@@ -74,8 +74,8 @@ N 20 350 20 380 {lab=src}
 C {lab_pin.sym} 20 380 0 1 {name=l29 sig_type=std_logic lab=src}
 N 20 320 110 320 {lab=vdd}
 C {lab_pin.sym} 110 320 0 1 {name=l30 sig_type=std_logic lab=vdd}
-T {20 uA tail,
-twice the bias diode} -40 390 0 0 0.25 0.25 {}
+T {40 uA tail,
+four times the bias diode} -40 390 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 320 0 0 {name=mp1 l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 480 320 460 320 {lab=vcp}
 C {lab_pin.sym} 460 320 0 0 {name=l31 sig_type=std_logic lab=vcp}
@@ -85,7 +85,7 @@ N 520 350 520 380 {lab=fold1}
 C {lab_pin.sym} 520 380 0 1 {name=l33 sig_type=std_logic lab=fold1}
 N 520 320 610 320 {lab=src}
 C {lab_pin.sym} 610 320 0 1 {name=l34 sig_type=std_logic lab=src}
-T {wide and 0.5 um long, weak inversion at 10 uA
+T {wide and 0.5 um long, weak inversion at 20 uA
 well on src keeps headroom at vcp 0.44 V, ss_cold} 460 390 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 320 0 0 {name=mp2 l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 980 320 960 320 {lab=rlow}
@@ -96,10 +96,10 @@ N 1020 350 1020 380 {lab=fold2}
 C {lab_pin.sym} 1020 380 0 1 {name=l37 sig_type=std_logic lab=fold2}
 N 1020 320 1110 320 {lab=src}
 C {lab_pin.sym} 1110 320 0 1 {name=l38 sig_type=std_logic lab=src}
-T {wide and 0.5 um long, weak inversion at 10 uA
+T {wide and 0.5 um long, weak inversion at 20 uA
 well on src keeps headroom at vcp 0.44 V, ss_cold} 960 390 0 0 0.25 0.25 {}
 T {folding} -500 550 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 640 0 0 {name=mn3 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 640 0 0 {name=mn3 l=1u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -20 640 -40 640 {lab=ibias}
 C {lab_pin.sym} -40 640 0 0 {name=l39 sig_type=std_logic lab=ibias}
 N 20 610 20 590 {lab=fold1}
@@ -108,9 +108,9 @@ N 20 670 20 700 {lab=vss}
 C {lab_pin.sym} 20 700 0 1 {name=l41 sig_type=std_logic lab=vss}
 N 20 640 110 640 {lab=vss}
 C {lab_pin.sym} 110 640 0 1 {name=l42 sig_type=std_logic lab=vss}
-T {15 uA sink, 1.5 x ibias diode
-5 uA left in the cascode} -40 710 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 640 0 0 {name=mn4 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {30 uA sink, 3 x ibias diode
+10 uA left in the cascode} -40 710 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 640 0 0 {name=mn4 l=1u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 480 640 460 640 {lab=ibias}
 C {lab_pin.sym} 460 640 0 0 {name=l43 sig_type=std_logic lab=ibias}
 N 520 610 520 590 {lab=fold2}
@@ -119,9 +119,9 @@ N 520 670 520 700 {lab=vss}
 C {lab_pin.sym} 520 700 0 1 {name=l45 sig_type=std_logic lab=vss}
 N 520 640 610 640 {lab=vss}
 C {lab_pin.sym} 610 640 0 1 {name=l46 sig_type=std_logic lab=vss}
-T {15 uA sink, 1.5 x ibias diode
-5 uA left in the cascode} 460 710 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 640 0 0 {name=mn5 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {30 uA sink, 3 x ibias diode
+10 uA left in the cascode} 460 710 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 640 0 0 {name=mn5 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 980 640 960 640 {lab=vcasn}
 C {lab_pin.sym} 960 640 0 0 {name=l47 sig_type=std_logic lab=vcasn}
 N 1020 610 1020 590 {lab=vbn}
@@ -132,7 +132,7 @@ N 1020 640 1110 640 {lab=vss}
 C {lab_pin.sym} 1110 640 0 1 {name=l50 sig_type=std_logic lab=vss}
 T {cascode, 0.5 um
 for output resistance} 960 710 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 640 0 0 {name=mn6 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 640 0 0 {name=mn6 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1480 640 1460 640 {lab=vcasn}
 C {lab_pin.sym} 1460 640 0 0 {name=l51 sig_type=std_logic lab=vcasn}
 N 1520 610 1520 590 {lab=mirror}
@@ -144,7 +144,7 @@ C {lab_pin.sym} 1610 640 0 1 {name=l54 sig_type=std_logic lab=vss}
 T {cascode, 0.5 um
 for output resistance} 1460 710 0 0 0.25 0.25 {}
 T {mirror load} -500 870 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=mp8 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=mp8 l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -20 960 -40 960 {lab=mirror}
 C {lab_pin.sym} -40 960 0 0 {name=l55 sig_type=std_logic lab=mirror}
 N 20 930 20 910 {lab=vdd}
@@ -154,7 +154,7 @@ C {lab_pin.sym} 20 1020 0 1 {name=l57 sig_type=std_logic lab=mirror}
 N 20 960 110 960 {lab=vdd}
 C {lab_pin.sym} 110 960 0 1 {name=l58 sig_type=std_logic lab=vdd}
 T {as mp7} -40 1030 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 960 0 0 {name=mp7 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 960 0 0 {name=mp7 l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 480 960 460 960 {lab=mirror}
 C {lab_pin.sym} 460 960 0 0 {name=l59 sig_type=std_logic lab=mirror}
 N 520 930 520 910 {lab=vdd}
@@ -197,7 +197,7 @@ C {lab_pin.sym} 1020 1340 0 1 {name=l73 sig_type=std_logic lab=vss}
 N 1020 1280 1110 1280 {lab=limit2}
 C {lab_pin.sym} 1110 1280 0 1 {name=l74 sig_type=std_logic lab=limit2}
 T {as md1} 960 1350 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1280 0 0 {name=ml1 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1280 0 0 {name=ml1 l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1480 1280 1460 1280 {lab=vbn}
 C {lab_pin.sym} 1460 1280 0 0 {name=l75 sig_type=std_logic lab=vbn}
 N 1520 1250 1520 1230 {lab=vbn}
@@ -207,7 +207,7 @@ C {lab_pin.sym} 1520 1340 0 1 {name=l77 sig_type=std_logic lab=limtail}
 N 1520 1280 1610 1280 {lab=vss}
 C {lab_pin.sym} 1610 1280 0 1 {name=l78 sig_type=std_logic lab=vss}
 T {sinks vbn above vlimit} 1460 1350 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1280 0 0 {name=ml2 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1280 0 0 {name=ml2 l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1980 1280 1960 1280 {lab=vlimit}
 C {lab_pin.sym} 1960 1280 0 0 {name=l79 sig_type=std_logic lab=vlimit}
 N 2020 1250 2020 1230 {lab=vdd}
@@ -217,7 +217,7 @@ C {lab_pin.sym} 2020 1340 0 1 {name=l81 sig_type=std_logic lab=limtail}
 N 2020 1280 2110 1280 {lab=vss}
 C {lab_pin.sym} 2110 1280 0 1 {name=l82 sig_type=std_logic lab=vss}
 T {limiter pair, equal to ml1} 1960 1350 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 1280 0 0 {name=ml3 l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 1280 0 0 {name=ml3 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2480 1280 2460 1280 {lab=ibias}
 C {lab_pin.sym} 2460 1280 0 0 {name=l83 sig_type=std_logic lab=ibias}
 N 2520 1250 2520 1230 {lab=limtail}
@@ -226,16 +226,16 @@ N 2520 1310 2520 1340 {lab=vss}
 C {lab_pin.sym} 2520 1340 0 1 {name=l85 sig_type=std_logic lab=vss}
 N 2520 1280 2610 1280 {lab=vss}
 C {lab_pin.sym} 2610 1280 0 1 {name=l86 sig_type=std_logic lab=vss}
-T {25 uA, above the largest
-amplifier output of 15 uA} 2460 1350 0 0 0.25 0.25 {}
+T {40 uA, above the largest
+amplifier output of 30 uA} 2460 1350 0 0 0.25 0.25 {}
 T {vbn is held below vlimit because a vcp far below its range would drive the tails
 into triode, where the ring can latch in common mode at start-up} 1460 1420 0 0 0.25 0.25 {}
 T {compensation} -500 1510 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 20 1600 0 0 {name=cc model=cap_cmim w=75u l=75u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 20 1600 0 0 {name=cc model=cap_cmim w=56u l=56u m=1 spiceprefix=X}
 N 20 1570 20 1550 {lab=vbn}
 C {lab_pin.sym} 20 1550 0 1 {name=l87 sig_type=std_logic lab=vbn}
 N 20 1630 20 1650 {lab=vss}
 C {lab_pin.sym} 20 1650 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {8.4 pF, dominant pole of the replica loop
+T {4.7 pF, dominant pole of the replica loop
 and reservoir for the ring tail gates at enable} -20 1670 0 0 0.25 0.25 {}
 T {generated by xschem/replica_amp.py, edit that script and not this file} 0 -120 0 0 0.3 0.3 {}

@@ -18,7 +18,7 @@ Fix
 ---
 
 replica_amp has a limiter: an NMOS pair compares vbn with two thirds of vdd, taken from three equal PMOS diodes,
-and sinks vbn above it with 25 uA, more than the amplifier can source. The needed vbn at the top of the Vc range
+and sinks vbn above it with 40 uA, more than the amplifier can source (30 uA). The needed vbn at the top of the Vc range
 is 0.61 to 0.71 V over the locked corners, and the limit is 0.76 to 0.84 V. With it the ring started within
 2 ns at vcp of 0 V at tt, ss_cold, ss_hot and ff_cold, codes 0 and 31.
 

@@ -1,0 +1,91 @@
+# tauringtrim
+
+tauringtrim is a trimmed, replica-biased differential ring VCO hard macro on IHP SG13G2 for the clock
+multiplier of a 2.5 Gb/s optical-link transceiver. It runs at 1.25 GHz on the regulated VCO domain of 1.14 to
+1.26 V from -40 to 105 C, is built only from sg13_lv devices, and a 5-bit trim code places 1.25 GHz inside its
+control range at every corner. Four delay cells with symmetric loads form the ring. A replica cell and a
+folded-cascode amplifier set the tail bias so that the low level of every cell equals the control node vcp,
+which makes the swing equal to Vc = vdd - vcp and the delay insensitive to the supply.
+
+```
+  vcp ---+-------------------------------+            code[4:0]  en   (vdig domain)
+         |                               |                |       |
+         v                               v           +--------------------+
+  +----------------+   vbn   +------------------+    |     pin_buffer     |
+  |   trim_gates   |<--------|   replica_amp    |<-- ibias (10 uA)        |
+  | vcp_k, tails   |         | folded cascode,  |    +--------------------+
+  +----------------+         | vbn limiter      |         |  on/off, en_on/en_off
+         |                   +------------------+         |
+         v                      ^ rlow                     |
+  +--------------------------------------------------------------------+
+  | ring_core: replica delay_cell (inp = vdd, inn = vcp)                |
+  |            four delay_cells, stage 4 crossed into stage 1           |
+  +--------------------------------------------------------------------+
+         | p4/n4                        | p1/n1 .. p3/n3
+         v                              v
+  +---------------+              +-------------+
+  | output_buffer |--> ck        | buffer_load | x3
+  +---------------+              +-------------+
+```
+
+## Results
+
+Every figure below is from the schematic with the kit's junction areas and estimated wire loads; nothing is
+drawn or extracted yet, and the model is not built. The run that made them is named in the last column.
+
+RESULTS_TABLE
+
+## Blocks
+
+| Block | Form | Contents |
+|---|---|---|
+| delay_cell | xschem (typed out by `xschem/delay_cell.py`) | NMOS pair 13/0.3 um, tail of 21 base units and binary segments of 1.0/0.3 um units, symmetric loads of 0.3/0.3 um units (a diode PMOS and a PMOS on vcp_k), diode-gate switches of 0.15 um a unit, start-up kick devices |
+| replica_amp | xschem (typed out by `xschem/replica_amp.py`) | PMOS-input folded cascode with its pair's n-well on the common source, bias mirror from ibias, vbn limiter at two thirds of vdd, 4.7 pF cap_cmim on vbn |
+| trim_gates | xschem (typed out by `xschem/trim_gates.py`) | transmission gates for vcp_k and the tail nets, enable gating of the ring tails |
+| pin_buffer | xschem (typed out by `xschem/pin_buffer.py`) | inverters from the vdig pins into the vdd domain |
+| output_buffer | xschem | NMOS differential pair with mirror load, inverters, ck held low while disabled |
+| buffer_load | xschem | the output_buffer's input pair with no current, for stages 1 to 3 |
+| ring_core | SPICE (`spice/ring_core.spice`) | four ring cells and the replica cell |
+| tauringtrim | SPICE (`spice/tauringtrim.spice`) | the macro, estimated routing loads and 20 pF of supply decoupling |
+
+## Ports
+
+| Port | Direction | Level | Notes |
+|---|---|---|---|
+| vdd | supply | 1.14 to 1.26 V | regulated VCO domain |
+| vss | supply | 0 V | substrate |
+| vcp | input | vdd - Vc | Vc from 0.70 V to vdd - 0.25 V; from 0 V to vdd the ring keeps running |
+| ibias | input | 10 uA into the macro | replica amplifier bias |
+| en | input | vdig, 1.08 to 1.32 V | high runs the ring; low stops it and keeps the bias loop settled |
+| code[4:0] | input | vdig | trim code, static while running |
+| ck | output | vdd CMOS | low while disabled |
+
+## Sign-off
+
+`signoff` is a required tool: it runs the benches in `signoff/tauringtrim.toml` at the corners of the
+specification and holds every figure to its row. Only a run whose last line is SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with the reason and the best
+figure; that list also names every part not built yet.
+
+## Use
+
+On a fresh machine with the kit under `$PDK_ROOT`:
+
+```
+make sim     # the ring at code 16 and Vc 0.80 V, typical corner
+make test    # pytest, then signoff run on every configuration, then the pending list
+```
+
+`.ci/run` installs what the tests use and calls `make test`. The frequency measurement
+(`tauringtrim/measure.py`) takes many interpolated crossings after settling and raises on a ring that stops,
+so a stopped ring never reads as a low frequency. Jitter is an estimate from .noise of one loaded cell held at
+its crossing, because ngspice has no periodic noise analysis and its devices are silent in a transient run.
+
+## CPU time
+
+CPU_TABLE
+
+## Documents
+
+- `doc/design_review.rst`: the failing cases found in the plan, their fixes and the benches that cover them.
+- `doc/failures/`: one note for each design failure met, with its cause and fix.
