@@ -18,7 +18,7 @@ def level_frequencies(data):
     for start, end in WINDOWS:
         inside = time <= end
         begin = max(start + SETTLE, post.SETTLE)
-        freqs.append(measure.frequency(time[inside], plus[inside], minus[inside], begin, min_periods=3))
+        freqs.append(measure.frequency(time[inside], plus[inside], minus[inside], begin, min_periods=2))
 
     # the ring must also keep running through every step
     marks = measure.crossings(time, plus - minus, 0.0, "rising", hysteresis=0.05)

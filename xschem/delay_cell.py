@@ -11,7 +11,7 @@ PORTS = [('inp', 'in'), ('inn', 'in'), ('outp', 'out'), ('outn', 'out'), ('vdd',
         [(f'tail{k}', 'in') for k in range(5)] + [(f'on{k}', 'in') for k in range(5)] + \
         [(f'off{k}', 'in') for k in range(5)] + [('kickp', 'in'), ('kickn', 'in')]
 
-size = dict(wl=0.26, ll=0.25, n0=20, wt=1.0, lt=0.3, wp=13, lp=0.3, ngp=6, wk=0.5, cw=5e-15, ws=0.15)
+size = dict(wl=0.26, ll=0.25, n0=20, wt=1.5, lt=0.3, wp=13.5, lp=0.3, ngp=7, wk=0.5, cw=5e-15, ws=0.15)
 for arg in sys.argv[1:]:
     key, value = arg.split('=')
     if key not in size:
@@ -31,7 +31,7 @@ sheet.mos('nmos', 'm1', x, y, 'outp', 'inp', 'tail', 'vss', size['wp'], size['lp
 sheet.mos('nmos', 'm2', x + pitch_x, y, 'outn', 'inn', 'tail', 'vss', size['wp'], size['lp'], int(size['ngp']),
           'pair, 0.3 um where the nmos threshold\nis low, tail node stays up at ss_cold')
 sheet.mos('nmos', 'tb', x + 2 * pitch_x, y, 'tail', 'tailb', 'vss', 'vss', wt * n0, lt, n0,
-          'base tail, n0 units of 1.0/0.3,\nsmall vdsat at the crossing')
+          f'base tail, {n0} units of {wt:g}/{lt:g}, small vdsat\nat the crossing and at a 0.25 V low level')
 for i, side in enumerate(('outp', 'outn')):
     s = side[-1]
     sheet.mos('pmos', f'lb{s}', x + (3 + 2 * i) * pitch_x, y, side, 'vcp', 'vdd', 'vdd', wl * n0, ll, n0,

@@ -34,7 +34,7 @@ C {ipin.sym} -400 -250 0 0 {name=p27 lab=off3}
 C {ipin.sym} -400 -225 0 0 {name=p28 lab=off4}
 C {ipin.sym} -400 -200 0 0 {name=p29 lab=kickp}
 C {ipin.sym} -400 -175 0 0 {name=p30 lab=kickn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=m1 l=0.3u w=13u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=m1 l=0.3u w=13.5u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -20 0 -40 0 {lab=inp}
 C {lab_pin.sym} -40 0 0 0 {name=l31 sig_type=std_logic lab=inp}
 N 20 -30 20 -50 {lab=outp}
@@ -45,7 +45,7 @@ N 20 0 110 0 {lab=vss}
 C {lab_pin.sym} 110 0 0 1 {name=l34 sig_type=std_logic lab=vss}
 T {pair, 0.3 um where the nmos threshold
 is low, tail node stays up at ss_cold} -40 70 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=m2 l=0.3u w=13u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=m2 l=0.3u w=13.5u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 380 0 360 0 {lab=inn}
 C {lab_pin.sym} 360 0 0 0 {name=l35 sig_type=std_logic lab=inn}
 N 420 -30 420 -50 {lab=outn}
@@ -56,7 +56,7 @@ N 420 0 510 0 {lab=vss}
 C {lab_pin.sym} 510 0 0 1 {name=l38 sig_type=std_logic lab=vss}
 T {pair, 0.3 um where the nmos threshold
 is low, tail node stays up at ss_cold} 360 70 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=tb l=0.3u w=20u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=tb l=0.3u w=30u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 780 0 760 0 {lab=tailb}
 C {lab_pin.sym} 760 0 0 0 {name=l39 sig_type=std_logic lab=tailb}
 N 820 -30 820 -50 {lab=tail}
@@ -65,8 +65,8 @@ N 820 30 820 60 {lab=vss}
 C {lab_pin.sym} 820 60 0 1 {name=l41 sig_type=std_logic lab=vss}
 N 820 0 910 0 {lab=vss}
 C {lab_pin.sym} 910 0 0 1 {name=l42 sig_type=std_logic lab=vss}
-T {base tail, n0 units of 1.0/0.3,
-small vdsat at the crossing} 760 70 0 0 0.25 0.25 {}
+T {base tail, 20 units of 1.5/0.3, small vdsat
+at the crossing and at a 0.25 V low level} 760 70 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=lbp l=0.25u w=5.2u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1180 0 1160 0 {lab=vcp}
 C {lab_pin.sym} 1160 0 0 0 {name=l43 sig_type=std_logic lab=vcp}
@@ -142,7 +142,7 @@ N 1220 290 1220 310 {lab=vss}
 C {lab_pin.sym} 1220 310 0 1 {name=l70 sig_type=std_logic lab=vss}
 T {estimated wire load} 1180 330 0 0 0.25 0.25 {}
 T {segment 0} -300 440 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=t0 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=t0 l=0.3u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -20 520 -40 520 {lab=tail0}
 C {lab_pin.sym} -40 520 0 0 {name=l71 sig_type=std_logic lab=tail0}
 N 20 490 20 470 {lab=tail}
@@ -257,7 +257,7 @@ N 4020 520 4110 520 {lab=vdd}
 C {lab_pin.sym} 4110 520 0 1 {name=l114 sig_type=std_logic lab=vdd}
 T {parks the diode gate at vdd} 3960 590 0 0 0.25 0.25 {}
 T {segment 1} -300 700 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=t1 l=0.3u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=t1 l=0.3u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -20 780 -40 780 {lab=tail1}
 C {lab_pin.sym} -40 780 0 0 {name=l115 sig_type=std_logic lab=tail1}
 N 20 750 20 730 {lab=tail}
@@ -372,7 +372,7 @@ N 4020 780 4110 780 {lab=vdd}
 C {lab_pin.sym} 4110 780 0 1 {name=l158 sig_type=std_logic lab=vdd}
 T {parks the diode gate at vdd} 3960 850 0 0 0.25 0.25 {}
 T {segment 2} -300 960 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=t2 l=0.3u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=t2 l=0.3u w=6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -20 1040 -40 1040 {lab=tail2}
 C {lab_pin.sym} -40 1040 0 0 {name=l159 sig_type=std_logic lab=tail2}
 N 20 1010 20 990 {lab=tail}
@@ -487,7 +487,7 @@ N 4020 1040 4110 1040 {lab=vdd}
 C {lab_pin.sym} 4110 1040 0 1 {name=l202 sig_type=std_logic lab=vdd}
 T {parks the diode gate at vdd} 3960 1110 0 0 0.25 0.25 {}
 T {segment 3} -300 1220 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=t3 l=0.3u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=t3 l=0.3u w=12u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -20 1300 -40 1300 {lab=tail3}
 C {lab_pin.sym} -40 1300 0 0 {name=l203 sig_type=std_logic lab=tail3}
 N 20 1270 20 1250 {lab=tail}
@@ -602,7 +602,7 @@ N 4020 1300 4110 1300 {lab=vdd}
 C {lab_pin.sym} 4110 1300 0 1 {name=l246 sig_type=std_logic lab=vdd}
 T {parks the diode gate at vdd} 3960 1370 0 0 0.25 0.25 {}
 T {segment 4} -300 1480 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1560 0 0 {name=t4 l=0.3u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1560 0 0 {name=t4 l=0.3u w=24u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -20 1560 -40 1560 {lab=tail4}
 C {lab_pin.sym} -40 1560 0 0 {name=l247 sig_type=std_logic lab=tail4}
 N 20 1530 20 1510 {lab=tail}

@@ -60,9 +60,12 @@ sheet.mos('pmos', 'mp7', pitch_x, y, 'vbn', 'mirror', 'vdd', 'vdd', 4, 1, 2,
 
 # vbn limiter
 y = section(4, 'vbn limiter')
-sheet.mos('pmos', 'md1', 0, y, 'vlimit', 'vlimit', 'vdd', 'vdd', 0.3, 4, 1, 'three equal diodes, bulk on source\nvlimit 2/3 vdd at any corner, nA')
-sheet.mos('pmos', 'md2', pitch_x, y, 'limit2', 'limit2', 'vlimit', 'vlimit', 0.3, 4, 1, 'as md1')
-sheet.mos('pmos', 'md3', 2 * pitch_x, y, 'vss', 'vss', 'limit2', 'limit2', 0.3, 4, 1, 'as md1')
+sheet.mos('pmos', 'md1', 0, y, 'limit1', 'limit1', 'vdd', 'vdd', 0.3, 4, 1, 'seven equal diodes, bulk on source\nvlimit 5/7 vdd at any corner, nA')
+sheet.mos('pmos', 'md2', pitch_x, y, 'vlimit', 'vlimit', 'limit1', 'limit1', 0.3, 4, 1, 'as md1')
+for i in range(3, 8):
+    upper = 'vlimit' if i == 3 else f'limit{i - 1}'
+    lower = 'vss' if i == 7 else f'limit{i}'
+    sheet.mos('pmos', f'md{i}', (i - 3) * pitch_x, y + pitch_y, lower, lower, upper, upper, 0.3, 4, 1, 'as md1')
 sheet.mos('nmos', 'ml1', 3 * pitch_x, y, 'vbn', 'vbn', 'limtail', 'vss', 8, 0.5, 4, 'sinks vbn above vlimit')
 sheet.mos('nmos', 'ml2', 4 * pitch_x, y, 'vdd', 'vlimit', 'limtail', 'vss', 8, 0.5, 4, 'limiter pair, equal to ml1')
 sheet.mos('nmos', 'ml3', 5 * pitch_x, y, 'limtail', 'ibias', 'vss', 'vss', 8, 1, 2,
@@ -72,7 +75,7 @@ sheet.text(3 * pitch_x - 40, y + 140,
            'into triode, where the ring can latch in common mode at start-up')
 
 # compensation
-y = section(5, 'compensation')
+y = section(6, 'compensation')
 cmim('cc', 20, y, 'vbn', 'vss', '56u', '56u',
      '4.7 pF, dominant pole of the replica loop\nand reservoir for the ring tail gates at enable')
 

@@ -167,75 +167,115 @@ T {plain mirror, lets vbn rise to about
 vdd - 0.15 V for the tails at ss_cold} 460 1030 0 0 0.25 0.25 {}
 T {vbn limiter} -500 1190 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1280 0 0 {name=md1 l=4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N -20 1280 -40 1280 {lab=vlimit}
-C {lab_pin.sym} -40 1280 0 0 {name=l63 sig_type=std_logic lab=vlimit}
+N -20 1280 -40 1280 {lab=limit1}
+C {lab_pin.sym} -40 1280 0 0 {name=l63 sig_type=std_logic lab=limit1}
 N 20 1250 20 1230 {lab=vdd}
 C {lab_pin.sym} 20 1230 0 1 {name=l64 sig_type=std_logic lab=vdd}
-N 20 1310 20 1340 {lab=vlimit}
-C {lab_pin.sym} 20 1340 0 1 {name=l65 sig_type=std_logic lab=vlimit}
+N 20 1310 20 1340 {lab=limit1}
+C {lab_pin.sym} 20 1340 0 1 {name=l65 sig_type=std_logic lab=limit1}
 N 20 1280 110 1280 {lab=vdd}
 C {lab_pin.sym} 110 1280 0 1 {name=l66 sig_type=std_logic lab=vdd}
-T {three equal diodes, bulk on source
-vlimit 2/3 vdd at any corner, nA} -40 1350 0 0 0.25 0.25 {}
+T {seven equal diodes, bulk on source
+vlimit 5/7 vdd at any corner, nA} -40 1350 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 1280 0 0 {name=md2 l=4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 480 1280 460 1280 {lab=limit2}
-C {lab_pin.sym} 460 1280 0 0 {name=l67 sig_type=std_logic lab=limit2}
-N 520 1250 520 1230 {lab=vlimit}
-C {lab_pin.sym} 520 1230 0 1 {name=l68 sig_type=std_logic lab=vlimit}
-N 520 1310 520 1340 {lab=limit2}
-C {lab_pin.sym} 520 1340 0 1 {name=l69 sig_type=std_logic lab=limit2}
-N 520 1280 610 1280 {lab=vlimit}
-C {lab_pin.sym} 610 1280 0 1 {name=l70 sig_type=std_logic lab=vlimit}
+N 480 1280 460 1280 {lab=vlimit}
+C {lab_pin.sym} 460 1280 0 0 {name=l67 sig_type=std_logic lab=vlimit}
+N 520 1250 520 1230 {lab=limit1}
+C {lab_pin.sym} 520 1230 0 1 {name=l68 sig_type=std_logic lab=limit1}
+N 520 1310 520 1340 {lab=vlimit}
+C {lab_pin.sym} 520 1340 0 1 {name=l69 sig_type=std_logic lab=vlimit}
+N 520 1280 610 1280 {lab=limit1}
+C {lab_pin.sym} 610 1280 0 1 {name=l70 sig_type=std_logic lab=limit1}
 T {as md1} 460 1350 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1280 0 0 {name=md3 l=4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 980 1280 960 1280 {lab=vss}
-C {lab_pin.sym} 960 1280 0 0 {name=l71 sig_type=std_logic lab=vss}
-N 1020 1250 1020 1230 {lab=limit2}
-C {lab_pin.sym} 1020 1230 0 1 {name=l72 sig_type=std_logic lab=limit2}
-N 1020 1310 1020 1340 {lab=vss}
-C {lab_pin.sym} 1020 1340 0 1 {name=l73 sig_type=std_logic lab=vss}
-N 1020 1280 1110 1280 {lab=limit2}
-C {lab_pin.sym} 1110 1280 0 1 {name=l74 sig_type=std_logic lab=limit2}
-T {as md1} 960 1350 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=md3 l=4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -20 1600 -40 1600 {lab=limit3}
+C {lab_pin.sym} -40 1600 0 0 {name=l71 sig_type=std_logic lab=limit3}
+N 20 1570 20 1550 {lab=vlimit}
+C {lab_pin.sym} 20 1550 0 1 {name=l72 sig_type=std_logic lab=vlimit}
+N 20 1630 20 1660 {lab=limit3}
+C {lab_pin.sym} 20 1660 0 1 {name=l73 sig_type=std_logic lab=limit3}
+N 20 1600 110 1600 {lab=vlimit}
+C {lab_pin.sym} 110 1600 0 1 {name=l74 sig_type=std_logic lab=vlimit}
+T {as md1} -40 1670 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 1600 0 0 {name=md4 l=4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 480 1600 460 1600 {lab=limit4}
+C {lab_pin.sym} 460 1600 0 0 {name=l75 sig_type=std_logic lab=limit4}
+N 520 1570 520 1550 {lab=limit3}
+C {lab_pin.sym} 520 1550 0 1 {name=l76 sig_type=std_logic lab=limit3}
+N 520 1630 520 1660 {lab=limit4}
+C {lab_pin.sym} 520 1660 0 1 {name=l77 sig_type=std_logic lab=limit4}
+N 520 1600 610 1600 {lab=limit3}
+C {lab_pin.sym} 610 1600 0 1 {name=l78 sig_type=std_logic lab=limit3}
+T {as md1} 460 1670 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1600 0 0 {name=md5 l=4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 980 1600 960 1600 {lab=limit5}
+C {lab_pin.sym} 960 1600 0 0 {name=l79 sig_type=std_logic lab=limit5}
+N 1020 1570 1020 1550 {lab=limit4}
+C {lab_pin.sym} 1020 1550 0 1 {name=l80 sig_type=std_logic lab=limit4}
+N 1020 1630 1020 1660 {lab=limit5}
+C {lab_pin.sym} 1020 1660 0 1 {name=l81 sig_type=std_logic lab=limit5}
+N 1020 1600 1110 1600 {lab=limit4}
+C {lab_pin.sym} 1110 1600 0 1 {name=l82 sig_type=std_logic lab=limit4}
+T {as md1} 960 1670 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1600 0 0 {name=md6 l=4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1480 1600 1460 1600 {lab=limit6}
+C {lab_pin.sym} 1460 1600 0 0 {name=l83 sig_type=std_logic lab=limit6}
+N 1520 1570 1520 1550 {lab=limit5}
+C {lab_pin.sym} 1520 1550 0 1 {name=l84 sig_type=std_logic lab=limit5}
+N 1520 1630 1520 1660 {lab=limit6}
+C {lab_pin.sym} 1520 1660 0 1 {name=l85 sig_type=std_logic lab=limit6}
+N 1520 1600 1610 1600 {lab=limit5}
+C {lab_pin.sym} 1610 1600 0 1 {name=l86 sig_type=std_logic lab=limit5}
+T {as md1} 1460 1670 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1600 0 0 {name=md7 l=4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1980 1600 1960 1600 {lab=vss}
+C {lab_pin.sym} 1960 1600 0 0 {name=l87 sig_type=std_logic lab=vss}
+N 2020 1570 2020 1550 {lab=limit6}
+C {lab_pin.sym} 2020 1550 0 1 {name=l88 sig_type=std_logic lab=limit6}
+N 2020 1630 2020 1660 {lab=vss}
+C {lab_pin.sym} 2020 1660 0 1 {name=l89 sig_type=std_logic lab=vss}
+N 2020 1600 2110 1600 {lab=limit6}
+C {lab_pin.sym} 2110 1600 0 1 {name=l90 sig_type=std_logic lab=limit6}
+T {as md1} 1960 1670 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1280 0 0 {name=ml1 l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1480 1280 1460 1280 {lab=vbn}
-C {lab_pin.sym} 1460 1280 0 0 {name=l75 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1460 1280 0 0 {name=l91 sig_type=std_logic lab=vbn}
 N 1520 1250 1520 1230 {lab=vbn}
-C {lab_pin.sym} 1520 1230 0 1 {name=l76 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1520 1230 0 1 {name=l92 sig_type=std_logic lab=vbn}
 N 1520 1310 1520 1340 {lab=limtail}
-C {lab_pin.sym} 1520 1340 0 1 {name=l77 sig_type=std_logic lab=limtail}
+C {lab_pin.sym} 1520 1340 0 1 {name=l93 sig_type=std_logic lab=limtail}
 N 1520 1280 1610 1280 {lab=vss}
-C {lab_pin.sym} 1610 1280 0 1 {name=l78 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1610 1280 0 1 {name=l94 sig_type=std_logic lab=vss}
 T {sinks vbn above vlimit} 1460 1350 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1280 0 0 {name=ml2 l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1980 1280 1960 1280 {lab=vlimit}
-C {lab_pin.sym} 1960 1280 0 0 {name=l79 sig_type=std_logic lab=vlimit}
+C {lab_pin.sym} 1960 1280 0 0 {name=l95 sig_type=std_logic lab=vlimit}
 N 2020 1250 2020 1230 {lab=vdd}
-C {lab_pin.sym} 2020 1230 0 1 {name=l80 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2020 1230 0 1 {name=l96 sig_type=std_logic lab=vdd}
 N 2020 1310 2020 1340 {lab=limtail}
-C {lab_pin.sym} 2020 1340 0 1 {name=l81 sig_type=std_logic lab=limtail}
+C {lab_pin.sym} 2020 1340 0 1 {name=l97 sig_type=std_logic lab=limtail}
 N 2020 1280 2110 1280 {lab=vss}
-C {lab_pin.sym} 2110 1280 0 1 {name=l82 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2110 1280 0 1 {name=l98 sig_type=std_logic lab=vss}
 T {limiter pair, equal to ml1} 1960 1350 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 1280 0 0 {name=ml3 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2480 1280 2460 1280 {lab=ibias}
-C {lab_pin.sym} 2460 1280 0 0 {name=l83 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 2460 1280 0 0 {name=l99 sig_type=std_logic lab=ibias}
 N 2520 1250 2520 1230 {lab=limtail}
-C {lab_pin.sym} 2520 1230 0 1 {name=l84 sig_type=std_logic lab=limtail}
+C {lab_pin.sym} 2520 1230 0 1 {name=l100 sig_type=std_logic lab=limtail}
 N 2520 1310 2520 1340 {lab=vss}
-C {lab_pin.sym} 2520 1340 0 1 {name=l85 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2520 1340 0 1 {name=l101 sig_type=std_logic lab=vss}
 N 2520 1280 2610 1280 {lab=vss}
-C {lab_pin.sym} 2610 1280 0 1 {name=l86 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2610 1280 0 1 {name=l102 sig_type=std_logic lab=vss}
 T {40 uA, above the largest
 amplifier output of 30 uA} 2460 1350 0 0 0.25 0.25 {}
 T {vbn is held below vlimit because a vcp far below its range would drive the tails
 into triode, where the ring can latch in common mode at start-up} 1460 1420 0 0 0.25 0.25 {}
-T {compensation} -500 1510 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 20 1600 0 0 {name=cc model=cap_cmim w=56u l=56u m=1 spiceprefix=X}
-N 20 1570 20 1550 {lab=vbn}
-C {lab_pin.sym} 20 1550 0 1 {name=l87 sig_type=std_logic lab=vbn}
-N 20 1630 20 1650 {lab=vss}
-C {lab_pin.sym} 20 1650 0 1 {name=l88 sig_type=std_logic lab=vss}
+T {compensation} -500 1830 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cmim.sym} 20 1920 0 0 {name=cc model=cap_cmim w=56u l=56u m=1 spiceprefix=X}
+N 20 1890 20 1870 {lab=vbn}
+C {lab_pin.sym} 20 1870 0 1 {name=l103 sig_type=std_logic lab=vbn}
+N 20 1950 20 1970 {lab=vss}
+C {lab_pin.sym} 20 1970 0 1 {name=l104 sig_type=std_logic lab=vss}
 T {4.7 pF, dominant pole of the replica loop
-and reservoir for the ring tail gates at enable} -20 1670 0 0 0.25 0.25 {}
+and reservoir for the ring tail gates at enable} -20 1990 0 0 0.25 0.25 {}
 T {generated by xschem/replica_amp.py, edit that script and not this file} 0 -120 0 0 0.3 0.3 {}
