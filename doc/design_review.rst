@@ -19,15 +19,17 @@ was checked by simulation before the circuits were frozen. Each row names the be
      - Load current at Vsg 0.80 V spans 2.6 over the corners at L 0.13 um. A linear 5-bit trim reaches at
        most 2.24 with a 4% first step, so code 31 misses 1.25 GHz at the slow corners.
      - high
-     - Load units are 0.3 um long. The span of one unit and of the whole ring was measured at every corner
-       and the base count of 20 units was chosen from those runs (see Trim range and span).
+     - Load units are 0.26 um wide and 0.25 um long. The span of one unit and of the whole ring was measured
+       at every corner, and the base count of 20 units was chosen from those runs (see the characterisation
+       record).
      - ``load_unit`` bench at every corner; ``trim`` bench (range and code of the largest step)
    * - DR2
      - An unfolded PMOS-input amplifier cannot raise vbn above vcp + Vsg, about 0.6 V, which the tails
        need at ss_cold with a 0.25 V low level.
      - high
      - Folded-cascode amplifier with an uncascoded PMOS mirror, so vbn can reach about vdd - 0.15 V. No
-       switch in series with any tail.
+       switch in series with any tail. The tail units are 1.5 um wide, because with 1.0 um the replica's loop
+       gain fell below 0 dB at ff_cold, code 31 and Vc = vdd - 0.25 V (see the note on the NMOS stack).
      - ``replica`` and ``loop`` benches at Vc = vdd - 0.25 V, codes 0 and 31, vbn printed
    * - DR3
      - At the ring crossing the tail node of a ring cell falls below the tail's saturation voltage while the
@@ -77,7 +79,7 @@ was checked by simulation before the circuits were frozen. Each row names the be
      - Every switched-on diode gate loads the output node, so frequency follows N / (1 + N c/Cf) and the
        range falls well under what the span needs.
      - high
-     - Units are kept small (0.3 um by 0.3 um), and the pair's gate capacitance makes up most of the fixed
+     - Units are kept small (0.26 um by 0.25 um), and the pair's gate capacitance makes up most of the fixed
        node capacitance. The diode-gate switches are sized per unit, so every segment loads its node alike
        (see the note on the trim step). The range, first step and needed range are recorded from the ring
        at every corner.
@@ -99,7 +101,7 @@ was checked by simulation before the circuits were frozen. Each row names the be
      - A PLL holds vcp at 0 V while en is low. When en rises the tails are driven hard, the cells pass
        common mode, and four stages latch alternately high and low.
      - high
-     - Found in simulation at tt with vcp at 0 V and code 31. replica_amp limits vbn to two thirds of vdd,
-       above the 0.61 to 0.71 V that the top of the Vc range needs and below the level where the latch sets
-       in. See the note on the common-mode latch.
+     - Found in simulation at tt with vcp at 0 V and code 31. replica_amp limits vbn to five sevenths of
+       vdd, above what the top of the Vc range needs and below the level where the latch sets in. See the
+       note on the common-mode latch.
      - ``startup`` bench at vcp 0 V and 0.25 V, codes 0 and 31

@@ -17,10 +17,11 @@ start-up fault and not a loss of gain.
 Fix
 ---
 
-replica_amp has a limiter: an NMOS pair compares vbn with two thirds of vdd, taken from three equal PMOS diodes,
-and sinks vbn above it with 40 uA, more than the amplifier can source (30 uA). The needed vbn at the top of the Vc range
-is 0.61 to 0.71 V over the locked corners, and the limit is 0.76 to 0.84 V. With it the ring started within
-2 ns at vcp of 0 V at tt, ss_cold, ss_hot and ff_cold, codes 0 and 31.
+replica_amp has a limiter: an NMOS pair compares vbn with a fixed share of vdd, taken from equal PMOS diodes,
+and sinks vbn above it with 40 uA, more than the amplifier can source (30 uA). At two thirds of vdd (0.76 to
+0.84 V) the ring started within 3 ns at vcp of 0 V at tt, ss_cold, ss_hot and ff_cold, codes 0 and 31, but the
+limiter's soft turn-on cut the replica's loop gain at ff_cold, code 31 and Vc = vdd - 0.25 V. The limit is now
+five sevenths of vdd (0.81 to 0.90 V), which the ``startup`` and ``loop`` benches check at every corner.
 
 Two other fixes were tried and dropped. A PMOS clamp from vbn to vss with its gate on a divided reference
 leaked enough at 105 C to add 75 mV of replica error at the top of the Vc range. Slowing the ring's tail gate

@@ -17,8 +17,8 @@ with lower temperature and supply.
 Fix
 ---
 
-The pair is 0.3 um long (16 um, 8 fingers), where the NMOS threshold is lower than at 0.13 um, and the tail unit
-is 1.0 um by 0.3 um. The tt to ss_cold ratio at code 16 fell to 1.30, close to the load unit's own spread, and
+The pair is 0.3 um long (16 um, 8 fingers, later 13.5 um), where the NMOS threshold is lower than at 0.13 um,
+and the tail unit is 0.3 um long (1.0 um wide, later 1.5 um). The tt to ss_cold ratio at code 16 fell to 1.30, close to the load unit's own spread, and
 code 31 at ss_cold now lies above tt's code 16.
 
 The figures above come from ring-only runs with an ideal replica loop, made while sizing and not kept in the

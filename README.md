@@ -39,8 +39,8 @@ RESULTS_TABLE
 
 | Block | Form | Contents |
 |---|---|---|
-| delay_cell | xschem (typed out by `xschem/delay_cell.py`) | NMOS pair 13/0.3 um, tail of 21 base units and binary segments of 1.0/0.3 um units, symmetric loads of 0.3/0.3 um units (a diode PMOS and a PMOS on vcp_k), diode-gate switches of 0.15 um a unit, start-up kick devices |
-| replica_amp | xschem (typed out by `xschem/replica_amp.py`) | PMOS-input folded cascode with its pair's n-well on the common source, bias mirror from ibias, vbn limiter at two thirds of vdd, 4.7 pF cap_cmim on vbn |
+| delay_cell | xschem (typed out by `xschem/delay_cell.py`) | NMOS pair 13.5/0.3 um, tail of 20 base units and binary segments of 1.5/0.3 um units, symmetric loads of 0.26/0.25 um units (a diode PMOS and a PMOS on vcp_k), diode-gate switches of 0.15 um a unit, start-up kick devices |
+| replica_amp | xschem (typed out by `xschem/replica_amp.py`) | PMOS-input folded cascode with its pair's n-well on the common source, bias mirror from ibias, vbn limiter at five sevenths of vdd, 4.7 pF cap_cmim on vbn |
 | trim_gates | xschem (typed out by `xschem/trim_gates.py`) | transmission gates for vcp_k and the tail nets, enable gating of the ring tails |
 | pin_buffer | xschem (typed out by `xschem/pin_buffer.py`) | inverters from the vdig pins into the vdd domain |
 | output_buffer | xschem | NMOS differential pair with mirror load, inverters, ck held low while disabled |
