@@ -66,6 +66,6 @@ CPU time
 --------
 
 One ``osc`` run (10 ns of the whole macro) took about 28 s of CPU on this machine, measured on an earlier cut of
-the cell with the same bench settings. The whole CI check took
-1832 s of wall time and 12028 s of CPU on 8 cores (commit 0e6c414, whose benches equal those of 885a9ff); the
-mismatch bench is the largest share, at 60 samples of four runs each.
+the cell with the same bench settings. The whole CI check of commit 885a9ff took
+2140 s of wall time and 13409 s of CPU on 8 cores; the mismatch bench is the largest share, at 60 samples of
+four runs each.

@@ -104,8 +104,8 @@ its crossing, because ngspice has no periodic noise analysis and its devices are
 
 ## CPU time
 
-One frequency run of the macro (10 ns) takes about 28 s of CPU. The whole CI check took 30.5 minutes of wall
-time and 3.3 CPU-hours on 8 cores; the mismatch bench, with 60 samples of four runs, is the largest share.
+One frequency run of the macro (10 ns) takes about 28 s of CPU. The whole CI check took 35.7 minutes of wall
+time and 3.7 CPU-hours on 8 cores; the mismatch bench, with 60 samples of four runs, is the largest share.
 
 ## Documents
 
