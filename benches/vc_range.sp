@@ -1,11 +1,14 @@
 tauringtrim vc range: vcp ramped from vdd - 0.70 v to 0 v and back, codes 0 and 31
 .include fixture.spice
-.param code=0 top={vdd-0.7}
+.param code=0 top={vdd-0.7} hold=6n slew=10meg ramp={top/2/slew}
 
-* vcp ramps at about 8 mV/ns and holds 12 ns at each level
-vctl vctl 0 pwl(0
-+ {top} 12n {top} 32n {top*2/3} 44n {top*2/3} 64n {top/3} 76n {top/3} 96n 0 108n 0 128n {top/3} 140n {top/3}
-+ 160n {top*2/3} 172n {top*2/3} 192n {top} 204n {top})
+* the first hold is longer, because the ring starts from its .ic
+.param first={hold+4n}
+
+* ramps of 10 mV/ns, the fast end of what a charge pump gives vcp while the loop acquires
+vctl vctl 0 pwl(0 {top} {first} {top} {first+ramp} {top/2} {first+hold+ramp} {top/2} {first+hold+2*ramp} 0
++ {first+2*hold+2*ramp} 0 {first+2*hold+3*ramp} {top/2} {first+3*hold+3*ramp} {top/2} {first+3*hold+4*ramp} {top}
++ {first+4*hold+4*ramp} {top})
 ven enx 0 {vdig}
 .ic v(xdut.p1)={vdd-0.2} v(xdut.n1)={vdd-0.5}
 
@@ -14,12 +17,12 @@ set num_threads=1
 option method=gear reltol=1e-3
 set wr_singlescale
 set wr_vecnames
-save v(xdut.p4) v(xdut.n4) v(vcp)
-tran 10p 204n 0 10p
-wrdata range_code0.txt v(xdut.p4) v(xdut.n4) v(vcp)
+save v(xdut.p4) v(xdut.n4) v(vctl)
+tran 10p 148n 0 10p
+wrdata range_code0.txt v(xdut.p4) v(xdut.n4) v(vctl)
 alterparam code=31
 reset
-tran 10p 204n 0 10p
-wrdata range_code31.txt v(xdut.p4) v(xdut.n4) v(vcp)
+tran 10p 148n 0 10p
+wrdata range_code31.txt v(xdut.p4) v(xdut.n4) v(vctl)
 .endc
 .end

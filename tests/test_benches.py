@@ -121,23 +121,45 @@ def test_period_average_of_supply_current():
     assert trim.period_average(columns, "i(vsup)") == pytest.approx(-3e-3, rel=1e-4)
 
 
+# holds of 6 ns joined by 10 ns ramps, vcp from 0.5 V down to 0 V and back
+HOLDS = [(16e-9 * k, 16e-9 * k + 6e-9) for k in range(5)]
+LEVELS = [0.5, 0.25, 0.0, 0.25, 0.5]
+
+
 def ring_steps(freqs, stop_at=None):
-    time = np.arange(0, vc_range.WINDOWS[-1][1], 2e-12)
-    knots = [edge for window in vc_range.WINDOWS for edge in window]
+    time = np.arange(0, HOLDS[-1][1], 2e-12)
+    knots = [edge for window in HOLDS for edge in window]
     rate = np.interp(time, knots, np.repeat(freqs, 2))
     phase = 2 * math.pi * np.concatenate([[0], np.cumsum(rate[1:] * np.diff(time))])
     amplitude = np.where(time < stop_at, 0.3, 0.0) if stop_at else 0.3
-    return {"time": time, "v(xdut.p4)": 0.8 + amplitude * np.sin(phase), "v(xdut.n4)": 0.8 - amplitude * np.sin(phase)}
+    return {"time": time, "v(xdut.p4)": 0.8 + amplitude * np.sin(phase), "v(xdut.n4)": 0.8 - amplitude * np.sin(phase),
+            "v(vctl)": np.interp(time, knots, np.repeat(LEVELS, 2))}
 
 
 def test_level_frequencies_follow_steps():
-    freqs = [1.0e9, 1.2e9, 1.4e9, 1.5e9, 1.4e9, 1.2e9, 1.0e9]
-    assert vc_range.level_frequencies(ring_steps(freqs)) == pytest.approx(freqs, rel=2e-3)
+    freqs = [1.0e9, 1.3e9, 1.5e9, 1.3e9, 1.0e9]
+    found, levels = vc_range.level_frequencies(ring_steps(freqs))
+    assert found == pytest.approx(freqs, rel=2e-3)
+    assert levels == pytest.approx(LEVELS, abs=1e-9)
 
 
 def test_level_frequencies_catch_a_stop():
     with pytest.raises(MeasureError):
-        vc_range.level_frequencies(ring_steps([1.0e9] * 7, stop_at=40e-9))
+        vc_range.level_frequencies(ring_steps([1.0e9] * 5, stop_at=40e-9))
+
+
+def test_holds_need_three_levels():
+    time = np.linspace(0, 20e-9, 2001)
+    with pytest.raises(MeasureError, match="hold levels"):
+        vc_range.holds(time, 0.5 - 0.02e9 * time)
+
+
+def test_steps_signed_by_control_direction():
+    levels = np.array(LEVELS)
+    rising_vc = vc_range.monotonic_steps(np.array([1.0, 1.3, 1.5, 1.3, 1.0]), levels)
+    assert rising_vc == pytest.approx([30, 100 * (1.5 / 1.3 - 1), -100 * (1.3 / 1.5 - 1), -100 * (1 / 1.3 - 1)])
+    falling = vc_range.monotonic_steps(np.array([1.3, 1.0, 1.5, 1.3, 1.0]), levels)
+    assert falling.min() == pytest.approx(100 * (1.0 / 1.3 - 1))
 
 
 # post scripts as signoff runs them

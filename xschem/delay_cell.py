@@ -11,7 +11,7 @@ PORTS = [('inp', 'in'), ('inn', 'in'), ('outp', 'out'), ('outn', 'out'), ('vdd',
         [(f'tail{k}', 'in') for k in range(5)] + [(f'on{k}', 'in') for k in range(5)] + \
         [(f'off{k}', 'in') for k in range(5)] + [('kickp', 'in'), ('kickn', 'in')]
 
-size = dict(wl=0.26, ll=0.25, n0=20, wt=1.5, lt=0.3, wp=13.5, lp=0.3, ngp=7, wk=0.5, cw=5e-15, ws=0.15)
+size = dict(wl=0.25, ll=0.25, n0=20, wt=1.75, lt=0.3, wp=16, lp=0.25, ngp=8, wk=0.5, cw=5e-15, ws=0.15)
 for arg in sys.argv[1:]:
     key, value = arg.split('=')
     if key not in size:
@@ -27,9 +27,9 @@ pitch_x, pitch_y = 400, 260
 # pair, base tail and base loads
 x, y = 0, 0
 sheet.mos('nmos', 'm1', x, y, 'outp', 'inp', 'tail', 'vss', size['wp'], size['lp'], int(size['ngp']),
-          'pair, 0.3 um where the nmos threshold\nis low, tail node stays up at ss_cold')
+          'pair, 0.25 um: low threshold at the crossing,\nand triode drop under 0.2 V at ff_hot, code 31')
 sheet.mos('nmos', 'm2', x + pitch_x, y, 'outn', 'inn', 'tail', 'vss', size['wp'], size['lp'], int(size['ngp']),
-          'pair, 0.3 um where the nmos threshold\nis low, tail node stays up at ss_cold')
+          'pair, 0.25 um: low threshold at the crossing,\nand triode drop under 0.2 V at ff_hot, code 31')
 sheet.mos('nmos', 'tb', x + 2 * pitch_x, y, 'tail', 'tailb', 'vss', 'vss', wt * n0, lt, n0,
           f'base tail, {n0} units of {wt:g}/{lt:g}, small vdsat\nat the crossing and at a 0.25 V low level')
 for i, side in enumerate(('outp', 'outn')):
