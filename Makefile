@@ -8,6 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: xschem
 
 include mk/xschem.mk
+include mk/rules.mk
 
 sim: all
 	signoff sim signoff/tauringtrim.toml osc --corner tt
