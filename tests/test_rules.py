@@ -146,7 +146,7 @@ def test_wide_space_under_limit_fails(tmp_path, rule):
 
 
 @pytest.mark.parametrize("rule", wide_space.RULES, ids=lambda rule: rule.name)
-def test_wide_space_at_limit_passes(tmp_path, rule):
+def test_wide_space_just_inside_limit_passes(tmp_path, rule):
     result, figures = run_rule("wide_space", pair_layout(tmp_path / "apart.gds", rule, rule.space + 0.01))
     assert result.returncode == 0, result.stderr
     assert figures[margin_name(rule)] == pytest.approx(0.01, abs=0.0005)
@@ -178,29 +178,19 @@ def test_wide_space_counts_a_notch(tmp_path):
     assert figures["wide_space_violations"] == 1
 
 
-# a few hundred transistors
-
-def test_synthetic_core_passes(tmp_path):
-    gds = synthetic_core(tmp_path / "ring_core.gds")
-    result, figures = run_rule("lu_b", gds)
-    assert result.returncode == 0, result.stderr
-    assert figures["lu_b_max_distance_um"] == pytest.approx(3.4, abs=0.002)
-    result, figures = run_rule("wide_space", gds)
-    assert result.returncode == 0, result.stderr
-    assert figures["wide_space_margin_um"] == pytest.approx(0.03, abs=0.0005)
-    assert figures["topmetal2_wide_margin_um"] == pytest.approx(0.5, abs=0.0005)
-
-
 # layouts that can't be judged
 
 @pytest.mark.parametrize("module", ["lu_b", "wide_space"])
-@pytest.mark.parametrize("case", ["missing", "empty", "garbled", "no_top", "no_shapes"])
+@pytest.mark.parametrize("case", ["missing", "empty", "garbled", "truncated", "no_top", "no_shapes"])
 def test_unusable_layout_fails(tmp_path, module, case):
     gds = tmp_path / "ring_core.gds"
     if case == "empty":
         gds.write_bytes(b"")
     elif case == "garbled":
         gds.write_text("not a layout\n")
+    elif case == "truncated":
+        data = write_gds(gds, [(ACTIV, (0, 0, 1, 1)), (METAL1, (0, 0, 1, 1))]).read_bytes()
+        gds.write_bytes(data[:len(data) // 2])
     elif case == "no_top":
         write_gds(gds, [(ACTIV, (0, 0, 1, 1)), (METAL1, (0, 0, 1, 1))], top="other")
     elif case == "no_shapes":
@@ -209,3 +199,26 @@ def test_unusable_layout_fails(tmp_path, module, case):
     assert result.returncode == 2
     assert result.stderr.startswith("error: ")
     assert not figures
+
+
+# make rules
+
+def test_make_rules_fails_without_layout(tmp_path):
+    result = subprocess.run(["make", "-s", "rules", f"RULES_GDS={tmp_path / 'ring_core.gds'}"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert result.returncode != 0
+    assert result.stderr.count("no such file") == 2
+
+
+def test_make_rules_on_synthetic_core(tmp_path):
+    # a few hundred transistors with ties, rails and straps
+    gds = synthetic_core(tmp_path / "ring_core.gds")
+    result = subprocess.run(["make", "-s", "rules", f"RULES_GDS={gds}"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    figures = {name: float(value) for name, value in
+               re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE)}
+    assert figures["lu_b_max_distance_um"] == pytest.approx(3.4, abs=0.002)
+    assert figures["wide_space_margin_um"] == pytest.approx(0.03, abs=0.0005)
+    assert figures["topmetal2_wide_margin_um"] == pytest.approx(0.5, abs=0.0005)
+    assert figures["lu_b_violations"] == figures["wide_space_violations"] == 0

@@ -52,11 +52,13 @@ def beyond(n_plus, ties, radius):
     return n_plus - reach
 
 
-def largest_distance(n_plus, ties):
+def largest_distance(n_plus, ties, limit):
     """Smallest radius in dbu within which every N+ point has a tie, by bisection."""
-    box = (n_plus + ties).bbox()
-    inside = math.isqrt(box.width() ** 2 + box.height() ** 2) + 1
-    outside = 0
+    if beyond(n_plus, ties, limit).is_empty():
+        outside, inside = 0, limit
+    else:
+        box = (n_plus + ties).bbox()
+        outside, inside = limit, math.isqrt(box.width() ** 2 + box.height() ** 2) + 1
     while inside - outside > 1:
         middle = (inside + outside) // 2
         if beyond(n_plus, ties, middle).is_empty():
@@ -75,8 +77,9 @@ def check(layout, cell):
         print(f"{cell.name}: no substrate tie", file=sys.stderr)
         return True
 
-    distance = largest_distance(n_plus, ties) * layout.dbu
-    far = n_plus.interacting(beyond(n_plus, ties, microns(layout, LIMIT_UM)))
+    limit = microns(layout, LIMIT_UM)
+    distance = largest_distance(n_plus, ties, limit) * layout.dbu
+    far = n_plus.interacting(beyond(n_plus, ties, limit))
     print(f"lu_b_max_distance_um = {distance:.3f}")
     print(f"lu_b_violations = {far.count()}")
     for polygon in far.each():
