@@ -95,6 +95,7 @@ On a fresh machine with the kit under `$PDK_ROOT`:
 ```
 make sim     # the ring at code 16 and Vc 0.80 V, typical corner
 make test    # pytest, then signoff run on every configuration, then the pending list
+make rules   # own LU.b and wide-line spacing scripts on build/layout/ring_core.gds
 ```
 
 `.ci/run` installs what the tests use and calls `make test`. The frequency measurement
@@ -110,4 +111,5 @@ time and 3.7 CPU-hours on 8 cores; the mismatch bench, with 60 samples of four r
 ## Documents
 
 - `doc/design_review.rst`: the failing cases found in the plan, their fixes and the benches that cover them.
+- `doc/layout_rules.rst`: the own scripts for LU.b and the wide-line spacing rules, their figures and command lines.
 - `doc/failures/`: one note for each design failure met, with its cause and fix.
