@@ -57,10 +57,11 @@ def check(layout, cell):
     inductor = shapes(layout, cell, IND)
     for rule in RULES:
         layer = LAYER_NAMES[rule.layer]
+        space = microns(layout, rule.space)
         markers = db.Region()
         for pair in spaces(layout, metals[rule.layer], inductor, rule).each():
-            margins[layer] = min(margins[layer], pair.distance() * layout.dbu - rule.space)
-            if pair.distance() < microns(layout, rule.space):
+            margins[layer] = min(margins[layer], (pair.distance() - space) * layout.dbu)
+            if pair.distance() < space:
                 markers.insert(pair.polygon(0))
         for marker in markers.merged().each():
             violations.append((rule, marker.bbox().to_dtype(layout.dbu)))
