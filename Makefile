@@ -9,6 +9,7 @@ all: xschem
 
 include mk/xschem.mk
 include mk/rules.mk
+include mk/crossings.mk
 
 sim: all
 	signoff sim signoff/tauringtrim.toml osc --corner tt

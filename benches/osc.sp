@@ -12,7 +12,7 @@ ven enx 0 {vdig}
 set num_threads=1
 option method=gear reltol=1e-3
 save v(xdut.p4) v(xdut.n4) v(ck)
-tran 10p 10n 0 10p
+tran 10p 12n 0 10p
 set wr_singlescale
 set wr_vecnames
 wrdata osc.txt v(xdut.p4) v(xdut.n4) v(ck)

@@ -1,0 +1,28 @@
+Replica loop without gain at fast and hot
+=========================================
+
+With ff_hot added to the corners (ff, 1.26 V, 105 C), the ``replica`` bench read 53.7 mV of tracking error at
+code 31 and Vc = vdd - 0.25 V, and the ``loop`` bench found no unity-gain crossing there (-17 dB at 1 kHz).
+
+Cause
+-----
+
+The NMOS stack of the cell could not carry the code-31 current with its low level at 0.25 V. An operating point
+of the macro at ff_hot, code 31, vcp = 0.25 V, with the vbn limiter switched off, put vbn at 1.18 V, the tail
+node at 40 mV and the replica's low level at 0.287 V. The 13.5 um by 0.3 um pair dropped 0.25 V in triode, and
+the tail, already deep in triode, could give no more. The limiter at five sevenths of vdd (0.90 V) then held vbn
+at about 0.84 V, where its soft turn-on loaded the amplifier's output and took the rest of the loop gain.
+
+Fix
+---
+
+The pair is 16 um by 0.25 um (the same gate area, 1.42 times the conductance) and the tail unit 1.75 um wide.
+The same operating point now needs vbn of 0.68 to 0.71 V with the tail node at 68 mV, so vbn stays 0.19 V under
+the limiter at ff_hot. Pair widths of 18 and 20 um at 0.3 um length mended the stack too, but added 13 to 20%
+to the node capacitance, and the current to win it back would have cost about 0.5 mW. A 0.2 um pair made the
+slow corners relatively slower (the tt to ss_cold ratio at code 16 rose from 1.28 to 1.33), which the trim
+window cannot afford. The load units went from 0.26 to 0.25 um width to bring code 16 at tt back under the
+centred row's 1.3125 GHz.
+
+The sizing runs were operating points and ring transients made outside the project's benches; the figures of
+the final cell are those of the ``replica``, ``loop`` and ``trim`` benches at each corner.
