@@ -1,5 +1,5 @@
 .subckt ring_core vcp vcp0 vcp1 vcp2 vcp3 vcp4 vbn rtail0 rtail1 rtail2 rtail3 rtail4 tailb ttail0 ttail1 ttail2
-+ ttail3 ttail4 on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 en_off rlow p1 n1 p2 n2 p3 n3 p4 n4 vdd vss
++ ttail3 ttail4 on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 en_off rlow rhigh p1 n1 p2 n2 p3 n3 p4 n4 vdd vss
 
 * replica, fully steered, its low side forced to vcp
 xreplica vdd vcp rlow rhigh vdd vss vcp vcp0 vcp1 vcp2 vcp3 vcp4 vbn rtail0 rtail1 rtail2 rtail3 rtail4
@@ -14,14 +14,4 @@ xstage3 p2 n2 p3 n3 vdd vss vcp vcp0 vcp1 vcp2 vcp3 vcp4 tailb ttail0 ttail1 tta
 + on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 vss vss delay_cell
 xstage4 p3 n3 p4 n4 vdd vss vcp vcp0 vcp1 vcp2 vcp3 vcp4 tailb ttail0 ttail1 ttail2 ttail3 ttail4
 + on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 vss vss delay_cell
-
-* wire between stages
-xwire1p p1 vss cparasitic c=3f
-xwire1n n1 vss cparasitic c=3f
-xwire2p p2 vss cparasitic c=3f
-xwire2n n2 vss cparasitic c=3f
-xwire3p p3 vss cparasitic c=3f
-xwire3n n3 vss cparasitic c=3f
-xwire4p p4 vss cparasitic c=6f
-xwire4n n4 vss cparasitic c=6f
 .ends ring_core

@@ -1,4 +1,4 @@
-"""Writes xschem/delay_cell.sch and delay_cell.sym from sizes given as name=value (um, F)."""
+"""Writes xschem/delay_cell.sch and delay_cell.sym from sizes given as name=value (um)."""
 import os
 import sys
 
@@ -11,7 +11,7 @@ PORTS = [('inp', 'in'), ('inn', 'in'), ('outp', 'out'), ('outn', 'out'), ('vdd',
         [(f'tail{k}', 'in') for k in range(5)] + [(f'on{k}', 'in') for k in range(5)] + \
         [(f'off{k}', 'in') for k in range(5)] + [('kickp', 'in'), ('kickn', 'in')]
 
-size = dict(wl=0.26, ll=0.25, n0=20, wt=1.5, lt=0.3, wp=13.5, lp=0.3, ngp=7, wk=0.5, cw=5e-15, ws=0.15)
+size = dict(wl=0.26, ll=0.25, n0=20, wt=1.5, lt=0.3, wp=13.5, lp=0.3, ngp=7, wk=0.5, ws=0.15)
 for arg in sys.argv[1:]:
     key, value = arg.split('=')
     if key not in size:
@@ -39,12 +39,10 @@ for i, side in enumerate(('outp', 'outn')):
     sheet.mos('pmos', f'db{s}', x + (4 + 2 * i) * pitch_x, y, side, side, 'vdd', 'vdd', wl * n0, ll, n0,
               'base diode load, same unit')
 
-# start-up kick and wire load
+# start-up kick
 y += pitch_y
 sheet.mos('nmos', 'kp', x, y, 'outp', 'kickp', 'vss', 'vss', size['wk'], 0.13, 1, 'weak kick, 50 mV off balance')
 sheet.mos('nmos', 'kn', x + pitch_x, y, 'outn', 'kickn', 'vss', 'vss', size['wk'], 0.13, 1, 'weak kick, 50 mV off balance')
-sheet.cpara('cwp', x + 2 * pitch_x + 20, y, 'outp', 'vss', f"{size['cw']:.4g}", 'estimated wire load')
-sheet.cpara('cwn', x + 3 * pitch_x + 20, y, 'outn', 'vss', f"{size['cw']:.4g}", 'estimated wire load')
 
 # binary segments
 for k in range(5):

@@ -1,0 +1,625 @@
+# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ring_core.tcl
+# Draws delay_cell and ring_core, and writes both into build/layout/.
+
+set netlist build/xschem/delay_cell.spice
+set out build/layout
+if {[info exists env(LAYOUT_OUT)]} {
+    set out $env(LAYOUT_OUT)
+}
+file mkdir $out
+
+# device sizes from the netlisted schematic
+
+proc read_devices {path} {
+    set channel [open $path]
+    set text [string map {"\n+" " "} [read $channel]]
+    close $channel
+    set devices [dict create]
+    foreach line [split $text "\n"] {
+        if {![regexp -nocase {^x(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s+(.*)$} $line \
+                -> name drain gate source bulk model values]} {
+            continue
+        }
+        set size [dict create]
+        foreach pair $values {
+            lassign [split $pair =] key value
+            dict set size [string tolower $key] $value
+        }
+        foreach key {w l ng} {
+            if {![dict exists $size $key]} {
+                error "$path: device $name has no $key"
+            }
+        }
+        set width [expr {[string map {u ""} [dict get $size w]] + 0.0}]
+        set length [expr {[string map {u ""} [dict get $size l]] + 0.0}]
+        set fingers [dict get $size ng]
+        dict set devices [string tolower $name] [dict create model $model drain $drain gate $gate \
+            source $source bulk $bulk w $width l $length ng $fingers finger [expr {$width / $fingers}]]
+    }
+    if {[dict size $devices] == 0} {
+        error "$path: no sg13_lv devices"
+    }
+    return $devices
+}
+
+set devices [read_devices $netlist]
+
+proc device {name} {
+    global devices
+    if {![dict exists $devices $name]} {
+        error "the schematic has no device $name"
+    }
+    return [dict get $devices $name]
+}
+
+# geometry helpers, in um on the 5 nm grid
+
+proc snap {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+set dry 0
+
+proc rect {layer x1 y1 x2 y2} {
+    global dry
+    if {$dry} {
+        return
+    }
+    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    paint $layer
+}
+
+proc via1_at {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$y + 0.15}]
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.13}] [expr {$x + 0.15}] [expr {$y + 0.13}]
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc via2_at {x y} {
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.13}] [expr {$x + 0.15}] [expr {$y + 0.13}]
+    rect m3 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$y + 0.15}]
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc via3_at {x y} {
+    rect m3 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$y + 0.15}]
+    rect m4 [expr {$x - 0.15}] [expr {$y - 0.13}] [expr {$x + 0.15}] [expr {$y + 0.13}]
+    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc port_label {name layer x y} {
+    box values [snap $x] [snap $y] [snap $x] [snap $y]
+    label $name c $layer
+    port make
+}
+
+# finger rows
+#
+# A row is one strip of diffusion crossed by gates. Each finger is {gate net net}; its two diffusion
+# nets may be swapped. A finger whose left net matches the strip already drawn shares it, and any other
+# starts a new island. A shorted dummy closes each end of the row.
+
+set pitch_track 0.56
+set gate_pad_drop 0.35
+
+proc contact_reach {w} {
+    # narrow fingers get dogbone pads, and the pad must clear the gate by 0.07
+    if {$w < 0.30} {
+        return 0.22
+    }
+    return 0.19
+}
+
+proc plan_row {fingers start} {
+    set placed {}
+    set left $start
+    set count [llength $fingers]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $fingers $i] gate a b
+        if {$left eq $a} {
+            set right $b
+            set break 0
+        } elseif {$left eq $b} {
+            set right $a
+            set break 0
+        } else {
+            set break [expr {$i > 0}]
+            set right $b
+            set first $a
+            if {$i + 1 < $count} {
+                lassign [lindex $fingers [expr {$i + 1}]] - c d
+                if {$a eq $c || $a eq $d} {
+                    set right $a
+                    set first $b
+                }
+            }
+            set left $first
+        }
+        lappend placed [list $gate $left $right $break]
+        set left $right
+    }
+    return $placed
+}
+
+# draws one row with its lower left diffusion corner at (x, y); returns {width strips gates}, where
+# strips and gates are lists of {x net}
+proc draw_row {type w l x y fingers start} {
+    set diff [expr {$type eq "n" ? "ndiff" : "pdiff"}]
+    set fet [expr {$type eq "n" ? "nfet" : "pfet"}]
+    set contact [expr {$type eq "n" ? "ndc" : "pdc"}]
+    set reach [contact_reach $w]
+    set end [expr {$reach + 0.15}]
+    global gate_pad_drop
+
+    set placed [plan_row $fingers $start]
+    set first [lindex $placed 0]
+    set last [lindex $placed end]
+    set placed [linsert $placed 0 [list [lindex $first 1] [lindex $first 1] [lindex $first 1] 0]]
+    lappend placed [list [lindex $last 2] [lindex $last 2] [lindex $last 2] 0]
+
+    set strips {}
+    set gates {}
+    set island_start $x
+    lappend strips [list [expr {$x + 0.15}] [lindex $placed 0 1]]
+    set gate_left [expr {$x + $end}]
+    set index 0
+    foreach finger $placed {
+        lassign $finger gate left right break
+        if {$break} {
+            set island_end [expr {$strip_x + 0.15}]
+            rect $diff $island_start $y $island_end [expr {$y + $w}]
+            set island_start [expr {$island_end + 0.21}]
+            lappend strips [list [expr {$island_start + 0.15}] $left]
+            set gate_left [expr {$island_start + $end}]
+        } elseif {$index > 0} {
+            set gate_left [expr {$strip_x + $reach}]
+        }
+        lappend gates [list [expr {$gate_left + $l / 2.0}] $gate]
+        set strip_x [expr {$gate_left + $l + $reach}]
+        lappend strips [list $strip_x $right]
+        incr index
+    }
+    set island_end [expr {$strip_x + 0.15}]
+    rect $diff $island_start $y $island_end [expr {$y + $w}]
+
+    # gates and their contacts below the diffusion
+    set pad_y [expr {$y - $gate_pad_drop}]
+    set half_pad [expr {max($l / 2.0, 0.15)}]
+    foreach gate $gates {
+        set gx [lindex $gate 0]
+        rect $fet [expr {$gx - $l / 2.0}] $y [expr {$gx + $l / 2.0}] [expr {$y + $w}]
+        rect poly [expr {$gx - $l / 2.0}] [expr {$y + $w}] [expr {$gx + $l / 2.0}] [expr {$y + $w + 0.18}]
+        rect poly [expr {$gx - $l / 2.0}] [expr {$pad_y + 0.15}] [expr {$gx + $l / 2.0}] $y
+        rect poly [expr {$gx - $half_pad}] [expr {$pad_y - 0.15}] [expr {$gx + $half_pad}] [expr {$pad_y + 0.15}]
+        rect m1 [expr {$gx - 0.08}] [expr {$pad_y - 0.13}] [expr {$gx + 0.08}] [expr {$pad_y + 0.13}]
+        rect pc [expr {$gx - 0.08}] [expr {$pad_y - 0.08}] [expr {$gx + 0.08}] [expr {$pad_y + 0.08}]
+    }
+
+    # source and drain contacts
+    set middle [expr {$y + $w / 2.0}]
+    foreach strip $strips {
+        set sx [lindex $strip 0]
+        if {$w < 0.30} {
+            rect $diff [expr {$sx - 0.15}] [expr {$middle - 0.15}] [expr {$sx + 0.15}] [expr {$middle + 0.15}]
+            rect m1 [expr {$sx - 0.08}] [expr {$middle - 0.13}] [expr {$sx + 0.08}] [expr {$middle + 0.13}]
+            rect $contact [expr {$sx - 0.08}] [expr {$middle - 0.08}] [expr {$sx + 0.08}] [expr {$middle + 0.08}]
+        } else {
+            rect m1 [expr {$sx - 0.08}] [expr {$y + 0.02}] [expr {$sx + 0.08}] [expr {$y + $w - 0.02}]
+            rect $contact [expr {$sx - 0.08}] [expr {$y + 0.07}] [expr {$sx + 0.08}] [expr {$y + $w - 0.07}]
+        }
+    }
+    return [list [expr {$island_end - $x}] $strips $gates]
+}
+
+proc row_plan {type w l fingers start} {
+    global dry
+    set dry 1
+    set plan [draw_row $type $w $l 0 0 $fingers $start]
+    set dry 0
+    return $plan
+}
+
+proc row_width {type w l fingers start} {
+    return [lindex [row_plan $type $w $l $fingers $start] 0]
+}
+
+# fingers of the schematic's devices
+
+proc fingers {name {count -1}} {
+    set size [device $name]
+    if {$count < 0} {
+        set count [dict get $size ng]
+    }
+    return [lrepeat $count [list [dict get $size gate] [dict get $size drain] [dict get $size source]]]
+}
+
+proc row_size {names} {
+    set first [device [lindex $names 0]]
+    foreach name $names {
+        set size [device $name]
+        foreach key {model l} {
+            if {[dict get $size $key] != [dict get $first $key]} {
+                error "devices $names of one row differ in $key"
+            }
+        }
+        if {abs([dict get $size finger] - [dict get $first finger]) > 1e-6} {
+            error "devices $names of one row differ in finger width"
+        }
+    }
+    set type [expr {[dict get $first model] eq "sg13_lv_nmos" ? "n" : "p"}]
+    # a finger under 0.3 um stays exact, wider ones round to 10 nm
+    set w [dict get $first finger]
+    if {$w >= 0.3} {
+        set w [expr {round($w * 100.0) / 100.0}]
+    }
+    return [list $type $w [dict get $first l]]
+}
+
+# common centroid of two sides in units of a few fingers: A B B A A B B A ...
+proc abba {a b unit} {
+    set sequence {}
+    set i 0
+    set j 0
+    set step 0
+    while {$i < [llength $a] || $j < [llength $b]} {
+        set take_a [expr {$step % 4 == 0 || $step % 4 == 3}]
+        if {($take_a && $i < [llength $a]) || $j >= [llength $b]} {
+            lappend sequence {*}[lrange $a $i [expr {$i + $unit - 1}]]
+            incr i $unit
+        } else {
+            lappend sequence {*}[lrange $b $j [expr {$j + $unit - 1}]]
+            incr j $unit
+        }
+        incr step
+    }
+    return $sequence
+}
+
+# half of each device on either side of the middle, odd fingers in the middle
+proc mirrored {names} {
+    set left {}
+    set middle {}
+    foreach name $names {
+        set count [dict get [device $name] ng]
+        lappend left {*}[fingers $name [expr {$count / 2}]]
+        if {$count % 2} {
+            lappend middle {*}[fingers $name 1]
+        }
+    }
+    return [concat $left $middle [lreverse $left]]
+}
+
+proc side {names from to} {
+    set result {}
+    foreach name $names {
+        lappend result [string map [list $from $to] $name]
+    }
+    return $result
+}
+
+# rows of the cell: {devices fingers start}
+
+proc cell_rows {} {
+    set rows [dict create]
+
+    dict set rows tail [list {tb t4 t3 t2 t1 t0} [mirrored {tb t4 t3 t2 t1 t0}] vss]
+    dict set rows pair [list {m1 m2} [abba [fingers m1] [fingers m2] 1] [dict get [device m1] drain]]
+    dict set rows kick [list {kp kn} [concat [fingers kp] [fingers kn]] [dict get [device kp] drain]]
+
+    set switch_n {}
+    foreach k {4 3 2 1 0} {
+        lappend switch_n {*}[fingers snp$k]
+    }
+    foreach k {0 1 2 3 4} {
+        lappend switch_n {*}[fingers snn$k]
+    }
+    dict set rows switch_n [list {snp0 snp1 snp2 snp3 snp4 snn0 snn1 snn2 snn3 snn4} $switch_n outp]
+
+    set switch_p {}
+    foreach k {4 3 2 1 0} {
+        lappend switch_p {*}[fingers spp$k]
+    }
+    foreach k {0 1 2 3 4} {
+        lappend switch_p {*}[fingers spn$k]
+    }
+    dict set rows switch_p [list {spp0 spp1 spp2 spp3 spp4 spn0} $switch_p outp]
+
+    # each pair of parking switches shares its vdd strip
+    set park {}
+    foreach k {4 3 2 1 0} {
+        lappend park {*}[fingers sup$k]
+    }
+    foreach k {0 1 2 3 4} {
+        lappend park {*}[fingers sun$k]
+    }
+    dict set rows park [list {sup0 sup1 sup2 sup3 sup4 sun0} $park gp4]
+
+    set index 0
+    foreach group {{lbp lp1} {dbp dp1} {lp4 lp2} {dp4 dp2} {lp3 dp3 lp0 dp0}} {
+        set a {}
+        set b {}
+        foreach name $group {
+            lappend a {*}[fingers $name]
+            lappend b {*}[fingers [side $name p n]]
+        }
+        dict set rows load$index [list [concat $group [side $group p n]] [abba $a $b 2] vdd]
+        incr index
+    }
+    return $rows
+}
+
+# bands: rows side by side, gate tracks below them and diffusion tracks above, all in Metal2
+
+set tracks {}
+set full_nets {}
+set edge_nets {}
+set cell_width 0
+
+proc add_track {net y x1 x2} {
+    global tracks
+    lappend tracks [list $net $y $x1 $x2]
+}
+
+proc unique {items} {
+    set seen {}
+    foreach item $items {
+        if {[lsearch -exact $seen $item] < 0} {
+            lappend seen $item
+        }
+    }
+    return $seen
+}
+
+# draws the band from y0 upwards and returns its top
+proc draw_band {y0 names centre} {
+    global pitch_track gate_pad_drop
+    set rows [cell_rows]
+    set plans {}
+    set total 0
+    set tallest 0
+    set below {}
+    set above {}
+    foreach name $names {
+        lassign [dict get $rows $name] members row_fingers start
+        lassign [row_size $members] type w l
+        lassign [row_plan $type $w $l $row_fingers $start] width - gates
+        lappend plans [list $type $w $l $row_fingers $start $width]
+        set total [expr {$total + $width}]
+        set tallest [expr {max($tallest, $w)}]
+        foreach gate $gates {
+            lappend below [lindex $gate 1]
+        }
+    }
+    set total [expr {$total + 2.0 * ([llength $names] - 1)}]
+
+    set below [unique $below]
+    set count [llength $below]
+    set y [expr {$y0 + 0.3 + ($count - 1) * $pitch_track + 0.6 + $gate_pad_drop}]
+    set x [expr {$centre - $total / 2.0}]
+    set drawn {}
+    foreach plan $plans {
+        lassign $plan type w l row_fingers start width
+        lassign [draw_row $type $w $l $x $y $row_fingers $start] - strips gates
+        lappend drawn [list $w $strips $gates]
+        foreach strip $strips {
+            lappend above [lindex $strip 1]
+        }
+        set x [expr {$x + $width + 2.0}]
+    }
+    set above [unique $above]
+
+    # gate tracks, nearest first
+    set track_y [dict create]
+    set i 0
+    foreach net $below {
+        dict set track_y $net [expr {$y - $gate_pad_drop - 0.6 - $i * $pitch_track}]
+        incr i
+    }
+    set reach [dict create]
+    foreach row $drawn {
+        lassign $row w strips gates
+        foreach gate $gates {
+            lassign $gate gx net
+            set ty [dict get $track_y $net]
+            rect m1 [expr {$gx - 0.08}] [expr {$ty - 0.15}] [expr {$gx + 0.08}] [expr {$y - $gate_pad_drop}]
+            via1_at $gx $ty
+            dict lappend reach $net $gx
+        }
+    }
+    foreach net $below {
+        set xs [dict get $reach $net]
+        add_track $net [dict get $track_y $net] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    }
+
+    # diffusion tracks
+    set top 0
+    set track_y [dict create]
+    set i 0
+    foreach net $above {
+        set top [expr {$y + $tallest + 0.7 + $i * $pitch_track}]
+        dict set track_y $net $top
+        incr i
+    }
+    set reach [dict create]
+    foreach row $drawn {
+        lassign $row w strips gates
+        set low [expr {$w < 0.30 ? $y + $w / 2.0 : $y + $w / 2.0}]
+        foreach strip $strips {
+            lassign $strip sx net
+            set ty [dict get $track_y $net]
+            rect m1 [expr {$sx - 0.08}] $low [expr {$sx + 0.08}] [expr {$ty + 0.15}]
+            via1_at $sx $ty
+            dict lappend reach $net $sx
+        }
+    }
+    foreach net $above {
+        set xs [dict get $reach $net]
+        add_track $net [dict get $track_y $net] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    }
+    return [expr {$top + 0.3}]
+}
+
+# tap strip with a supply strap in Metal1 and Metal2 over it
+proc strap {net y width tap} {
+    global tracks
+    set middle [expr {$y + 0.6}]
+    if {$tap eq "p"} {
+        rect psd 0.3 [expr {$middle - 0.3}] [expr {$width - 0.3}] [expr {$middle + 0.3}]
+        rect m1 0 [expr {$y + 0.1}] $width [expr {$y + 1.1}]
+        rect psc 0.4 [expr {$middle - 0.08}] [expr {$width - 0.4}] [expr {$middle + 0.08}]
+    } else {
+        rect nsd 0.3 [expr {$middle - 0.3}] [expr {$width - 0.3}] [expr {$middle + 0.3}]
+        rect m1 0 [expr {$y + 0.1}] $width [expr {$y + 1.1}]
+        rect nsc 0.4 [expr {$middle - 0.08}] [expr {$width - 0.4}] [expr {$middle + 0.08}]
+    }
+    rect m2 0 [expr {$y + 0.1}] $width [expr {$y + 1.1}]
+    rect via1 0.3 [expr {$y + 0.3}] [expr {$width - 0.3}] [expr {$y + 0.9}]
+    add_track $net $middle -1 -1
+}
+
+# Metal3 columns join the tracks of one net; the left half mirrors the right
+set column_order {kickp inp gp4 gp3 gp2 gp1 gp0 outp vss on0 on2 on4 vdd tail vcp vdd on1 on3 vss
+    outn gn0 gn1 gn2 gn3 gn4 inn kickn}
+set column_pitch 0.56
+
+# nets that ring_core reaches in Metal4, and the slots of its Metal4 tracks
+set ring_nets {inp inn outp outn kickp kickn vss vdd vcp}
+set slots {kickp kickn replica_inp replica_inn p1 n1 p2 n2 p3 n3 p4 n4 rlow}
+set slot_pitch 0.6
+
+# control tracks run the whole cell width so that abutted cells join; the tail
+# tracks stop short of the edge, because the replica's tails are other nets
+set full {vcp vcp0 vcp1 vcp2 vcp3 vcp4 on0 on1 on2 on3 on4 off0 off1 off2 off3 off4}
+set tails {tailb tail0 tail1 tail2 tail3 tail4}
+
+proc draw_cell {} {
+    global tracks column_order column_pitch ring_nets full tails cell_width cell_height columns
+    global ring_band slots slot_pitch
+    set tracks {}
+
+    # widest row sets the width
+    set rows [cell_rows]
+    set widest 0
+    foreach name [dict keys $rows] {
+        lassign [dict get $rows $name] members row_fingers start
+        lassign [row_size $members] type w l
+        set widest [expr {max($widest, [row_width $type $w $l $row_fingers $start])}]
+    }
+    set pair [dict get $rows pair]
+    set kick [dict get $rows kick]
+    set width [expr {[snap [expr {$widest + 3.0}]]}]
+    set width [expr {ceil($width / 0.2) * 0.2}]
+    set centre [expr {$width / 2.0}]
+
+    # n-channel half
+    strap vss 0 $width p
+    set y [draw_band 1.5 tail $centre]
+    set y [draw_band [expr {$y + 0.3}] {pair kick} $centre]
+    set ring_low $y
+    set y [draw_band [expr {$y + 0.3}] switch_n $centre]
+    strap vss [expr {$y + 0.5}] $width p
+    set nwell_low [expr {$y + 2.6}]
+    strap vdd [expr {$nwell_low + 0.6}] $width n
+
+    # p-channel half in one well
+    set y [draw_band [expr {$nwell_low + 2.3}] switch_p $centre]
+    foreach name {load0 load1} {
+        set y [draw_band [expr {$y + 0.3}] $name $centre]
+    }
+    strap vdd [expr {$y + 0.3}] $width n
+    set y [expr {$y + 1.5}]
+    foreach name {load2 load3 {load4 park}} {
+        set y [draw_band [expr {$y + 0.3}] $name $centre]
+    }
+    strap vdd [expr {$y + 0.6}] $width n
+    set height [snap [expr {$y + 2.4}]]
+    rect nwell 0 $nwell_low $width $height
+
+    # columns
+    set ring_band [list $ring_low [expr {$ring_low + 0.4 + [llength $slots] * $slot_pitch}]]
+    set count [llength $column_order]
+    set first [expr {$centre - ($count - 1) * $column_pitch / 2.0}]
+    set columns [dict create]
+    set i 0
+    foreach net $column_order {
+        dict lappend columns $net [expr {$first + $i * $column_pitch}]
+        incr i
+    }
+    set drawn {}
+    foreach track $tracks {
+        lassign $track net ty x1 x2
+        if {[dict exists $columns $net]} {
+            foreach cx [dict get $columns $net] {
+                via2_at $cx $ty
+                if {$x1 >= 0} {
+                    set x1 [expr {min($x1, $cx)}]
+                    set x2 [expr {max($x2, $cx)}]
+                }
+            }
+        }
+        if {[lsearch -exact $full $net] >= 0} {
+            set x1 0
+            set x2 $width
+        } elseif {[lsearch -exact $tails $net] >= 0} {
+            set x1 0.15
+            set x2 [expr {$width - 0.15}]
+        } elseif {$x1 >= 0} {
+            set x1 [expr {$x1 - 0.2}]
+            set x2 [expr {$x2 + 0.2}]
+        }
+        if {$x1 >= 0} {
+            rect m2 $x1 [expr {$ty - 0.13}] $x2 [expr {$ty + 0.13}]
+        }
+        lappend drawn [list $net $ty $x1 $x2]
+    }
+    set tracks $drawn
+    foreach net [dict keys $columns] {
+        set ys {}
+        foreach track $tracks {
+            if {[lindex $track 0] eq $net} {
+                lappend ys [lindex $track 1]
+            }
+        }
+        if {[llength $ys] == 0} {
+            error "no track for the column of $net"
+        }
+        set low [expr {[tcl::mathfunc::min {*}$ys] - 0.15}]
+        set high [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
+        if {[lsearch -exact $ring_nets $net] >= 0} {
+            set low [expr {min($low, [lindex $ring_band 0])}]
+            set high [expr {max($high, [lindex $ring_band 1])}]
+        }
+        foreach cx [dict get $columns $net] {
+            rect m3 [expr {$cx - 0.13}] $low [expr {$cx + 0.13}] $high
+        }
+    }
+
+    # ports
+    set ports {inp inn outp outn vdd vss vcp vcp0 vcp1 vcp2 vcp3 vcp4 tailb tail0 tail1 tail2 tail3 tail4
+        on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 kickp kickn}
+    foreach net $ports {
+        set found 0
+        foreach track $tracks {
+            lassign $track name ty x1 x2
+            if {$name eq $net} {
+                set lx [expr {$x1 < 0 ? 0.6 : $x1 + 0.03}]
+                port_label $net m2 $lx $ty
+                set found 1
+                break
+            }
+        }
+        if {!$found} {
+            error "port $net has no track"
+        }
+    }
+    set cell_width $width
+    set cell_height $height
+}
+
+# delay cell
+
+cellname rename (UNNAMED) delay_cell
+load delay_cell
+draw_cell
+gds write $out/delay_cell.gds
+puts "delay_cell: $cell_width x $cell_height um"
