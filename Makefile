@@ -5,9 +5,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all sim test
 
-all: xschem
+all: xschem layout
 
 include mk/xschem.mk
+include mk/layout.mk
 
 sim: all
 	signoff sim signoff/tauringtrim.toml osc --corner tt

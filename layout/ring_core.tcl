@@ -465,14 +465,14 @@ proc strap {net y width tap} {
     set middle [expr {$y + 0.6}]
     if {$tap eq "p"} {
         rect psd 0.3 [expr {$middle - 0.3}] [expr {$width - 0.3}] [expr {$middle + 0.3}]
-        rect m1 0 [expr {$y + 0.1}] $width [expr {$y + 1.1}]
+        rect m1 0 $y $width [expr {$y + 1.2}]
         rect psc 0.4 [expr {$middle - 0.08}] [expr {$width - 0.4}] [expr {$middle + 0.08}]
     } else {
         rect nsd 0.3 [expr {$middle - 0.3}] [expr {$width - 0.3}] [expr {$middle + 0.3}]
-        rect m1 0 [expr {$y + 0.1}] $width [expr {$y + 1.1}]
+        rect m1 0 $y $width [expr {$y + 1.2}]
         rect nsc 0.4 [expr {$middle - 0.08}] [expr {$width - 0.4}] [expr {$middle + 0.08}]
     }
-    rect m2 0 [expr {$y + 0.1}] $width [expr {$y + 1.1}]
+    rect m2 0 $y $width [expr {$y + 1.2}]
     rect via1 0.3 [expr {$y + 0.3}] [expr {$width - 0.3}] [expr {$y + 0.9}]
     add_track $net $middle -1 -1
 }
@@ -602,7 +602,7 @@ proc draw_cell {} {
         foreach track $tracks {
             lassign $track name ty x1 x2
             if {$name eq $net} {
-                set lx [expr {$x1 < 0 ? 0.6 : $x1 + 0.03}]
+                set lx [expr {$x1 < 0 ? 0.15 : $x1 + 0.03}]
                 port_label $net m2 $lx $ty
                 set found 1
                 break
@@ -623,3 +623,131 @@ load delay_cell
 draw_cell
 gds write $out/delay_cell.gds
 puts "delay_cell: $cell_width x $cell_height um"
+
+# ring core: the replica and four stages abutted in one row
+
+proc column_near {net x} {
+    global columns
+    set best {}
+    foreach cx [dict get $columns $net] {
+        if {$best eq {} || abs($cx - $x) < abs($best - $x)} {
+            set best $cx
+        }
+    }
+    return $best
+}
+
+proc track_of {net} {
+    global tracks
+    foreach track $tracks {
+        if {[lindex $track 0] eq $net} {
+            return [lindex $track 1]
+        }
+    }
+    error "no track of $net"
+}
+
+proc slot_y {name} {
+    global slots slot_pitch ring_band
+    set index [lsearch -exact $slots $name]
+    if {$index < 0} {
+        error "no Metal4 slot $name"
+    }
+    return [expr {[lindex $ring_band 0] + 0.4 + $index * $slot_pitch}]
+}
+
+proc link {slot x1 x2 {name ""}} {
+    set y [slot_y $slot]
+    via3_at $x1 $y
+    if {$x2 ne ""} {
+        via3_at $x2 $y
+    } else {
+        set x2 $x1
+    }
+    set left [expr {min($x1, $x2) - 0.4}]
+    rect m4 $left [expr {$y - 0.13}] [expr {max($x1, $x2) + 0.4}] [expr {$y + 0.13}]
+    if {$name ne ""} {
+        port_label $name m4 [expr {$left + 0.1}] $y
+    }
+}
+
+proc top_label {name layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    port_label $name $layer $x $y
+}
+
+proc draw_core {} {
+    global cell_width cell_height columns tails full
+    set width $cell_width
+    set origins {}
+    for {set i 0} {$i < 5} {incr i} {
+        set ox [expr {$i * $width}]
+        lappend origins $ox
+        box values $ox 0 $ox 0
+        getcell delay_cell
+    }
+    lassign $origins replica stage1 stage2 stage3 stage4
+
+    # the stages share their tail lines; the replica has its own
+    foreach edge [list $stage2 $stage3 $stage4] {
+        foreach net $tails {
+            set ty [track_of $net]
+            rect m2 [expr {$edge - 0.3}] [expr {$ty - 0.13}] [expr {$edge + 0.3}] [expr {$ty + 0.13}]
+        }
+    }
+
+    # start-up kick on stage 1 only
+    foreach ox $origins {
+        set kickp [expr {$ox + [column_near kickp 0]}]
+        set kickn [expr {$ox + [column_near kickn 0]}]
+        if {$ox == $stage1} {
+            link kickp $kickp "" en_off
+        } else {
+            link kickp $kickp [expr {$ox + [column_near vss [expr {$kickp - $ox}]]}]
+        }
+        link kickn $kickn [expr {$ox + [column_near vss [expr {$kickn - $ox}]]}]
+    }
+
+    # replica: inputs at vdd and vcp
+    set inp [column_near inp 0]
+    set inn [column_near inn 0]
+    link replica_inp [expr {$replica + $inp}] [expr {$replica + [column_near vdd $inp]}]
+    link replica_inn [expr {$replica + $inn}] [expr {$replica + [column_near vcp $inn]}]
+    link rlow [expr {$replica + [column_near outp 0]}] "" rlow
+    link rlow [expr {$replica + [column_near outn 0]}] "" rhigh
+
+    # ring, stage 4 crossed into stage 1
+    set outp [column_near outp 0]
+    set outn [column_near outn 0]
+    set chain [list $stage1 $stage2 $stage3 $stage4]
+    for {set k 1} {$k <= 4} {incr k} {
+        set from [lindex $chain [expr {$k - 1}]]
+        if {$k < 4} {
+            set to [lindex $chain $k]
+            link p$k [expr {$from + $outp}] [expr {$to + $inp}] p$k
+            link n$k [expr {$from + $outn}] [expr {$to + $inn}] n$k
+        } else {
+            link p4 [expr {$from + $outp}] [expr {$stage1 + $inn}] p4
+            link n4 [expr {$from + $outn}] [expr {$stage1 + $inp}] n4
+        }
+    }
+
+    # ports on the tracks of the replica and of stage 1
+    foreach net $full {
+        top_label $net m2 0.6 [track_of $net]
+    }
+    top_label vbn m2 [expr {$replica + 0.6}] [track_of tailb]
+    top_label tailb m2 [expr {$stage1 + 0.6}] [track_of tailb]
+    for {set k 0} {$k < 5} {incr k} {
+        top_label rtail$k m2 [expr {$replica + 0.6}] [track_of tail$k]
+        top_label ttail$k m2 [expr {$stage1 + 0.6}] [track_of tail$k]
+    }
+    top_label vss m2 0.15 0.6
+    top_label vdd m2 0.15 [expr {$cell_height - 1.2}]
+}
+
+load ring_core
+draw_core
+gds write $out/ring_core.gds
+puts "ring_core: [expr {5 * $cell_width}] x $cell_height um"
+quit -noprompt
