@@ -100,6 +100,51 @@ proc port_label {name layer x y} {
 # starts a new island. A shorted dummy closes each end of the row.
 
 set pitch_track 0.56
+
+# Metal2 and Metal3 couple about 0.15 fF/um at the least spacing, so the output lines keep 1 um
+# from their neighbours
+set quiet {outp outn inp inn}
+
+proc spacing {net other} {
+    global pitch_track quiet
+    if {[lsearch -exact $quiet $net] >= 0 || [lsearch -exact $quiet $other] >= 0} {
+        return [expr {$pitch_track + 0.7}]
+    }
+    return $pitch_track
+}
+
+# outp, a supply, outn, then the rest; bands alternate which output comes first, so that both
+# outputs see the same wiring over the cell
+set output_order {outp vdd vss outn}
+
+proc quiet_first {nets} {
+    global output_order
+    set first {}
+    foreach net $output_order {
+        if {[lsearch -exact $nets $net] >= 0} {
+            lappend first $net
+        }
+    }
+    if {[lsearch -exact $first outp] < 0 || [lsearch -exact $first outn] < 0} {
+        set first [lsearch -all -inline -regexp $first {^out}]
+    }
+    return [concat $first [lsearch -all -inline -not -regexp $nets "^([join $first |])\$"]]
+}
+
+# offsets of a run of tracks from the first one
+proc offsets {nets} {
+    set result {}
+    set offset 0
+    set previous {}
+    foreach net $nets {
+        if {$previous ne {}} {
+            set offset [expr {$offset + [spacing $previous $net]}]
+        }
+        lappend result $offset
+        set previous $net
+    }
+    return $result
+}
 set gate_pad_drop 0.35
 
 proc contact_reach {w} {
@@ -392,9 +437,11 @@ proc draw_band {y0 names centre} {
     }
     set total [expr {$total + 2.0 * ([llength $names] - 1)}]
 
-    set below [unique $below]
-    set count [llength $below]
-    set y [expr {$y0 + 0.3 + ($count - 1) * $pitch_track + 0.6 + $gate_pad_drop}]
+    set below [quiet_first [unique $below]]
+    set below_offsets [offsets $below]
+    set margin [expr {[spacing [lindex $below end] {}] - 0.26}]
+    set planned [expr {$margin + [lindex $below_offsets end]}]
+    set y [expr {$y0 + $planned + 0.6 + $gate_pad_drop}]
     set x [expr {$centre - $total / 2.0}]
     set drawn {}
     foreach plan $plans {
@@ -407,13 +454,21 @@ proc draw_band {y0 names centre} {
         set x [expr {$x + $width + 2.0}]
     }
     set above [unique $above]
+    # the outputs take the nearest tracks, so that their Metal1 stays short
+    global output_order
+    set above [quiet_first $above]
+    set output_order [lreverse $output_order]
+    set below [quiet_first $below]
+    set below_offsets [offsets $below]
+    set margin [expr {[spacing [lindex $below end] {}] - 0.26}]
+    if {abs($margin + [lindex $below_offsets end] - $planned) > 1e-6} {
+        error "band $names: gate tracks moved"
+    }
 
     # gate tracks, nearest first
     set track_y [dict create]
-    set i 0
-    foreach net $below {
-        dict set track_y $net [expr {$y - $gate_pad_drop - 0.6 - $i * $pitch_track}]
-        incr i
+    foreach net $below offset $below_offsets {
+        dict set track_y $net [expr {$y - $gate_pad_drop - 0.6 - $offset}]
     }
     set reach [dict create]
     foreach row $drawn {
@@ -434,11 +489,9 @@ proc draw_band {y0 names centre} {
     # diffusion tracks
     set top 0
     set track_y [dict create]
-    set i 0
-    foreach net $above {
-        set top [expr {$y + $tallest + 0.7 + $i * $pitch_track}]
+    foreach net $above offset [offsets $above] {
+        set top [expr {$y + $tallest + 0.7 + $offset}]
         dict set track_y $net $top
-        incr i
     }
     set reach [dict create]
     foreach row $drawn {
@@ -456,7 +509,7 @@ proc draw_band {y0 names centre} {
         set xs [dict get $reach $net]
         add_track $net [dict get $track_y $net] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
     }
-    return [expr {$top + 0.3}]
+    return [expr {$top + [spacing [lindex $above end] {}] - 0.26}]
 }
 
 # tap strip with a supply strap in Metal1 and Metal2 over it
@@ -480,11 +533,11 @@ proc strap {net y width tap} {
 # Metal3 columns join the tracks of one net; the left half mirrors the right
 set column_order {kickp inp gp4 gp3 gp2 gp1 gp0 outp vss on0 on2 on4 vdd tail vcp vdd on1 on3 vss
     outn gn0 gn1 gn2 gn3 gn4 inn kickn}
-set column_pitch 0.56
 
 # nets that ring_core reaches in Metal4, and the slots of its Metal4 tracks
 set ring_nets {inp inn outp outn kickp kickn vss vdd vcp}
-set slots {kickp kickn replica_inp replica_inn p1 n1 p2 n2 p3 n3 p4 n4 rlow}
+# p4 and n4 run the length of the core, so they are kept apart
+set slots {kickp kickn replica_inp replica_inn p4 p1 n1 p2 n2 p3 n3 rlow n4}
 set slot_pitch 0.6
 
 # control tracks run the whole cell width so that abutted cells join; the tail
@@ -493,7 +546,7 @@ set full {vcp vcp0 vcp1 vcp2 vcp3 vcp4 on0 on1 on2 on3 on4 off0 off1 off2 off3 o
 set tails {tailb tail0 tail1 tail2 tail3 tail4}
 
 proc draw_cell {} {
-    global tracks column_order column_pitch ring_nets full tails cell_width cell_height columns
+    global tracks column_order ring_nets full tails cell_width cell_height columns
     global ring_band slots slot_pitch
     set tracks {}
 
@@ -537,13 +590,11 @@ proc draw_cell {} {
 
     # columns
     set ring_band [list $ring_low [expr {$ring_low + 0.4 + [llength $slots] * $slot_pitch}]]
-    set count [llength $column_order]
-    set first [expr {$centre - ($count - 1) * $column_pitch / 2.0}]
+    set column_offsets [offsets $column_order]
+    set first [expr {$centre - [lindex $column_offsets end] / 2.0}]
     set columns [dict create]
-    set i 0
-    foreach net $column_order {
-        dict lappend columns $net [expr {$first + $i * $column_pitch}]
-        incr i
+    foreach net $column_order offset $column_offsets {
+        dict lappend columns $net [expr {$first + $offset}]
     }
     set drawn {}
     foreach track $tracks {
