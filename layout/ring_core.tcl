@@ -97,7 +97,7 @@ proc port_label {name layer x y} {
 #
 # A row is one strip of diffusion crossed by gates. Each finger is {gate net net}; its two diffusion
 # nets may be swapped. A finger whose left net matches the strip already drawn shares it, and any other
-# starts a new island. A shorted dummy closes each end of the row.
+# starts a new island. A dummy on the rail closes each end of the row.
 
 set pitch_track 0.56
 
@@ -196,11 +196,20 @@ proc draw_row {type w l x y fingers start} {
     set end [expr {$reach + 0.15}]
     global gate_pad_drop
 
+    # A dummy on a signal strip would be a device with its drain, gate and source on one net, and the
+    # extraction gives such a device the junction area of the whole net. So a row that ends on a
+    # signal gets its dummy on an island of its own, tied to the rail.
+    set rail [expr {$type eq "n" ? "vss" : "vdd"}]
     set placed [plan_row $fingers $start]
-    set first [lindex $placed 0]
-    set last [lindex $placed end]
-    set placed [linsert $placed 0 [list [lindex $first 1] [lindex $first 1] [lindex $first 1] 0]]
-    lappend placed [list [lindex $last 2] [lindex $last 2] [lindex $last 2] 0]
+    set dummy [list $rail $rail $rail 0]
+    if {[lindex $placed 0 1] ne $rail} {
+        lset placed 0 3 1
+    }
+    if {[lindex $placed end 2] ne $rail} {
+        lset dummy 3 1
+    }
+    set placed [linsert $placed 0 [lreplace $dummy 3 3 0]]
+    lappend placed $dummy
 
     set strips {}
     set gates {}
