@@ -44,6 +44,39 @@ def flat_macro(path, root):
     return "\n".join(lines) + "\n"
 
 
+def defined(text):
+    """Names of the subcircuits that a netlist defines, in lower case."""
+    return {match.lower() for match in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+
+
+def without_subcircuits(text, names):
+    """The text less the definitions of the named subcircuits."""
+    out, skipping = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() in names:
+            skipping = True
+        if not skipping:
+            out.append(line)
+        if skipping and words and words[0].lower() == ".ends":
+            skipping = False
+    return "\n".join(out) + "\n"
+
+
+def with_core_wires(text, root):
+    """The estimated wire loads inside ring_core, added where the macro instantiates the core's schematic."""
+    wires = flat_macro(Path(root) / "spice/core_wires.spice", root)
+    out = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".ends" and words[1:2] == ["tauringtrim"]:
+            out.append("xcorewires p1 n1 p2 n2 p3 n3 p4 n4 rlow rhigh vss core_wires")
+        out.append(line)
+    if len(out) == len(text.splitlines()):
+        raise SimulationError("the macro has no .ends tauringtrim for the core's wire loads")
+    return "\n".join(out) + "\n" + wires
+
+
 def with_sense_sources(text):
     """Give every own block inside tauringtrim and ring_core its own vdd node and a 0 V source from vdd.
 
@@ -126,9 +159,17 @@ class Session:
 
 
 def write_deck(folder, title, body, root, edit=None):
-    """A deck that reads signoff's models and cells, the bench's own copy of the macro and the fixture."""
+    """A deck that reads signoff's models and cells, the bench's own copy of the macro and the fixture.
+
+    The copy leaves out every block that signoff's netlist defines, so that an extracted ring_core is
+    what runs. Where the copy keeps the core's schematic, it adds the core's estimated wire loads.
+    """
     env = environment()
     macro = flat_macro(Path(root) / "spice/tauringtrim.spice", root)
+    given = defined(Path(env["netlist"]).read_text())
+    macro = without_subcircuits(macro, given)
+    if "ring_core" not in given:
+        macro = with_core_wires(macro, root)
     macro, sensed = with_sense_sources(edit(macro) if edit else macro)
     (Path(folder) / "macro.spice").write_text(macro)
     fixture = (Path(root) / "benches/fixture.spice").read_text()

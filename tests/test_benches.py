@@ -12,6 +12,7 @@ from benches.session import SimulationError
 from tauringtrim.measure import MeasureError
 
 CASES = Path(__file__).parent / "cases" / "benches"
+ROOT = Path(__file__).parents[1]
 NGSPICE = shutil.which("ngspice")
 
 
@@ -28,6 +29,26 @@ def test_flat_macro_reads_includes_and_joins_lines():
     assert ".subckt ring_core" in text
     assert "xcore vcp vbn rlow p4 n4  vdd vss ring_core" in text
     assert ".include" not in text
+
+
+def test_macro_copy_leaves_out_what_the_netlist_defines():
+    text = session.flat_macro(CASES / "macro.spice", CASES)
+    kept = session.without_subcircuits(text, session.defined(".subckt RING_CORE a b\n.ends\n"))
+    assert session.defined(text) == {"tauringtrim", "ring_core"}
+    assert session.defined(kept) == {"tauringtrim"}
+    assert "xcore vcp vbn rlow p4 n4  vdd vss ring_core" in kept
+
+
+def test_core_wires_join_the_schematic_macro():
+    text = session.with_core_wires(session.flat_macro(CASES / "macro.spice", CASES), ROOT)
+    assert text.index("xcorewires p1 n1") < text.index(".ends tauringtrim")
+    assert "core_wires" in session.defined(text)
+    assert text.count("xcorewires") == 1
+
+
+def test_core_wires_need_the_macro():
+    with pytest.raises(SimulationError, match="ends tauringtrim"):
+        session.with_core_wires(".subckt other a\n.ends other\n", ROOT)
 
 
 def test_sense_sources_on_own_blocks_only():
