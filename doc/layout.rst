@@ -1,0 +1,135 @@
+Layout of the ring core
+=======================
+
+The ring core is drawn by one Magic Tcl script, ``layout/ring_core.tcl``, which ``make layout`` runs in batch
+with the kit's ``ihp-sg13g2.magicrc``. It draws the cell ``delay_cell`` and then ``ring_core`` from five
+instances of it, and writes ``build/layout/delay_cell.gds`` and ``build/layout/ring_core.gds``. The script
+reads every device's W, L and finger count from the netlisted schematic, ``build/xschem/delay_cell.spice``, so
+a size changed in ``xschem/delay_cell.py`` reaches the layout through ``make`` alone. Only sg13_lv devices are
+drawn, from Magic's own layers; no kit generator or router is used.
+
+.. image:: ring_core_layout.png
+
+The picture is made by ``make layout-png`` (``layout/plot.py``).
+
+Delay cell
+----------
+
+The cell is 41.4 um wide and 109.6 um high. Its devices stand in rows of fingers, and the rows stand in
+horizontal bands. Each band has the gate lines of its rows below them and the source and drain lines above
+them, all in Metal2 across the band, and Metal3 columns join the lines of one net in different bands. The
+n-channel half sits on a substrate tie and strap of vss at the bottom and one at its top. The p-channel half
+is one n-well with a tie and strap of vdd at its bottom, its middle and its top, so that every P+ area is
+within 20 um of a well tie and every N+ area outside the well within 20 um of a substrate tie.
+
+=========  ==========================================  ==============  ====================================
+Band       Devices                                     Finger W/L      Arrangement
+=========  ==========================================  ==============  ====================================
+tail       tb, t0 to t4 (51 fingers)                   1.5/0.3 um      mirrored about t0 in the middle
+pair       m1, m2 (7 fingers each)                     1.93/0.3 um     A B B A A B B A ..., common centroid
+pair       kp, kn (1 finger each)                      0.5/0.13 um     sharing their vss strip
+switch_n   snp0 to snp4, snn0 to snn4                  0.15/0.13 um    p side left, n side mirrored
+switch_p   spp0 to spp4, spn0 to spn4                  0.15/0.13 um    p side left, n side mirrored
+load0      lbp, lp1 and their n twins                  0.26/0.25 um    units of two fingers, A B B A
+load1      dbp, dp1 and their n twins                  0.26/0.25 um    units of two fingers, A B B A
+load2      lp4, lp2 and their n twins                  0.26/0.25 um    units of two fingers, A B B A
+load3      dp4, dp2 and their n twins                  0.26/0.25 um    units of two fingers, A B B A
+load4      lp3, dp3, lp0, dp0 and their n twins        0.26/0.25 um    units of two fingers, A B B A
+load4      sup0 to sup4, sun0 to sun4                  0.15/0.13 um    pairs sharing a vdd strip
+=========  ==========================================  ==============  ====================================
+
+Fingers under 0.30 um get dogbone contact pads 0.07 um clear of the gate. Each row ends in a dummy finger
+whose gate and diffusion are on the rail (vss or vdd). Where a row ends on a signal strip, the dummy stands on
+an island of its own, because Magic's extraction gives a dummy with drain, gate and source on a signal net the
+junction area of the whole net (see the failure note Dummy fingers carrying a net's junction area).
+
+The output lines keep 1 um from their neighbours in Metal2 and Metal3, the bands alternate which output takes
+the line nearest the row, and the column order of the right half mirrors the left, so that both outputs carry
+the same wiring.
+
+The control lines (vcp, vcp0 to vcp4, on0 to on4, off0 to off4) and the supply straps run the whole cell
+width, so that abutted cells join. The tail lines (tailb, tail0 to tail4) stop 0.15 um short of each edge.
+
+Ring core
+---------
+
+The five cells abut in one row: the replica, then stages 1 to 4. The core is 207 um by 109.6 um. Between the
+stages, short Metal2 pieces join the tail lines. None join the replica's, whose tails are vbn and rtail0 to
+rtail4. Metal4 lines over the cells join the stage outputs to the next inputs, stage 4 crossed into stage 1,
+and tie the replica's inputs to vdd and vcp and the kick inputs to vss, except stage 1's kickp, which is the
+port en_off. Every port of ``ring_core`` is labelled in the top cell, on Metal2 for the control, tail and
+supply lines and on Metal4 for en_off, rlow, rhigh and p1 to n4. The port rhigh, the replica's high output,
+exists so that a simulation of the core's schematic can load it (see below).
+
+Sign-off
+--------
+
+``signoff/ring_core.toml`` is a configuration of kind analog with both cells. Its bench ``core_ring``
+(``benches/core_ring.sp``) runs the extracted core at code 16 and Vc 0.80 V, biased by the replica amplifier
+from its schematic and loaded by four ``buffer_load`` cells, for 8 ns at tt, ss_cold and ff_hot. Its planted
+fault, ``tests/faults/stage4_tails_open.patch``, leaves stage 4's tail lines unjoined.
+
+The figures below are from ``signoff run signoff/ring_core.toml -j 1``, which ended in SIGNOFF PASS after
+3.8 minutes of CPU.
+
+================  =====================================  ===========================================
+Check             Item                                   Result
+================  =====================================  ===========================================
+drc               kit KLayout deck, both cells           no violation
+lvs               delay_cell                             64 devices and 30 ports match
+lvs               ring_core                              320 devices and 41 ports match
+area              delay_cell, ring_core                  4539 um2, 22695 um2
+faults            stage 4 tails open                     caught by lvs
+================  =====================================  ===========================================
+
+================  ==========  ==================  =====  ======  =======
+Row               Limit       Corner              Swing  Track   vbn
+================  ==========  ==================  =====  ======  =======
+core_swing        1.0 V min   tt                  1.462  0.003   0.470 V
+core_track        20 mV max   ss_cold             1.505  1.547   0.532 V
+                              ff_hot              1.363  3.198   0.419 V
+================  ==========  ==================  =====  ======  =======
+
+Swing is the peak-to-peak differential swing of stage 4 in V, and track is the replica's low level against vcp
+in mV.
+
+Wiring capacitance
+------------------
+
+The schematic estimated 5 fF of wire on each cell output and 3 fF (6 fF for stage 4) between stages. The
+extracted netlists (``signoff extract signoff/ring_core.toml delay_cell ring_core``) hold far more. The table
+sums every capacitor of the extracted netlist on the net, to ground and to other nets.
+
+============================  ==========  ==================  =====================================
+Net                           Estimate    Extracted           Largest parts
+============================  ==========  ==================  =====================================
+delay_cell outp               5 fF        72.4 fF             vdd 36.0 fF, gp4 7.2 fF, vss 6.5 fF
+delay_cell outn               5 fF        73.7 fF             vdd 37.2 fF, vss 7.1 fF, gn4 7.0 fF
+delay_cell tail               none        26.6 fF             vss 18.9 fF, outp 3.0 fF, outn 1.5 fF
+ring_core p1, n1              8 fF        88.3 fF, 90.3 fF    vdd, vss, n1 to p1 10.2 fF
+ring_core p4, n4              11 fF       93.1 fF, 91.8 fF    vdd, vss, p4 to n4 6.2 fF
+============================  ==========  ==================  =====================================
+
+Most of it is the coupling of the output's Metal1, Metal2 and Metal3 to the supplies over the length of the
+interdigitated rows: 102 load fingers of 0.26 um on each side need an output strip every second finger.
+
+The effect on the ring is large. The ``core_ring`` bench at tt, lengthened to 12 ns to count periods, runs at
+1.449 GHz on the schematic of the core (``--schematic``, with no wire estimate), at 1.437 GHz on the extracted
+core with its capacitors removed, and at 0.602 GHz on the extracted core as it is. The ``osc`` bench of
+``signoff/tauringtrim.toml`` at tt on the extracted core (``signoff sim signoff/tauringtrim.toml osc --corner
+tt``) gives 0.600 GHz at code 16 against 1.297 GHz from the schematic, and 85 s of CPU against about 16 s. The
+schematic's sizes assume 8 fF on each ring net (11 fF at stage 4), so the ring misses the centred row on its
+layout (see the failure note Extracted core at half the schematic's frequency).
+
+Simulations of the schematic
+----------------------------
+
+The estimated wire loads of the core are no longer in its LVS schematic. They are in
+``spice/core_wires.spice``, a subcircuit on p1 to n4, rlow and rhigh. The command benches (``trim``,
+``loop``, ``mc``) write their own copy of the macro. That copy leaves out every block that signoff's netlist
+defines, and adds the core's wire loads only where the copy keeps the core's schematic. In
+``signoff/tauringtrim.toml`` the bench ``mc`` leaves ``ring_core`` out of its cell list, so it runs on the
+core's schematic with the estimated loads, while ``trim`` and ``loop`` list ``ring_core`` and run on the
+extracted core. The deck benches (``osc``, ``startup`` and the others) instantiate the macro through
+``benches/fixture.spice``, so they always run the core that signoff supplies. Under ``signoff sim
+--schematic`` they have no wire estimate.

@@ -30,8 +30,8 @@ which makes the swing equal to Vc = vdd - vcp and the delay insensitive to the s
 
 ## Results
 
-Every figure below is from the schematic with the kit's junction areas and estimated wire loads; nothing is
-drawn or extracted yet, and the model is not built. The run that made them is named in the last column.
+Every figure in the first table is from the schematic with the kit's junction areas and estimated wire loads,
+and the model is not built. The run that made them is named in the last column.
 
 | Row | Limit | Figure | Corners | Run |
 |---|---|---|---|---|
@@ -49,12 +49,24 @@ drawn or extracted yet, and the model is not built. The run that made them is na
 | loop_stability | at least 60 deg | 77.9 deg | all four | loop, CI |
 | jitter (stretch), an estimate from .noise | 1.5 ps | 0.58 ps (ss_cold) | all four | jitter, CI |
 | trim_step_stretch | 3% | 3.86%, unmet | all four | trim, CI |
-| model, logic, flow, layout | | not built yet | | pending |
+| model, logic, flow | | not built yet | | pending |
 
 Project rows: ck_duty 0.532 at tt (0.45 to 0.55); startup with vcp at 0 V and 0.25 V at most 10.1 ns (20 ns);
 code 31 at least 1.261 GHz and code 0 at most 1.212 GHz over the corners (1.25 GHz); vc_range is unmet at tt
 and ff_cold, code 31, and stands in `signoff/pending`. CI is the check of commit 885a9ff on a clean clone;
 `doc/characterisation.rst` has the figures at each corner.
+
+The ring core is drawn. Its figures come from its layout and the extracted netlist.
+
+| Row | Limit | Figure | Corners | Run |
+|---|---|---|---|---|
+| DRC, kit KLayout deck | no violation | none | | `signoff run signoff/ring_core.toml` |
+| LVS, delay_cell and ring_core | match | 64 and 320 devices match | | `signoff run signoff/ring_core.toml` |
+| area of ring_core | | 22695 um2 (207 by 109.6 um) | | `signoff run signoff/ring_core.toml` |
+| wire load on each cell output | 5 fF estimated | 72.4 fF (outp), 73.7 fF (outn) | | `signoff extract signoff/ring_core.toml delay_cell` |
+| centred: code 16, Vc 0.80 V, extracted core | 1.1875 to 1.3125 GHz | 0.600 GHz, unmet | tt | `signoff sim signoff/tauringtrim.toml osc --corner tt` |
+
+The document Layout of the ring core gives the layout and these figures.
 
 ## Blocks
 
@@ -66,7 +78,7 @@ and ff_cold, code 31, and stands in `signoff/pending`. CI is the check of commit
 | pin_buffer | xschem (typed out by `xschem/pin_buffer.py`) | inverters from the vdig pins into the vdd domain |
 | output_buffer | xschem | NMOS differential pair with mirror load, inverters, ck held low while disabled |
 | buffer_load | xschem | the output_buffer's input pair with no current, for stages 1 to 3 |
-| ring_core | SPICE (`spice/ring_core.spice`) | four ring cells and the replica cell |
+| ring_core | SPICE (`spice/ring_core.spice`), drawn by `layout/ring_core.tcl` | four ring cells and the replica cell |
 | tauringtrim | SPICE (`spice/tauringtrim.spice`) | the macro, estimated routing loads and 20 pF of supply decoupling |
 
 ## Ports
@@ -93,8 +105,10 @@ figure; that list also names every part not built yet.
 On a fresh machine with the kit under `$PDK_ROOT`:
 
 ```
-make sim     # the ring at code 16 and Vc 0.80 V, typical corner
-make test    # pytest, then signoff run on every configuration, then the pending list
+make sim         # the ring at code 16 and Vc 0.80 V, typical corner
+make layout      # build/layout/delay_cell.gds and ring_core.gds, drawn by Magic
+make layout-png  # doc/ring_core_layout.png from the layout
+make test        # pytest, then signoff run on every configuration, then the pending list
 ```
 
 `.ci/run` installs what the tests use and calls `make test`. The frequency measurement
@@ -110,4 +124,5 @@ time and 3.7 CPU-hours on 8 cores; the mismatch bench, with 60 samples of four r
 ## Documents
 
 - `doc/design_review.rst`: the failing cases found in the plan, their fixes and the benches that cover them.
+- `doc/layout.rst`: the drawn core, its sign-off and its wiring capacitance.
 - `doc/failures/`: one note for each design failure met, with its cause and fix.
