@@ -409,9 +409,9 @@ set full_nets {}
 set edge_nets {}
 set cell_width 0
 
-proc add_track {net y x1 x2} {
+proc add_track {net y x1 x2 {kind track}} {
     global tracks
-    lappend tracks [list $net $y $x1 $x2]
+    lappend tracks [list $net $y $x1 $x2 $kind]
 }
 
 proc unique {items} {
@@ -433,18 +433,36 @@ proc draw_band {y0 names centre} {
     set tallest 0
     set below {}
     set above {}
+    set rail_strips 0
+    set contact_low 1.0
     foreach name $names {
         lassign [dict get $rows $name] members row_fingers start
         lassign [row_size $members] type w l
-        lassign [row_plan $type $w $l $row_fingers $start] width - gates
+        lassign [row_plan $type $w $l $row_fingers $start] width strips gates
         lappend plans [list $type $w $l $row_fingers $start $width]
         set total [expr {$total + $width}]
         set tallest [expr {max($tallest, $w)}]
         foreach gate $gates {
             lappend below [lindex $gate 1]
         }
+        set rail [expr {$type eq "n" ? "vss" : "vdd"}]
+        foreach strip $strips {
+            incr rail_strips [expr {[lindex $strip 1] eq $rail}]
+        }
+        set contact_low [expr {min($contact_low, $w < 0.30 ? $w / 2.0 - 0.13 : 0.02)}]
     }
     set total [expr {$total + 2.0 * ([llength $names] - 1)}]
+
+    # Rows with many rail strips join them with a Metal1 bus between the diffusion and the gate
+    # contacts. Rail stripes upwards would run beside every output stripe.
+    set bus {}
+    set saved_drop $gate_pad_drop
+    if {$rail_strips >= 6} {
+        set bus $rail
+        set bus_top [expr {$contact_low - 0.2}]
+        set bus_middle [expr {$bus_top - 0.15}]
+        set gate_pad_drop [expr {-($bus_middle - 0.15) + 0.18 + 0.13}]
+    }
 
     set below [quiet_first [unique $below]]
     set below_offsets [offsets $below]
@@ -458,11 +476,18 @@ proc draw_band {y0 names centre} {
         lassign [draw_row $type $w $l $x $y $row_fingers $start] - strips gates
         lappend drawn [list $w $strips $gates]
         foreach strip $strips {
-            lappend above [lindex $strip 1]
+            if {[lindex $strip 1] ne $bus} {
+                lappend above [lindex $strip 1]
+            }
         }
         set x [expr {$x + $width + 2.0}]
     }
     set above [unique $above]
+    # the bus net keeps a line between the two outputs as a shield
+    set shield [expr {$bus ne {} && [lsearch -exact $above outp] >= 0 && [lsearch -exact $above outn] >= 0}]
+    if {$shield} {
+        lappend above $bus
+    }
     # the outputs take the nearest tracks, so that their Metal1 stays short
     global output_order
     set above [quiet_first $above]
@@ -503,21 +528,37 @@ proc draw_band {y0 names centre} {
         dict set track_y $net $top
     }
     set reach [dict create]
+    set bus_xs {}
     foreach row $drawn {
         lassign $row w strips gates
         set low [expr {$w < 0.30 ? $y + $w / 2.0 : $y + $w / 2.0}]
         foreach strip $strips {
             lassign $strip sx net
+            if {$net eq $bus} {
+                rect m1 [expr {$sx - 0.08}] [expr {$y + $bus_middle}] [expr {$sx + 0.08}] $low
+                lappend bus_xs $sx
+                continue
+            }
             set ty [dict get $track_y $net]
             rect m1 [expr {$sx - 0.08}] $low [expr {$sx + 0.08}] [expr {$ty + 0.15}]
             via1_at $sx $ty
             dict lappend reach $net $sx
         }
     }
+    if {$shield} {
+        dict set reach $bus [concat [dict get $reach outp] [dict get $reach outn]]
+    }
     foreach net $above {
         set xs [dict get $reach $net]
         add_track $net [dict get $track_y $net] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
     }
+    if {$bus ne {}} {
+        set x1 [expr {[tcl::mathfunc::min {*}$bus_xs] - 0.08}]
+        set x2 [expr {[tcl::mathfunc::max {*}$bus_xs] + 0.08}]
+        rect m1 $x1 [expr {$y + $bus_middle - 0.15}] $x2 [expr {$y + $bus_middle + 0.15}]
+        add_track $bus [expr {$y + $bus_middle}] $x1 $x2 bus
+    }
+    set gate_pad_drop $saved_drop
     return [expr {$top + [spacing [lindex $above end] {}] - 0.26}]
 }
 
@@ -607,7 +648,21 @@ proc draw_cell {} {
     }
     set drawn {}
     foreach track $tracks {
-        lassign $track net ty x1 x2
+        lassign $track net ty x1 x2 kind
+        if {$kind eq "bus"} {
+            foreach cx [dict get $columns $net] {
+                if {$cx > $x1 - 3.0 && $cx < $x2 + 3.0} {
+                    via1_at $cx $ty
+                    via2_at $cx $ty
+                    rect m2 [expr {$cx - 0.3}] [expr {$ty - 0.13}] [expr {$cx + 0.3}] [expr {$ty + 0.13}]
+                    set x1 [expr {min($x1, $cx - 0.13)}]
+                    set x2 [expr {max($x2, $cx + 0.13)}]
+                }
+            }
+            rect m1 $x1 [expr {$ty - 0.15}] $x2 [expr {$ty + 0.15}]
+            lappend drawn [list $net $ty $x1 $x2 $kind]
+            continue
+        }
         if {[dict exists $columns $net]} {
             foreach cx [dict get $columns $net] {
                 via2_at $cx $ty
@@ -630,7 +685,7 @@ proc draw_cell {} {
         if {$x1 >= 0} {
             rect m2 $x1 [expr {$ty - 0.13}] $x2 [expr {$ty + 0.13}]
         }
-        lappend drawn [list $net $ty $x1 $x2]
+        lappend drawn [list $net $ty $x1 $x2 $kind]
     }
     set tracks $drawn
     foreach net [dict keys $columns] {
