@@ -15,7 +15,7 @@ The picture is made by ``make layout-png`` (``layout/plot.py``).
 Delay cell
 ----------
 
-The cell is 41.4 um wide and 109.6 um high. Its devices stand in rows of fingers, and the rows stand in
+The cell is 41.4 um wide and 112.3 um high. Its devices stand in rows of fingers, and the rows stand in
 horizontal bands. Each band has the gate lines of its rows below them and the source and drain lines above
 them, all in Metal2 across the band, and Metal3 columns join the lines of one net in different bands. The
 n-channel half sits on a substrate tie and strap of vss at the bottom and one at its top. The p-channel half
@@ -45,7 +45,9 @@ junction area of the whole net (see the failure note Dummy fingers carrying a ne
 
 The output lines keep 1 um from their neighbours in Metal2 and Metal3, the bands alternate which output takes
 the line nearest the row, and the column order of the right half mirrors the left, so that both outputs carry
-the same wiring.
+the same wiring. In the tail, pair, load and park rows the rail strips are joined by a Metal1 bus between the
+diffusion and the gate contacts, so that no rail stripe runs beside an output stripe, and a supply line in
+Metal2 runs between the two output lines of each load band as a shield.
 
 The control lines (vcp, vcp0 to vcp4, on0 to on4, off0 to off4) and the supply straps run the whole cell
 width, so that abutted cells join. The tail lines (tailb, tail0 to tail4) stop 0.15 um short of each edge.
@@ -53,7 +55,7 @@ width, so that abutted cells join. The tail lines (tailb, tail0 to tail4) stop 0
 Ring core
 ---------
 
-The five cells abut in one row: the replica, then stages 1 to 4. The core is 207 um by 109.6 um. Between the
+The five cells abut in one row: the replica, then stages 1 to 4. The core is 207 um by 112.3 um. Between the
 stages, short Metal2 pieces join the tail lines. None join the replica's, whose tails are vbn and rtail0 to
 rtail4. Metal4 lines over the cells join the stage outputs to the next inputs, stage 4 crossed into stage 1,
 and tie the replica's inputs to vdd and vcp and the kick inputs to vss, except stage 1's kickp, which is the
@@ -70,7 +72,7 @@ from its schematic and loaded by four ``buffer_load`` cells, for 8 ns at tt, ss_
 fault, ``tests/faults/stage4_tails_open.patch``, leaves stage 4's tail lines unjoined.
 
 The figures below are from ``signoff run signoff/ring_core.toml -j 1``, which ended in SIGNOFF PASS after
-3.8 minutes of CPU.
+4.3 minutes of CPU.
 
 ================  =====================================  ===========================================
 Check             Item                                   Result
@@ -78,16 +80,16 @@ Check             Item                                   Result
 drc               kit KLayout deck, both cells           no violation
 lvs               delay_cell                             64 devices and 30 ports match
 lvs               ring_core                              320 devices and 41 ports match
-area              delay_cell, ring_core                  4539 um2, 22695 um2
+area              delay_cell, ring_core                  4650 um2, 23249 um2
 faults            stage 4 tails open                     caught by lvs
 ================  =====================================  ===========================================
 
 ================  ==========  ==================  =====  ======  =======
 Row               Limit       Corner              Swing  Track   vbn
 ================  ==========  ==================  =====  ======  =======
-core_swing        1.0 V min   tt                  1.462  0.003   0.470 V
-core_track        20 mV max   ss_cold             1.505  1.547   0.532 V
-                              ff_hot              1.363  3.198   0.419 V
+core_swing        1.0 V min   tt                  1.463  0.011   0.470 V
+core_track        20 mV max   ss_cold             1.506  1.555   0.532 V
+                              ff_hot              1.363  3.191   0.419 V
 ================  ==========  ==================  =====  ======  =======
 
 Swing is the peak-to-peak differential swing of stage 4 in V, and track is the replica's low level against vcp
@@ -103,23 +105,26 @@ sums every capacitor of the extracted netlist on the net, to ground and to other
 ============================  ==========  ==================  =====================================
 Net                           Estimate    Extracted           Largest parts
 ============================  ==========  ==================  =====================================
-delay_cell outp               5 fF        72.4 fF             vdd 36.0 fF, gp4 7.2 fF, vss 6.5 fF
-delay_cell outn               5 fF        73.7 fF             vdd 37.2 fF, vss 7.1 fF, gn4 7.0 fF
-delay_cell tail               none        26.6 fF             vss 18.9 fF, outp 3.0 fF, outn 1.5 fF
-ring_core p1, n1              8 fF        88.3 fF, 90.3 fF    vdd, vss, n1 to p1 10.2 fF
-ring_core p4, n4              11 fF       93.1 fF, 91.8 fF    vdd, vss, p4 to n4 6.2 fF
+delay_cell outp               5 fF        69.2 fF             vdd 31.8 fF, gp4 7.2 fF, vss 6.0 fF
+delay_cell outn               5 fF        69.9 fF             vdd 32.2 fF, gn4 7.0 fF, vss 6.8 fF
+delay_cell tail               none        19.7 fF             vss 11.8 fF, outp 3.0 fF, outn 1.5 fF
+ring_core p1, n1              8 fF        85.2 fF, 86.9 fF    vdd, vss, n1 to p1 10.7 fF
+ring_core p4, n4              11 fF       89.8 fF, 88.4 fF    vdd, vss, p4 to n4 6.4 fF
 ============================  ==========  ==================  =====================================
 
 Most of it is the coupling of the output's Metal1, Metal2 and Metal3 to the supplies over the length of the
 interdigitated rows: 102 load fingers of 0.26 um on each side need an output strip every second finger.
 
 The effect on the ring is large. The ``core_ring`` bench at tt, lengthened to 12 ns to count periods, runs at
-1.449 GHz on the schematic of the core (``--schematic``, with no wire estimate), at 1.437 GHz on the extracted
-core with its capacitors removed, and at 0.602 GHz on the extracted core as it is. The ``osc`` bench of
-``signoff/tauringtrim.toml`` at tt on the extracted core (``signoff sim signoff/tauringtrim.toml osc --corner
-tt``) gives 0.600 GHz at code 16 against 1.297 GHz from the schematic, and 85 s of CPU against about 16 s. The
-schematic's sizes assume 8 fF on each ring net (11 fF at stage 4), so the ring misses the centred row on its
-layout (see the failure note Extracted core at half the schematic's frequency).
+1.449 GHz on the schematic of the core (``--schematic``, with no wire estimate) and at 0.601 GHz on the
+extracted core. On the drawing before the rail buses, which has the same devices, the extracted core ran at
+1.437 GHz with every capacitor of its netlist removed by hand, so the devices agree with the schematic and the
+loss is the wiring. The ``osc`` bench of ``signoff/tauringtrim.toml`` on the extracted core (``signoff sim
+signoff/tauringtrim.toml osc --corner tt``) gives 0.599 GHz at code 16 against 1.297 GHz from the schematic,
+read from its waveform with 3 periods because its post wants 8. That run took 133 s of CPU, and the same bench
+on the schematic (``--schematic``) 18 s. The schematic's sizes assume 8 fF on each ring net (11 fF at stage
+4), so the ring misses the centred row on its layout (see the failure note Extracted core at half the
+schematic's frequency).
 
 Simulations of the schematic
 ----------------------------
@@ -132,4 +137,9 @@ defines, and adds the core's wire loads only where the copy keeps the core's sch
 core's schematic with the estimated loads, while ``trim`` and ``loop`` list ``ring_core`` and run on the
 extracted core. The deck benches (``osc``, ``startup`` and the others) instantiate the macro through
 ``benches/fixture.spice``, so they always run the core that signoff supplies. Under ``signoff sim
---schematic`` they have no wire estimate.
+--schematic`` they have no wire estimate, and the ``osc`` bench then gives 1.439 GHz at tt.
+
+Two runs show the split. ``signoff sim signoff/tauringtrim.toml mc --corner ss_cold --samples 0`` gave
+1.014 GHz at code 16 and picked code 29, the figures of the schematic with its wire loads in the
+characterisation record. ``signoff sim signoff/tauringtrim.toml loop --corner tt`` ran on the extracted core
+and gave a phase margin of 80.4 deg at least.

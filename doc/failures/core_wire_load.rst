@@ -1,7 +1,7 @@
 Extracted core at half the schematic's frequency
 ================================================
 
-With ``ring_core`` extracted from its layout, the ring runs at 0.600 GHz at code 16 and Vc 0.80 V at tt
+With ``ring_core`` extracted from its layout, the ring runs at 0.599 GHz at code 16 and Vc 0.80 V at tt
 (``signoff sim signoff/tauringtrim.toml osc --corner tt``), against 1.297 GHz from the schematic. The
 ``osc`` bench's post rejects the run, because 10 ns hold only 4 whole periods after settling, so the rows
 centred and ck_duty are not measured. The figure above comes from the same ``osc.txt`` read with at least 3
@@ -11,8 +11,8 @@ Cause
 -----
 
 The schematic allows 5 fF of wire on each cell output and 3 fF (6 fF at stage 4) between stages. The drawn
-cell has 72 fF on each output and the core 88 to 93 fF on each ring net, mostly coupling to the supplies.
-Each side of the cell has 102 load fingers of 0.26 um and 31 switch fingers of 0.15 um, interdigitated with
+cell has 69 fF on each output and the core 85 to 90 fF on each ring net, mostly coupling to the supplies.
+Each side of the cell has 102 load fingers of 0.26 um and 62 switch fingers of 0.15 um, interdigitated with
 the other side, and every second strip of those rows is an output strip with its own Metal1 and its share of
 Metal2 lines across the rows. In the ``core_ring`` bench at tt, the extracted core with its capacitors removed
 runs at 1.437 GHz and the schematic of the core at 1.449 GHz, so the devices match and the whole loss is the
@@ -21,6 +21,9 @@ wiring.
 Fix
 ---
 
-Not fixed. Spacing the output lines 1 um from their neighbours brought the outputs from 111 fF and 125 fF down
-to 72 fF each. A ring that meets the centred row on its layout needs its sizes set for about 80 fF on each
-ring net, or far fewer and wider load and switch fingers, so that the output strips and their lines shrink.
+Not fixed. Spacing the output lines 1 um from their neighbours and balancing the two sides brought the outputs
+from 111 fF and 125 fF down to 72 fF each, and the rail buses under the rows with a shield line between the
+outputs to 69 fF, which left the ring's frequency where it was (0.602 GHz and 0.601 GHz in the ``core_ring``
+bench at tt). A ring that meets the centred row on its layout needs its sizes set for about 90 fF of wire on
+each ring net, or far fewer and wider load and switch fingers, so that the output strips and their lines
+shrink.

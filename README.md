@@ -62,9 +62,9 @@ The ring core is drawn. Its figures come from its layout and the extracted netli
 |---|---|---|---|---|
 | DRC, kit KLayout deck | no violation | none | | `signoff run signoff/ring_core.toml` |
 | LVS, delay_cell and ring_core | match | 64 and 320 devices match | | `signoff run signoff/ring_core.toml` |
-| area of ring_core | | 22695 um2 (207 by 109.6 um) | | `signoff run signoff/ring_core.toml` |
-| wire load on each cell output | 5 fF estimated | 72.4 fF (outp), 73.7 fF (outn) | | `signoff extract signoff/ring_core.toml delay_cell` |
-| centred: code 16, Vc 0.80 V, extracted core | 1.1875 to 1.3125 GHz | 0.600 GHz, unmet | tt | `signoff sim signoff/tauringtrim.toml osc --corner tt` |
+| area of ring_core | | 23249 um2 (207 by 112.3 um) | | `signoff run signoff/ring_core.toml` |
+| wire load on each cell output | 5 fF estimated | 69.2 fF (outp), 69.9 fF (outn) | | `signoff extract signoff/ring_core.toml delay_cell` |
+| centred: code 16, Vc 0.80 V, extracted core | 1.1875 to 1.3125 GHz | 0.599 GHz, unmet | tt | `signoff sim signoff/tauringtrim.toml osc --corner tt` |
 
 The document Layout of the ring core gives the layout and these figures.
 
