@@ -1,5 +1,4 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ring_core.tcl
-# Draws delay_cell and ring_core, and writes both into build/layout/.
 
 set netlist build/xschem/delay_cell.spice
 set out build/layout
@@ -531,7 +530,7 @@ proc draw_band {y0 names centre} {
     set bus_xs {}
     foreach row $drawn {
         lassign $row w strips gates
-        set low [expr {$w < 0.30 ? $y + $w / 2.0 : $y + $w / 2.0}]
+        set low [expr {$y + $w / 2.0}]
         foreach strip $strips {
             lassign $strip sx net
             if {$net eq $bus} {
@@ -564,7 +563,6 @@ proc draw_band {y0 names centre} {
 
 # tap strip with a supply strap in Metal1 and Metal2 over it
 proc strap {net y width tap} {
-    global tracks
     set middle [expr {$y + 0.6}]
     if {$tap eq "p"} {
         rect psd 0.3 [expr {$middle - 0.3}] [expr {$width - 0.3}] [expr {$middle + 0.3}]
@@ -608,8 +606,6 @@ proc draw_cell {} {
         lassign [row_size $members] type w l
         set widest [expr {max($widest, [row_width $type $w $l $row_fingers $start])}]
     }
-    set pair [dict get $rows pair]
-    set kick [dict get $rows kick]
     set width [expr {[snap [expr {$widest + 3.0}]]}]
     set width [expr {ceil($width / 0.2) * 0.2}]
     set centre [expr {$width / 2.0}]
