@@ -120,6 +120,9 @@ its crossing, because ngspice has no periodic noise analysis and its devices are
 
 One frequency run of the macro (10 ns) takes about 28 s of CPU. The whole CI check took 35.7 minutes of wall
 time and 3.7 CPU-hours on 8 cores; the mismatch bench, with 60 samples of four runs, is the largest share.
+Those figures are from the schematic core. On the extracted core the `osc` bench took 133 s of CPU at tt
+against 18 s on the schematic, and the whole check has not been timed since. `signoff run
+signoff/ring_core.toml` took 4.3 minutes of CPU.
 
 ## Documents
 
