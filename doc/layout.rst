@@ -126,6 +126,27 @@ on the schematic (``--schematic``) 18 s. The schematic's sizes assume 8 fF on ea
 4), so the ring misses the centred row on its layout (see the failure note Extracted core at half the
 schematic's frequency).
 
+Benches on the extracted core
+-----------------------------
+
+Each bench of ``signoff/tauringtrim.toml`` below was run once at tt with ``signoff sim
+signoff/tauringtrim.toml BENCH --corner tt`` and ``ring_core`` extracted. The other corners were not run.
+
+=========  ==========================================================  ========  ===========================
+Bench      Result                                                      CPU       Rows
+=========  ==========================================================  ========  ===========================
+osc        4 whole periods after settling, fewer than 8; 0.599 GHz     133 s     centred, ck_duty: no figure
+trim       stops at code 0: 3 whole periods; 0.413 GHz                 114 s     all trim rows: no figure
+startup    8 half periods after en, fewer than 10                      724 s     startup rows: no figure
+supply     3 whole periods after settling, fewer than 4                571 s     supply: no figure
+replica    track error 1.08 mV                                         47 s      replica_track: met
+loop       phase margin 80.4 deg at least                              118 s     loop_stability: met
+jitter     0.789 ps, with the ring at 0.596 GHz                        258 s     jitter (stretch): met
+=========  ==========================================================  ========  ===========================
+
+The frequencies in the first two rows were read from the benches' waveforms with fewer periods than their
+measurements accept.
+
 Simulations of the schematic
 ----------------------------
 
