@@ -145,7 +145,8 @@ jitter     0.789 ps, with the ring at 0.596 GHz                        258 s    
 =========  ==========================================================  ========  ===========================
 
 The frequencies in the first two rows were read from the benches' waveforms with fewer periods than their
-measurements accept.
+measurements accept. The ``vc_range`` bench was not run. The ``jitter`` bench takes its noise from
+schematic delay cells with 5 fF on each output, and only its ring run uses the extracted core.
 
 Simulations of the schematic
 ----------------------------
