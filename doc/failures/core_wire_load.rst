@@ -18,6 +18,9 @@ Metal2 lines across the rows. In the ``core_ring`` bench at tt, the extracted co
 runs at 1.437 GHz and the schematic of the core at 1.449 GHz, so the devices match and the whole loss is the
 wiring.
 
+The load rows carry most of it. A copy of the script that leaves out the five load bands, extracted by Magic
+in the same style, gives 27.7 fF on outp against 69.2 fF for the whole cell.
+
 Fix
 ---
 
