@@ -5,11 +5,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all sim test
 
-all: xschem
+all: xschem layout
 
 include mk/xschem.mk
 include mk/rules.mk
 include mk/crossings.mk
+include mk/layout.mk
 
 sim: all
 	signoff sim signoff/tauringtrim.toml osc --corner tt
@@ -17,5 +18,6 @@ sim: all
 # every configuration runs even after one fails, and the pending list is printed either way
 test: all
 	python3 -m pytest
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	status=0; $(MAKE) --no-print-directory rules || status=1; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status

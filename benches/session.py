@@ -44,6 +44,25 @@ def flat_macro(path, root):
     return "\n".join(lines) + "\n"
 
 
+def defined(text):
+    """Names of the subcircuits that a netlist defines, in lower case."""
+    return {match.lower() for match in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+
+
+def without_subcircuits(text, names):
+    """The text less the definitions of the named subcircuits."""
+    out, skipping = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() in names:
+            skipping = True
+        if not skipping:
+            out.append(line)
+        if skipping and words and words[0].lower() == ".ends":
+            skipping = False
+    return "\n".join(out) + "\n"
+
+
 def with_sense_sources(text):
     """Give every own block inside tauringtrim and ring_core its own vdd node and a 0 V source from vdd.
 
@@ -126,9 +145,15 @@ class Session:
 
 
 def write_deck(folder, title, body, root, edit=None):
-    """A deck that reads signoff's models and cells, the bench's own copy of the macro and the fixture."""
+    """A deck that reads signoff's models and cells, the bench's own copy of the macro and the fixture.
+
+    The copy leaves out every block that signoff's netlist defines, so that a block signoff supplies,
+    drawn or not, is what runs.
+    """
     env = environment()
     macro = flat_macro(Path(root) / "spice/tauringtrim.spice", root)
+    given = defined(Path(env["netlist"]).read_text())
+    macro = without_subcircuits(macro, given)
     macro, sensed = with_sense_sources(edit(macro) if edit else macro)
     (Path(folder) / "macro.spice").write_text(macro)
     fixture = (Path(root) / "benches/fixture.spice").read_text()

@@ -30,6 +30,14 @@ def test_flat_macro_reads_includes_and_joins_lines():
     assert ".include" not in text
 
 
+def test_macro_copy_leaves_out_what_the_netlist_defines():
+    text = session.flat_macro(CASES / "macro.spice", CASES)
+    kept = session.without_subcircuits(text, session.defined(".subckt RING_CORE a b\n.ends\n"))
+    assert session.defined(text) == {"tauringtrim", "ring_core"}
+    assert session.defined(kept) == {"tauringtrim"}
+    assert "xcore vcp vbn rlow p4 n4  vdd vss ring_core" in kept
+
+
 def test_sense_sources_on_own_blocks_only():
     text, sensed = session.with_sense_sources(session.flat_macro(CASES / "macro.spice", CASES))
     assert ("xdut.xcore.", "xreplica", "ring_core") in sensed
