@@ -27,10 +27,12 @@ def level_frequencies(data):
     time = measure.column(data, "time")
     plus, minus = measure.column(data, "v(xdut.p4)"), measure.column(data, "v(xdut.n4)")
     windows, levels = holds(time, measure.column(data, "v(vctl)"))
+    # every level is read over the same span, the shortest hold, because the ring still settles after a ramp
+    span = min(end - start for start, end in windows)
     freqs = []
-    for start, end in windows:
-        inside = time <= end
+    for start, _ in windows:
         begin = max(start + SETTLE, post.SETTLE)
+        inside = time <= begin + span - SETTLE
         freqs.append(measure.frequency(time[inside], plus[inside], minus[inside], begin, min_periods=2))
 
     # the ring must also keep running through every ramp

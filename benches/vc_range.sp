@@ -1,11 +1,12 @@
 tauringtrim vc range: vcp ramped from vdd - 0.70 v to 0 v and back, codes 0 and 31
 .include fixture.spice
-.param code=0 top={vdd-0.7} hold=6n slew=10meg ramp={top/2/slew}
+.param code=0 top={vdd-0.7} hold=10n slew=20meg ramp={top/2/slew}
 
 * the first hold is longer, because the ring starts from its .ic
 .param first={hold+4n}
 
-* ramps of 10 mV/ns, the fast end of what a charge pump gives vcp while the loop acquires
+* ramps of 20 mV/ns, twice the fast end of what a charge pump gives vcp while the loop acquires,
+* because the replica loop lags vcp more the faster it moves
 vctl vctl 0 pwl(0 {top} {first} {top} {first+ramp} {top/2} {first+hold+ramp} {top/2} {first+hold+2*ramp} 0
 + {first+2*hold+2*ramp} 0 {first+2*hold+3*ramp} {top/2} {first+3*hold+3*ramp} {top/2} {first+3*hold+4*ramp} {top}
 + {first+4*hold+4*ramp} {top})
@@ -18,11 +19,11 @@ option method=gear reltol=1e-3
 set wr_singlescale
 set wr_vecnames
 save v(xdut.p4) v(xdut.n4) v(vctl)
-tran 10p 148n 0 10p
+tran 10p 112n 0 10p
 wrdata range_code0.txt v(xdut.p4) v(xdut.n4) v(vctl)
 alterparam code=31
 reset
-tran 10p 148n 0 10p
+tran 10p 112n 0 10p
 wrdata range_code31.txt v(xdut.p4) v(xdut.n4) v(vctl)
 .endc
 .end
