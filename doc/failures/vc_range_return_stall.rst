@@ -18,7 +18,7 @@ Fix
 
 The stronger stack of that note (pair 16 um by 0.25 um, tail unit 1.75 um) mended this too. With it, the earlier
 form of the bench passed at tt and ff_cold. A form with ramps of 10 mV/ns through two levels each way passed
-at tt, ff_cold and at ff, -40 C with wcs passives, where the old cell also stalled. The present form ramps at
+at tt and at ff, -40 C with wcs passives, where the old cell also stalled. The present form ramps at
 20 mV/ns, twice that, and holds each level for 10 ns; it passes at every corner. The
 slower fall of vbn still shows as a frequency that settles for more than 20 ns after the ramp back to
 vdd - 0.70 V, which the bench's monotonic check tolerates because the ring keeps running.
