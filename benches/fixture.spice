@@ -12,6 +12,14 @@ rsup vsup vdd 1
 rctl vctl vcp 2k
 cctl vcp 0 2p
 
+* tied = 1 ties vcp to vctl until 1.5 ns. A free-running ring that starts from its .ic pulls vcp
+* down by about 1 mV as it starts, and the 2 kOhm takes some 20 ns to restore it, which reads as a
+* frequency 0.15% high at a 2 ns settle. Benches of start-up leave tied at 0.
+.param tied=0
+vtie tie 0 pwl(0 {tied} 1.5n {tied} 1.6n 0)
+stie vctl vcp tie 0 tie_switch
+.model tie_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
+
 * bias current into the pin
 iib 0 ibias 10u
 rib 0 ibias 1meg

@@ -1,6 +1,6 @@
 tauringtrim osc: code 16 at vc 0.80 v
 .include fixture.spice
-.param code=16 vc=0.8
+.param code=16 vc=0.8 tied=1
 
 vctl vctl 0 {vdd-vc}
 ven enx 0 {vdig}

@@ -13,7 +13,7 @@ OUR_CELLS = ("delay_cell", "replica_amp", "trim_gates", "pin_buffer", "output_bu
 SETTLE = 2e-9
 MIN_PERIODS = 4
 RING = ("v(xdut.p4)", "v(xdut.n4)")
-FREE_RUNNING = ["vctl vctl 0 {vdd+dv-vc}", "ven enx 0 {vdig}",
+FREE_RUNNING = [".param tied=1", "vctl vctl 0 {vdd+dv-vc}", "ven enx 0 {vdig}",
                 "* stage 1 off balance, so the ring starts without relying on numerical noise",
                 ".ic v(xdut.p1)={vdd+dv-0.2} v(xdut.n1)={vdd+dv-0.5}"]
 

@@ -1,6 +1,6 @@
 tauringtrim supply: codes 0, 16, 31 at vc 0.80 v, supply stepped by 30 mv
 .include fixture.spice
-.param code=0 vc=0.8 sup=0
+.param code=0 vc=0.8 sup=0 tied=1
 
 * the step stays inside 1.14 to 1.26 v, and vcp follows the supply
 .param step={vdd > 1.23 ? -0.03 : 0.03} dv={sup*step}
