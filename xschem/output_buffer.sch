@@ -36,7 +36,7 @@ C {lab_pin.sym} 420 -240 0 1 {name=l7 sig_type=std_logic lab=single}
 N 420 -300 510 -300 {lab=vdd}
 C {lab_pin.sym} 510 -300 0 1 {name=l8 sig_type=std_logic lab=vdd}
 T {equal to the diode side} 360 -230 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=pair_p l=0.13u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=pair_p l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -20 0 -40 0 {lab=inp}
 C {lab_pin.sym} -40 0 0 0 {name=l9 sig_type=std_logic lab=inp}
 N 20 -30 20 -50 {lab=mirror}
@@ -46,7 +46,7 @@ C {lab_pin.sym} 20 60 0 1 {name=l11 sig_type=std_logic lab=tail}
 N 20 0 110 0 {lab=vss}
 C {lab_pin.sym} 110 0 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {small c on stage 4, steers at 0.7 V} -40 70 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=pair_n l=0.13u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=pair_n l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 380 0 360 0 {lab=inn}
 C {lab_pin.sym} 360 0 0 0 {name=l13 sig_type=std_logic lab=inn}
 N 420 -30 420 -50 {lab=single}
