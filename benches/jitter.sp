@@ -36,7 +36,7 @@ noise v(op,on) vnref dec 20 100k 20g
 setplot noise1
 wrdata jitter_noise.txt onoise_spectrum
 save v(xdut.p4) v(xdut.n4)
-tran 3p 10n 0 3p
+tran 5p 7n 0 5p
 wrdata jitter_ring.txt v(xdut.p4) v(xdut.n4)
 .endc
 .end

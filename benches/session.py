@@ -152,8 +152,9 @@ def start(spice, vectors):
 
 
 def stop_after(expected_hz):
-    """A transient long enough for three more periods than the measurement needs, at an expected frequency."""
-    seconds = SETTLE + (MIN_PERIODS + 3) / expected_hz + 0.3e-9
+    """A transient long enough for one more period than the measurement needs, at a frequency that the
+    ring can only exceed."""
+    seconds = SETTLE + (MIN_PERIODS + 1) / expected_hz + 0.3e-9
     return f"{min(max(seconds, 5e-9), 12e-9) * 1e9:.2f}n"
 
 

@@ -15,29 +15,30 @@ set wr_singlescale
 set wr_vecnames
 save v(xdut.p4) v(xdut.n4) v(vsup)
 
-tran 10p 12n 0 10p
+* each run ends five periods after settling at the slowest corner (0.64, 1.0 and 1.25 GHz at codes 0, 16, 31)
+tran 10p 10n 0 10p
 wrdata supply_code0_0.txt v(xdut.p4) v(xdut.n4) v(vsup)
 alterparam code=16
 reset
-tran 10p 12n 0 10p
+tran 10p 7.5n 0 10p
 wrdata supply_code16_0.txt v(xdut.p4) v(xdut.n4) v(vsup)
 alterparam code=31
 reset
-tran 10p 12n 0 10p
+tran 10p 6.5n 0 10p
 wrdata supply_code31_0.txt v(xdut.p4) v(xdut.n4) v(vsup)
 
 * stepped supply
 alterparam sup=1
 reset
-tran 10p 12n 0 10p
+tran 10p 6.5n 0 10p
 wrdata supply_code31_1.txt v(xdut.p4) v(xdut.n4) v(vsup)
 alterparam code=16
 reset
-tran 10p 12n 0 10p
+tran 10p 7.5n 0 10p
 wrdata supply_code16_1.txt v(xdut.p4) v(xdut.n4) v(vsup)
 alterparam code=0
 reset
-tran 10p 12n 0 10p
+tran 10p 10n 0 10p
 wrdata supply_code0_1.txt v(xdut.p4) v(xdut.n4) v(vsup)
 .endc
 .end
