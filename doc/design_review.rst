@@ -55,7 +55,8 @@ was checked by simulation before the circuits were frozen. Each row names the be
    * - DR6
      - Three copies of the output buffer's input stage as dummy loads add up to 0.75 mA.
      - medium
-     - buffer_load keeps the input pair and carries no current.
+     - buffer_load keeps a pair and carries no current. Its devices are sized so that each input takes
+       the charge that the output buffer's input takes over a swing (see the characterisation record).
      - ``trim`` bench prints power and each block's current at tt
    * - DR7
      - A stopped ring read as 0 GHz passes a lone maximum, and a trim search with no edges ends with no

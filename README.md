@@ -65,7 +65,7 @@ and ff_cold, code 31, and stands in `signoff/pending`. CI is the check of commit
 | trim_gates | xschem (typed out by `xschem/trim_gates.py`) | transmission gates for vcp_k and the tail nets, enable gating of the ring tails |
 | pin_buffer | xschem (typed out by `xschem/pin_buffer.py`) | inverters from the vdig pins into the vdd domain |
 | output_buffer | xschem | NMOS differential pair with mirror load, inverters, ck held low while disabled |
-| buffer_load | xschem | the output_buffer's input pair with no current, for stages 1 to 3 |
+| buffer_load | xschem | a pair like the output_buffer's input with no current, sized so that each input takes the same charge over a swing, for stages 1 to 3 |
 | ring_core | SPICE (`spice/ring_core.spice`) | four ring cells and the replica cell |
 | tauringtrim | SPICE (`spice/tauringtrim.spice`) | the macro, estimated routing loads and 20 pF of supply decoupling |
 
