@@ -11,9 +11,11 @@ xcore vcp vcp0 vcp1 vcp2 vcp3 vcp4 vbn rtail0 rtail1 rtail2 rtail3 rtail4 tailb 
 + ttail4 on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 en_off rlow p1 n1 p2 n2 p3 n3 p4 n4 vdd vss ring_core
 
 * output and equal loading of stages 1 to 3
+* stage 2's dummy is turned round so that the heavier input alternates along the ring, since with every
+* heavier input on n the ring latched in common mode at start-up
 xout p4 n4 en_on en_off vbn ck vdd vss output_buffer
 xload1 p1 n1 vdd vss buffer_load
-xload2 p2 n2 vdd vss buffer_load
+xload2 n2 p2 vdd vss buffer_load
 xload3 p3 n3 vdd vss buffer_load
 
 * estimated routing from the gate and pin blocks into the core

@@ -20,3 +20,12 @@ would have put code 31 below 1.25 GHz at the slow corners. The buffer's pair was
 brings its inputs to 2.99 fF and 5.22 fF, and the dummy's inn device was widened to 5.8 um. The dummies now
 match within 0.1 fF at tt and within 0.45 fF at ss_cold and ff_cold, and the ring is 0.54% slower at tt than
 before.
+
+With all three dummies heavier on n, like the buffer, the ``startup`` bench failed at ff_hot with vcp held at
+0.25 V and code 31. Stage 1 settled with both outputs at 1.185 V and stage 4 with both at 0.407 V, the latch
+described in "Common-mode latch at start-up with vcp at 0 V". Symmetric dummies of 4.2 um latched as well. The
+earlier 3 um dummies did not, nor did the new ones turned round at stage 2, at stages 1 and 3, or at all three.
+Each ring output follows the opposite output of the stage before in phase, so a heavier side that alternates
+along the ring turns a common-mode step into a differential kick. Stage 2's dummy is now turned round, and the
+ring starts within 1.0 ns in that case. These runs are the ``startup`` deck at ff_hot with that case alone, one
+variant of the macro each, and ``signoff sim`` of ``startup`` at every corner with the final macro.
