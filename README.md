@@ -31,30 +31,33 @@ which makes the swing equal to Vc = vdd - vcp and the delay insensitive to the s
 ## Results
 
 Every figure below is from the schematic with the kit's junction areas and estimated wire loads; nothing is
-drawn or extracted yet, and the model is not built. The run that made them is named in the last column.
+drawn or extracted yet, and the model is not built. The run that made them is named in the last column: CI is
+the check of commit 885a9ff on a clean clone, before the stage loads were matched, and `signoff sim` is a run
+of one bench on the current design. `doc/characterisation.rst` has the figures at each corner.
 
 | Row | Limit | Figure | Corners | Run |
 |---|---|---|---|---|
-| centred: code 16, Vc 0.80 V | 1.1875 to 1.3125 GHz | 1.297 GHz | tt | osc, CI |
-| trimmed: error at the trimmed code | at most 3% | 0.07 to 0.19% | all four | trim, CI |
-| cover_low: trimmed code at Vc 0.70 V | at most 1.1 GHz | 0.69 to 0.86 GHz | all four | trim, CI |
-| cover_high: trimmed code at vdd - 0.25 V | at least 1.4 GHz | 1.63 to 2.13 GHz | all four | trim, CI |
-| monotonic: least step | at least 0% | 0.90% | all four | trim, CI |
-| trim_step: largest step | at most 4% | 3.86% (ss_cold) | all four | trim, CI |
-| supply: sensitivity | at most 0.5 | 0.24 (ss_cold) | all four | supply, CI |
-| startup: full swing after en | at most 20 ns | 11.6 ns (ss_cold) | all four | startup, CI |
-| power at the trimmed code | at most 4.4 mW | 3.51 mW | tt | trim, CI |
+| centred: code 16, Vc 0.80 V | 1.1875 to 1.3125 GHz | 1.288 GHz | tt | osc, signoff sim |
+| trimmed: error at the trimmed code | at most 3% | 0.23 to 0.86% | all five | trim, signoff sim |
+| cover_low: trimmed code at Vc 0.70 V | at most 1.1 GHz | 0.70 to 0.97 GHz | all five | trim, signoff sim |
+| cover_high: trimmed code at vdd - 0.25 V | at least 1.4 GHz | 1.64 to 2.12 GHz | all five | trim, signoff sim |
+| monotonic: least step | at least 0% | 0.87% (ff_hot) | all five | trim, signoff sim |
+| trim_step: largest step | at most 4% | 3.86% (ss_cold) | all five | trim, signoff sim |
+| supply: sensitivity | at most 0.5 | 0.24 (ss_cold) | tt, ss_cold, ss_hot | supply, signoff sim |
+| startup: full swing after en | at most 20 ns | 11.7 ns (ss_cold) | all five | startup, signoff sim |
+| power at the trimmed code | at most 4.4 mW | 3.58 mW | tt | trim, signoff sim |
 | mc_oscillate, mc_trim | every sample; 96.6% within 3% | 60 of 60 within 3% | ss_cold at -40 and 105 C | mc, CI |
 | replica_track | at most 20 mV | 3.9 mV | all four | replica, CI |
 | loop_stability | at least 60 deg | 77.9 deg | all four | loop, CI |
-| jitter (stretch), an estimate from .noise | 1.5 ps | 0.58 ps (ss_cold) | all four | jitter, CI |
-| trim_step_stretch | 3% | 3.86%, unmet | all four | trim, CI |
+| jitter (stretch), an estimate from .noise | 1.5 ps | 0.57 ps (ss_cold) | tt, ss_cold | jitter, signoff sim |
+| trim_step_stretch | 3% | 3.86%, unmet | all five | trim, signoff sim |
 | model, logic, flow, layout | | not built yet | | pending |
 
-Project rows: ck_duty 0.532 at tt (0.45 to 0.55); startup with vcp at 0 V and 0.25 V at most 10.1 ns (20 ns);
-code 31 at least 1.261 GHz and code 0 at most 1.212 GHz over the corners (1.25 GHz); vc_range is unmet at tt
-and ff_cold, code 31, and stands in `signoff/pending`. CI is the check of commit 885a9ff on a clean clone;
-`doc/characterisation.rst` has the figures at each corner.
+Project rows: ck_duty 0.524 at tt (0.45 to 0.55); startup with vcp at 0 V and 0.25 V at most 10.0 ns (20 ns),
+all five corners; code 31 at least 1.2528 GHz (ss_hot) and code 0 at most 1.2033 GHz (ff_cold) against
+1.25 GHz; vc_range is unmet at tt and ff_cold, code 31, and stands in `signoff/pending`. Four mismatch samples
+at ss_cold (two at each temperature) all landed within 3% on this branch. The trim runs at ff_cold and ff_hot
+were made before stage 2's dummy was turned round.
 
 ## Blocks
 
@@ -104,8 +107,11 @@ its crossing, because ngspice has no periodic noise analysis and its devices are
 
 ## CPU time
 
-One frequency run of the macro (10 ns) takes about 28 s of CPU. The whole CI check took 35.7 minutes of wall
-time and 3.7 CPU-hours on 8 cores; the mismatch bench, with 60 samples of four runs, is the largest share.
+One frequency run of the macro (10 ns) takes about 11 s of ngspice analysis at tt, set by the 10 ps maximum
+step. The CI check of commit 885a9ff took 35.7 minutes of wall time and 3.7 CPU-hours on 8 cores with four
+corners. With five corners and the shorter runs, one `signoff run` is estimated at 2.7 CPU-hours on the
+schematic and about 5.3 with an extracted core, against a budget of 2.5. The mismatch and vc_range benches are
+the largest shares. `doc/characterisation.rst` has each bench's CPU time and the cuts that were tried.
 
 ## Documents
 
