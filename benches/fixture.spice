@@ -12,9 +12,9 @@ rsup vsup vdd 1
 rctl vctl vcp 2k
 cctl vcp 0 2p
 
-* tied = 1 ties vcp to vctl until 1.5 ns. A free-running ring that starts from its .ic pulls vcp
-* down by about 1 mV as it starts, and the 2 kOhm takes some 20 ns to restore it, which reads as a
-* frequency 0.15% high at a 2 ns settle. Benches of start-up leave tied at 0.
+* with tied = 1, vcp is held at vctl until 1.5 ns. A free-running ring pulls vcp down by about 1 mV as
+* it starts, and the 2 kOhm takes some 30 ns to restore it, so a 2 ns settle read the frequency 0.15%
+* high. start-up benches leave tied at 0, because the dip is part of their start.
 .param tied=0
 vtie tie 0 pwl(0 {tied} 1.5n {tied} 1.6n 0)
 stie vctl vcp tie 0 tie_switch

@@ -19,5 +19,5 @@ Fix
 
 The fixture can tie vcp to its source through a 1 Ohm switch until 1.5 ns (``tied = 1``), which the
 free-running benches set. The start-up benches leave it at 0, since there the dip of vcp is part of what
-they measure. With the tie, the bias at a 2 ns settle is +0.004% at tt and -0.023% at ss_cold, at no extra
+they measure. With the tie, the bias at a 2 ns settle is +0.004% at tt and -0.024% at ss_cold, at no extra
 CPU time. Lengthening the settle instead would have added about 16 ns to every run for a bias of 0.02%.
