@@ -111,15 +111,15 @@ Trim range and steps
 --------------------
 
 The ``trim`` bench at Vc 0.80 V, all 32 codes in one ngspice process. From ``signoff sim`` of ``trim`` on this
-branch, with the stage loads above, the tie and the shorter runs. The ss_cold, ff_cold and ff_hot rows were run
-before stage 2's dummy was turned round, which moved f(16) at tt by less than 0.01%. The f(16) of that ff_cold
-run was not kept.
+branch, with the stage loads above, the tie and the shorter runs. The ff_cold and ff_hot rows were run before
+stage 2's dummy was turned round, which moved f(16) at tt by less than 0.01%. The f(16) of that ff_cold run was
+not kept.
 
 ========  ==========  ==========  ==========  =======  ==============  =====  ==========
 Corner    f(0)        f(16)       f(31)       Range    Largest step    Code   Error
 ========  ==========  ==========  ==========  =======  ==============  =====  ==========
 tt        0.8669 GHz  1.2885 GHz  1.5796 GHz  1.822    3.43% (1 to 2)  15     0.86%
-ss_cold   0.6422 GHz  1.0062 GHz  1.2701 GHz  1.978    3.86% (1 to 2)  30     0.46%
+ss_cold   0.6422 GHz  1.0063 GHz  1.2702 GHz  1.978    3.86% (1 to 2)  30     0.47%
 ss_hot    0.6715 GHz  1.0115 GHz  1.2528 GHz  1.866    3.50% (1 to 2)  31     0.23%
 ff_cold   1.2033 GHz              2.1316 GHz  1.771    3.29% (1 to 2)  1      0.64%
 ff_hot    1.1567 GHz  1.6461 GHz  1.9728 GHz  1.706    3.04% (1 to 2)  3      0.79%
