@@ -12,6 +12,14 @@ rsup vsup vdd 1
 rctl vctl vcp 2k
 cctl vcp 0 2p
 
+* with tied = 1, vcp is held at vctl until 1.5 ns. A free-running ring pulls vcp down by about 1 mV as
+* it starts, and the 2 kOhm takes some 30 ns to restore it, so a 2 ns settle read the frequency 0.15%
+* high. start-up benches leave tied at 0, because the dip is part of their start.
+.param tied=0
+vtie tie 0 pwl(0 {tied} 1.5n {tied} 1.6n 0)
+stie vctl vcp tie 0 tie_switch
+.model tie_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
+
 * bias current into the pin
 iib 0 ibias 10u
 rib 0 ibias 1meg

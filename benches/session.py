@@ -13,7 +13,7 @@ OUR_CELLS = ("delay_cell", "replica_amp", "trim_gates", "pin_buffer", "output_bu
 SETTLE = 2e-9
 MIN_PERIODS = 4
 RING = ("v(xdut.p4)", "v(xdut.n4)")
-FREE_RUNNING = ["vctl vctl 0 {vdd+dv-vc}", "ven enx 0 {vdig}",
+FREE_RUNNING = [".param tied=1", "vctl vctl 0 {vdd+dv-vc}", "ven enx 0 {vdig}",
                 "* stage 1 off balance, so the ring starts without relying on numerical noise",
                 ".ic v(xdut.p1)={vdd+dv-0.2} v(xdut.n1)={vdd+dv-0.5}"]
 
@@ -177,8 +177,9 @@ def start(spice, vectors):
 
 
 def stop_after(expected_hz):
-    """A transient long enough for three more periods than the measurement needs, at an expected frequency."""
-    seconds = SETTLE + (MIN_PERIODS + 3) / expected_hz + 0.3e-9
+    """A transient long enough for one more period than the measurement needs, at a frequency that the
+    ring can only exceed."""
+    seconds = SETTLE + (MIN_PERIODS + 1) / expected_hz + 0.3e-9
     return f"{min(max(seconds, 5e-9), 12e-9) * 1e9:.2f}n"
 
 
