@@ -6,6 +6,9 @@ from benches.session import RING, SimulationError
 from tauringtrim import measure
 from tauringtrim.measure import MeasureError
 
+# code 0 runs near 0.64 GHz at ss_cold; this floor leaves 14% for mismatch and temperature
+SLOWEST_CODE0_HZ = 0.55e9
+
 
 def main():
     env = session.environment()
@@ -24,11 +27,14 @@ def main():
                 if code in freqs:
                     break
             # run length from a frequency the code cannot fall below
-            floor = {0: None, 16: 1.3 * freqs.get(0, 0), 31: 1.15 * freqs.get(16, 0)}.get(code)
+            floor = {0: SLOWEST_CODE0_HZ, 16: 1.3 * freqs.get(0, 0), 31: 1.15 * freqs.get(16, 0)}.get(code)
             if code not in (0, 16, 31):
                 floor = freqs[0] if code < 16 else freqs[16]
-            stop = session.stop_after(floor) if floor else "12n"
-            data = session.ring_run(spice, f"code{code}.txt", vectors, stop, code=code, vc=0.8)
+
+            # only code 0 runs far enough under 1.3 GHz for a longer step to keep the same share of a period
+            step = session.max_step(floor) if code == 0 else "10p"
+            data = session.ring_run(spice, f"code{code}.txt", vectors, session.stop_after(floor), step,
+                                    code=code, vc=0.8)
             try:
                 freqs[code] = session.ring_frequency(data)
             except MeasureError as error:

@@ -183,8 +183,18 @@ def stop_after(expected_hz):
     return f"{min(max(seconds, 5e-9), 12e-9) * 1e9:.2f}n"
 
 
-def ring_run(spice, name, vectors, stop="12n", **params):
+def max_step(expected_hz):
+    """The transient's largest step, the share of a period that 10 ps is at 1.3 GHz, from 10 to 20 ps.
+
+    The gear method shortens the computed period by a share that grows with the square of the step
+    over the period, about 0.3% at 10 ps and 1.3 GHz, so a step in proportion keeps that share.
+    """
+    step = 10e-12 * 1.3e9 / expected_hz
+    return f"{min(max(step, 10e-12), 20e-12) * 1e12:.2f}p"
+
+
+def ring_run(spice, name, vectors, stop="12n", step="10p", **params):
     """Set the parameters, run the ring from its .ic and return the waveforms."""
     spice.run(*(f"alterparam {key}={value}" for key, value in params.items()), "reset",
-              f"tran 10p {stop} 0 10p", f"wrdata {name} {' '.join(vectors)}", "destroy all")
+              f"tran {step} {stop} 0 {step}", f"wrdata {name} {' '.join(vectors)}", "destroy all")
     return measure.load_wrdata(Path(spice.deck.parent) / name)

@@ -212,3 +212,11 @@ def test_command_bench_needs_signoff(tmp_path):
     done = run_post("benches.trim", tmp_path)
     assert done.returncode != 0
     assert "SIGNOFF_HEADER" in done.stderr
+
+
+def test_max_step_keeps_a_share_of_the_period():
+    assert session.max_step(1.3e9) == "10.00p"
+    assert session.max_step(0.65e9) == "20.00p"
+    assert session.max_step(0.866667e9) == "15.00p"
+    assert session.max_step(0.3e9) == "20.00p"
+    assert session.max_step(3e9) == "10.00p"
