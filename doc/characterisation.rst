@@ -110,10 +110,8 @@ along the ring. With every heavier input on n the ring latched in common mode at
 Trim range and steps
 --------------------
 
-The ``trim`` bench at Vc 0.80 V, all 32 codes in one ngspice process. From ``signoff sim`` of ``trim`` on this
-branch, with the stage loads above, the tie and the shorter runs. The ff_cold and ff_hot rows were run before
-stage 2's dummy was turned round, which moved f(16) at tt by less than 0.01%. The f(16) of that ff_cold run was
-not kept.
+The ``trim`` bench at Vc 0.80 V, all 32 codes in one ngspice process. From ``signoff sim`` of ``trim`` on the
+final macro, with the stage loads above, the tie and the shorter runs.
 
 ========  ==========  ==========  ==========  =======  ==============  =====  ==========
 Corner    f(0)        f(16)       f(31)       Range    Largest step    Code   Error
@@ -121,12 +119,12 @@ Corner    f(0)        f(16)       f(31)       Range    Largest step    Code   Er
 tt        0.8669 GHz  1.2885 GHz  1.5796 GHz  1.822    3.43% (1 to 2)  15     0.86%
 ss_cold   0.6422 GHz  1.0063 GHz  1.2702 GHz  1.978    3.86% (1 to 2)  30     0.47%
 ss_hot    0.6715 GHz  1.0115 GHz  1.2528 GHz  1.866    3.50% (1 to 2)  31     0.23%
-ff_cold   1.2033 GHz              2.1316 GHz  1.771    3.29% (1 to 2)  1      0.64%
+ff_cold   1.2034 GHz  1.7593 GHz  2.1315 GHz  1.771    3.29% (1 to 2)  1      0.63%
 ff_hot    1.1567 GHz  1.6461 GHz  1.9728 GHz  1.706    3.04% (1 to 2)  3      0.79%
 ========  ==========  ==========  ==========  =======  ==============  =====  ==========
 
 ss_hot reaches 1.2528 GHz at code 31, 0.22% above 1.25 GHz, against 0.9% before the stage-load change, and
-ff_cold falls to 1.2033 GHz at code 0, 3.7% below it. The least step is 0.87% (ff_hot) to 1.14% (ss_cold).
+ff_cold falls to 1.2034 GHz at code 0, 3.7% below it. The least step is 0.87% (ff_hot) to 1.14% (ss_cold).
 
 From the CI check, before the stage-load change and the tie:
 

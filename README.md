@@ -54,10 +54,9 @@ of one bench on the current design. `doc/characterisation.rst` has the figures a
 | model, logic, flow, layout | | not built yet | | pending |
 
 Project rows: ck_duty 0.524 at tt (0.45 to 0.55); startup with vcp at 0 V and 0.25 V at most 10.0 ns (20 ns),
-all five corners; code 31 at least 1.2528 GHz (ss_hot) and code 0 at most 1.2033 GHz (ff_cold) against
+all five corners; code 31 at least 1.2528 GHz (ss_hot) and code 0 at most 1.2034 GHz (ff_cold) against
 1.25 GHz; vc_range is unmet at tt and ff_cold, code 31, and stands in `signoff/pending`. Four mismatch samples
-at ss_cold (two at each temperature) all landed within 3% on the current design. The trim runs at ff_cold and ff_hot
-were made before stage 2's dummy was turned round.
+at ss_cold (two at each temperature) all landed within 3% on the current design.
 
 ## Blocks
 
