@@ -1,6 +1,6 @@
 tauringtrim load unit: one diode and one bias pmos of the delay cell at vsg = vsd = 0.80 v
 
-* segment 0 of the netlisted cell switched off and then on, outp held 0.80 v below vdd; the
+* segment 0 of the netlisted cell is switched off and then on with outp held 0.80 v below vdd, and the
 * difference of the two currents is its one bias unit on vcp0 and its one diode unit
 vsup vdd 0 {vdd}
 vsel sel 0 0
