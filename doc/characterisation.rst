@@ -183,11 +183,12 @@ replica    2 dc sweeps               5.2 s
 loop       4 ac sweeps               11.7 s
 jitter     .noise and 1 transient    48.1 s       68.6 s       38.9 s
 load_unit  1 dc sweep                1.1 s
+vc_range   2 of 204 ns                                            491.5 s
 ========== ========================= ============ ============ ===========
 
 The quiet column is from commit f220f01, before any change on this branch. The mc figures are per sample, from
 ``--samples 2`` (four samples, two at each temperature), at tt for the quiet column and at ss_cold for the
-others. The ``vc_range`` bench was not timed.
+others. The ``vc_range`` figure is from the final macro.
 
 Cuts
 ~~~~
@@ -246,19 +247,19 @@ replica    5                                       26 s
 loop       5                                       58 s
 jitter     5                                       209 s
 load_unit  5                                       6 s
-vc_range   5, two 204 ns runs each                 2850 s
-Total                                              9601 s (2.67 hours)
+vc_range   5, two 204 ns runs each                 2600 s
+Total                                              9351 s (2.60 hours)
 =========  ======================================  ====================
 
-The ``vc_range`` row is an estimate from one 204 ns run at tt, doubled for its two codes. ``replica`` and
-``loop`` are quiet-machine figures. Before the cuts the same sum was about 11290 s (3.14 hours). The CI check of
-commit 885a9ff measured 13409 s on four corners, more than this sum, because eight simulations at once slow each
-other.
+The ``vc_range`` row takes the bench's 491 s at tt and 538 s at ff_cold, and their mean at the other corners.
+``replica`` and ``loop`` are quiet-machine figures. Before the cuts the same sum was about 11040 s (3.07 hours).
+The CI check of commit 885a9ff measured 13409 s on four corners, more than this sum, because eight simulations
+at once slow each other.
 
-An extracted ring core will add nodes and parasitic devices to every transient. Taking, as an assumption that
-no run here has tested, a factor of 2 on all benches but ``load_unit``, ``replica`` and ``loop``, one run would
-cost about 19100 s (5.3 hours). Neither figure meets 2.5 CPU-hours, and the extracted run would take about
-160 minutes on two cores against the 120 minutes that CI allows. Eight cores, fully used, need at least 20
-minutes for the schematic run and 40 for the extracted one, against 30. The largest shares are ``mc`` and
-``vc_range``. The first could not be cut further without changing the structure that the specification fixes,
-and the second was not changed here.
+An extracted ring core will add nodes and parasitic devices to every transient. Taking, as an assumption that no
+run here has tested, a factor of 2 on all benches but ``load_unit``, ``replica`` and ``loop``, one run would
+cost about 18600 s (5.2 hours). Neither figure meets 2.5 CPU-hours, and the extracted run would take about 155
+minutes on two cores against the 120 minutes that CI allows. Eight cores, fully used, need at least 20 minutes
+for the schematic run and 39 for the extracted one, against 30. The largest shares are ``mc`` and ``vc_range``.
+The first could not be cut further without changing the structure that the specification fixes, and the second
+was not changed here.

@@ -55,7 +55,8 @@ of one bench on the current design. `doc/characterisation.rst` has the figures a
 
 Project rows: ck_duty 0.524 at tt (0.45 to 0.55); startup with vcp at 0 V and 0.25 V at most 10.0 ns (20 ns),
 all five corners; code 31 at least 1.2528 GHz (ss_hot) and code 0 at most 1.2034 GHz (ff_cold) against
-1.25 GHz; vc_range is unmet at tt and ff_cold, code 31, and stands in `signoff/pending`. Four mismatch samples
+1.25 GHz; vc_range is met at tt since the stage-load change but unmet at ff_cold (signoff sim), and stands in
+`signoff/pending`. Four mismatch samples
 at ss_cold (two at each temperature) all landed within 3% on the current design.
 
 ## Blocks
@@ -108,8 +109,8 @@ its crossing, because ngspice has no periodic noise analysis and its devices are
 
 One frequency run of the macro (10 ns) takes about 11 s of ngspice analysis at tt, set by the 10 ps maximum
 step. The CI check of commit 885a9ff took 35.7 minutes of wall time and 3.7 CPU-hours on 8 cores with four
-corners. With five corners and the shorter runs, one `signoff run` is estimated at 2.7 CPU-hours on the
-schematic and about 5.3 with an extracted core, against a budget of 2.5. The mismatch and vc_range benches are
+corners. With five corners and the shorter runs, one `signoff run` is estimated at 2.6 CPU-hours on the
+schematic and about 5.2 with an extracted core, against a budget of 2.5. The mismatch and vc_range benches are
 the largest shares. `doc/characterisation.rst` has each bench's CPU time and the cuts that were tried.
 
 ## Documents
