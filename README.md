@@ -54,10 +54,10 @@ of one bench on the current design. `doc/characterisation.rst` has the figures a
 | model, logic, flow, layout | | not built yet | | pending |
 
 Project rows: ck_duty 0.524 at tt (0.45 to 0.55); startup with vcp at 0 V and 0.25 V at most 10.0 ns (20 ns),
-all five corners; code 31 at least 1.2528 GHz (ss_hot) and code 0 at most 1.2034 GHz (ff_cold) against
-1.25 GHz; vc_range is met at tt since the stage-load change but unmet at ff_cold (signoff sim), and stands in
-`signoff/pending`. Four mismatch samples
-at ss_cold (two at each temperature) all landed within 3% on the current design.
+all five corners; code 31 at least 1.2528 GHz (ss_hot) and code 0 at most 1.2034 GHz (ff_cold) against 1.25 GHz;
+vc_range is met at tt since the stage-load change but unmet at ff_cold (signoff sim), and stands in
+`signoff/pending`. Four mismatch samples at ss_cold (two at each temperature) all landed within 3% on the
+current design.
 
 ## Blocks
 
