@@ -43,13 +43,13 @@ of one bench on the current design. `doc/characterisation.rst` has the figures a
 | cover_high: trimmed code at vdd - 0.25 V | at least 1.4 GHz | 1.64 to 2.12 GHz | all five | trim, signoff sim |
 | monotonic: least step | at least 0% | 0.87% (ff_hot) | all five | trim, signoff sim |
 | trim_step: largest step | at most 4% | 3.86% (ss_cold) | all five | trim, signoff sim |
-| supply: sensitivity | at most 0.5 | 0.24 (ss_cold) | tt, ss_cold, ss_hot | supply, signoff sim |
+| supply: sensitivity | at most 0.5 | 0.24 (ss_cold) | all five | supply, signoff sim |
 | startup: full swing after en | at most 20 ns | 11.7 ns (ss_cold) | all five | startup, signoff sim |
 | power at the trimmed code | at most 4.4 mW | 3.58 mW | tt | trim, signoff sim |
 | mc_oscillate, mc_trim | every sample; 96.6% within 3% | 60 of 60 within 3% | ss_cold at -40 and 105 C | mc, CI |
 | replica_track | at most 20 mV | 3.9 mV | all four | replica, CI |
 | loop_stability | at least 60 deg | 77.9 deg | all four | loop, CI |
-| jitter (stretch), an estimate from .noise | 1.5 ps | 0.57 ps (ss_cold) | tt, ss_cold | jitter, signoff sim |
+| jitter (stretch), an estimate from .noise | 1.5 ps | 0.57 ps (ss_cold) | all but ff_cold | jitter, signoff sim |
 | trim_step_stretch | 3% | 3.86%, unmet | all five | trim, signoff sim |
 | model, logic, flow, layout | | not built yet | | pending |
 
