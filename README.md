@@ -49,7 +49,7 @@ of one bench on the current design. `doc/characterisation.rst` has the figures a
 | mc_oscillate, mc_trim | every sample; 96.6% within 3% | 60 of 60 within 3% | ss_cold at -40 and 105 C | mc, CI |
 | replica_track | at most 20 mV | 3.9 mV | all four | replica, CI |
 | loop_stability | at least 60 deg | 77.9 deg | all four | loop, CI |
-| jitter (stretch), an estimate from .noise | 1.5 ps | 0.57 ps (ss_cold) | all but ff_cold | jitter, signoff sim |
+| jitter (stretch), an estimate from .noise | 1.5 ps | 0.57 ps (ss_cold) | all five | jitter, signoff sim |
 | trim_step_stretch | 3% | 3.86%, unmet | all five | trim, signoff sim |
 | model, logic, flow, layout | | not built yet | | pending |
 
