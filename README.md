@@ -41,7 +41,7 @@ and the model is not built. The run that made them is named in the last column.
 | cover_high: trimmed code at vdd - 0.25 V | at least 1.4 GHz | 1.64 to 2.12 GHz | all five | trim, signoff sim |
 | monotonic: least step | at least 0% | 0.87% (ff_hot) | all five | trim, signoff sim |
 | trim_step: largest step | at most 4% | 3.86% (ss_cold) | all five | trim, signoff sim |
-| supply: sensitivity | at most 0.5 | 0.24 (ss_cold) | tt, ss_cold, ss_hot | supply, signoff sim |
+| supply: sensitivity | at most 0.5 | 0.24 (ss_cold) | all five | supply, signoff sim |
 | startup: full swing after en | at most 20 ns | 11.7 ns (ss_cold) | all five | startup, signoff sim |
 | power at the trimmed code | at most 4.4 mW | 3.58 mW | tt | trim, signoff sim |
 | mc_oscillate, mc_trim | every sample; 96.6% within 3% | 60 of 60 within 3% | ss_cold at -40 and 105 C | mc, CI |
@@ -52,10 +52,10 @@ and the model is not built. The run that made them is named in the last column.
 | model, logic, flow | | not built yet | | pending |
 
 Project rows: ck_duty 0.524 at tt (0.45 to 0.55); startup with vcp at 0 V and 0.25 V at most 10.0 ns (20 ns),
-all five corners; code 31 at least 1.2528 GHz (ss_hot) and code 0 at most 1.2033 GHz (ff_cold) against
-1.25 GHz; vc_range is unmet at tt and ff_cold, code 31, and stands in `signoff/pending`. Four mismatch samples
-at ss_cold (two at each temperature) all landed within 3% on the current design. The trim runs at ff_cold and ff_hot
-were made before stage 2's dummy was turned round.
+all five corners; code 31 at least 1.2528 GHz (ss_hot) and code 0 at most 1.2034 GHz (ff_cold) against 1.25 GHz;
+vc_range is met at tt since the stage-load change but unmet at ff_cold (signoff sim), and stands in
+`signoff/pending`. Four mismatch samples at ss_cold (two at each temperature) all landed within 3% on the
+current design.
 
 The ring core is drawn. Its figures come from its layout and the extracted netlist.
 
