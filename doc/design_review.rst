@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. They were given the
 requirements and the plan only, worked concrete cases through it by hand, and reported the faults below,
 each with its failing case. A second set of cases (R1 to R3) was raised later against the same plan and
-was checked by simulation before the circuits were frozen. Each row names the bench or run that covers it.
+was checked by simulation before the circuits were frozen. A review of the first schematic at five corners
+raised R4 to R14. Each row names the bench or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -106,3 +107,77 @@ was checked by simulation before the circuits were frozen. Each row names the be
        vdd, above what the top of the Vc range needs and below the level where the latch sets in. See the
        note on the common-mode latch.
      - ``startup`` bench at vcp 0 V and 0.25 V, codes 0 and 31
+   * - R4
+     - At ff_hot (ff, 1.26 V, 105 C), code 31 and Vc = vdd - 0.25 V the replica missed its low level by
+       53.7 mV and its loop had no unity-gain crossing. The 13.5 um by 0.3 um pair dropped 0.25 V in triode,
+       and vbn ran into the limiter at five sevenths of vdd.
+     - high
+     - The NMOS stack was strengthened instead of the limiter moved: pair 16 um by 0.25 um, tail unit
+       1.75 um, load unit 0.25 um wide to keep code 16 at tt in the centred window. vbn now needs at most
+       0.71 V there. See the note on the replica loop at fast and hot.
+     - ``replica`` and ``loop`` benches at every corner; crossing runs
+   * - R5
+     - The ring stalled as vcp returned from 0 V at tt and ff_cold, code 31, and at ff, -40 C with wcs
+       passives.
+     - high
+     - The stronger stack of R4 removed the stall. The bench ramps vcp at 20 mV/ns, twice the fast end of a
+       charge pump's slew during acquisition, because the replica loop lags more the faster vcp moves. See
+       the note on the stall.
+     - ``vc_range`` bench at every corner; ``vc_range`` at ff, -40 C, wcs outside CI
+   * - R6
+     - The shortest benches had not been run at the crossings of the ranges (fast and hot at 1.14 V, slow and
+       cold at 1.26 V, passives against transistors).
+     - medium
+     - ``make crossings`` runs them. Every binding row that they carry holds. ck's duty cycle reads 0.552 at
+       ss, 1.26 V, -40 C, outside the 0.45 to 0.55 that the project holds at tt, and is listed as open.
+     - ``make crossings``, recorded in the characterisation record
+   * - R7
+     - A free-running ring read 0.15% high at a 2 ns settle against a 60 ns run, because vcp dips when the
+       ring starts and refills through 2 kOhm.
+     - low
+     - The fixture ties vcp to its source until 1.5 ns in the frequency benches. The bias left is +0.006% at
+       tt and -0.045% at ss_cold.
+     - characterisation record, frequency measurement
+   * - R8
+     - The dummy loads of stages 1 to 3 took 2 to 5 fF less than the output buffer's input.
+     - medium
+     - The buffer's pair is 2 um, the dummy's inn device 5.8 um, and stage 2's dummy is turned round. The
+       inputs match within 0.45 fF at tt, ss_cold and ff_cold.
+     - characterisation record, stage loads; ``trim`` bench
+   * - R9
+     - The vc_range windows and the load unit size each had two sources.
+     - low
+     - The vc_range post finds the holds in the control source's own waveform, and the ``load_unit`` bench
+       reads the unit from the netlisted delay_cell.
+     - pytest (vc_range holds); ``load_unit`` bench
+   * - R10
+     - The drawn delay cell carries 69 fF of wire on each output against the 5 fF that its sizes assume, and
+       the extracted ring runs at 0.599 GHz at code 16, tt.
+     - high
+     - Not fixed. The load array of 102 fingers a side must be drawn far more compactly, and the sizes set for
+       the drawn wiring. Until then the rows run on the core's schematic, and the extracted rows stand in the
+       pending list.
+     - ``ring_core`` configuration (extraction); layout document
+   * - R11
+     - LU.b and the wide-metal spacing rules had no check of the project's own.
+     - medium
+     - Own KLayout scripts, with tests on layouts built at run time, run on the drawn core by ``make test``.
+     - pytest; ``make rules``
+   * - R12
+     - No planted fault tested the layout.
+     - medium
+     - A patch to a copy of the layout script leaves stage 4's tail lines unjoined.
+     - ``faults`` check of the ``ring_core`` configuration (caught by LVS)
+   * - R13
+     - The CI check took 35.7 minutes and 3.7 CPU-hours on four corners, over its budget of 30 minutes and
+       2.5 CPU-hours, before a fifth corner was added.
+     - medium
+     - Frequency runs end one period after the measurement needs, the supply and jitter runs are shorter,
+       vc_range ramps at 20 mV/ns, and code 0 of each mismatch sample runs at a step in proportion to its
+       period. The maximum step stays at 10 ps elsewhere (R14).
+     - CPU record in the characterisation record
+   * - R14
+     - The gear method's step sets a bias of its own: 10 ps reads -0.3% at 1.3 GHz and 20 ps -1.3%.
+     - low
+     - The step stays at 10 ps for every frequency against a limit. Its bias is common to neighbouring codes.
+     - characterisation record, time step
