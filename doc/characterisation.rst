@@ -1,11 +1,14 @@
 Characterisation record
 =======================
 
-The figures below come from the schematic, with the kit's junction areas and estimated wire loads. Each
-section names the runs that made its figures. Runs named ``signoff sim`` were made with
-``signoff sim -j 1 signoff/tauringtrim.toml BENCH --corner CORNER`` on this branch. Runs named as the CI
-check are from ``bash .ci/run`` on a clean clone of commit 885a9ff, read from the benches' logs in
-``build/signoff/tauringtrim/spec``; they predate the stage-load change below.
+The figures below come from the schematic of the core, with the kit's junction areas and the estimated wire
+loads of ``spice/core_wires.spice``. The drawn core and its extraction are described in the document Layout of
+the ring core. Each section names the runs that made its figures. The run named full run is ``signoff run
+signoff/tauringtrim.toml`` of commit d95a94a on this machine (eight cores), read from its logs in
+``build/signoff/tauringtrim/spec``. Runs named ``signoff sim`` were made with ``signoff sim -j 1
+signoff/tauringtrim.toml BENCH --corner CORNER``. The sections on the frequency measurement, the stage loads and
+the cuts were measured on the cell before the stronger stack (pair 13.5 um by 0.3 um, tail unit 1.5 um, load
+unit 0.26 um), as the note on the replica loop at fast and hot describes.
 
 Load unit
 ---------
@@ -110,85 +113,130 @@ along the ring. With every heavier input on n the ring latched in common mode at
 Trim range and steps
 --------------------
 
-The ``trim`` bench at Vc 0.80 V, all 32 codes in one ngspice process. From ``signoff sim`` of ``trim`` on the
-final macro, with the stage loads above, the tie and the shorter runs.
+The ``trim`` bench at Vc 0.80 V, all 32 codes in one ngspice process, from the full run.
 
 ========  ==========  ==========  ==========  =======  ==============  =====  ==========
 Corner    f(0)        f(16)       f(31)       Range    Largest step    Code   Error
 ========  ==========  ==========  ==========  =======  ==============  =====  ==========
-tt        0.8669 GHz  1.2885 GHz  1.5796 GHz  1.822    3.43% (1 to 2)  15     0.86%
-ss_cold   0.6422 GHz  1.0063 GHz  1.2702 GHz  1.978    3.86% (1 to 2)  30     0.47%
-ss_hot    0.6715 GHz  1.0115 GHz  1.2528 GHz  1.866    3.50% (1 to 2)  31     0.23%
-ff_cold   1.2034 GHz  1.7593 GHz  2.1315 GHz  1.771    3.29% (1 to 2)  1      0.63%
-ff_hot    1.1567 GHz  1.6461 GHz  1.9728 GHz  1.706    3.04% (1 to 2)  3      0.79%
+tt        0.8672 GHz  1.3009 GHz  1.6035 GHz  1.849    3.51% (1 to 2)  14     0.04%
+ss_cold   0.6308 GHz              1.2606 GHz  1.998    3.91% (1 to 2)  30     0.32%
+ss_hot    0.6749 GHz              1.2796 GHz  1.896    3.58% (1 to 2)  29     0.03%
+ff_cold   1.2040 GHz              2.1640 GHz  1.797    3.37% (1 to 2)  1      0.51%
+ff_hot    1.1939 GHz              2.0597 GHz  1.725    3.12% (1 to 2)  2      1.50%
 ========  ==========  ==========  ==========  =======  ==============  =====  ==========
 
-ss_hot reaches 1.2528 GHz at code 31, 0.22% above 1.25 GHz, against 0.9% before the stage-load change, and
-ff_cold falls to 1.2034 GHz at code 0, 3.7% below it. The least step is 0.87% (ff_hot) to 1.14% (ss_cold).
+f(16) at tt is from the ``osc`` bench of the same run. The window that holds 1.25 GHz at every corner is set by
+its two ends: code 31 at ss_cold lies 0.85% above 1.25 GHz and code 0 at ff_cold 3.7% below it. Code 16 at tt then
+lies 0.9% under the top of the centred row. The centred row's window is 5% wide in ratio, and the slowest code 31
+sits 3.2% under code 16 at tt, so code 16 cannot be brought to the middle of the window (1.25 GHz) while code 31
+still reaches 1.25 GHz at ss_cold. The least step is 0.88% (ff_hot) to 1.17% (ss_cold), at 30 to 31.
 
-From the CI check, before the stage-load change and the tie:
-
-========  ==========  ==========  ==========  =======  ==============  =====  ==========
-Corner    f(0)        f(16)       f(31)       Range    Largest step    Code   Error
-========  ==========  ==========  ==========  =======  ==============  =====  ==========
-tt        0.8730 GHz  1.2975 GHz  1.5905 GHz  1.822    3.42% (1 to 2)  14     0.12%
-ss_cold   0.6472 GHz  1.0141 GHz  1.2801 GHz  1.978    3.86% (1 to 2)  29     0.11%
-ss_hot    0.6761 GHz  1.0181 GHz  1.2608 GHz  1.865    3.49% (1 to 2)  30     0.19%
-ff_cold   1.2117 GHz  1.7718 GHz  2.1465 GHz  1.771    3.30% (1 to 2)  1      0.07%
-========  ==========  ==========  ==========  =======  ==============  =====  ==========
-
-The corner span at code 0 (ff_cold over ss_cold) was 1.872, so a single corner's range of 1.77 to 1.98 covers it
-only because the window is placed with care: the needed condition is that the slowest code 31 lies above
-1.25 GHz and the fastest code 0 below it. The mismatch runs at ss_cold (30 samples at -40 C and 30 at 105 C)
-all landed within 3% at their picked codes (29 to 31) in the CI check.
+At Vc 0.70 V the trimmed code runs at 0.68 to 0.96 GHz, and at Vc = vdd - 0.25 V at 1.64 to 2.15 GHz. Power at
+the trimmed code at tt is 3.36 mW.
 
 Block currents
 --------------
 
-The ``trim`` bench at tt, code 15, Vc 0.80 V, averaged over whole ring periods, from ``signoff sim`` of
-``trim`` on this branch: 2.98 mA from the supply in all, 3.58 mW.
+The ``trim`` bench at tt, code 14, Vc 0.80 V, averaged over whole ring periods, from the full run: 2.80 mA from
+the supply in all, 3.36 mW.
 
 ==============  ========
 Block           Current
 ==============  ========
-ring stage      0.542 to 0.543 mA each
-replica cell    0.539 mA
+ring stage      0.508 to 0.509 mA each
+replica cell    0.504 mA
 replica_amp     0.116 mA
-output_buffer   0.160 mA
+output_buffer   0.143 mA
 buffer_load     under 0.1 uA each
 pin_buffer      under 0.1 uA
 trim_gates      under 0.1 uA
 ==============  ========
 
+Other rows at each corner
+-------------------------
+
+From the full run. The replica and loop figures are the worst over Vc from 0.70 V to vdd - 0.25 V and codes 0 and
+31; the loop gives the least phase margin and the lowest unity-gain frequency, which is at ff_hot, code 31,
+Vc = vdd - 0.25 V, with 9.4 dB of dc loop gain.
+
+========  ========  ========  ===============  ==============  ===========  ==========  ==========
+Corner    Start-up  Supply    Replica          Loop            Jitter       vcp 0 V     vcp 0.25 V
+========  ========  ========  ===============  ==============  ===========  ==========  ==========
+tt        9.1 ns    0.133     1.2 mV           80.2 deg, 9.5   0.38 ps      0.90 ns     8.1 ns
+ss_cold   12.7 ns   0.245     1.9 mV           81.5 deg, 18    0.54 ps      1.81 ns     11.4 ns
+ss_hot    8.5 ns    0.182     2.4 mV           82.5 deg, 7.7   0.53 ps      1.26 ns     7.4 ns
+ff_cold   10.0 ns   0.076     1.3 mV           77.7 deg, 8.0   0.23 ps      0.73 ns     7.4 ns
+ff_hot    7.2 ns    0.069     6.1 mV           80.2 deg, 0.94  0.24 ps      1.10 ns     1.1 ns
+========  ========  ========  ===============  ==============  ===========  ==========  ==========
+
+Start-up is the worst of codes 0 and 31 at Vc 0.70 V; the last two columns are the start-up with vcp held at
+0 V and 0.25 V. The loop column gives the phase margin and the unity-gain frequency in MHz. Jitter is the period
+jitter estimated from .noise of one loaded cell held at its crossing. The ``vc_range`` bench kept the ring
+running and the frequency rising with Vc at every corner (least step between levels 12.8%, ff_hot). The
+``mc`` bench gave 60 of 60 samples oscillating and within 3% of 1.25 GHz at their picked codes (28 to 31), the
+worst at 0.68%.
+
+Crossings
+---------
+
+The shortest bench of each block was run once outside CI at the crossings of the specification's ranges
+(``make crossings``, which runs ``signoff sim signoff/crossings/tauringtrim.toml`` with the osc, replica, loop and
+startup benches), on commit CROSSING_COMMIT. The crossings are fast and hot at the bottom of the supply
+(ff_hot_low: ff, 1.14 V, 105 C, bcs passives), slow and cold at the top of the supply (ss_cold_high: ss, 1.26 V,
+-40 C, wcs passives), and passives against transistors (ss_bcs: ss, 1.14 V, -40 C, bcs passives; ff_wcs: ff,
+1.26 V, -40 C, wcs passives).
+
+CROSSING_TABLE
+
+Every binding row that these benches carry holds at every crossing. The duty cycle of ck at ss_cold_high lies
+outside the 0.45 to 0.55 that the project row ck_duty holds at tt, and stands in the pending list. The
+``vc_range`` bench was also run at ff_wcs, where the cell before the stronger stack stalled, and passed (ramps of
+10 mV/ns, ``signoff sim signoff/crossings/tauringtrim.toml vc_range --corner ff_wcs``).
+
+Time step
+---------
+
+The gear method shortens the period it computes by a share that grows with the square of the step. Ring runs of
+the macro at tt, code 16 and Vc 0.80 V, 12 ns each with the same settle and measurement, made outside the
+project's benches on the schematic of commit 6039ee1, gave these.
+
+=======  ============  ==========  ============
+Step     Frequency     Bias        CPU time
+=======  ============  ==========  ============
+2.5 ps   1.3143 GHz    reference   76.5 s
+5 ps     1.3135 GHz    -0.06%      39.5 s
+10 ps    1.3103 GHz    -0.30%      21.0 s
+20 ps    1.2975 GHz    -1.28%      11.8 s
+30 ps    1.2827 GHz    -2.40%      11.7 s
+=======  ============  ==========  ============
+
+Every bench that reads a frequency against a limit keeps 10 ps, whose bias is common to neighbouring codes. Code
+0 of each mismatch sample runs near 0.64 GHz, where 20 ps is the same share of a period, so it takes a step in
+proportion to the period of a 0.55 GHz floor (``max_step`` in ``benches/session.py``).
+
 CPU time
 --------
 
-The figures are user CPU seconds of ``/usr/bin/time -v signoff sim -j 1 signoff/tauringtrim.toml BENCH
---corner tt``, which include the ngspice processes. ngspice's own count for one 10 ns run of the macro at tt
-is 11.0 s of analysis, 9.9 s of it in device evaluation, over 1014 time points of 3.7 Newton iterations each,
-and reading and expanding the netlist takes about 1.9 s a process. A 204 ns transient (one ``vc_range`` run,
-code 31) took 285 s of analysis at tt. CPU time depends on the load on the machine. The same bench took up to
-46% longer with four to six other simulations running than on a quiet machine, so each pair of runs compared
-below was made side by side.
+The full run took 21.1 minutes of wall time and 7394 s (2.05 hours) of CPU on eight cores. The table gives the
+time between the first and the last file of each run folder, summed over the bench's runs. With eight
+simulations at once these sums exceed the CPU time by about a fifth.
 
-========== ========================= ============ ============ ===========
-Bench      Runs at a corner          Quiet        Before cuts  After cuts
-========== ========================= ============ ============ ===========
-osc        1 of 10 ns                17.5 s                    16.2 s
-startup    6 of 16 ns                105.0 s      135.2 s      136.1 s
-trim       34 of 5 to 12 ns          319.6 s      466.0 s      396.7 s
-supply     6 of 6.5 to 12 ns         106.9 s      139.2 s      96.3 s
-mc         4 a sample                45 s         66 s         51 s
-replica    2 dc sweeps               5.2 s
-loop       4 ac sweeps               11.7 s
-jitter     .noise and 1 transient    48.1 s       68.6 s       38.9 s
-load_unit  1 dc sweep                1.1 s
-vc_range   2 of 204 ns                                            491.5 s
-========== ========================= ============ ============ ===========
+=========  ======================================  ===========
+Bench      Corners and samples                     Run time
+=========  ======================================  ===========
+osc        tt                                      28 s
+startup    5                                       961 s
+trim       5                                       2348 s
+supply     5                                       488 s
+mc         ss_cold, 30 at -40 C and 30 at 105 C    3187 s
+replica    5                                       37 s
+loop       5                                       90 s
+jitter     5                                       175 s
+vc_range   5, two 112 ns runs each                 1637 s
+=========  ======================================  ===========
 
-The quiet column is from commit f220f01, before any change on this branch. The mc figures are per sample, from
-``--samples 2`` (four samples, two at each temperature), at tt for the quiet column and at ss_cold for the
-others. The ``vc_range`` figure is from the final macro.
+``signoff run signoff/ring_core.toml`` (DRC, LVS, extraction, the ``core_ring`` bench at three corners and the
+layout fault) takes about 4.3 minutes of CPU, and pytest and the own rule scripts under a minute.
 
 Cuts
 ~~~~
@@ -225,41 +273,12 @@ at tt and at ss_cold. Before and after are this branch with and without the cut,
      - Rejected. The same 3720 Newton iterations and the same frequencies in six 10 ns runs at tt.
 
 The settle stays at 2 ns and the measurement at four periods or more. A shorter settle adds to the -0.045%
-left at ss_cold, and ss_hot reaches 1.25 GHz at code 31 with only 0.22% to spare. The mc bench keeps its 30
+left at ss_cold, and on that cell ss_hot reached 1.25 GHz at code 31 with only 0.22% to spare. The mc bench keeps its 30
 samples at each temperature and its four runs a sample.
 
-Whole run
-~~~~~~~~~
+Earlier estimate
+~~~~~~~~~~~~~~~~
 
-CPU time of one ``signoff run`` of ``signoff/tauringtrim.toml`` at the five corners, from the after-cuts
-column, with ss_hot taken as ss_cold and ff_cold and ff_hot as tt where a bench was not run there. These are
-figures from a loaded machine, as the CI check's eight parallel jobs are.
-
-=========  ======================================  ====================
-Bench      Corners and samples                     CPU
-=========  ======================================  ====================
-osc        tt                                      16 s
-startup    5                                       722 s
-trim       5                                       2162 s
-supply     5                                       468 s
-mc         ss_cold, 30 at -40 C and 30 at 105 C    3084 s
-replica    5                                       26 s
-loop       5                                       58 s
-jitter     5                                       209 s
-load_unit  5                                       6 s
-vc_range   5, two 204 ns runs each                 2600 s
-Total                                              9351 s (2.60 hours)
-=========  ======================================  ====================
-
-The ``vc_range`` row takes the bench's 491 s at tt and 538 s at ff_cold, and their mean at the other corners.
-``replica`` and ``loop`` are quiet-machine figures. Before the cuts the same sum was about 11040 s (3.07 hours).
-The CI check of commit 885a9ff measured 13409 s on four corners, more than this sum, because eight simulations
-at once slow each other.
-
-An extracted ring core will add nodes and parasitic devices to every transient. Taking, as an assumption that no
-run here has tested, a factor of 2 on all benches but ``load_unit``, ``replica`` and ``loop``, one run would
-cost about 18600 s (5.2 hours). Neither figure meets 2.5 CPU-hours, and the extracted run would take about 155
-minutes on two cores against the 120 minutes that CI allows. Eight cores, fully used, need at least 20 minutes
-for the schematic run and 39 for the extracted one, against 30. The largest shares are ``mc`` and ``vc_range``.
-The first could not be cut further without changing the structure that the specification fixes, and the second
-was not changed here.
+Before the full run, the cost of one run on the cell before the stronger stack was estimated from single
+benches at 9351 s (2.60 hours), with ``vc_range`` at two 204 ns runs a corner. The full run, with ``vc_range``
+cut to 112 ns and code 0 of each mismatch sample at a longer step, measured 7394 s.

@@ -15,7 +15,7 @@ The picture is made by ``make layout-png`` (``layout/plot.py``).
 Delay cell
 ----------
 
-The cell is 41.4 um wide and 112.3 um high. Its devices stand in rows of fingers, and the rows stand in
+The cell is 41.4 um wide and 112.6 um high. Its devices stand in rows of fingers, and the rows stand in
 horizontal bands. Each band has the gate lines of its rows below them and the source and drain lines above
 them, all in Metal2 across the band, and Metal3 columns join the lines of one net in different bands. The
 n-channel half sits on a substrate tie and strap of vss at the bottom and one at its top. The p-channel half
@@ -25,16 +25,16 @@ within 20 um of a well tie and every N+ area outside the well within 20 um of a 
 =========  ==========================================  ==============  ====================================
 Band       Devices                                     Finger W/L      Arrangement
 =========  ==========================================  ==============  ====================================
-tail       tb, t0 to t4 (51 fingers)                   1.5/0.3 um      mirrored about t0 in the middle
-pair       m1, m2 (7 fingers each)                     1.93/0.3 um     A B B A A B B A ..., common centroid
+tail       tb, t0 to t4 (51 fingers)                   1.75/0.3 um     mirrored about t0 in the middle
+pair       m1, m2 (8 fingers each)                     2.0/0.25 um     A B B A A B B A ..., common centroid
 pair       kp, kn (1 finger each)                      0.5/0.13 um     sharing their vss strip
 switch_n   snp0 to snp4, snn0 to snn4                  0.15/0.13 um    p side left, n side mirrored
 switch_p   spp0 to spp4, spn0 to spn4                  0.15/0.13 um    p side left, n side mirrored
-load0      lbp, lp1 and their n twins                  0.26/0.25 um    units of two fingers, A B B A
-load1      dbp, dp1 and their n twins                  0.26/0.25 um    units of two fingers, A B B A
-load2      lp4, lp2 and their n twins                  0.26/0.25 um    units of two fingers, A B B A
-load3      dp4, dp2 and their n twins                  0.26/0.25 um    units of two fingers, A B B A
-load4      lp3, dp3, lp0, dp0 and their n twins        0.26/0.25 um    units of two fingers, A B B A
+load0      lbp, lp1 and their n twins                  0.25/0.25 um    units of two fingers, A B B A
+load1      dbp, dp1 and their n twins                  0.25/0.25 um    units of two fingers, A B B A
+load2      lp4, lp2 and their n twins                  0.25/0.25 um    units of two fingers, A B B A
+load3      dp4, dp2 and their n twins                  0.25/0.25 um    units of two fingers, A B B A
+load4      lp3, dp3, lp0, dp0 and their n twins        0.25/0.25 um    units of two fingers, A B B A
 load4      sup0 to sup4, sun0 to sun4                  0.15/0.13 um    pairs sharing a vdd strip
 =========  ==========================================  ==============  ====================================
 
@@ -55,7 +55,7 @@ width, so that abutted cells join. The tail lines (tailb, tail0 to tail4) stop 0
 Ring core
 ---------
 
-The five cells abut in one row: the replica, then stages 1 to 4. The core is 207 um by 112.3 um. Between the
+The five cells abut in one row: the replica, then stages 1 to 4. The core is 207 um by 112.6 um. Between the
 stages, short Metal2 pieces join the tail lines. None join the replica's, whose tails are vbn and rtail0 to
 rtail4. Metal4 lines over the cells join the stage outputs to the next inputs, stage 4 crossed into stage 1,
 and tie the replica's inputs to vdd and vcp and the kick inputs to vss, except stage 1's kickp, which is the
@@ -71,8 +71,10 @@ Sign-off
 from its schematic and loaded by four ``buffer_load`` cells, for 8 ns at tt, ss_cold and ff_hot. Its planted
 fault, ``tests/faults/stage4_tails_open.patch``, leaves stage 4's tail lines unjoined.
 
-The figures below are from ``signoff run signoff/ring_core.toml -j 1``, which ended in SIGNOFF PASS after
-4.3 minutes of CPU.
+The figures below are from ``signoff run signoff/ring_core.toml -j 2`` of commit 6ff68ad, with the present
+sizes (pair 16 um by 0.25 um), which ended in SIGNOFF PASS. An earlier run with ``-j 1`` took 4.3 minutes of
+CPU. The wiring capacitance and the extracted frequency below are from the cell before the stronger stack (pair
+13.5 um by 0.3 um), drawn by the same script; they were not measured again.
 
 ================  =====================================  ===========================================
 Check             Item                                   Result
@@ -80,16 +82,16 @@ Check             Item                                   Result
 drc               kit KLayout deck, both cells           no violation
 lvs               delay_cell                             64 devices and 30 ports match
 lvs               ring_core                              320 devices and 41 ports match
-area              delay_cell, ring_core                  4650 um2, 23249 um2
+area              delay_cell, ring_core                  4662 um2, 23309 um2
 faults            stage 4 tails open                     caught by lvs
 ================  =====================================  ===========================================
 
 ================  ==========  ==================  =====  ======  =======
 Row               Limit       Corner              Swing  Track   vbn
 ================  ==========  ==================  =====  ======  =======
-core_swing        1.0 V min   tt                  1.463  0.011   0.470 V
-core_track        20 mV max   ss_cold             1.506  1.555   0.532 V
-                              ff_hot              1.363  3.191   0.419 V
+core_swing        1.0 V min   tt                  1.453  0.063   0.450 V
+core_track        20 mV max   ss_cold             1.498  1.436   0.516 V
+                              ff_hot              1.357  4.077   0.393 V
 ================  ==========  ==================  =====  ======  =======
 
 Swing is the peak-to-peak differential swing of stage 4 in V, and track is the replica's low level against vcp

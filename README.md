@@ -30,55 +30,61 @@ which makes the swing equal to Vc = vdd - vcp and the delay insensitive to the s
 
 ## Results
 
-Every figure in the first table is from the schematic with the kit's junction areas and estimated wire loads,
-and the model is not built. The run that made them is named in the last column.
+The figures in the first table are from the schematic of the core with the kit's junction areas and
+estimated wire loads, from `signoff run signoff/tauringtrim.toml` of commit d95a94a (the full run of the
+characterisation record). The model is not built. The core is drawn and clean in DRC and LVS, but every row
+below still runs on its schematic, because the drawn wiring halves the frequency (second table and the pending
+list).
 
-| Row | Limit | Figure | Corners | Run |
+| Row | Limit | Figure | Corners | Source |
 |---|---|---|---|---|
-| centred: code 16, Vc 0.80 V | 1.1875 to 1.3125 GHz | 1.288 GHz | tt | osc, signoff sim |
-| trimmed: error at the trimmed code | at most 3% | 0.23 to 0.86% | all five | trim, signoff sim |
-| cover_low: trimmed code at Vc 0.70 V | at most 1.1 GHz | 0.70 to 0.97 GHz | all five | trim, signoff sim |
-| cover_high: trimmed code at vdd - 0.25 V | at least 1.4 GHz | 1.64 to 2.12 GHz | all five | trim, signoff sim |
-| monotonic: least step | at least 0% | 0.87% (ff_hot) | all five | trim, signoff sim |
-| trim_step: largest step | at most 4% | 3.86% (ss_cold) | all five | trim, signoff sim |
-| supply: sensitivity | at most 0.5 | 0.24 (ss_cold) | all five | supply, signoff sim |
-| startup: full swing after en | at most 20 ns | 11.7 ns (ss_cold) | all five | startup, signoff sim |
-| power at the trimmed code | at most 4.4 mW | 3.58 mW | tt | trim, signoff sim |
-| mc_oscillate, mc_trim | every sample; 96.6% within 3% | 60 of 60 within 3% | ss_cold at -40 and 105 C | mc, CI |
-| replica_track | at most 20 mV | 3.9 mV | all four | replica, CI |
-| loop_stability | at least 60 deg | 77.9 deg | all four | loop, CI |
-| jitter (stretch), an estimate from .noise | 1.5 ps | 0.58 ps (ss_cold) | all four | jitter, CI |
-| trim_step_stretch | 3% | 3.86%, unmet | all four | trim, CI |
+| centred: code 16, Vc 0.80 V | 1.1875 to 1.3125 GHz | 1.301 GHz | tt | osc, schematic |
+| trimmed: error at the trimmed code | at most 3% | 0.03 to 1.50% | all five | trim, schematic |
+| cover_low: trimmed code at Vc 0.70 V | at most 1.1 GHz | 0.68 to 0.96 GHz | all five | trim, schematic |
+| cover_high: trimmed code at vdd - 0.25 V | at least 1.4 GHz | 1.64 to 2.15 GHz | all five | trim, schematic |
+| monotonic: least step | at least 0% | 0.88% (ff_hot) | all five | trim, schematic |
+| trim_step: largest step | at most 4% | 3.91% (ss_cold) | all five | trim, schematic |
+| supply: sensitivity | at most 0.5 | 0.245 (ss_cold) | all five | supply, schematic |
+| startup: full swing after en | at most 20 ns | 12.7 ns (ss_cold) | all five | startup, schematic |
+| power at the trimmed code | at most 4.4 mW | 3.36 mW | tt | trim, schematic |
+| mc_oscillate, mc_trim | every sample; 96.6% within 3% | 60 of 60 within 3% (worst 0.68%) | ss_cold at -40 and 105 C | mc, schematic |
+| replica_track | at most 20 mV | 6.1 mV (ff_hot) | all five | replica, schematic |
+| loop_stability | at least 60 deg | 77.7 deg (ff_cold) | all five | loop, schematic |
+| jitter (stretch), an estimate from .noise | 1.5 ps | 0.54 ps (ss_cold) | all five | jitter, schematic |
+| trim_step_stretch | 3% | 3.91%, unmet | all five | trim, schematic |
 | model, logic, flow | | not built yet | | pending |
 
-Project rows: ck_duty 0.524 at tt (0.45 to 0.55); startup with vcp at 0 V and 0.25 V at most 10.0 ns (20 ns),
-all five corners; code 31 at least 1.2528 GHz (ss_hot) and code 0 at most 1.2034 GHz (ff_cold) against 1.25 GHz;
-vc_range is met at tt since the stage-load change but unmet at ff_cold (signoff sim), and stands in
-`signoff/pending`. Four mismatch samples at ss_cold (two at each temperature) all landed within 3% on the
-current design.
+Project rows in the same run: ck_duty 0.538 at tt (0.45 to 0.55); start-up with vcp at 0 V and 0.25 V at most
+11.4 ns (20 ns); code 31 at least 1.2606 GHz (ss_cold) and code 0 at most 1.2040 GHz (ff_cold) against 1.25 GHz;
+vc_range met at every corner. `doc/characterisation.rst` has the figures at each corner and at the crossings of
+the ranges.
 
-The ring core is drawn. Its figures come from its layout and the extracted netlist.
+The drawn core, from `signoff run signoff/ring_core.toml` (SIGNOFF PASS) and the own rule scripts (`make rules`):
 
-| Row | Limit | Figure | Corners | Run |
-|---|---|---|---|---|
-| DRC, kit KLayout deck | no violation | none | | `signoff run signoff/ring_core.toml` |
-| LVS, delay_cell and ring_core | match | 64 and 320 devices match | | `signoff run signoff/ring_core.toml` |
-| area of ring_core | | 23249 um2 (207 by 112.3 um) | | `signoff run signoff/ring_core.toml` |
-| wire load on each cell output | 5 fF estimated | 69.2 fF (outp), 69.9 fF (outn) | | `signoff extract signoff/ring_core.toml delay_cell` |
-| centred: code 16, Vc 0.80 V, extracted core | 1.1875 to 1.3125 GHz | 0.599 GHz, unmet | tt | `signoff sim signoff/tauringtrim.toml osc --corner tt` |
+| Item | Limit | Figure | Source |
+|---|---|---|---|
+| DRC, the kit's KLayout deck | no violation | none | layout |
+| LVS, delay_cell and ring_core | match | 64 and 320 devices match | layout |
+| area of ring_core | | 23309 um2 | layout |
+| LU.b, own script | at most 20 um | 16.73 um | layout |
+| wide-metal spacing, own script | margin at least 0 | 0.23 um (Metal2) | layout |
+| core_swing, core_track, ring biased by the replica amplifier | at least 1.0 V; at most 20 mV | met at tt, ss_cold, ff_hot | extracted |
+| wire on each cell output | 5 fF estimated | 69.2 and 69.9 fF | extracted |
+| centred on the extracted core | 1.1875 to 1.3125 GHz | 0.599 GHz, unmet | extracted |
 
-The document Layout of the ring core gives the layout and these figures.
+The wire figures and the extracted frequency are from the layout of the cell before the stronger stack (see the
+document Layout of the ring core); the DRC, LVS and area figures are from the present cell.
 
 ## Blocks
 
 | Block | Form | Contents |
 |---|---|---|
-| delay_cell | xschem (typed out by `xschem/delay_cell.py`) | NMOS pair 13.5/0.3 um, tail of 20 base units and binary segments of 1.5/0.3 um units, symmetric loads of 0.26/0.25 um units (a diode PMOS and a PMOS on vcp_k), diode-gate switches of 0.15 um a unit, start-up kick devices |
+| delay_cell | xschem (typed out by `xschem/delay_cell.py`) | NMOS pair 16/0.25 um, tail of 20 base units and binary segments of 1.75/0.3 um units, symmetric loads of 0.25/0.25 um units (a diode PMOS and a PMOS on vcp_k), diode-gate switches of 0.15 um a unit, start-up kick devices |
 | replica_amp | xschem (typed out by `xschem/replica_amp.py`) | PMOS-input folded cascode with its pair's n-well on the common source, bias mirror from ibias, vbn limiter at five sevenths of vdd, 4.7 pF cap_cmim on vbn |
 | trim_gates | xschem (typed out by `xschem/trim_gates.py`) | transmission gates for vcp_k and the tail nets, enable gating of the ring tails |
 | pin_buffer | xschem (typed out by `xschem/pin_buffer.py`) | inverters from the vdig pins into the vdd domain |
 | output_buffer | xschem | NMOS differential pair with mirror load, inverters, ck held low while disabled |
-| buffer_load | xschem | the output_buffer's input pair with no current, for stages 1 to 3 |
+| buffer_load | xschem | a pair with no current, sized to take the charge of the output_buffer's loaded inputs, for stages 1 to 3 |
 | ring_core | SPICE (`spice/ring_core.spice`), drawn by `layout/ring_core.tcl` | four ring cells and the replica cell |
 | tauringtrim | SPICE (`spice/tauringtrim.spice`) | the macro, estimated routing loads and 20 pF of supply decoupling |
 
@@ -121,15 +127,15 @@ its crossing, because ngspice has no periodic noise analysis and its devices are
 
 ## CPU time
 
-One frequency run of the macro (10 ns) takes about 28 s of CPU. The whole CI check took 35.7 minutes of wall
-time and 3.7 CPU-hours on 8 cores; the mismatch bench, with 60 samples of four runs, is the largest share.
-Those figures are from the schematic core. On the extracted core the `osc` bench took 133 s of CPU at tt
-against 18 s on the schematic, and the whole check has not been timed since. `signoff run
-signoff/ring_core.toml` took 4.3 minutes of CPU.
+The full run of the tauringtrim configuration took 21.1 minutes of wall time and 2.05 CPU-hours on eight cores;
+the ring_core configuration adds about 4.3 CPU-minutes. The mismatch bench, with 60 samples of four runs, is
+the largest share. One osc run on the extracted core took 89 s of CPU against 16 s on the schematic, which is one
+reason the rows do not yet run on it. The characterisation record gives each bench's share.
 
 ## Documents
 
 - `doc/design_review.rst`: the failing cases found in the plan, their fixes and the benches that cover them.
 - `doc/layout_rules.rst`: the own scripts for LU.b and the wide-line spacing rules, their figures and command lines.
 - `doc/layout.rst`: the drawn core, its sign-off and its wiring capacitance.
+- `doc/characterisation.rst`: the figures at each corner, at the crossings, and the CPU time of each bench.
 - `doc/failures/`: one note for each design failure met, with its cause and fix.
