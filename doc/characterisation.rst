@@ -181,12 +181,20 @@ Crossings
 
 The shortest bench of each block was run once outside CI at the crossings of the specification's ranges
 (``make crossings``, which runs ``signoff sim signoff/crossings/tauringtrim.toml`` with the osc, replica, loop and
-startup benches), on commit CROSSING_COMMIT. The crossings are fast and hot at the bottom of the supply
+startup benches), on commit d95a94a. The target ends in an error while a row is missed at a crossing; it also prints the
+centred row there, which holds at tt only. The crossings are fast and hot at the bottom of the supply
 (ff_hot_low: ff, 1.14 V, 105 C, bcs passives), slow and cold at the top of the supply (ss_cold_high: ss, 1.26 V,
 -40 C, wcs passives), and passives against transistors (ss_bcs: ss, 1.14 V, -40 C, bcs passives; ff_wcs: ff,
 1.26 V, -40 C, wcs passives).
 
-CROSSING_TABLE
+============  ==========  ========  ========  ==================  ==========  ==============
+Crossing      osc f(16)   ck duty   Replica   Loop                Start-up    vcp 0 / 0.25 V
+============  ==========  ========  ========  ==================  ==========  ==============
+ff_hot_low    1.720 GHz   0.518     5.1 mV    80.8 deg, 3.1 MHz   7.4 ns      1.1 / 3.0 ns
+ss_cold_high  0.984 GHz   0.552     0.7 mV    80.7 deg, 14 MHz    12.3 ns     1.2 / 9.6 ns
+ss_bcs        1.016 GHz   0.506     1.9 mV    80.7 deg, 20 MHz    13.0 ns     2.0 / 12.3 ns
+ff_wcs        1.744 GHz   0.541     1.3 mV    78.9 deg, 7.0 MHz   9.7 ns      0.7 / 6.1 ns
+============  ==========  ========  ========  ==================  ==========  ==============
 
 Every binding row that these benches carry holds at every crossing. The duty cycle of ck at ss_cold_high lies
 outside the 0.45 to 0.55 that the project row ck_duty holds at tt, and stands in the pending list. The
