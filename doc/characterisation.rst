@@ -181,7 +181,7 @@ Crossings
 
 The shortest bench of each block was run once outside CI at the crossings of the specification's ranges
 (``make crossings``, which runs ``signoff sim signoff/crossings/tauringtrim.toml`` with the osc, replica, loop and
-startup benches), on commit d95a94a. The target ends in an error while a row is missed at a crossing; it also prints the
+startup benches), on the circuits and benches of commit d95a94a. The target ends in an error while a row is missed at a crossing; it also prints the
 centred row there, which holds at tt only. The crossings are fast and hot at the bottom of the supply
 (ff_hot_low: ff, 1.14 V, 105 C, bcs passives), slow and cold at the top of the supply (ss_cold_high: ss, 1.26 V,
 -40 C, wcs passives), and passives against transistors (ss_bcs: ss, 1.14 V, -40 C, bcs passives; ff_wcs: ff,
