@@ -244,7 +244,9 @@ vc_range   5, two 112 ns runs each                 1637 s
 =========  ======================================  ===========
 
 ``signoff run signoff/ring_core.toml`` (DRC, LVS, extraction, the ``core_ring`` bench at three corners and the
-layout fault) takes about 4.3 minutes of CPU, and pytest and the own rule scripts under a minute.
+layout fault) takes about 4.3 minutes of CPU, and pytest and the own rule scripts under a minute. The whole CI
+check of commit 0640f68 on a clean clone (``bash .ci/run``, both configurations) took 17.2 minutes of wall time
+and 6777 s (1.88 hours) of user CPU on eight cores.
 
 Cuts
 ~~~~

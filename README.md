@@ -128,7 +128,9 @@ its crossing, because ngspice has no periodic noise analysis and its devices are
 ## CPU time
 
 The full run of the tauringtrim configuration took 21.1 minutes of wall time and 2.05 CPU-hours on eight cores;
-the ring_core configuration adds about 4.3 CPU-minutes. The mismatch bench, with 60 samples of four runs, is
+the ring_core configuration adds about 4.3 CPU-minutes. The whole CI check (`bash .ci/run` on a clean clone of
+commit 0640f68, with an empty HOME) took 17.2 minutes of wall time and 1.88 CPU-hours on eight cores, and ended
+SIGNOFF PASS for ring_core and SIGNOFF OPEN for tauringtrim, with only the model, logic and flow rows open. The mismatch bench, with 60 samples of four runs, is
 the largest share. One osc run on the extracted core took 89 s of CPU against 16 s on the schematic, which is one
 reason the rows do not yet run on it. The characterisation record gives each bench's share.
 
