@@ -350,6 +350,18 @@ proc side {names from to} {
     return $result
 }
 
+# segments 4 to 0 of the p side, then 0 to 4 of the n side
+proc sides {p n} {
+    set result {}
+    foreach k {4 3 2 1 0} {
+        lappend result {*}[fingers $p$k]
+    }
+    foreach k {0 1 2 3 4} {
+        lappend result {*}[fingers $n$k]
+    }
+    return $result
+}
+
 # rows of the cell: {devices fingers start}
 
 proc cell_rows {} {
@@ -359,33 +371,11 @@ proc cell_rows {} {
     dict set rows pair [list {m1 m2} [abba [fingers m1] [fingers m2] 1] [dict get [device m1] drain]]
     dict set rows kick [list {kp kn} [concat [fingers kp] [fingers kn]] [dict get [device kp] drain]]
 
-    set switch_n {}
-    foreach k {4 3 2 1 0} {
-        lappend switch_n {*}[fingers snp$k]
-    }
-    foreach k {0 1 2 3 4} {
-        lappend switch_n {*}[fingers snn$k]
-    }
-    dict set rows switch_n [list {snp0 snp1 snp2 snp3 snp4 snn0 snn1 snn2 snn3 snn4} $switch_n outp]
-
-    set switch_p {}
-    foreach k {4 3 2 1 0} {
-        lappend switch_p {*}[fingers spp$k]
-    }
-    foreach k {0 1 2 3 4} {
-        lappend switch_p {*}[fingers spn$k]
-    }
-    dict set rows switch_p [list {spp0 spp1 spp2 spp3 spp4 spn0} $switch_p outp]
+    dict set rows switch_n [list {snp0 snp1 snp2 snp3 snp4 snn0 snn1 snn2 snn3 snn4} [sides snp snn] outp]
+    dict set rows switch_p [list {spp0 spp1 spp2 spp3 spp4 spn0} [sides spp spn] outp]
 
     # each pair of parking switches shares its vdd strip
-    set park {}
-    foreach k {4 3 2 1 0} {
-        lappend park {*}[fingers sup$k]
-    }
-    foreach k {0 1 2 3 4} {
-        lappend park {*}[fingers sun$k]
-    }
-    dict set rows park [list {sup0 sup1 sup2 sup3 sup4 sun0} $park gp4]
+    dict set rows park [list {sup0 sup1 sup2 sup3 sup4 sun0} [sides sup sun] gp4]
 
     set index 0
     foreach group {{lbp lp1} {dbp dp1} {lp4 lp2} {dp4 dp2} {lp3 dp3 lp0 dp0}} {
