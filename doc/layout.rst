@@ -131,8 +131,9 @@ schematic's frequency).
 Benches on the extracted core
 -----------------------------
 
-Each bench of ``signoff/tauringtrim.toml`` below was run once at tt with ``signoff sim
-signoff/tauringtrim.toml BENCH --corner tt`` and ``ring_core`` extracted. The other corners were not run.
+Each bench below was run once at tt with ``signoff sim signoff/tauringtrim.toml BENCH --corner tt``, with the
+configuration of commit f323ce6, which gave ``ring_core`` its layout key, and the cell before the stronger
+stack. The other corners were not run. The configuration now keeps the core's schematic (see below).
 
 =========  ==========================================================  ========  ===========================
 Bench      Result                                                      CPU       Rows
@@ -154,16 +155,15 @@ Simulations of the schematic
 ----------------------------
 
 The estimated wire loads of the core are no longer in its LVS schematic. They are in
-``spice/core_wires.spice``, a subcircuit on p1 to n4, rlow and rhigh. The command benches (``trim``,
-``loop``, ``mc``) write their own copy of the macro. That copy leaves out every block that signoff's netlist
-defines, and adds the core's wire loads only where the copy keeps the core's schematic. In
-``signoff/tauringtrim.toml`` the bench ``mc`` leaves ``ring_core`` out of its cell list, so it runs on the
-core's schematic with the estimated loads, while ``trim`` and ``loop`` list ``ring_core`` and run on the
-extracted core. The deck benches (``osc``, ``startup`` and the others) instantiate the macro through
-``benches/fixture.spice``, so they always run the core that signoff supplies. Under ``signoff sim
---schematic`` they have no wire estimate, and the ``osc`` bench then gives 1.439 GHz at tt.
+``spice/core_wires.spice``, a subcircuit on p1 to n4, rlow and rhigh, which ``spice/tauringtrim.spice``
+instantiates while the core is simulated from its schematic. ``signoff/tauringtrim.toml`` does not list
+``ring_core``, so every bench there, the deck benches and the command benches alike, runs the core's schematic
+with these loads. The command benches' copy of the macro leaves out every block that signoff's netlist defines.
+Once ``ring_core`` takes its layout key there, the instance of ``core_wires`` must leave the macro, and the
+``mc`` bench, which the specification keeps on the schematic, must add it to its own copy.
 
-Two runs show the split. ``signoff sim signoff/tauringtrim.toml mc --corner ss_cold --samples 0`` gave
-1.014 GHz at code 16 and picked code 29, the figures of the schematic with its wire loads in the
-characterisation record. ``signoff sim signoff/tauringtrim.toml loop --corner tt`` ran on the extracted core
-and gave a phase margin of 80.4 deg at least.
+With the configuration of commit f323ce6, where only ``mc`` kept the core's schematic,
+``signoff sim signoff/tauringtrim.toml mc --corner ss_cold --samples 0`` gave 1.014 GHz at code 16 and picked
+code 29, the figures of the schematic with its wire loads at that time, and ``signoff sim
+signoff/tauringtrim.toml loop --corner tt`` ran on the extracted core and gave a phase margin of 80.4 deg at
+least.

@@ -69,14 +69,8 @@ that print the figures are:
   python3 -m tauringtrim.rules.lu_b build/layout/ring_core.gds ring_core
   python3 -m tauringtrim.rules.wide_space build/layout/ring_core.gds ring_core
 
-In a sign-off configuration each becomes a command bench with no corners, for example:
-
-::
-
-  [[bench]]
-  name = "lu_b"
-  command = "python3 -m tauringtrim.rules.lu_b build/layout/ring_core.gds ring_core"
-  no_corners = "a layout rule, the same at every corner"
+They are not benches of a sign-off configuration, because signoff's command benches must read the simulated
+netlist and these scripts read the layout. ``make test`` runs ``make rules`` instead and fails on a violation.
 
 Limits of the checks
 --------------------
@@ -90,8 +84,10 @@ read, and LU.a and TopMetal1 are not checked.
 Results
 -------
 
-The ring core is not drawn yet, so neither script has run on it. Each figure below is from the command lines
-above, timed with ``/usr/bin/time`` at commit b9b7916 on a shared 8-core machine.
+On the drawn core, the CI check of commit 0640f68 (``make rules`` inside ``make test``) printed
+lu_b_max_distance_um = 16.730 and wide_space_margin_um = 0.230 (Metal2), with no violations. The other figures
+below are from the command lines above, timed with ``/usr/bin/time`` at commit b9b7916 on a shared 8-core
+machine, before the core was drawn.
 
 On the synthetic layout of ``tests/synthetic_core.py`` (320 transistors in eight rows, 60 um by 48 um), three runs
 each took 0.56 to 0.58 s of wall time for lu_b and 0.21 to 0.26 s for wide_space, of which importing klayout

@@ -59,7 +59,8 @@ Project rows in the same run: ck_duty 0.538 at tt (0.45 to 0.55); start-up with 
 vc_range met at every corner. `doc/characterisation.rst` has the figures at each corner and at the crossings of
 the ranges.
 
-The drawn core, from `signoff run signoff/ring_core.toml` (SIGNOFF PASS) and the own rule scripts (`make rules`):
+The drawn core, from `signoff run signoff/ring_core.toml` (SIGNOFF PASS) and the own rule scripts (`make rules`),
+both in the CI check of commit 0640f68:
 
 | Item | Limit | Figure | Source |
 |---|---|---|---|
@@ -131,7 +132,8 @@ The full run of the tauringtrim configuration took 21.1 minutes of wall time and
 the ring_core configuration adds about 4.3 CPU-minutes. The whole CI check (`bash .ci/run` on a clean clone of
 commit 0640f68, with an empty HOME) took 17.2 minutes of wall time and 1.88 CPU-hours on eight cores, and ended
 SIGNOFF PASS for ring_core and SIGNOFF OPEN for tauringtrim, with only the model, logic and flow rows open. The mismatch bench, with 60 samples of four runs, is
-the largest share. One osc run on the extracted core took 89 s of CPU against 16 s on the schematic, which is one
+the largest share. One osc run on the extracted core (`signoff sim` at tt with ring_core given its layout key, on the cells of
+commit d95a94a) took 89 s of CPU against 16 s on the schematic, which is one
 reason the rows do not yet run on it. The characterisation record gives each bench's share.
 
 ## Documents
