@@ -187,7 +187,7 @@ proc plan_row {fingers start} {
 
 # draws one row with its lower left diffusion corner at (x, y); returns {width strips gates}, where
 # strips and gates are lists of {x net}
-proc draw_row {type w l x y fingers start} {
+proc draw_row {type w l x y fingers start {stack 1}} {
     set diff [expr {$type eq "n" ? "ndiff" : "pdiff"}]
     set fet [expr {$type eq "n" ? "nfet" : "pfet"}]
     set contact [expr {$type eq "n" ? "ndc" : "pdc"}]
@@ -220,7 +220,7 @@ proc draw_row {type w l x y fingers start} {
         lassign $finger gate left right break
         if {$break} {
             set island_end [expr {$strip_x + 0.15}]
-            rect $diff $island_start $y $island_end [expr {$y + $w}]
+            islands $diff $island_start $y $island_end $w $stack
             set island_start [expr {$island_end + 0.21}]
             lappend strips [list [expr {$island_start + 0.15}] $left]
             set gate_left [expr {$island_start + $end}]
@@ -233,15 +233,22 @@ proc draw_row {type w l x y fingers start} {
         incr index
     }
     set island_end [expr {$strip_x + 0.15}]
-    rect $diff $island_start $y $island_end [expr {$y + $w}]
+    islands $diff $island_start $y $island_end $w $stack
+    set height [stack_height $w $stack]
 
     # gates and their contacts below the diffusion
     set pad_y [expr {$y - $gate_pad_drop}]
     set half_pad [expr {max($l / 2.0, 0.15)}]
     foreach gate $gates {
         set gx [lindex $gate 0]
-        rect $fet [expr {$gx - $l / 2.0}] $y [expr {$gx + $l / 2.0}] [expr {$y + $w}]
-        rect poly [expr {$gx - $l / 2.0}] [expr {$y + $w}] [expr {$gx + $l / 2.0}] [expr {$y + $w + 0.18}]
+        for {set i 0} {$i < $stack} {incr i} {
+            set low [expr {$y + $i * ($w + 0.21)}]
+            rect $fet [expr {$gx - $l / 2.0}] $low [expr {$gx + $l / 2.0}] [expr {$low + $w}]
+            if {$i > 0} {
+                rect poly [expr {$gx - $l / 2.0}] [expr {$low - 0.21}] [expr {$gx + $l / 2.0}] $low
+            }
+        }
+        rect poly [expr {$gx - $l / 2.0}] [expr {$y + $height}] [expr {$gx + $l / 2.0}] [expr {$y + $height + 0.18}]
         rect poly [expr {$gx - $l / 2.0}] [expr {$pad_y + 0.15}] [expr {$gx + $l / 2.0}] $y
         rect poly [expr {$gx - $half_pad}] [expr {$pad_y - 0.15}] [expr {$gx + $half_pad}] [expr {$pad_y + 0.15}]
         rect m1 [expr {$gx - 0.08}] [expr {$pad_y - 0.13}] [expr {$gx + 0.08}] [expr {$pad_y + 0.13}]
@@ -257,31 +264,71 @@ proc draw_row {type w l x y fingers start} {
             rect m1 [expr {$sx - 0.08}] [expr {$middle - 0.13}] [expr {$sx + 0.08}] [expr {$middle + 0.13}]
             rect $contact [expr {$sx - 0.08}] [expr {$middle - 0.08}] [expr {$sx + 0.08}] [expr {$middle + 0.08}]
         } else {
-            rect m1 [expr {$sx - 0.08}] [expr {$y + 0.02}] [expr {$sx + 0.08}] [expr {$y + $w - 0.02}]
-            rect $contact [expr {$sx - 0.08}] [expr {$y + 0.07}] [expr {$sx + 0.08}] [expr {$y + $w - 0.07}]
+            rect m1 [expr {$sx - 0.08}] [expr {$y + 0.02}] [expr {$sx + 0.08}] [expr {$y + $height - 0.02}]
+            for {set i 0} {$i < $stack} {incr i} {
+                set low [expr {$y + $i * ($w + 0.21)}]
+                rect $contact [expr {$sx - 0.08}] [expr {$low + 0.07}] [expr {$sx + 0.08}] [expr {$low + $w - 0.07}]
+            }
         }
     }
     return [list [expr {$island_end - $x}] $strips $gates]
 }
 
-proc row_plan {type w l fingers start} {
+# Unit fingers stand in columns of up to four islands under one gate, so that a binary segment keeps
+# its unit devices and still makes a short row.
+proc stack_height {w stack} {
+    return [expr {$stack * $w + ($stack - 1) * 0.21}]
+}
+
+proc islands {diff x1 y x2 w stack} {
+    for {set i 0} {$i < $stack} {incr i} {
+        set low [expr {$y + $i * ($w + 0.21)}]
+        rect $diff $x1 $low $x2 [expr {$low + $w}]
+    }
+}
+
+proc row_stack {names} {
+    lassign [row_size $names] type w l
+    if {$w < 0.3} {
+        return 1
+    }
+    foreach stack {4 2} {
+        if {[stack_height $w $stack] > 4.0} {
+            continue
+        }
+        set fits 1
+        foreach name $names {
+            if {[dict get [device $name] ng] % $stack} {
+                set fits 0
+            }
+        }
+        if {$fits} {
+            return $stack
+        }
+    }
+    return 1
+}
+
+proc row_plan {type w l fingers start {stack 1}} {
     global dry
     set dry 1
-    set plan [draw_row $type $w $l 0 0 $fingers $start]
+    set plan [draw_row $type $w $l 0 0 $fingers $start $stack]
     set dry 0
     return $plan
 }
 
-proc row_width {type w l fingers start} {
-    return [lindex [row_plan $type $w $l $fingers $start] 0]
+proc row_width {type w l fingers start {stack 1}} {
+    return [lindex [row_plan $type $w $l $fingers $start $stack] 0]
 }
 
 # fingers of the schematic's devices
 
+set stack 1
+
 proc fingers {name {count -1}} {
     set size [device $name]
     if {$count < 0} {
-        set count [dict get $size ng]
+        set count [columns $name]
     }
     return [lrepeat $count [list [dict get $size gate] [dict get $size drain] [dict get $size source]]]
 }
@@ -306,6 +353,11 @@ proc row_size {names} {
         set w [expr {round($w * 100.0) / 100.0}]
     }
     return [list $type $w [dict get $first l]]
+}
+
+proc columns {name} {
+    global stack
+    return [expr {[dict get [device $name] ng] / $stack}]
 }
 
 # common centroid of two sides in units of a few fingers: A B B A A B B A ...
@@ -333,7 +385,7 @@ proc mirrored {names} {
     set left {}
     set middle {}
     foreach name $names {
-        set count [dict get [device $name] ng]
+        set count [columns $name]
         lappend left {*}[fingers $name [expr {$count / 2}]]
         if {$count % 2} {
             lappend middle {*}[fingers $name 1]
@@ -350,13 +402,13 @@ proc side {names from to} {
     return $result
 }
 
-# segments 4 to 0 of the p side, then 0 to 4 of the n side
-proc sides {p n} {
+# segments of the p side from the highest, then those of the n side from the lowest
+proc sides {p n {segments {4 3 2 1 0}}} {
     set result {}
-    foreach k {4 3 2 1 0} {
+    foreach k $segments {
         lappend result {*}[fingers $p$k]
     }
-    foreach k {0 1 2 3 4} {
+    foreach k [lreverse $segments] {
         lappend result {*}[fingers $n$k]
     }
     return $result
@@ -365,30 +417,44 @@ proc sides {p n} {
 # rows of the cell: {devices fingers start}
 
 proc cell_rows {} {
+    global stack
     set rows [dict create]
+    set plan [dict create]
+    dict set plan tail {{tb t4 t3 t2 t1} {mirrored {tb t4 t3 t2 t1}} vss}
+    dict set plan tail0 {{t0} {fingers t0} vss}
+    dict set plan pair {{m1 m2} {abba [fingers m1] [fingers m2] 1} outp}
+    dict set plan kick {{kp kn} {concat [fingers kp] [fingers kn]} outp}
 
-    dict set rows tail [list {tb t4 t3 t2 t1 t0} [mirrored {tb t4 t3 t2 t1 t0}] vss]
-    dict set rows pair [list {m1 m2} [abba [fingers m1] [fingers m2] 1] [dict get [device m1] drain]]
-    dict set rows kick [list {kp kn} [concat [fingers kp] [fingers kn]] [dict get [device kp] drain]]
-
-    dict set rows switch_n [list {snp0 snp1 snp2 snp3 snp4 snn0 snn1 snn2 snn3 snn4} [sides snp snn] outp]
-    dict set rows switch_p [list {spp0 spp1 spp2 spp3 spp4 spn0} [sides spp spn] outp]
+    dict set plan switch_p {{spp0 spp1 spp2 spp3 spp4 spn0 spn1 spn2 spn3 spn4} {sides spp spn} outp}
 
     # each pair of parking switches shares its vdd strip
-    dict set rows park [list {sup0 sup1 sup2 sup3 sup4 sun0} [sides sup sun] gp4]
+    dict set plan park {{sup0 sup1 sup2 sup3 sup4 sun0 sun1 sun2 sun3 sun4} {sides sup sun} gp4}
 
+    # the base and segments 2 to 4 in columns of four units, segments 0 and 1 in single units
     set index 0
-    foreach group {{lbp lp1} {dbp dp1} {lp4 lp2} {dp4 dp2} {lp3 dp3 lp0 dp0}} {
-        set a {}
-        set b {}
-        foreach name $group {
-            lappend a {*}[fingers $name]
-            lappend b {*}[fingers [side $name p n]]
-        }
-        dict set rows load$index [list [concat $group [side $group p n]] [abba $a $b 2] vdd]
+    foreach group {{lbp lp4 lp3 lp2} {dbp dp4 dp3 dp2} {lp1 dp1 lp0 dp0}} {
+        dict set plan load$index [list [concat $group [side $group p n]] "load_fingers {$group}" vdd]
         incr index
     }
+
+    dict for {name row} $plan {
+        lassign $row members build start
+        set stack [row_stack $members]
+        dict set rows $name [list $members [eval $build] $start $stack]
+    }
+    set stack 1
     return $rows
+}
+
+# both sides of a load row, interleaved two columns at a time
+proc load_fingers {group} {
+    set a {}
+    set b {}
+    foreach name $group {
+        lappend a {*}[fingers $name]
+        lappend b {*}[fingers [side $name p n]]
+    }
+    return [abba $a $b 2]
 }
 
 # bands: rows side by side, gate tracks below them and diffusion tracks above, all in Metal2
@@ -413,11 +479,20 @@ proc unique {items} {
     return $seen
 }
 
+# lines over a row are spread to its edges, to keep the outputs apart
+proc over_y {y height slot count} {
+    if {$count == 1} {
+        return [expr {$y + $height / 2.0}]
+    }
+    return [expr {$y + 0.15 + $slot * ($height - 0.3) / ($count - 1)}]
+}
+
 # draws the band from y0 upwards and returns its top
 proc draw_band {y0 names centre} {
     global pitch_track gate_pad_drop
     set rows [cell_rows]
     set plans {}
+    set row_nets {}
     set total 0
     set tallest 0
     set below {}
@@ -425,19 +500,22 @@ proc draw_band {y0 names centre} {
     set rail_strips 0
     set contact_low 1.0
     foreach name $names {
-        lassign [dict get $rows $name] members row_fingers start
+        lassign [dict get $rows $name] members row_fingers start stack
         lassign [row_size $members] type w l
-        lassign [row_plan $type $w $l $row_fingers $start] width strips gates
-        lappend plans [list $type $w $l $row_fingers $start $width]
+        lassign [row_plan $type $w $l $row_fingers $start $stack] width strips gates
+        lappend plans [list $type $w $l $row_fingers $start $width $stack]
         set total [expr {$total + $width}]
-        set tallest [expr {max($tallest, $w)}]
+        set tallest [expr {max($tallest, [stack_height $w $stack])}]
         foreach gate $gates {
             lappend below [lindex $gate 1]
         }
         set rail [expr {$type eq "n" ? "vss" : "vdd"}]
+        set nets {}
         foreach strip $strips {
             incr rail_strips [expr {[lindex $strip 1] eq $rail}]
+            lappend nets [lindex $strip 1]
         }
+        lappend row_nets [unique $nets]
         set contact_low [expr {min($contact_low, $w < 0.30 ? $w / 2.0 - 0.13 : 0.02)}]
     }
     set total [expr {$total + 2.0 * ([llength $names] - 1)}]
@@ -453,6 +531,25 @@ proc draw_band {y0 names centre} {
         set gate_pad_drop [expr {-($bus_middle - 0.15) + 0.18 + 0.13}]
     }
 
+    # The tallest row of a band, if 0.9 um or more, carries the Metal2 lines of its diffusion nets over
+    # itself, so that no Metal1 climbs to a track above.
+    set over_row -1
+    set over {}
+    set highest 0
+    foreach plan $plans index [lsearch -all $plans *] {
+        lassign $plan - w - - - - stack
+        if {[stack_height $w $stack] > $highest} {
+            set highest [stack_height $w $stack]
+            set over_row $index
+        }
+    }
+    if {$highest >= 0.9} {
+        set over [quiet_first [lsearch -all -inline -not -exact [lindex $row_nets $over_row] $bus]]
+        if {[llength $over] * 0.5 > $highest} {
+            set over {}
+        }
+    }
+
     set below [quiet_first [unique $below]]
     set below_offsets [offsets $below]
     set margin [expr {[spacing [lindex $below end] {}] - 0.26}]
@@ -460,10 +557,29 @@ proc draw_band {y0 names centre} {
     set y [expr {$y0 + $planned + 0.6 + $gate_pad_drop}]
     set x [expr {$centre - $total / 2.0}]
     set drawn {}
-    foreach plan $plans {
-        lassign $plan type w l row_fingers start width
-        lassign [draw_row $type $w $l $x $y $row_fingers $start] - strips gates
-        lappend drawn [list $w $strips $gates]
+    foreach plan $plans index [lsearch -all $plans *] {
+        lassign $plan type w l row_fingers start width stack
+        lassign [draw_row $type $w $l $x $y $row_fingers $start $stack] - strips gates
+        set height [stack_height $w $stack]
+        if {$index == $over_row && $over ne {}} {
+            set count [llength $over]
+            set reach [dict create]
+            foreach strip $strips {
+                lassign $strip sx net
+                set slot [lsearch -exact $over $net]
+                if {$slot >= 0} {
+                    via1_at $sx [over_y $y $height $slot $count]
+                    dict lappend reach $net $sx
+                }
+            }
+            foreach net $over slot [lsearch -all $over *] {
+                set xs [dict get $reach $net]
+                add_track $net [over_y $y $height $slot $count] \
+                    [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
+            }
+            set strips [lsearch -all -inline -not -regexp $strips "^\\S+ ([join $over |])\$"]
+        }
+        lappend drawn [list $height $strips $gates]
         foreach strip $strips {
             if {[lindex $strip 1] ne $bus} {
                 lappend above [lindex $strip 1]
@@ -510,7 +626,7 @@ proc draw_band {y0 names centre} {
     }
 
     # diffusion tracks
-    set top 0
+    set top [expr {$y + $tallest + 0.3}]
     set track_y [dict create]
     foreach net $above offset [offsets $above] {
         set top [expr {$y + $tallest + 0.7 + $offset}]
@@ -576,7 +692,7 @@ set column_order {kickp inp gp4 gp3 gp2 gp1 gp0 outp vss on0 on2 on4 vdd tail vc
 set ring_nets {inp inn outp outn kickp kickn vss vdd vcp}
 # p4 and n4 run the length of the core, so they are kept apart
 set slots {kickp kickn replica_inp replica_inn p4 p1 n1 p2 n2 p3 n3 rlow n4}
-set slot_pitch 0.6
+set slot_pitch 1.0
 
 # control tracks run the whole cell width so that abutted cells join; the tail
 # tracks stop short of the edge, because the replica's tails are other nets
@@ -588,13 +704,17 @@ proc draw_cell {} {
     global ring_band slots slot_pitch
     set tracks {}
 
-    # widest row sets the width
+    # widest band sets the width
     set rows [cell_rows]
     set widest 0
-    foreach name [dict keys $rows] {
-        lassign [dict get $rows $name] members row_fingers start
-        lassign [row_size $members] type w l
-        set widest [expr {max($widest, [row_width $type $w $l $row_fingers $start])}]
+    foreach band {{tail tail0} {pair kick} load0 switch_p load1 {load2 park}} {
+        set total [expr {2.0 * ([llength $band] - 1)}]
+        foreach name $band {
+            lassign [dict get $rows $name] members row_fingers start stack
+            lassign [row_size $members] type w l
+            set total [expr {$total + [row_width $type $w $l $row_fingers $start $stack]}]
+        }
+        set widest [expr {max($widest, $total)}]
     }
     set width [expr {[snap [expr {$widest + 3.0}]]}]
     set width [expr {ceil($width / 0.2) * 0.2}]
@@ -602,24 +722,20 @@ proc draw_cell {} {
 
     # n-channel half
     strap vss 0 $width p
-    set y [draw_band 1.5 tail $centre]
+    set y [draw_band 1.5 {tail tail0} $centre]
     set y [draw_band [expr {$y + 0.3}] {pair kick} $centre]
     set ring_low $y
-    set y [draw_band [expr {$y + 0.3}] switch_n $centre]
     strap vss [expr {$y + 0.5}] $width p
     set nwell_low [expr {$y + 2.6}]
     strap vdd [expr {$nwell_low + 0.6}] $width n
 
     # p-channel half in one well
-    set y [draw_band [expr {$nwell_low + 2.3}] switch_p $centre]
-    foreach name {load0 load1} {
-        set y [draw_band [expr {$y + 0.3}] $name $centre]
-    }
+    # the diode-gate nets run from the switches to the diodes and parking switches above them
+    set y [draw_band [expr {$nwell_low + 2.3}] load0 $centre]
+    set y [draw_band [expr {$y + 0.3}] switch_p $centre]
     strap vdd [expr {$y + 0.3}] $width n
-    set y [expr {$y + 1.5}]
-    foreach name {load2 load3 {load4 park}} {
-        set y [draw_band [expr {$y + 0.3}] $name $centre]
-    }
+    set y [draw_band [expr {$y + 1.8}] load1 $centre]
+    set y [draw_band [expr {$y + 0.3}] {load2 park} $centre]
     strap vdd [expr {$y + 0.6}] $width n
     set height [snap [expr {$y + 2.4}]]
     rect nwell 0 $nwell_low $width $height
@@ -685,7 +801,7 @@ proc draw_cell {} {
             error "no track for the column of $net"
         }
         set low [expr {[tcl::mathfunc::min {*}$ys] - 0.15}]
-        set high [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
+        set high [expr {max([tcl::mathfunc::max {*}$ys] + 0.15, $low + 0.6)}]
         if {[lsearch -exact $ring_nets $net] >= 0} {
             set low [expr {min($low, [lindex $ring_band 0])}]
             set high [expr {max($high, [lindex $ring_band 1])}]

@@ -1,26 +1,27 @@
-* Estimated wire loads inside ring_core. Only simulations of the core's schematic include this file,
-* because the extracted core holds its own wiring.
+* Wire loads inside ring_core, taken from Magic's extraction of the drawn core (each net's whole
+* capacitance, couplings included, lumped to ground). Only simulations of the core's schematic
+* include this file, because the extracted core holds its own wiring.
 .subckt core_wires p1 n1 p2 n2 p3 n3 p4 n4 rlow rhigh vss
 
 * each cell's own output
-xcell1p p1 vss cparasitic c=5f
-xcell1n n1 vss cparasitic c=5f
-xcell2p p2 vss cparasitic c=5f
-xcell2n n2 vss cparasitic c=5f
-xcell3p p3 vss cparasitic c=5f
-xcell3n n3 vss cparasitic c=5f
-xcell4p p4 vss cparasitic c=5f
-xcell4n n4 vss cparasitic c=5f
-xreplicap rlow vss cparasitic c=5f
-xreplican rhigh vss cparasitic c=5f
+xcell1p p1 vss cparasitic c=29f
+xcell1n n1 vss cparasitic c=31f
+xcell2p p2 vss cparasitic c=29f
+xcell2n n2 vss cparasitic c=31f
+xcell3p p3 vss cparasitic c=29f
+xcell3n n3 vss cparasitic c=31f
+xcell4p p4 vss cparasitic c=29f
+xcell4n n4 vss cparasitic c=31f
+xreplicap rlow vss cparasitic c=30f
+xreplican rhigh vss cparasitic c=32f
 
-* wire between stages
-xwire1p p1 vss cparasitic c=3f
-xwire1n n1 vss cparasitic c=3f
-xwire2p p2 vss cparasitic c=3f
-xwire2n n2 vss cparasitic c=3f
-xwire3p p3 vss cparasitic c=3f
-xwire3n n3 vss cparasitic c=3f
-xwire4p p4 vss cparasitic c=6f
-xwire4n n4 vss cparasitic c=6f
+* wire between stages, stage 4 back to stage 1 the longest
+xwire1p p1 vss cparasitic c=10f
+xwire1n n1 vss cparasitic c=12f
+xwire2p p2 vss cparasitic c=10f
+xwire2n n2 vss cparasitic c=12f
+xwire3p p3 vss cparasitic c=10f
+xwire3n n3 vss cparasitic c=11f
+xwire4p p4 vss cparasitic c=14f
+xwire4n n4 vss cparasitic c=14f
 .ends core_wires

@@ -11,7 +11,7 @@ PORTS = [('inp', 'in'), ('inn', 'in'), ('outp', 'out'), ('outn', 'out'), ('vdd',
         [(f'tail{k}', 'in') for k in range(5)] + [(f'on{k}', 'in') for k in range(5)] + \
         [(f'off{k}', 'in') for k in range(5)] + [('kickp', 'in'), ('kickn', 'in')]
 
-size = dict(wl=0.25, ll=0.25, n0=20, wt=1.75, lt=0.3, wp=16, lp=0.25, ngp=8, wk=0.5, ws=0.15)
+size = dict(wl=0.3, ll=0.25, n0=20, wt=1.75, lt=0.3, wp=12, lp=0.13, ngp=6, wk=0.5, ws=0.15, wsf=0.3)
 for arg in sys.argv[1:]:
     key, value = arg.split('=')
     if key not in size:
@@ -27,9 +27,9 @@ pitch_x, pitch_y = 400, 260
 # pair, base tail and base loads
 x, y = 0, 0
 sheet.mos('nmos', 'm1', x, y, 'outp', 'inp', 'tail', 'vss', size['wp'], size['lp'], int(size['ngp']),
-          'pair, 0.25 um: low threshold at the crossing,\nand triode drop under 0.2 V at ff_hot, code 31')
+          'pair, minimum length: least gate load on the stage before,\nwidth for a triode drop under 0.2 V at ff_hot, code 31')
 sheet.mos('nmos', 'm2', x + pitch_x, y, 'outn', 'inn', 'tail', 'vss', size['wp'], size['lp'], int(size['ngp']),
-          'pair, 0.25 um: low threshold at the crossing,\nand triode drop under 0.2 V at ff_hot, code 31')
+          'pair, minimum length: least gate load on the stage before,\nwidth for a triode drop under 0.2 V at ff_hot, code 31')
 sheet.mos('nmos', 'tb', x + 2 * pitch_x, y, 'tail', 'tailb', 'vss', 'vss', wt * n0, lt, n0,
           f'base tail, {n0} units of {wt:g}/{lt:g}, small vdsat\nat the crossing and at a 0.25 V low level')
 for i, side in enumerate(('outp', 'outn')):
@@ -47,9 +47,10 @@ sheet.mos('nmos', 'kn', x + pitch_x, y, 'outn', 'kickn', 'vss', 'vss', size['wk'
 # binary segments
 for k in range(5):
     u = 2 ** k
-    switch_fingers = max(1, round(size['ws'] * u / 0.15))
-    switch_width = max(0.15, size['ws'] * u)
-    switch_length = round(0.13 * switch_width / (size['ws'] * u), 3)
+    # The drawn diode-gate nets carry several fF of wire, so the switches of segments 0 and 1 keep
+    # the width of segment 1 and their gates follow the output as closely as the wider segments' do.
+    switch_fingers = max(1, round(size['ws'] * u / size['wsf']))
+    switch_width = max(size['wsf'], size['ws'] * u)
     y += pitch_y
     sheet.text(x - 300, y - 80, f'segment {k}', 0.4)
     sheet.mos('nmos', f't{k}', x, y, 'tail', f'tail{k}', 'vss', 'vss', wt * u, lt, u, f'{u} tail unit' + 's' * (u > 1))
@@ -61,13 +62,11 @@ for k in range(5):
                   f'{u} load unit' + 's' * (u > 1) + f' on vcp{k}')
         sheet.mos('pmos', f'd{s}{k}', x + (col + 1) * pitch_x, y, side, g, 'vdd', 'vdd', wl * u, ll, u,
                   f'{u} diode load unit' + 's' * (u > 1))
-        sheet.mos('nmos', f'sn{s}{k}', x + (col + 2) * pitch_x, y, g, f'on{k}', side, 'vss', switch_width, switch_length,
-                  switch_fingers, 'diode switch, w/l follows the\nsegment so every diode gate lags alike')
-        sheet.mos('pmos', f'sp{s}{k}', x + (col + 3) * pitch_x, y, g, f'off{k}', side, 'vdd', switch_width, switch_length,
-                  switch_fingers, 'diode switch, w/l follows the\nsegment so every diode gate lags alike')
-        sheet.mos('pmos', f'su{s}{k}', x + (col + 4) * pitch_x, y, g, f'on{k}', 'vdd', 'vdd', 0.15, 0.13, 1,
+        sheet.mos('pmos', f'sp{s}{k}', x + (col + 2) * pitch_x, y, g, f'off{k}', side, 'vdd', switch_width, 0.13,
+                  switch_fingers, 'diode switch, w/l follows the segment so every\ndiode gate lags alike; p-channel alone, since the\nlow level stays near Vc, where an n-channel one\nwould add drain capacitance and little conductance')
+        sheet.mos('pmos', f'su{s}{k}', x + (col + 3) * pitch_x, y, g, f'on{k}', 'vdd', 'vdd', 0.15, 0.13, 1,
                   'parks the diode gate at vdd')
-        col += 5
+        col += 4
 
 sheet.write(os.path.join(HERE, 'delay_cell.sch'))
 symbol(os.path.join(HERE, 'delay_cell.sym'), PORTS)
