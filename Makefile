@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all sim test
 
-all: xschem layout
+all: xschem layout extract
 
 include mk/xschem.mk
 include mk/rules.mk
