@@ -63,6 +63,21 @@ def without_subcircuits(text, names):
     return "\n".join(out) + "\n"
 
 
+def with_core_wires(text, root):
+    """The macro with the core's estimated wire loads, on the nets of tauringtrim that share their names."""
+    wires = flat_macro(Path(root) / "spice/core_wires.spice", root)
+    ports = next(line.split()[2:] for line in wires.splitlines() if line.lower().startswith(".subckt core_wires"))
+    out, placed = [], 0
+    for line in text.splitlines():
+        if [word.lower() for word in line.split()[:2]] == [".ends", "tauringtrim"]:
+            out.append(f"xcorewires {' '.join(ports)} core_wires")
+            placed += 1
+        out.append(line)
+    if placed != 1:
+        raise SimulationError(f"{placed} '.ends tauringtrim' lines in the macro, expected 1")
+    return "\n".join(out) + "\n" + wires
+
+
 def with_sense_sources(text):
     """Give every own block inside tauringtrim and ring_core its own vdd node and a 0 V source from vdd.
 
@@ -148,12 +163,14 @@ def write_deck(folder, title, body, root, edit=None):
     """A deck that reads signoff's models and cells, the bench's own copy of the macro and the fixture.
 
     The copy leaves out every block that signoff's netlist defines, so that a block signoff supplies,
-    drawn or not, is what runs.
+    drawn or not, is what runs. A core that stays on its schematic gets its estimated wire loads.
     """
     env = environment()
     macro = flat_macro(Path(root) / "spice/tauringtrim.spice", root)
     given = defined(Path(env["netlist"]).read_text())
     macro = without_subcircuits(macro, given)
+    if "ring_core" not in given:
+        macro = with_core_wires(macro, root)
     macro, sensed = with_sense_sources(edit(macro) if edit else macro)
     (Path(folder) / "macro.spice").write_text(macro)
     fixture = (Path(root) / "benches/fixture.spice").read_text()

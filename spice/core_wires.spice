@@ -1,5 +1,5 @@
-* Estimated wire loads inside ring_core. Only simulations of the core's schematic include this file,
-* because the extracted core holds its own wiring.
+* Estimated wire loads inside ring_core. The extracted core holds its own wiring, so only a bench that runs
+* the core's schematic adds this file to its copy of tauringtrim, with the ports on the macro's nets of the same name.
 .subckt core_wires p1 n1 p2 n2 p3 n3 p4 n4 rlow rhigh vss
 
 * each cell's own output

@@ -1,5 +1,4 @@
 .include ring_core.spice
-.include core_wires.spice
 
 .subckt tauringtrim vdd vss vcp ibias en code0 code1 code2 code3 code4 ck
 
@@ -18,9 +17,6 @@ xout p4 n4 en_on en_off vbn ck vdd vss output_buffer
 xload1 p1 n1 vdd vss buffer_load
 xload2 n2 p2 vdd vss buffer_load
 xload3 p3 n3 vdd vss buffer_load
-
-* estimated wiring inside the core, while the core is simulated from its schematic
-xcorewires p1 n1 p2 n2 p3 n3 p4 n4 rlow rhigh vss core_wires
 
 * estimated routing from the gate and pin blocks into the core
 xroute_vcp vcp vss cparasitic c=20f
