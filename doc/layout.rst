@@ -133,7 +133,7 @@ Benches on the extracted core
 
 Each bench below was run once at tt with ``signoff sim signoff/tauringtrim.toml BENCH --corner tt``, with the
 configuration of commit f323ce6, which gave ``ring_core`` its layout key, and the cell before the stronger
-stack. The other corners were not run. The configuration now keeps the core's schematic (see below).
+stack. The other corners were not run. The configuration now runs the own extraction (see below).
 
 =========  ==========================================================  ========  ===========================
 Bench      Result                                                      CPU       Rows
@@ -151,19 +151,52 @@ The frequencies in the first two rows were read from the benches' waveforms with
 measurements accept. The ``vc_range`` bench was not run. The ``jitter`` bench takes its noise from
 schematic delay cells with 5 fF on each output, and only its ring run uses the extracted core.
 
-Simulations of the schematic
-----------------------------
+Own extraction
+--------------
 
-The estimated wire loads of the core are no longer in its LVS schematic. They are in
-``spice/core_wires.spice``, a subcircuit on p1 to n4, rlow and rhigh, which ``spice/tauringtrim.spice``
-instantiates while the core is simulated from its schematic. ``signoff/tauringtrim.toml`` does not list
-``ring_core``, so every bench there, the deck benches and the command benches alike, runs the core's schematic
-with these loads. The command benches' copy of the macro leaves out every block that signoff's netlist defines.
-Once ``ring_core`` takes its layout key there, the instance of ``core_wires`` must leave the macro, and the
-``mc`` bench, which the specification keeps on the schematic, must add it to its own copy.
+Magic's netlist of the core (``signoff extract signoff/ring_core.toml ring_core``, written to
+``build/extracted/ring_core.spice``) has every finger as a device of its own, 2145 devices against the
+schematic's 320. ``make extract`` runs ``layout/extract.py``, which writes
+``build/layout/ring_core.extracted.spice``: the schematic's devices, flattened, with their ng and m and the
+kit's junction estimate, and every capacitor of Magic's netlist on the same nets (1807 capacitors, 3562 fF).
+Only capacitors in parallel on one pair of nets are summed. The devices keep the kit's default
+``pre_layout=1``, while signoff gives Magic's devices ``pre_layout=0``. ``signoff/tauringtrim.toml`` names the
+file as the ``extracted`` netlist of ``ring_core``, and signoff matches it against the schematic and compares
+its capacitance with Magic's before each run.
 
-With the configuration of commit f323ce6, where only ``mc`` kept the core's schematic,
-``signoff sim signoff/tauringtrim.toml mc --corner ss_cold --samples 0`` gave 1.014 GHz at code 16 and picked
-code 29, the figures of the schematic with its wire loads at that time, and ``signoff sim
-signoff/tauringtrim.toml loop --corner tt`` ran on the extracted core and gave a phase margin of 80.4 deg at
-least.
+Every bench of ``signoff/tauringtrim.toml`` but ``mc`` runs this netlist. The deck benches reach it through
+``spice/tauringtrim.spice``, and ``trim`` and ``loop`` list ``ring_core`` among their cells. The ``mc`` bench
+does not, so its copy of the macro keeps the core's schematic, and ``benches/session.py`` adds the estimated
+wire loads of ``spice/core_wires.spice`` to every copy that keeps it. The macro itself no longer holds them, so
+a deck bench run with ``--schematic`` has no wire estimate on the core.
+
+The ``osc`` bench at tt (``signoff sim signoff/tauringtrim.toml osc --corner tt``) was run on the three
+netlists of the core. The schematic figure is from commit 6ca9f41, the other two from commit 5dd41c3, Magic's
+with a copy of the configuration that leaves out the ``extracted`` key. On the drawn core the bench's post
+fails, because ck has fewer than the 8 periods it wants in 12 ns, so those two frequencies were read from
+``osc.txt`` over 4 periods with ``tauringtrim.measure.frequency``. The CPU time is ngspice's user time for the
+bench's deck, run again by hand in its folder with two simulations at once on the shared machine.
+
+=====================================  ===========  ===============
+Core netlist                           Frequency    ngspice CPU
+=====================================  ===========  ===============
+schematic with estimated wire loads    1.3009 GHz   19.3 to 23.7 s
+Magic's extraction                     0.5869 GHz   102 to 116 s
+own extraction                         0.5917 GHz   19.1 to 22.9 s
+=====================================  ===========  ===============
+
+The own extraction runs 0.8% faster than Magic's, at the cost of the schematic. The agreement is the sum of
+two larger terms of opposite sign. Magic's drawn fingers give each ring net 25 to 35% more junction area than
+the kit's estimate for the same ng (8.14 against 6.01 um2 of p-channel drain on each output), which slows
+Magic's ring. The kit's ``pre_layout=1`` adds gate overlap capacitance that Magic's netlist does not hold,
+which slows the own one. With ``pre_layout=0`` on its devices the own extraction ran at 0.6436 GHz, 9.7% above
+Magic's, and Magic's netlist with its drawn junction areas removed ran at 0.5777 GHz. Magic finds 0.35 fF
+between the gate and the drain of a 16 um pair device, where the 9 nm longer overlap of ``pre_layout=1``
+comes to roughly 2 fF by hand calculation.
+Moving every coupling capacitor to vss saved about 2 s of 19 s in one run and lowered the frequency by 1.6%,
+so all of them are kept.
+
+With the own extraction at tt, ``trim`` stops at code 0, with 3 whole periods at 0.408 GHz where it needs 4,
+``replica`` gives a track error of 1.22 mV and ``loop`` a phase margin of 80.0 deg at least. ``signoff sim
+signoff/tauringtrim.toml mc --corner tt --samples 2`` ran on the schematic with its wire loads and gave
+0.863, 1.311 and 1.630 GHz at codes 0, 16 and 31 in its first sample at -40 C.
