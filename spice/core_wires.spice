@@ -1,6 +1,7 @@
 * Wire loads inside ring_core, taken from Magic's extraction of the drawn core (each net's whole
-* capacitance, couplings included, lumped to ground). Only simulations of the core's schematic
-* include this file, because the extracted core holds its own wiring.
+* capacitance, couplings included, lumped to ground). The extracted core holds its own wiring, so only a
+* bench that runs the core's schematic adds this file to its copy of tauringtrim, with the ports on the
+* macro's nets of the same name.
 .subckt core_wires p1 n1 p2 n2 p3 n3 p4 n4 rlow rhigh vss
 
 * each cell's own output
