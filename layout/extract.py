@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 TOP = "ring_core"
-SUPPLIES = ("vdd", "vss")
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
 
 
 class ExtractError(RuntimeError):
@@ -17,61 +17,90 @@ def cards(path):
     return [line.split("$")[0].strip() for line in text.splitlines() if line.strip() and line.lstrip()[0] != "*"]
 
 
-def subcircuits(paths):
-    found, inside = {}, None
+def number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text)
+    if not match or match.group(2)[:1].lower() not in SCALE:
+        raise ExtractError(f"cannot read the value {text}")
+    return float(match.group(1)) * SCALE[match.group(2)[:1].lower()]
+
+
+def schematic_nets(paths):
+    """Every net of ring_core's schematic, named as signoff names the flat netlist (x1/n becomes x1_n)."""
+    parts, inside = {}, None
     for path in paths:
         for line in cards(path):
             words = line.split()
             head = words[0].lower()
             if head == ".subckt":
                 inside = words[1].lower()
-                found[inside] = {"ports": [word.lower() for word in words[2:] if "=" not in word], "elements": []}
+                parts[inside] = {"ports": [word.lower() for word in words[2:] if "=" not in word], "elements": []}
             elif head.startswith(".ends"):
                 inside = None
-            elif inside and head[0] in "xmcr":
-                found[inside]["elements"].append(words)
-    return found
+            elif inside and head[0] == "x":
+                parts[inside]["elements"].append([word.lower() for word in words if "=" not in word])
+    if TOP not in parts:
+        raise ExtractError(f"no .subckt {TOP} in {' '.join(paths)}")
+
+    def walk(name, nets, prefix, found):
+        local = dict(zip(parts[name]["ports"], nets))
+        for words in parts[name]["elements"]:
+            pins = [local.get(node, f"{prefix}{node}") for node in words[1:-1]]
+            if words[-1] in parts:
+                walk(words[-1], pins, f"{prefix}{words[0]}_", found)
+            found.update(pins)
+        return found
+
+    return walk(TOP, parts[TOP]["ports"], "", set(parts[TOP]["ports"]))
 
 
-def flatten(parts, name, nets, prefix, devices):
-    """Devices of subcircuit name with its ports on nets; inner nets and names take the instance path, as x1/n becomes x1_n."""
-    part = parts[name]
-    local = dict(zip(part["ports"], nets))
-    for words in part["elements"]:
-        nodes = [word for word in words[1:] if "=" not in word]
-        params = [word for word in words[1:] if "=" in word]
-        model, pins = nodes[-1].lower(), [local.get(node.lower(), f"{prefix}{node.lower()}") for node in nodes[:-1]]
-        if model in parts:
-            flatten(parts, model, pins, f"{prefix}{words[0].lower()}_", devices)
-        elif words[0][0].lower() == "x":
-            devices.append((f"X{prefix}{words[0][1:].lower()}", pins, model, params))
-        else:
-            raise ExtractError(f"{name}: {words[0]} is no kit device or subcircuit")
-    return devices
+def merged(path, known):
+    """Magic's fingers merged in parallel, and its capacitors by net pair.
 
-
-def magic_capacitors(path, known):
-    """Magic's wiring capacitors by net pair; any other element but its devices is refused."""
+    Fingers with the same model, size, gate, bulk and diffusion nets become one device with m, and
+    keep the mean of their drawn junction areas and perimeters, so the netlist simulates as Magic's
+    does. Dummies, with every terminal on one net, are left out.
+    """
     lines = cards(path)
     if not lines or not re.match(rf"\.subckt {TOP}\b", lines[0], re.IGNORECASE):
         raise ExtractError(f"{path}: no .subckt {TOP}")
-    pairs = {}
+    ports = lines[0].split()[2:]
+    devices, capacitors, dummies = {}, {}, 0
     for line in lines[1:]:
         words = line.split()
         letter = words[0][0].upper()
-        if letter == "X" or words[0].lower().startswith(".ends"):
+        if words[0].lower().startswith(".ends"):
             continue
-        if letter != "C" or len(words) != 4:
-            raise ExtractError(f"{path}: cannot take '{line[:80]}'")
-        first, second = sorted(node.lower() for node in words[1:3])
-        unknown = {first, second} - known
+        nodes = [word.lower() for word in words[1:] if "=" not in word]
+        unknown = set(nodes[:-1] if letter == "X" else nodes[:2]) - known
         if unknown:
             raise ExtractError(f"{path}: net {', '.join(sorted(unknown))} is not in the schematic")
-        if first != second:
-            pairs[first, second] = pairs.get((first, second), 0) + float(words[3])
-    if not pairs:
-        raise ExtractError(f"{path}: no capacitors")
-    return pairs
+        if letter == "X" and len(nodes) == 5:
+            drain, gate, source, bulk, model = nodes
+            if len({drain, gate, source, bulk}) == 1:
+                dummies += 1
+                continue
+            size = {key.lower(): value for key, value in (word.split("=", 1) for word in words if "=" in word)}
+            missing = {"w", "l", "as", "ad", "ps", "pd"} - set(size)
+            if missing:
+                raise ExtractError(f"{path}: {words[0]} has no {', '.join(sorted(missing))}")
+            ends = tuple(sorted((drain, source)))
+            areas = [number(size[key]) for key in ("as", "ad", "ps", "pd")]
+            if (source, drain) != ends:
+                areas = [areas[1], areas[0], areas[3], areas[2]]
+            key = (model, size["w"], size["l"], gate, bulk, ends)
+            entry = devices.setdefault(key, [0, 0.0, 0.0, 0.0, 0.0])
+            entry[0] += 1
+            for index, value in enumerate(areas):
+                entry[index + 1] += value
+        elif letter == "C" and len(nodes) == 3:
+            first, second = sorted(nodes[:2])
+            if first != second:
+                capacitors[first, second] = capacitors.get((first, second), 0.0) + number(nodes[2])
+        else:
+            raise ExtractError(f"{path}: cannot take '{line[:80]}'")
+    if not devices or not capacitors:
+        raise ExtractError(f"{path}: no devices or no capacitors")
+    return ports, devices, capacitors, dummies
 
 
 def main():
@@ -81,28 +110,21 @@ def main():
     parser.add_argument("schematic", nargs="+")
     args = parser.parse_args()
 
-    parts = subcircuits(args.schematic)
-    if TOP not in parts:
-        raise ExtractError(f"no .subckt {TOP} in {' '.join(args.schematic)}")
-    ports = parts[TOP]["ports"]
-    devices = flatten(parts, TOP, ports, "", [])
-    known = set(ports) | {node for _, pins, _, _ in devices for node in pins}
-    pairs = magic_capacitors(args.magic, known)
-
-    lines = [f"* {TOP}, extracted by the project. Generated by layout/extract.py (make extract), do not edit.",
-             f"* Devices of {' and '.join(args.schematic)}, wiring capacitors of {args.magic}",
+    ports, devices, capacitors, dummies = merged(args.magic, schematic_nets(args.schematic))
+    lines = [f"* {TOP}, extracted by the project: generated by layout/extract.py (make extract) from {args.magic}",
              f".subckt {TOP} {' '.join(ports)}"]
-
-    # Devices keep the kit's pre_layout=1, whose overlap estimate stands for the gate's coupling to its
-    # contacts, because Magic's capacitors hold little of it.
-    lines += [f"{name} {' '.join(pins)} {model} {' '.join(params)}" for name, pins, model, params in devices]
-
-    # Magic's capacitors stay as they are, to the supplies and between signal nets alike, because they cost
-    # little next to the devices. Only parallel ones on the same pair of nets are summed.
-    lines += [f"Cw{number} {first} {second} {farads:.6g}" for number, ((first, second), farads) in enumerate(sorted(pairs.items()))]
+    for number_, ((model, width, length, gate, bulk, (source, drain)), (count, *areas)) in enumerate(devices.items()):
+        source_area, drain_area, source_perimeter, drain_perimeter = (value / count for value in areas)
+        lines.append(f"X{number_} {drain} {gate} {source} {bulk} {model} w={width} l={length} ng=1 m={count} "
+                     f"as={source_area:.6g} ad={drain_area:.6g} ps={source_perimeter:.6g} pd={drain_perimeter:.6g} "
+                     f"pre_layout=0")
+    lines += [f"C{number_} {first} {second} {farads:.6g}"
+              for number_, ((first, second), farads) in enumerate(sorted(capacitors.items()))]
     lines += [f".ends {TOP}", ""]
     Path(args.output).write_text("\n".join(lines))
-    print(f"{args.output}: {len(devices)} devices, {len(pairs)} capacitors, {sum(pairs.values()) * 1e15:.1f} fF")
+    fingers = sum(entry[0] for entry in devices.values())
+    print(f"{args.output}: {len(devices)} devices from {fingers} fingers ({dummies} dummies left out), "
+          f"{len(capacitors)} capacitors, {sum(capacitors.values()) * 1e15:.1f} fF")
 
 
 if __name__ == "__main__":

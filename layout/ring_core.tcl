@@ -431,11 +431,12 @@ proc cell_rows {} {
     dict set plan park {{sup0 sup1 sup2 sup3 sup4 sun0 sun1 sun2 sun3 sun4} {sides sup sun} gp4}
 
     # the base and segments 2 to 4 in columns of four units, segments 0 and 1 in single units
-    set index 0
-    foreach group {{lbp lp4 lp3 lp2} {dbp dp4 dp3 dp2} {lp1 dp1 lp0 dp0}} {
-        dict set plan load$index [list [concat $group [side $group p n]] "load_fingers {$group}" vdd]
-        incr index
-    }
+    # The diodes interleave their two sides segment by segment, so that each diode-gate net stays within
+    # its own segment's columns: a long gate net adds the same capacitance to the output for every
+    # segment switched on, which bent the trim's binary steps.
+    dict set plan load0 [list {lbp lp4 lp3 lp2 lbn ln4 ln3 ln2} "load_fingers {lbp lp4 lp3 lp2}" vdd]
+    dict set plan load1 [list {dbp dp4 dp3 dp2 dbn dn4 dn3 dn2} "segment_fingers {dbp dp4 dp3 dp2}" vdd]
+    dict set plan load2 [list {dp1 dp0 lp1 lp0 dn1 dn0 ln1 ln0} "segment_fingers {dp1 dp0 lp1 lp0}" vdd]
 
     dict for {name row} $plan {
         lassign $row members build start
@@ -444,6 +445,15 @@ proc cell_rows {} {
     }
     set stack 1
     return $rows
+}
+
+# both sides of each device in turn, interleaved a column at a time
+proc segment_fingers {group} {
+    set result {}
+    foreach name $group {
+        lappend result {*}[abba [fingers $name] [fingers [side $name p n]] 1]
+    }
+    return $result
 }
 
 # both sides of a load row, interleaved two columns at a time
@@ -707,7 +717,7 @@ proc draw_cell {} {
     # widest band sets the width
     set rows [cell_rows]
     set widest 0
-    foreach band {{tail tail0} {pair kick} load0 switch_p load1 {load2 park}} {
+    foreach band {{tail tail0} {pair kick} load0 load1 {switch_p park} load2} {
         set total [expr {2.0 * ([llength $band] - 1)}]
         foreach name $band {
             lassign [dict get $rows $name] members row_fingers start stack
@@ -730,12 +740,12 @@ proc draw_cell {} {
     strap vdd [expr {$nwell_low + 0.6}] $width n
 
     # p-channel half in one well
-    # the diode-gate nets run from the switches to the diodes and parking switches above them
+    # the switches of the diode gates sit between the two diode rows, to keep those nets short
     set y [draw_band [expr {$nwell_low + 2.3}] load0 $centre]
-    set y [draw_band [expr {$y + 0.3}] switch_p $centre]
     strap vdd [expr {$y + 0.3}] $width n
     set y [draw_band [expr {$y + 1.8}] load1 $centre]
-    set y [draw_band [expr {$y + 0.3}] {load2 park} $centre]
+    set y [draw_band [expr {$y + 0.3}] {switch_p park} $centre]
+    set y [draw_band [expr {$y + 0.3}] load2 $centre]
     strap vdd [expr {$y + 0.6}] $width n
     set height [snap [expr {$y + 2.4}]]
     rect nwell 0 $nwell_low $width $height

@@ -11,7 +11,7 @@ PORTS = [('inp', 'in'), ('inn', 'in'), ('outp', 'out'), ('outn', 'out'), ('vdd',
         [(f'tail{k}', 'in') for k in range(5)] + [(f'on{k}', 'in') for k in range(5)] + \
         [(f'off{k}', 'in') for k in range(5)] + [('kickp', 'in'), ('kickn', 'in')]
 
-size = dict(wl=0.3, ll=0.25, n0=20, wt=1.75, lt=0.3, wp=12, lp=0.13, ngp=6, wk=0.5, ws=0.15, wsf=0.3)
+size = dict(wl=0.3, ll=0.25, n0=20, wt=1.75, lt=0.3, wp=12, lp=0.13, ngp=6, wk=0.5, ws=0.15, wsf=0.3, wsmin=0.3)
 for arg in sys.argv[1:]:
     key, value = arg.split('=')
     if key not in size:
@@ -50,7 +50,7 @@ for k in range(5):
     # The drawn diode-gate nets carry several fF of wire, so the switches of segments 0 and 1 keep
     # the width of segment 1 and their gates follow the output as closely as the wider segments' do.
     switch_fingers = max(1, round(size['ws'] * u / size['wsf']))
-    switch_width = max(size['wsf'], size['ws'] * u)
+    switch_width = max(size['wsmin'], size['ws'] * u)
     y += pitch_y
     sheet.text(x - 300, y - 80, f'segment {k}', 0.4)
     sheet.mos('nmos', f't{k}', x, y, 'tail', f'tail{k}', 'vss', 'vss', wt * u, lt, u, f'{u} tail unit' + 's' * (u > 1))
