@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {mirror load} -60 -420 0 0 0.4 0.4 {}
+T {p side diode, mirrored onto single} -60 -420 0 0 0.4 0.4 {}
 T {input pair} -60 -120 0 0 0.4 0.4 {}
 T {tail on vbn while enabled} -660 180 0 0 0.4 0.4 {}
 T {held low while en_on is low} 840 -120 0 0 0.4 0.4 {}
@@ -16,47 +16,47 @@ C {ipin.sym} -600 -400 0 0 {name=p5 lab=vbn}
 C {opin.sym} -600 -375 0 0 {name=p6 lab=ck}
 C {iopin.sym} -600 -350 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -600 -325 0 0 {name=p8 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=mirror_in l=0.13u w=3u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-N -20 -300 -40 -300 {lab=mirror}
-C {lab_pin.sym} -40 -300 0 0 {name=l1 sig_type=std_logic lab=mirror}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=mirror_in l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -20 -300 -40 -300 {lab=mirror_p}
+C {lab_pin.sym} -40 -300 0 0 {name=l1 sig_type=std_logic lab=mirror_p}
 N 20 -330 20 -350 {lab=vdd}
 C {lab_pin.sym} 20 -350 0 1 {name=l2 sig_type=std_logic lab=vdd}
-N 20 -270 20 -240 {lab=mirror}
-C {lab_pin.sym} 20 -240 0 1 {name=l3 sig_type=std_logic lab=mirror}
+N 20 -270 20 -240 {lab=mirror_p}
+C {lab_pin.sym} 20 -240 0 1 {name=l3 sig_type=std_logic lab=mirror_p}
 N 20 -300 110 -300 {lab=vdd}
 C {lab_pin.sym} 110 -300 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {short l, fast mirror pole} -40 -230 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=mirror_out l=0.13u w=3u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 380 -300 360 -300 {lab=mirror}
-C {lab_pin.sym} 360 -300 0 0 {name=l5 sig_type=std_logic lab=mirror}
+N 380 -300 360 -300 {lab=mirror_p}
+C {lab_pin.sym} 360 -300 0 0 {name=l5 sig_type=std_logic lab=mirror_p}
 N 420 -330 420 -350 {lab=vdd}
 C {lab_pin.sym} 420 -350 0 1 {name=l6 sig_type=std_logic lab=vdd}
 N 420 -270 420 -240 {lab=single}
 C {lab_pin.sym} 420 -240 0 1 {name=l7 sig_type=std_logic lab=single}
 N 420 -300 510 -300 {lab=vdd}
 C {lab_pin.sym} 510 -300 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {equal to the diode side} 360 -230 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=pair_p l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {three times the diode} 360 -230 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=pair_p l=0.13u w=2.8u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -20 0 -40 0 {lab=inp}
 C {lab_pin.sym} -40 0 0 0 {name=l9 sig_type=std_logic lab=inp}
-N 20 -30 20 -50 {lab=mirror}
-C {lab_pin.sym} 20 -50 0 1 {name=l10 sig_type=std_logic lab=mirror}
+N 20 -30 20 -50 {lab=mirror_p}
+C {lab_pin.sym} 20 -50 0 1 {name=l10 sig_type=std_logic lab=mirror_p}
 N 20 30 20 60 {lab=tail}
 C {lab_pin.sym} 20 60 0 1 {name=l11 sig_type=std_logic lab=tail}
 N 20 0 110 0 {lab=vss}
 C {lab_pin.sym} 110 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {small c on stage 4, steers at 0.7 V} -40 70 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=pair_n l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4 fF on stage 4, as each dummy} -40 70 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=pair_n l=0.13u w=2.8u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 380 0 360 0 {lab=inn}
 C {lab_pin.sym} 360 0 0 0 {name=l13 sig_type=std_logic lab=inn}
-N 420 -30 420 -50 {lab=single}
-C {lab_pin.sym} 420 -50 0 1 {name=l14 sig_type=std_logic lab=single}
+N 420 -30 420 -50 {lab=mirror_n}
+C {lab_pin.sym} 420 -50 0 1 {name=l14 sig_type=std_logic lab=mirror_n}
 N 420 30 420 60 {lab=tail}
 C {lab_pin.sym} 420 60 0 1 {name=l15 sig_type=std_logic lab=tail}
 N 420 0 510 0 {lab=vss}
 C {lab_pin.sym} 510 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {small c on stage 4, steers at 0.7 V} 360 70 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=tail l=0.3u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4 fF on stage 4, as each dummy} 360 70 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=tail l=0.3u w=6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 180 300 160 300 {lab=tail_gate}
 C {lab_pin.sym} 160 300 0 0 {name=l17 sig_type=std_logic lab=tail_gate}
 N 220 270 220 250 {lab=tail}
@@ -65,7 +65,7 @@ N 220 330 220 360 {lab=vss}
 C {lab_pin.sym} 220 360 0 1 {name=l19 sig_type=std_logic lab=vss}
 N 220 300 310 300 {lab=vss}
 C {lab_pin.sym} 310 300 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {16 ring tail units, tracks the cell current} 160 370 0 0 0.25 0.25 {}
+T {on vbn, tracks the cell current} 160 370 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -600 300 0 0 {name=gate_n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -620 300 -640 300 {lab=en_on}
 C {lab_pin.sym} -640 300 0 0 {name=l21 sig_type=std_logic lab=en_on}
@@ -146,7 +146,7 @@ C {lab_pin.sym} 1720 -240 0 1 {name=l51 sig_type=std_logic lab=ck}
 N 1720 -300 1810 -300 {lab=vdd}
 C {lab_pin.sym} 1810 -300 0 1 {name=l52 sig_type=std_logic lab=vdd}
 T {flip-flop clock pin and 10 fF, 80 ps edges} 1660 -230 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 0 0 0 {name=drive_n l=0.13u w=1.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 0 0 0 {name=drive_n l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1680 0 1660 0 {lab=ck_b}
 C {lab_pin.sym} 1660 0 0 0 {name=l53 sig_type=std_logic lab=ck_b}
 N 1720 -30 1720 -50 {lab=ck}
@@ -162,9 +162,9 @@ C {lab_pin.sym} 900 550 0 1 {name=l57 sig_type=std_logic lab=single}
 N 900 630 900 650 {lab=vss}
 C {lab_pin.sym} 900 650 0 1 {name=l58 sig_type=std_logic lab=vss}
 T {estimated wire load} 860 670 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 600 0 0 {name=cw_mirror model=cparasitic C=1f spiceprefix=X}
-N 1100 570 1100 550 {lab=mirror}
-C {lab_pin.sym} 1100 550 0 1 {name=l59 sig_type=std_logic lab=mirror}
+C {sg13g2_pr/cap_cpara.sym} 1100 600 0 0 {name=cw_mirror_p model=cparasitic C=1f spiceprefix=X}
+N 1100 570 1100 550 {lab=mirror_p}
+C {lab_pin.sym} 1100 550 0 1 {name=l59 sig_type=std_logic lab=mirror_p}
 N 1100 630 1100 650 {lab=vss}
 C {lab_pin.sym} 1100 650 0 1 {name=l60 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1300 600 0 0 {name=cw_ck_b model=cparasitic C=1f spiceprefix=X}
@@ -172,3 +172,54 @@ N 1300 570 1300 550 {lab=ck_b}
 C {lab_pin.sym} 1300 550 0 1 {name=l61 sig_type=std_logic lab=ck_b}
 N 1300 630 1300 650 {lab=vss}
 C {lab_pin.sym} 1300 650 0 1 {name=l62 sig_type=std_logic lab=vss}
+T {n side diode, mirrored twice onto single} -60 -920 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -800 0 0 {name=mirror_in_n l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -20 -800 -40 -800 {lab=mirror_n}
+C {lab_pin.sym} -40 -800 0 0 {name=l63 sig_type=std_logic lab=mirror_n}
+N 20 -830 20 -850 {lab=vdd}
+C {lab_pin.sym} 20 -850 0 1 {name=l64 sig_type=std_logic lab=vdd}
+N 20 -770 20 -740 {lab=mirror_n}
+C {lab_pin.sym} 20 -740 0 1 {name=l65 sig_type=std_logic lab=mirror_n}
+N 20 -800 110 -800 {lab=vdd}
+C {lab_pin.sym} 110 -800 0 1 {name=l66 sig_type=std_logic lab=vdd}
+T {equal to mirror_in} -40 -730 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -800 0 0 {name=mirror_mid l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 380 -800 360 -800 {lab=mirror_n}
+C {lab_pin.sym} 360 -800 0 0 {name=l67 sig_type=std_logic lab=mirror_n}
+N 420 -830 420 -850 {lab=vdd}
+C {lab_pin.sym} 420 -850 0 1 {name=l68 sig_type=std_logic lab=vdd}
+N 420 -770 420 -740 {lab=sink}
+C {lab_pin.sym} 420 -740 0 1 {name=l69 sig_type=std_logic lab=sink}
+N 420 -800 510 -800 {lab=vdd}
+C {lab_pin.sym} 510 -800 0 1 {name=l70 sig_type=std_logic lab=vdd}
+T {equal to the diode} 360 -730 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -800 0 0 {name=sink_in l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 780 -800 760 -800 {lab=sink}
+C {lab_pin.sym} 760 -800 0 0 {name=l71 sig_type=std_logic lab=sink}
+N 820 -830 820 -850 {lab=sink}
+C {lab_pin.sym} 820 -850 0 1 {name=l72 sig_type=std_logic lab=sink}
+N 820 -770 820 -740 {lab=vss}
+C {lab_pin.sym} 820 -740 0 1 {name=l73 sig_type=std_logic lab=vss}
+N 820 -800 910 -800 {lab=vss}
+C {lab_pin.sym} 910 -800 0 1 {name=l74 sig_type=std_logic lab=vss}
+T {small, fast second pole} 760 -730 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -800 0 0 {name=sink_out l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1180 -800 1160 -800 {lab=sink}
+C {lab_pin.sym} 1160 -800 0 0 {name=l75 sig_type=std_logic lab=sink}
+N 1220 -830 1220 -850 {lab=single}
+C {lab_pin.sym} 1220 -850 0 1 {name=l76 sig_type=std_logic lab=single}
+N 1220 -770 1220 -740 {lab=vss}
+C {lab_pin.sym} 1220 -740 0 1 {name=l77 sig_type=std_logic lab=vss}
+N 1220 -800 1310 -800 {lab=vss}
+C {lab_pin.sym} 1310 -800 0 1 {name=l78 sig_type=std_logic lab=vss}
+T {three times sink_in, as mirror_out} 1160 -730 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1500 600 0 0 {name=cw_mirror_n model=cparasitic C=1f spiceprefix=X}
+N 1500 570 1500 550 {lab=mirror_n}
+C {lab_pin.sym} 1500 550 0 1 {name=l79 sig_type=std_logic lab=mirror_n}
+N 1500 630 1500 650 {lab=vss}
+C {lab_pin.sym} 1500 650 0 1 {name=l80 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1700 600 0 0 {name=cw_sink model=cparasitic C=1f spiceprefix=X}
+N 1700 570 1700 550 {lab=sink}
+C {lab_pin.sym} 1700 550 0 1 {name=l81 sig_type=std_logic lab=sink}
+N 1700 630 1700 650 {lab=vss}
+C {lab_pin.sym} 1700 650 0 1 {name=l82 sig_type=std_logic lab=vss}
