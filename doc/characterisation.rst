@@ -196,10 +196,56 @@ ss_bcs        1.016 GHz   0.506     1.9 mV    80.7 deg, 20 MHz    13.0 ns     2.
 ff_wcs        1.744 GHz   0.541     1.3 mV    78.9 deg, 7.0 MHz   9.7 ns      0.7 / 6.1 ns
 ============  ==========  ========  ========  ==================  ==========  ==============
 
-Every binding row that these benches carry holds at every crossing. The duty cycle of ck at ss_cold_high lies
-outside the 0.45 to 0.55 that the project row ck_duty holds at tt, and stands in the pending list. The
+Every binding row that these benches carry holds at every crossing. The duty cycle of ck at ss_cold_high lay
+outside the 0.45 to 0.55 that the project row ck_duty holds at tt, which the output buffer below mends. The
 ``vc_range`` bench was also run at ff_wcs, where the cell before the stronger stack stalled, and passed (ramps of
 10 mV/ns, ``signoff sim signoff/crossings/tauringtrim.toml vc_range --corner ff_wcs``).
+
+Duty cycle of ck
+~~~~~~~~~~~~~~~~
+
+The buffer with a mirror load on one side of its pair gave a duty cycle that rose with the supply, because its
+tail starved while single was low and the next rise of single then followed the ring's low level, vdd - Vc
+(see the note "ck duty cycle following the ring's low level"). The present buffer mirrors both sides of its pair
+onto single and keeps its tail conducting. The figures are from ``signoff sim -j 2 signoff/tauringtrim.toml osc
+--corner tt,ss_cold,ss_hot,ff_cold,ff_hot`` and ``signoff sim -j 2 signoff/crossings/tauringtrim.toml osc
+--corner ff_hot_low,ss_cold_high,ss_bcs,ff_wcs``, each with its own ``--out`` folder, on commit 6ca9f41 (before)
+and commit 119b00f (after).
+
+============  ===========  ==========  ===========  ===========
+Corner        Duty before  Duty after  Ring before  Ring after
+============  ===========  ==========  ===========  ===========
+tt            0.538        0.500       1.3009 GHz   1.3012 GHz
+ss_cold       0.506        0.506       0.9943 GHz   0.9943 GHz
+ss_hot        0.525        0.496       1.0268 GHz   1.0268 GHz
+ff_cold       0.540        0.501       1.7766 GHz   1.7769 GHz
+ff_hot        0.541        0.488       1.7124 GHz   1.7125 GHz
+ff_hot_low    0.518        0.493       1.7199 GHz   1.7195 GHz
+ss_cold_high  0.552        0.500       0.9836 GHz   0.9838 GHz
+ss_bcs        0.506        0.506       1.0160 GHz   1.0160 GHz
+ff_wcs        0.541        0.500       1.7436 GHz   1.7439 GHz
+============  ===========  ==========  ===========  ===========
+
+Both of the new buffer's inputs see a diode, so they take nearly the same charge, and ``buffer_load`` copies
+them with two 4.1 um devices. The charges were read as in the section on stage loads, from copies of the
+``osc`` run decks with 0 V sources in series with the inputs of ``xout``, ``xload2`` and ``xload3``, 12 ns at
+each corner on the circuits of commit 119b00f.
+
+========  ======================  ====================
+Corner    output_buffer inp, inn  buffer_load each side
+========  ======================  ====================
+tt        3.82, 4.07 fF           3.90 fF
+ss_cold   3.62, 3.80 fF           3.80 fF
+ff_cold   4.10, 4.40 fF           4.04 fF
+========  ======================  ====================
+
+With the same decks on commit 6ca9f41 the buffer took 2.84 fF (inp) and 5.27 fF (inn) at tt and the dummies
+3.06 and 5.14 fF, so the mean load on a ring output is unchanged and the ring runs within 0.04% of its earlier
+frequency. ``signoff sim -j 2 signoff/tauringtrim.toml trim --corner tt,ff_cold`` on commit 119b00f held every
+row of the bench at both corners. At tt it gave 3.376 mW at the trimmed code (code 14) against 3.36 mW in the full
+run, with 0.163 mA in ``output_buffer`` against 0.143 mA, and code 0 at ff_cold ran at 1.2045 GHz (1.2040 GHz).
+At code 31 and Vc = vdd - 0.25 V the ring runs at 3.64 GHz at ff_cold and ck follows it with a duty cycle of
+0.512, from a copy of the ``osc`` run deck with the same buffer.
 
 Time step
 ---------
