@@ -10,6 +10,7 @@ all: xschem layout
 include mk/xschem.mk
 include mk/rules.mk
 include mk/crossings.mk
+include mk/vc_hold.mk
 include mk/layout.mk
 
 sim: all
