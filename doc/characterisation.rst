@@ -176,6 +176,35 @@ running and the frequency rising with Vc at every corner (least step between lev
 ``mc`` bench gave 60 of 60 samples oscillating and within 3% of 1.25 GHz at their picked codes (28 to 31), the
 worst at 0.68%.
 
+vcp held at 0 V
+---------------
+
+The ``vc_hold`` bench runs the ring at code 16 and Vc 0.80 V, free-running with vcp tied until 1.5 ns, and reads
+its frequency from 2 ns to 12 ns. The loop filter's source then falls to 0 V in 1 ns, so that vcp follows through
+the fixture's 2 kOhm, stays there for 1 us and returns in 1 ns. The post reads the frequency of every whole
+period after the release and gives the time from the release after which every period lies within 1% of the
+frequency before the hold. That frequency is the reference, rather than the one at the end of the run, because
+it is the one the loop was locked to, and the run ends 287 ns after the release, too soon to call its last
+periods settled. The post fails if the last period is still outside the band, or if the ring has been inside it
+for less than 50 ns when the run ends.
+
+One run at tt took 1898 s of CPU, far more than a bench of the CI check can cost a corner, so the bench runs
+outside CI. ``make vc-hold`` writes a configuration under ``build/`` that includes the project's and adds the
+bench, runs ``signoff sim`` of it at tt, ss_cold and ff_cold, and fails unless every corner is back within 1%
+in 200 ns. The figures below are from ``signoff sim -j 1 build/vc_hold/tauringtrim.toml vc_hold --corner
+CORNER`` with that configuration, on the files of commit eb654ff.
+
+========  ==========  ===========  ==============  ===============  ==========
+Corner    Before      During hold  vbn at release  Back within 1%   End of run
+========  ==========  ===========  ==============  ===============  ==========
+tt        1.3012 GHz  3.0875 GHz   0.900 V         120.2 ns         +0.048%
+========  ==========  ===========  ==============  ===============  ==========
+
+The recovery is set by vbn, which stands near 0.90 V through the hold (0.45 V before it) and which the replica
+loop brings back at about 4 mV/ns, while vcp is back within about 10 ns. Until vbn has returned, the ring runs
+fast (5.3% at 113 ns after the release at tt). The last column is the frequency over the last 20 ns against
+the one before the hold.
+
 Crossings
 ---------
 
@@ -246,6 +275,9 @@ row of the bench at both corners. At tt it gave 3.376 mW at the trimmed code (co
 run, with 0.163 mA in ``output_buffer`` against 0.143 mA, and code 0 at ff_cold ran at 1.2045 GHz (1.2040 GHz).
 At code 31 and Vc = vdd - 0.25 V the ring runs at 3.64 GHz at ff_cold and ck follows it with a duty cycle of
 0.512, from a copy of the ``osc`` run deck with the same buffer.
+``signoff sim -j 1 signoff/tauringtrim.toml startup`` at every corner on commit 119b00f held the three start-up
+rows (worst 12.3 ns, ss_cold), so the equal dummies did not bring back the common-mode latch of the note on
+unequal stage loads (at ff_hot with vcp at 0.25 V the ring reaches full swing in 1.1 ns).
 
 Time step
 ---------

@@ -46,7 +46,9 @@ raised R4 to R14. Each row names the bench or run that covers it.
      - high
      - Folded amplifier (DR2), with its currents and compensation set so that vbn follows a vcp ramp of
        8 mV/ns (see the note on the replica loop's slew). The start-up case at vcp = 0 V is R3.
-     - ``vc_range`` row of the project: vcp ramped to 0 V and back at codes 0 and 31
+     - ``vc_range`` row of the project: vcp ramped to 0 V and back at codes 0 and 31; ``vc_hold`` bench
+       outside CI (``make vc-hold``): vcp held at 0 V for 1 us, back within 1% in 200 ns, recorded in the
+       characterisation record
    * - DR5
      - About 500 frequency runs make one signoff run, and runs that start disabled must settle vbn first.
      - medium
