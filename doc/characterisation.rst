@@ -198,9 +198,13 @@ CORNER`` with that configuration, on the files of commit eb654ff.
 Corner    Before      During hold  vbn at release  Back within 1%   End of run
 ========  ==========  ===========  ==============  ===============  ==========
 tt        1.3012 GHz  3.0875 GHz   0.900 V         120.2 ns         +0.048%
+ss_cold   0.9943 GHz  2.6095 GHz   0.777 V         74.8 ns          +0.083%
 ========  ==========  ===========  ==============  ===============  ==========
 
-The recovery is set by vbn, which stands near 0.90 V through the hold (0.45 V before it) and which the replica
+ss_cold took 2013 s of CPU. The run at ff_cold was stopped unfinished to free its core for ss_cold, so ff_cold,
+which ``make vc-hold`` also runs, has no figure in this record.
+
+The recovery is set by vbn, which stands near 0.90 V through the hold at tt (0.45 V before it) and which the replica
 loop brings back at about 4 mV/ns, while vcp is back within about 10 ns. Until vbn has returned, the ring runs
 fast (5.3% at 113 ns after the release at tt). The last column is the frequency over the last 20 ns against
 the one before the hold.
@@ -272,7 +276,8 @@ With the same decks on commit 6ca9f41 the buffer took 2.84 fF (inp) and 5.27 fF 
 3.06 and 5.14 fF, so the mean load on a ring output is unchanged and the ring runs within 0.04% of its earlier
 frequency. ``signoff sim -j 2 signoff/tauringtrim.toml trim --corner tt,ff_cold`` on commit 119b00f held every
 row of the bench at both corners. At tt it gave 3.376 mW at the trimmed code (code 14) against 3.36 mW in the full
-run, with 0.163 mA in ``output_buffer`` against 0.143 mA, and code 0 at ff_cold ran at 1.2045 GHz (1.2040 GHz).
+run, with 0.163 mA in ``output_buffer`` against 0.143 mA, and code 0 at ff_cold ran at 1.2045 GHz (1.2040 GHz). The same bench at ss_cold held every row, with code 31
+at 1.2599 GHz (1.2606 GHz).
 At code 31 and Vc = vdd - 0.25 V the ring runs at 3.64 GHz at ff_cold and ck follows it with a duty cycle of
 0.512, from a copy of the ``osc`` run deck with the same buffer.
 ``signoff sim -j 1 signoff/tauringtrim.toml startup`` at every corner on commit 119b00f held the three start-up
