@@ -176,6 +176,39 @@ running and the frequency rising with Vc at every corner (least step between lev
 ``mc`` bench gave 60 of 60 samples oscillating and within 3% of 1.25 GHz at their picked codes (28 to 31), the
 worst at 0.68%.
 
+vcp held at 0 V
+---------------
+
+The ``vc_hold`` bench runs the ring at code 16 and Vc 0.80 V, free-running with vcp tied until 1.5 ns, and reads
+its frequency from 2 ns to 12 ns. The loop filter's source then falls to 0 V in 1 ns, so that vcp follows through
+the fixture's 2 kOhm, stays there for 1 us and returns in 1 ns. The post reads the frequency of every whole
+period after the release and gives the time from the release after which every period lies within 1% of the
+frequency before the hold. That frequency is the reference, rather than the one at the end of the run, because
+it is the one the loop was locked to, and the run ends 287 ns after the release, too soon to call its last
+periods settled. The post fails if the last period is still outside the band, or if the ring has been inside it
+for less than 50 ns when the run ends.
+
+One run at tt took 1898 s of CPU, far more than a bench of the CI check can cost a corner, so the bench runs
+outside CI. ``make vc-hold`` writes a configuration under ``build/`` that includes the project's and adds the
+bench, runs ``signoff sim`` of it at tt, ss_cold and ff_cold, and fails unless every corner is back within 1%
+in 200 ns. The figures below are from ``signoff sim -j 1 build/vc_hold/tauringtrim.toml vc_hold --corner
+CORNER`` with that configuration, on the files of commit eb654ff.
+
+========  ==========  ===========  ==============  ===============  ==========
+Corner    Before      During hold  vbn at release  Back within 1%   End of run
+========  ==========  ===========  ==============  ===============  ==========
+tt        1.3012 GHz  3.0875 GHz   0.900 V         120.2 ns         +0.048%
+ss_cold   0.9943 GHz  2.6095 GHz   0.777 V         74.8 ns          +0.083%
+========  ==========  ===========  ==============  ===============  ==========
+
+ss_cold took 2013 s of CPU. The run at ff_cold was stopped unfinished to free its core for ss_cold, so ff_cold,
+which ``make vc-hold`` also runs, has no figure in this record.
+
+The recovery is set by vbn, which stands near 0.90 V through the hold at tt (0.45 V before it) and which the replica
+loop brings back at about 4 mV/ns, while vcp is back within about 10 ns. Until vbn has returned, the ring runs
+fast (5.3% at 113 ns after the release at tt). The last column is the frequency over the last 20 ns against
+the one before the hold.
+
 Crossings
 ---------
 
@@ -196,10 +229,60 @@ ss_bcs        1.016 GHz   0.506     1.9 mV    80.7 deg, 20 MHz    13.0 ns     2.
 ff_wcs        1.744 GHz   0.541     1.3 mV    78.9 deg, 7.0 MHz   9.7 ns      0.7 / 6.1 ns
 ============  ==========  ========  ========  ==================  ==========  ==============
 
-Every binding row that these benches carry holds at every crossing. The duty cycle of ck at ss_cold_high lies
-outside the 0.45 to 0.55 that the project row ck_duty holds at tt, and stands in the pending list. The
+Every binding row that these benches carry holds at every crossing. The duty cycle of ck at ss_cold_high lay
+outside the 0.45 to 0.55 that the project row ck_duty holds at tt, which the output buffer below mends. The
 ``vc_range`` bench was also run at ff_wcs, where the cell before the stronger stack stalled, and passed (ramps of
 10 mV/ns, ``signoff sim signoff/crossings/tauringtrim.toml vc_range --corner ff_wcs``).
+
+Duty cycle of ck
+~~~~~~~~~~~~~~~~
+
+The buffer with a mirror load on one side of its pair gave a duty cycle that rose with the supply, because its
+tail starved while single was low and the next rise of single then followed the ring's low level, vdd - Vc
+(see the note "ck duty cycle following the ring's low level"). The present buffer mirrors both sides of its pair
+onto single and keeps its tail conducting. The figures are from ``signoff sim -j 2 signoff/tauringtrim.toml osc
+--corner tt,ss_cold,ss_hot,ff_cold,ff_hot`` and ``signoff sim -j 2 signoff/crossings/tauringtrim.toml osc
+--corner ff_hot_low,ss_cold_high,ss_bcs,ff_wcs``, each with its own ``--out`` folder, on commit 6ca9f41 (before)
+and commit 119b00f (after).
+
+============  ===========  ==========  ===========  ===========
+Corner        Duty before  Duty after  Ring before  Ring after
+============  ===========  ==========  ===========  ===========
+tt            0.538        0.500       1.3009 GHz   1.3012 GHz
+ss_cold       0.506        0.506       0.9943 GHz   0.9943 GHz
+ss_hot        0.525        0.496       1.0268 GHz   1.0268 GHz
+ff_cold       0.540        0.501       1.7766 GHz   1.7769 GHz
+ff_hot        0.541        0.488       1.7124 GHz   1.7125 GHz
+ff_hot_low    0.518        0.493       1.7199 GHz   1.7195 GHz
+ss_cold_high  0.552        0.500       0.9836 GHz   0.9838 GHz
+ss_bcs        0.506        0.506       1.0160 GHz   1.0160 GHz
+ff_wcs        0.541        0.500       1.7436 GHz   1.7439 GHz
+============  ===========  ==========  ===========  ===========
+
+Both of the new buffer's inputs see a diode, so they take nearly the same charge, and ``buffer_load`` copies
+them with two 4.1 um devices. The charges were read as in the section on stage loads, from copies of the
+``osc`` run decks with 0 V sources in series with the inputs of ``xout``, ``xload2`` and ``xload3``, 12 ns at
+each corner on the circuits of commit 119b00f.
+
+========  ======================  ====================
+Corner    output_buffer inp, inn  buffer_load each side
+========  ======================  ====================
+tt        3.82, 4.07 fF           3.90 fF
+ss_cold   3.62, 3.80 fF           3.80 fF
+ff_cold   4.10, 4.40 fF           4.04 fF
+========  ======================  ====================
+
+With the same decks on commit 6ca9f41 the buffer took 2.84 fF (inp) and 5.27 fF (inn) at tt and the dummies
+3.06 and 5.14 fF, so the mean load on a ring output is unchanged and the ring runs within 0.04% of its earlier
+frequency. ``signoff sim -j 2 signoff/tauringtrim.toml trim --corner tt,ff_cold`` on commit 119b00f held every
+row of the bench at both corners. At tt it gave 3.376 mW at the trimmed code (code 14) against 3.36 mW in the full
+run, with 0.163 mA in ``output_buffer`` against 0.143 mA, and code 0 at ff_cold ran at 1.2045 GHz (1.2040 GHz). The same bench at ss_cold held every row, with code 31
+at 1.2599 GHz (1.2606 GHz).
+At code 31 and Vc = vdd - 0.25 V the ring runs at 3.64 GHz at ff_cold and ck follows it with a duty cycle of
+0.512, from a copy of the ``osc`` run deck with the same buffer.
+``signoff sim -j 1 signoff/tauringtrim.toml startup`` at every corner on commit 119b00f held the three start-up
+rows (worst 12.3 ns, ss_cold), so the equal dummies did not bring back the common-mode latch of the note on
+unequal stage loads (at ff_hot with vcp at 0.25 V the ring reaches full swing in 1.1 ns).
 
 Time step
 ---------
