@@ -11,7 +11,7 @@ PORTS = [('inp', 'in'), ('inn', 'in'), ('outp', 'out'), ('outn', 'out'), ('vdd',
         [(f'tail{k}', 'in') for k in range(5)] + [(f'on{k}', 'in') for k in range(5)] + \
         [(f'off{k}', 'in') for k in range(5)] + [('kickp', 'in'), ('kickn', 'in')]
 
-size = dict(wl=0.3, ll=0.25, n0=20, wt=1.75, lt=0.3, wp=12, lp=0.13, ngp=6, wk=0.5, ws=0.15, wsf=0.3, wsmin=0.3)
+size = dict(wl=0.37, ll=0.25, n0=16, wt=2.0, lt=0.3, wp=12, lp=0.13, ngp=6, wk=0.5, ws=0.15, wsf=0.3, wsmin=0.3)
 for arg in sys.argv[1:]:
     key, value = arg.split('=')
     if key not in size:
@@ -35,7 +35,7 @@ sheet.mos('nmos', 'tb', x + 2 * pitch_x, y, 'tail', 'tailb', 'vss', 'vss', wt * 
 for i, side in enumerate(('outp', 'outn')):
     s = side[-1]
     sheet.mos('pmos', f'lb{s}', x + (3 + 2 * i) * pitch_x, y, side, 'vcp', 'vdd', 'vdd', wl * n0, ll, n0,
-              f'base load, {n0} units of {wl:g}/{ll:g},\nfirst trim step under 4%')
+              f'base load, {n0} units of {wl:g}/{ll:g},\nrange to span the corners')
     sheet.mos('pmos', f'db{s}', x + (4 + 2 * i) * pitch_x, y, side, side, 'vdd', 'vdd', wl * n0, ll, n0,
               'base diode load, same unit')
 
