@@ -1,14 +1,41 @@
 Characterisation record
 =======================
 
-The figures below come from the schematic of the core, with the kit's junction areas and the estimated wire
-loads of ``spice/core_wires.spice``. The drawn core and its extraction are described in the document Layout of
-the ring core. Each section names the runs that made its figures. The run named full run is ``signoff run
-signoff/tauringtrim.toml`` of commit d95a94a on this machine (eight cores), read from its logs in
-``build/signoff/tauringtrim/spec``. Runs named ``signoff sim`` were made with ``signoff sim -j 1
-signoff/tauringtrim.toml BENCH --corner CORNER``. The sections on the frequency measurement, the stage loads and
-the cuts were measured on the cell before the stronger stack (pair 13.5 um by 0.3 um, tail unit 1.5 um, load
-unit 0.26 um), as the note on the replica loop at fast and hot describes.
+The first section gives the figures of the drawn core, from ``signoff run signoff/tauringtrim.toml -j 8`` of
+commit 901a38a (the full run of the extracted core), read from its report and logs. Every bench but ``mc`` ran
+the core through the project's own extraction of its layout, as the document Layout of the ring core describes.
+
+The later sections come from the schematic of the core before it was redrawn (pair 16 um by 0.25 um, load unit
+0.25 um, n-channel and p-channel diode switches), with the kit's junction areas and the estimated wire loads of
+that time. Each names the runs that made its figures. The run named full run there is ``signoff run
+signoff/tauringtrim.toml`` of commit d95a94a on this machine (eight cores), read from its logs. Runs named
+``signoff sim`` were made with ``signoff sim -j 1 signoff/tauringtrim.toml BENCH --corner CORNER``. The
+sections on the frequency measurement, the stage loads and the cuts were measured on the cell before the
+stronger stack (pair 13.5 um by 0.3 um, tail unit 1.5 um, load unit 0.26 um), as the note on the replica loop
+at fast and hot describes.
+
+Extracted core
+--------------
+
+Full run of the extracted core. A blank is a bench that gave no figure at that corner.
+
+========  ==========  ==========  =====  ========  ==========  ==========  ======  ======  ==========
+Corner    f(0)        f(31)       Code   Error     Least step  Most step   Supply  Track   vc_range
+========  ==========  ==========  =====  ========  ==========  ==========  ======  ======  ==========
+tt        0.7868 GHz  1.5586 GHz  17     1.15%     0.63%       5.07%       0.290   1.06    stops
+ss_cold   0.5711 GHz  1.1067 GHz  31     11.46%    0.72%       4.80%       0.317   3.87    stops
+ss_hot    0.6250 GHz  1.2220 GHz  31     2.24%     0.79%       4.58%       0.452   1.68    stops
+ff_cold   1.0700 GHz  2.1250 GHz  5      1.31%     0.30%       5.53%       0.198   1.24    met
+ff_hot    1.1173 GHz  2.2763 GHz  3      1.05%     0.61%       5.56%       0.046   25.80   met
+========  ==========  ==========  =====  ========  ==========  ==========  ======  ======  ==========
+
+Track is the worst replica tracking error in mV over codes 0 and 31 and the Vc range. At tt code 16 runs at
+1.2379 GHz (centred) with ck's duty cycle 0.501, and the power at the trimmed code is 4.468 mW. The replica
+loop had a phase margin at four corners and no unity crossing at ff_hot (-9.1 dB at 1 kHz). The ring did not
+start from a disabled state at any corner, so the start-up rows have no figure. The mismatch bench, on the
+schematic core with the extracted output wire loads, found every sample oscillating, 30 of 30 within 3% at
+105 C and none at -40 C, where the ring cannot reach 1.25 GHz. The failure note Diode-gate wiring bends the trim
+gives the cause of the trim rows and the attempts made.
 
 Load unit
 ---------
@@ -308,23 +335,24 @@ proportion to the period of a 0.55 GHz floor (``max_step`` in ``benches/session.
 CPU time
 --------
 
-The full run took 21.1 minutes of wall time and 7394 s (2.05 hours) of CPU on eight cores. The table gives the
-time between the first and the last file of each run folder, summed over the bench's runs. With eight
-simulations at once these sums exceed the CPU time by about a fifth.
+In the full run of the extracted core the spec check took 20 minutes of wall time on eight cores. The table
+gives the time between the first and the last file of each run folder, summed over the bench's runs, for that
+run and for the full run of the schematic core (commit d95a94a). With eight simulations at once these sums
+exceed the CPU time by about a fifth.
 
-=========  ======================================  ===========
-Bench      Corners and samples                     Run time
-=========  ======================================  ===========
-osc        tt                                      28 s
-startup    5                                       961 s
-trim       5                                       2348 s
-supply     5                                       488 s
-mc         ss_cold, 30 at -40 C and 30 at 105 C    3187 s
-replica    5                                       37 s
-loop       5                                       90 s
-jitter     5                                       175 s
-vc_range   5, two 112 ns runs each                 1637 s
-=========  ======================================  ===========
+=========  ======================================  ==============  ==============
+Bench      Corners and samples                     Extracted core  Schematic core
+=========  ======================================  ==============  ==============
+osc        tt                                      16 s            28 s
+startup    5                                       640 s           961 s
+trim       5                                       2214 s          2348 s
+supply     5                                       415 s           488 s
+mc         ss_cold, 30 at -40 C and 30 at 105 C    2995 s          3187 s
+replica    5                                       38 s            37 s
+loop       5                                       93 s            90 s
+jitter     5                                       182 s           175 s
+vc_range   5, two 112 ns runs each                 1746 s          1637 s
+=========  ======================================  ==============  ==============
 
 ``signoff run signoff/ring_core.toml`` (DRC, LVS, extraction, the ``core_ring`` bench at three corners and the
 layout fault) takes about 4.3 minutes of CPU, and pytest and the own rule scripts under a minute. The whole CI

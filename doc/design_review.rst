@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 requirements and the plan only, worked concrete cases through it by hand, and reported the faults below,
 each with its failing case. A second set of cases (R1 to R3) was raised later against the same plan and
 was checked by simulation before the circuits were frozen. A review of the first schematic at five corners
-raised R4 to R14. Each row names the bench or run that covers it.
+raised R4 to R14, and the drawn core R15 to R18. Each row names the bench or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -156,10 +156,11 @@ raised R4 to R14. Each row names the bench or run that covers it.
      - The drawn delay cell carries 69 fF of wire on each output against the 5 fF that its sizes assume, and
        the extracted ring runs at 0.599 GHz at code 16, tt.
      - high
-     - Not fixed. The load array of 102 fingers a side must be drawn far more compactly, and the sizes set for
-       the drawn wiring. Until then the rows run on the core's schematic, and the extracted rows stand in the
-       pending list.
-     - ``ring_core`` configuration (extraction); layout document
+     - Redrawn: unit loads stand in columns of four islands under one gate, the outputs run in Metal2 over
+       their rows, the n-channel diode switches are gone and the pair is 12 um at minimum length. Each cell
+       output now carries 28 to 32 fF and each ring net 39 to 49 fF, and code 16 runs at 1.238 GHz at tt on
+       the extracted core. The wire estimates of the core's schematic are taken from the extraction.
+     - full run of commit 901a38a; layout document
    * - R11
      - LU.b and the wide-metal spacing rules had no check of the project's own.
      - medium
@@ -183,3 +184,29 @@ raised R4 to R14. Each row names the bench or run that covers it.
      - low
      - The step stays at 10 ps for every frequency against a limit. Its bias is common to neighbouring codes.
      - characterisation record, time step
+   * - R15
+     - Magic's netlist of the core took about five times the schematic's CPU in every bench, over the CI
+       budget, and the first own extraction (the schematic's devices with Magic's capacitors) ran 10% fast.
+     - high
+     - The own extraction merges Magic's parallel fingers into one instance each with m and their drawn
+       junctions: 1.2379 GHz against 1.2379 GHz for Magic's netlist in the osc bench at tt.
+     - osc at tt on both netlists; failure note Own extraction faster than Magic's; pytest (extraction)
+   * - R16
+     - On the extracted core every diode segment switched on adds 11 to 20 fF of diode-gate wiring to the
+       output, whatever its weight: the trim loses its binary steps and its reach at ss_cold.
+     - high
+     - Not fixed after five recorded attempts. Each segment's switch and parking devices must be drawn beside
+       its diode columns. trimmed, reach_slow, trim_step and mc_trim stand in the pending list.
+     - trim at ff_cold and ss_cold on the extracted core; failure note Diode-gate wiring bends the trim
+   * - R17
+     - The ring does not start from a disabled state, and stops in the vc_range sweep at tt, ss_cold and
+       ss_hot, with the redrawn cell's sizes.
+     - high
+     - Not fixed. The startup and vc_range rows stand in the pending list with the runs that were tried.
+     - startup and vc_range in the full run of commit 901a38a
+   * - R18
+     - ck's duty cycle reached 0.552 at ss, 1.26 V, -40 C with wcs passives.
+     - medium
+     - The output buffer mirrors both sides of its pair onto the output (failure note on ck's duty and the
+       input level); 0.488 to 0.506 at the five corners and four crossings on the schematic core.
+     - osc at every corner and crossing; crossings section of the characterisation record

@@ -24,9 +24,9 @@ in the same style, gives 27.7 fF on outp against 69.2 fF for the whole cell.
 Fix
 ---
 
-Not fixed. Spacing the output lines 1 um from their neighbours and balancing the two sides brought the outputs
-from 111 fF and 125 fF down to 72 fF each, and the rail buses under the rows with a shield line between the
-outputs to 69 fF, which left the ring's frequency where it was (0.602 GHz and 0.601 GHz in the ``core_ring``
-bench at tt). A ring that meets the centred row on its layout needs its sizes set for about 90 fF of wire on
-each ring net, or far fewer and wider load and switch fingers, so that the output strips and their lines
-shrink.
+Spacing the output lines 1 um from their neighbours and balancing the two sides brought the outputs from
+111 fF and 125 fF down to 72 fF each, and rail buses under the rows to 69 fF, which left the ring's frequency
+where it was. The cell was then redrawn: unit loads in columns of four islands under one gate, the output
+lines over their rows, no n-channel diode switches and a minimum-length pair of 12 um. Each cell output carries
+28 to 32 fF and each ring net 39 to 49 fF (Magic's extraction of commit 901a38a), and code 16 runs at
+1.238 GHz at tt on the extracted core.

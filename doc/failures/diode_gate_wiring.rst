@@ -4,8 +4,10 @@ Diode-gate wiring bends the trim
 On the redrawn core the trim is no longer binary. In the ``trim`` bench at ff_cold on the extracted core,
 adding segment 0 raised the frequency by 1.7% at code 0 but by 0.7% at code 2 and lowered it at codes 18 to 19
 and 26 to 27 (least step -0.07%); the steps where several segments switch off at once are the largest (4.7%
-at code 3 to 4, 4.1% at 15 to 16). The code-31 frequency also falls short: 1.02 GHz at ss_cold against the
-1.25 GHz that reach_slow needs, with 1.25 GHz at tt, code 16.
+at code 3 to 4, 4.1% at 15 to 16). These runs had 20 base units of 0.3 um.
+The code-31 frequency also falls short: 1.02 GHz at ss_cold against the 1.25 GHz that reach_slow needs,
+with the ring near 1.25 GHz at tt, code 16. With 16 base units of 0.37 um (full run of commit 901a38a) the
+least step is 0.30% and code 31 runs at 1.107 GHz at ss_cold, but the largest step is 5.56%.
 
 Cause
 -----

@@ -30,61 +30,58 @@ which makes the swing equal to Vc = vdd - vcp and the delay insensitive to the s
 
 ## Results
 
-The figures in the first table are from the schematic of the core with the kit's junction areas and
-estimated wire loads, from `signoff run signoff/tauringtrim.toml` of commit d95a94a (the full run of the
-characterisation record). The model is not built. The core is drawn and clean in DRC and LVS, but every row
-below still runs on its schematic, because the drawn wiring halves the frequency (second table and the pending
-list).
+Every row below except the mismatch rows runs on the drawn core, through the project's own extraction of its
+layout (see the document Layout of the ring core). The figures are from `signoff run
+signoff/tauringtrim.toml -j 8` of commit 901a38a; the mismatch rows run the core's schematic with the
+extracted output wire loads. The redrawn core misses several rows, each listed with its figure in
+`signoff/pending`: most follow from the wiring of the diode-gate nets, and the ring does not yet start from a
+disabled state. The model is not built.
 
 | Row | Limit | Figure | Corners | Source |
 |---|---|---|---|---|
-| centred: code 16, Vc 0.80 V | 1.1875 to 1.3125 GHz | 1.301 GHz | tt | osc, schematic |
-| trimmed: error at the trimmed code | at most 3% | 0.03 to 1.50% | all five | trim, schematic |
-| cover_low: trimmed code at Vc 0.70 V | at most 1.1 GHz | 0.68 to 0.96 GHz | all five | trim, schematic |
-| cover_high: trimmed code at vdd - 0.25 V | at least 1.4 GHz | 1.64 to 2.15 GHz | all five | trim, schematic |
-| monotonic: least step | at least 0% | 0.88% (ff_hot) | all five | trim, schematic |
-| trim_step: largest step | at most 4% | 3.91% (ss_cold) | all five | trim, schematic |
-| supply: sensitivity | at most 0.5 | 0.245 (ss_cold) | all five | supply, schematic |
-| startup: full swing after en | at most 20 ns | 12.7 ns (ss_cold) | all five | startup, schematic |
-| power at the trimmed code | at most 4.4 mW | 3.36 mW | tt | trim, schematic |
-| mc_oscillate, mc_trim | every sample; 96.6% within 3% | 60 of 60 within 3% (worst 0.68%) | ss_cold at -40 and 105 C | mc, schematic |
-| replica_track | at most 20 mV | 6.1 mV (ff_hot) | all five | replica, schematic |
-| loop_stability | at least 60 deg | 77.7 deg (ff_cold) | all five | loop, schematic |
-| jitter (stretch), an estimate from .noise | 1.5 ps | 0.54 ps (ss_cold) | all five | jitter, schematic |
-| trim_step_stretch | 3% | 3.91%, unmet | all five | trim, schematic |
+| centred: code 16, Vc 0.80 V | 1.1875 to 1.3125 GHz | 1.238 GHz | tt | osc, extracted |
+| trimmed: error at the trimmed code | at most 3% | 1.05 to 2.24%; 11.46% at ss_cold, unmet | all five | trim, extracted |
+| cover_low: trimmed code at Vc 0.70 V | at most 1.1 GHz | 0.61 to 0.89 GHz | all five | trim, extracted |
+| cover_high: trimmed code at vdd - 0.25 V | at least 1.4 GHz | 1.58 to 2.19 GHz | all five | trim, extracted |
+| monotonic: least step | at least 0% | 0.30% (ff_cold) | all five | trim, extracted |
+| trim_step: largest step | at most 4% | 4.58 to 5.56% (ff_hot), unmet | all five | trim, extracted |
+| supply: sensitivity | at most 0.5 | 0.452 (ss_hot) | all five | supply, extracted |
+| startup: full swing after en | at most 20 ns | does not start, unmet | all five | startup, extracted |
+| power at the trimmed code | at most 4.4 mW | 4.468 mW, unmet | tt | trim, extracted |
+| mc_oscillate | every sample | 60 of 60 | ss_cold at -40 and 105 C | mc, schematic |
+| mc_trim | 96.6% within 3% | 0 of 30 at -40 C, 30 of 30 at 105 C, unmet | ss_cold at -40 and 105 C | mc, schematic |
+| replica_track | at most 20 mV | 1.0 to 5.1 mV; 25.8 mV at ff_hot, code 31, unmet | all five | replica, extracted |
+| loop_stability | at least 60 deg | no unity crossing at ff_hot, unmet | all five | loop, extracted |
+| trim_step_stretch | 3% | 5.56%, unmet | all five | trim, extracted |
 | model, logic, flow | | not built yet | | pending |
 
-Project rows in the same run: ck_duty 0.538 at tt (0.45 to 0.55); start-up with vcp at 0 V and 0.25 V at most
-11.4 ns (20 ns); code 31 at least 1.2606 GHz (ss_cold) and code 0 at most 1.2040 GHz (ff_cold) against 1.25 GHz;
-vc_range met at every corner. `doc/characterisation.rst` has the figures at each corner and at the crossings of
-the ranges.
+Project rows in the same run: ck_duty 0.501 at tt (0.45 to 0.55); code 0 at most 1.117 GHz (ff_hot) against
+1.25 GHz; code 31 at 1.107 GHz (ss_cold) and 1.222 GHz (ss_hot), under 1.25 GHz; vc_range met at ff_cold and
+ff_hot, the ring stopping at tt, ss_cold and ss_hot. `doc/characterisation.rst` has the earlier figures of the
+schematic core at each corner and at the crossings of the ranges.
 
 The drawn core, from `signoff run signoff/ring_core.toml` (SIGNOFF PASS) and the own rule scripts (`make rules`),
-both in the CI check of commit 0640f68:
+both on commit 901a38a:
 
 | Item | Limit | Figure | Source |
 |---|---|---|---|
 | DRC, the kit's KLayout deck | no violation | none | layout |
-| LVS, delay_cell and ring_core | match | 64 and 320 devices match | layout |
-| area of ring_core | | 23309 um2 | layout |
-| LU.b, own script | at most 20 um | 16.73 um | layout |
+| LVS, delay_cell and ring_core | match | 54 and 270 devices match | layout |
+| area of ring_core | | 15615 um2 | layout |
+| LU.b, own script | at most 20 um | 7.65 um | layout |
 | wide-metal spacing, own script | margin at least 0 | 0.23 um (Metal2) | layout |
-| core_swing, core_track, ring biased by the replica amplifier | at least 1.0 V; at most 20 mV | met at tt, ss_cold, ff_hot | extracted |
-| wire on each cell output | 5 fF estimated | 69.2 and 69.9 fF | extracted |
-| centred on the extracted core | 1.1875 to 1.3125 GHz | 0.599 GHz, unmet | extracted |
-
-The wire figures and the extracted frequency are from the layout of the cell before the stronger stack (see the
-document Layout of the ring core); the DRC, LVS and area figures are from the present cell.
+| core_swing, core_track, ring biased by the replica amplifier | at least 1.0 V; at most 20 mV | 1.39 V and 2.26 mV at worst (ff_hot) | extracted |
+| wire on each cell output, each ring net | | 27.7 to 31.6 fF; 38.7 to 48.8 fF | extracted |
 
 ## Blocks
 
 | Block | Form | Contents |
 |---|---|---|
-| delay_cell | xschem (typed out by `xschem/delay_cell.py`) | NMOS pair 16/0.25 um, tail of 20 base units and binary segments of 1.75/0.3 um units, symmetric loads of 0.25/0.25 um units (a diode PMOS and a PMOS on vcp_k), diode-gate switches of 0.15 um a unit, start-up kick devices |
+| delay_cell | xschem (typed out by `xschem/delay_cell.py`) | NMOS pair 12/0.13 um, tail of 16 base units and binary segments of 2.0/0.3 um units, symmetric loads of 0.37/0.25 um units (a diode PMOS and a PMOS on vcp_k), p-channel diode-gate switches of 0.15 um a unit (0.3 um at least), start-up kick devices |
 | replica_amp | xschem (typed out by `xschem/replica_amp.py`) | PMOS-input folded cascode with its pair's n-well on the common source, bias mirror from ibias, vbn limiter at five sevenths of vdd, 4.7 pF cap_cmim on vbn |
 | trim_gates | xschem (typed out by `xschem/trim_gates.py`) | transmission gates for vcp_k and the tail nets, enable gating of the ring tails |
 | pin_buffer | xschem (typed out by `xschem/pin_buffer.py`) | inverters from the vdig pins into the vdd domain |
-| output_buffer | xschem | NMOS differential pair with mirror load, inverters, ck held low while disabled |
+| output_buffer | xschem | NMOS differential pair with both sides mirrored onto one output, inverters, ck held low while disabled |
 | buffer_load | xschem | a pair with no current, sized to take the charge of the output_buffer's loaded inputs, for stages 1 to 3 |
 | ring_core | SPICE (`spice/ring_core.spice`), drawn by `layout/ring_core.tcl` | four ring cells and the replica cell |
 | tauringtrim | SPICE (`spice/tauringtrim.spice`) | the macro, estimated routing loads and 20 pF of supply decoupling |
@@ -116,8 +113,10 @@ On a fresh machine with the kit under `$PDK_ROOT`:
 make sim         # the ring at code 16 and Vc 0.80 V, typical corner
 make layout      # build/layout/delay_cell.gds and ring_core.gds, drawn by Magic
 make layout-png  # doc/ring_core_layout.png from the layout
+make extract     # Magic's extraction of the core and the project's own, merged netlist
 make rules       # own LU.b and wide-line spacing scripts on build/layout/ring_core.gds
 make crossings   # shortest benches at the crossings of the ranges, outside CI
+make vc-hold     # vcp held at 0 V for 1 us and released, outside CI
 make test        # pytest, then signoff run on every configuration, then the pending list
 ```
 
@@ -128,13 +127,10 @@ its crossing, because ngspice has no periodic noise analysis and its devices are
 
 ## CPU time
 
-The full run of the tauringtrim configuration took 21.1 minutes of wall time and 2.05 CPU-hours on eight cores;
-the ring_core configuration adds about 4.3 CPU-minutes. The whole CI check (`bash .ci/run` on a clean clone of
-commit 0640f68, with an empty HOME) took 17.2 minutes of wall time and 1.88 CPU-hours on eight cores, and ended
-SIGNOFF PASS for ring_core and SIGNOFF OPEN for tauringtrim, with only the model, logic and flow rows open. The mismatch bench, with 60 samples of four runs, is
-the largest share. One osc run on the extracted core (`signoff sim` at tt with ring_core given its layout key, on the cells of
-commit d95a94a) took 89 s of CPU against 16 s on the schematic, which is one
-reason the rows do not yet run on it. The characterisation record gives each bench's share.
+The full run of the tauringtrim configuration on commit 901a38a took 20 minutes of wall time for its spec
+check on eight cores. One osc run at tt takes 19.8 s of CPU on the own extraction and 90.2 s on Magic's
+netlist, which is why the own extraction is signed off. The whole CI check on a clean clone is recorded in the
+characterisation record, section CPU time.
 
 ## Documents
 
