@@ -129,8 +129,10 @@ its crossing, because ngspice has no periodic noise analysis and its devices are
 
 The full run of the tauringtrim configuration on commit 901a38a took 20 minutes of wall time for its spec
 check on eight cores. One osc run at tt takes 19.8 s of CPU on the own extraction and 90.2 s on Magic's
-netlist, which is why the own extraction is signed off. The whole CI check on a clean clone is recorded in the
-characterisation record, section CPU time.
+netlist, which is why the own extraction is signed off. The whole CI check (`bash .ci/run` on a clean clone
+of commit ddfddcb, with an empty HOME) took 20.4 minutes of wall time and 2.17 CPU-hours on eight cores, and
+ended SIGNOFF PASS for ring_core and SIGNOFF OPEN for tauringtrim. The characterisation record gives each
+bench's share.
 
 ## Documents
 
