@@ -1,7 +1,9 @@
 Diode-gate wiring bends the trim
 ================================
 
-On the redrawn core the trim is no longer binary. In the ``trim`` bench at ff_cold on the extracted core,
+On the redrawn core the trim is no longer binary. The runs below are ``signoff sim`` of the ``trim`` and ``osc``
+benches on copies of the project's tree with each change, the core extracted and merged as ``make extract``
+does; they are not in the project's history. In the ``trim`` bench at ff_cold on the extracted core,
 adding segment 0 raised the frequency by 1.7% at code 0 but by 0.7% at code 2 and lowered it at codes 18 to 19
 and 26 to 27 (least step -0.07%); the steps where several segments switch off at once are the largest (4.7%
 at code 3 to 4, 4.1% at 15 to 16). These runs had 20 base units of 0.3 um.

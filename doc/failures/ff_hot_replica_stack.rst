@@ -26,3 +26,15 @@ centred row's 1.3125 GHz.
 
 The sizing runs were operating points and ring transients made outside the project's benches; the figures of
 the final cell are those of the ``replica``, ``loop`` and ``trim`` benches at each corner.
+
+Recurrence on the redrawn cell
+------------------------------
+
+The redrawn cell (pair 12 um by 0.13 um, load unit 0.37 um, tail unit 2.0 um) brought the failure back: in the
+full run of commit 901a38a on the extracted core, ``replica`` read 25.8 mV at ff_hot, code 31, and ``loop``
+found no unity-gain crossing there (-9.1 dB at 1 kHz). A ``replica`` run at ff_hot of the same pair with the
+0.3 um load unit and 20 base units, on the schematic core with 40 fF on each output in a copy of the tree
+outside the project's history, read 10.2 mV, so the
+wider load unit's code-31 current is what the stack cannot carry. Not fixed; both rows stand in the pending
+list.
+

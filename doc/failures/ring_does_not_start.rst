@@ -13,8 +13,8 @@ Cause
 Not settled. The cell changed in several ways at once: a minimum-length pair, no n-channel diode switches,
 wider load units, 16 base units and the redrawn wiring. The same bench at tt on the core's schematic with no
 wire load gave no figure either (its post found 7 half periods after the start and no oscillation), so the
-wiring alone is not the cause. A pair of 16 um by 0.25 um and a kick device three times wider, each on the
-extracted core at tt, did not start it either.
+wiring alone is not the cause. A pair of 16 um by 0.25 um and a kick device three times wider, each in a copy of commit 901a38a's tree with
+that change alone (``signoff sim`` of ``startup`` at tt on the extracted core), did not start it either.
 
 A copy of the bench that also saves vbn and stage 1's outputs, run at tt on the extracted core of commit
 68b9f35 outside CI, shows two separate failures:

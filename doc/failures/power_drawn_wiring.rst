@@ -1,0 +1,19 @@
+Power over its row on the drawn core
+====================================
+
+In the full run of commit 901a38a on the extracted core, the power at the trimmed code at tt was 4.468 mW
+against 4.4 mW. On the schematic core before the redraw it was 3.36 mW.
+
+Cause
+-----
+
+The drawn wiring roughly doubles the node capacitance that the estimates assumed (39 to 49 fF a ring net
+against 8 to 11 fF), and the ring is centred by current, so the load unit grew from 0.25 um to 0.37 um. The
+diode-gate wiring of every switched-on segment adds to the output on top of that (failure note Diode-gate
+wiring bends the trim).
+
+Fix
+---
+
+Not fixed. Shorter diode-gate nets return part of the capacitance, and with it part of the current; the row
+stands in the pending list until then.
