@@ -241,10 +241,9 @@ proc draw_row {type w l x y fingers start {stack 1}} {
     set half_pad [expr {max($l / 2.0, 0.15)}]
     foreach gate $gates {
         set gx [lindex $gate 0]
-        for {set i 0} {$i < $stack} {incr i} {
-            set low [expr {$y + $i * ($w + 0.21)}]
+        foreach low [island_lows $y $w $stack] {
             rect $fet [expr {$gx - $l / 2.0}] $low [expr {$gx + $l / 2.0}] [expr {$low + $w}]
-            if {$i > 0} {
+            if {$low > $y} {
                 rect poly [expr {$gx - $l / 2.0}] [expr {$low - 0.21}] [expr {$gx + $l / 2.0}] $low
             }
         }
@@ -265,8 +264,7 @@ proc draw_row {type w l x y fingers start {stack 1}} {
             rect $contact [expr {$sx - 0.08}] [expr {$middle - 0.08}] [expr {$sx + 0.08}] [expr {$middle + 0.08}]
         } else {
             rect m1 [expr {$sx - 0.08}] [expr {$y + 0.02}] [expr {$sx + 0.08}] [expr {$y + $height - 0.02}]
-            for {set i 0} {$i < $stack} {incr i} {
-                set low [expr {$y + $i * ($w + 0.21)}]
+            foreach low [island_lows $y $w $stack] {
                 rect $contact [expr {$sx - 0.08}] [expr {$low + 0.07}] [expr {$sx + 0.08}] [expr {$low + $w - 0.07}]
             }
         }
@@ -280,9 +278,16 @@ proc stack_height {w stack} {
     return [expr {$stack * $w + ($stack - 1) * 0.21}]
 }
 
-proc islands {diff x1 y x2 w stack} {
+proc island_lows {y w stack} {
+    set lows {}
     for {set i 0} {$i < $stack} {incr i} {
-        set low [expr {$y + $i * ($w + 0.21)}]
+        lappend lows [expr {$y + $i * ($w + 0.21)}]
+    }
+    return $lows
+}
+
+proc islands {diff x1 y x2 w stack} {
+    foreach low [island_lows $y $w $stack] {
         rect $diff $x1 $low $x2 [expr {$low + $w}]
     }
 }

@@ -27,9 +27,9 @@ pitch_x, pitch_y = 400, 260
 # pair, base tail and base loads
 x, y = 0, 0
 sheet.mos('nmos', 'm1', x, y, 'outp', 'inp', 'tail', 'vss', size['wp'], size['lp'], int(size['ngp']),
-          'pair, minimum length: least gate load on the stage before,\nwidth for a triode drop under 0.2 V at ff_hot, code 31')
+          'pair, minimum length: least gate load on the stage before')
 sheet.mos('nmos', 'm2', x + pitch_x, y, 'outn', 'inn', 'tail', 'vss', size['wp'], size['lp'], int(size['ngp']),
-          'pair, minimum length: least gate load on the stage before,\nwidth for a triode drop under 0.2 V at ff_hot, code 31')
+          'pair, minimum length: least gate load on the stage before')
 sheet.mos('nmos', 'tb', x + 2 * pitch_x, y, 'tail', 'tailb', 'vss', 'vss', wt * n0, lt, n0,
           f'base tail, {n0} units of {wt:g}/{lt:g}, small vdsat\nat the crossing and at a 0.25 V low level')
 for i, side in enumerate(('outp', 'outn')):
@@ -63,7 +63,7 @@ for k in range(5):
         sheet.mos('pmos', f'd{s}{k}', x + (col + 1) * pitch_x, y, side, g, 'vdd', 'vdd', wl * u, ll, u,
                   f'{u} diode load unit' + 's' * (u > 1))
         sheet.mos('pmos', f'sp{s}{k}', x + (col + 2) * pitch_x, y, g, f'off{k}', side, 'vdd', switch_width, 0.13,
-                  switch_fingers, 'diode switch, w/l follows the segment so every\ndiode gate lags alike; p-channel alone, since the\nlow level stays near Vc, where an n-channel one\nwould add drain capacitance and little conductance')
+                  switch_fingers, 'diode switch, w/l follows the segment from segment 1\nup so those diode gates lag alike; p-channel alone, since the\nlow level stays near Vc, where an n-channel one\nwould add drain capacitance and little conductance')
         sheet.mos('pmos', f'su{s}{k}', x + (col + 3) * pitch_x, y, g, f'on{k}', 'vdd', 'vdd', 0.15, 0.13, 1,
                   'parks the diode gate at vdd')
         col += 4

@@ -43,8 +43,7 @@ N 20 30 20 60 {lab=tail}
 C {lab_pin.sym} 20 60 0 1 {name=l33 sig_type=std_logic lab=tail}
 N 20 0 110 0 {lab=vss}
 C {lab_pin.sym} 110 0 0 1 {name=l34 sig_type=std_logic lab=vss}
-T {pair, minimum length: least gate load on the stage before,
-width for a triode drop under 0.2 V at ff_hot, code 31} -40 70 0 0 0.25 0.25 {}
+T {pair, minimum length: least gate load on the stage before} -40 70 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=m2 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 380 0 360 0 {lab=inn}
 C {lab_pin.sym} 360 0 0 0 {name=l35 sig_type=std_logic lab=inn}
@@ -54,8 +53,7 @@ N 420 30 420 60 {lab=tail}
 C {lab_pin.sym} 420 60 0 1 {name=l37 sig_type=std_logic lab=tail}
 N 420 0 510 0 {lab=vss}
 C {lab_pin.sym} 510 0 0 1 {name=l38 sig_type=std_logic lab=vss}
-T {pair, minimum length: least gate load on the stage before,
-width for a triode drop under 0.2 V at ff_hot, code 31} 360 70 0 0 0.25 0.25 {}
+T {pair, minimum length: least gate load on the stage before} 360 70 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=tb l=0.3u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 780 0 760 0 {lab=tailb}
 C {lab_pin.sym} 760 0 0 0 {name=l39 sig_type=std_logic lab=tailb}
@@ -169,8 +167,8 @@ N 1220 550 1220 580 {lab=gp0}
 C {lab_pin.sym} 1220 580 0 1 {name=l81 sig_type=std_logic lab=gp0}
 N 1220 520 1310 520 {lab=vdd}
 C {lab_pin.sym} 1310 520 0 1 {name=l82 sig_type=std_logic lab=vdd}
-T {diode switch, w/l follows the segment so every
-diode gate lags alike; p-channel alone, since the
+T {diode switch, w/l follows the segment from segment 1
+up so those diode gates lag alike; p-channel alone, since the
 low level stays near Vc, where an n-channel one
 would add drain capacitance and little conductance} 1160 590 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 520 0 0 {name=sup0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -212,8 +210,8 @@ N 2820 550 2820 580 {lab=gn0}
 C {lab_pin.sym} 2820 580 0 1 {name=l97 sig_type=std_logic lab=gn0}
 N 2820 520 2910 520 {lab=vdd}
 C {lab_pin.sym} 2910 520 0 1 {name=l98 sig_type=std_logic lab=vdd}
-T {diode switch, w/l follows the segment so every
-diode gate lags alike; p-channel alone, since the
+T {diode switch, w/l follows the segment from segment 1
+up so those diode gates lag alike; p-channel alone, since the
 low level stays near Vc, where an n-channel one
 would add drain capacitance and little conductance} 2760 590 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3200 520 0 0 {name=sun0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -266,8 +264,8 @@ N 1220 810 1220 840 {lab=gp1}
 C {lab_pin.sym} 1220 840 0 1 {name=l117 sig_type=std_logic lab=gp1}
 N 1220 780 1310 780 {lab=vdd}
 C {lab_pin.sym} 1310 780 0 1 {name=l118 sig_type=std_logic lab=vdd}
-T {diode switch, w/l follows the segment so every
-diode gate lags alike; p-channel alone, since the
+T {diode switch, w/l follows the segment from segment 1
+up so those diode gates lag alike; p-channel alone, since the
 low level stays near Vc, where an n-channel one
 would add drain capacitance and little conductance} 1160 850 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 780 0 0 {name=sup1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -309,8 +307,8 @@ N 2820 810 2820 840 {lab=gn1}
 C {lab_pin.sym} 2820 840 0 1 {name=l133 sig_type=std_logic lab=gn1}
 N 2820 780 2910 780 {lab=vdd}
 C {lab_pin.sym} 2910 780 0 1 {name=l134 sig_type=std_logic lab=vdd}
-T {diode switch, w/l follows the segment so every
-diode gate lags alike; p-channel alone, since the
+T {diode switch, w/l follows the segment from segment 1
+up so those diode gates lag alike; p-channel alone, since the
 low level stays near Vc, where an n-channel one
 would add drain capacitance and little conductance} 2760 850 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3200 780 0 0 {name=sun1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -363,8 +361,8 @@ N 1220 1070 1220 1100 {lab=gp2}
 C {lab_pin.sym} 1220 1100 0 1 {name=l153 sig_type=std_logic lab=gp2}
 N 1220 1040 1310 1040 {lab=vdd}
 C {lab_pin.sym} 1310 1040 0 1 {name=l154 sig_type=std_logic lab=vdd}
-T {diode switch, w/l follows the segment so every
-diode gate lags alike; p-channel alone, since the
+T {diode switch, w/l follows the segment from segment 1
+up so those diode gates lag alike; p-channel alone, since the
 low level stays near Vc, where an n-channel one
 would add drain capacitance and little conductance} 1160 1110 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1040 0 0 {name=sup2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -406,8 +404,8 @@ N 2820 1070 2820 1100 {lab=gn2}
 C {lab_pin.sym} 2820 1100 0 1 {name=l169 sig_type=std_logic lab=gn2}
 N 2820 1040 2910 1040 {lab=vdd}
 C {lab_pin.sym} 2910 1040 0 1 {name=l170 sig_type=std_logic lab=vdd}
-T {diode switch, w/l follows the segment so every
-diode gate lags alike; p-channel alone, since the
+T {diode switch, w/l follows the segment from segment 1
+up so those diode gates lag alike; p-channel alone, since the
 low level stays near Vc, where an n-channel one
 would add drain capacitance and little conductance} 2760 1110 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3200 1040 0 0 {name=sun2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -460,8 +458,8 @@ N 1220 1330 1220 1360 {lab=gp3}
 C {lab_pin.sym} 1220 1360 0 1 {name=l189 sig_type=std_logic lab=gp3}
 N 1220 1300 1310 1300 {lab=vdd}
 C {lab_pin.sym} 1310 1300 0 1 {name=l190 sig_type=std_logic lab=vdd}
-T {diode switch, w/l follows the segment so every
-diode gate lags alike; p-channel alone, since the
+T {diode switch, w/l follows the segment from segment 1
+up so those diode gates lag alike; p-channel alone, since the
 low level stays near Vc, where an n-channel one
 would add drain capacitance and little conductance} 1160 1370 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1300 0 0 {name=sup3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -503,8 +501,8 @@ N 2820 1330 2820 1360 {lab=gn3}
 C {lab_pin.sym} 2820 1360 0 1 {name=l205 sig_type=std_logic lab=gn3}
 N 2820 1300 2910 1300 {lab=vdd}
 C {lab_pin.sym} 2910 1300 0 1 {name=l206 sig_type=std_logic lab=vdd}
-T {diode switch, w/l follows the segment so every
-diode gate lags alike; p-channel alone, since the
+T {diode switch, w/l follows the segment from segment 1
+up so those diode gates lag alike; p-channel alone, since the
 low level stays near Vc, where an n-channel one
 would add drain capacitance and little conductance} 2760 1370 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3200 1300 0 0 {name=sun3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -557,8 +555,8 @@ N 1220 1590 1220 1620 {lab=gp4}
 C {lab_pin.sym} 1220 1620 0 1 {name=l225 sig_type=std_logic lab=gp4}
 N 1220 1560 1310 1560 {lab=vdd}
 C {lab_pin.sym} 1310 1560 0 1 {name=l226 sig_type=std_logic lab=vdd}
-T {diode switch, w/l follows the segment so every
-diode gate lags alike; p-channel alone, since the
+T {diode switch, w/l follows the segment from segment 1
+up so those diode gates lag alike; p-channel alone, since the
 low level stays near Vc, where an n-channel one
 would add drain capacitance and little conductance} 1160 1630 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1560 0 0 {name=sup4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -600,8 +598,8 @@ N 2820 1590 2820 1620 {lab=gn4}
 C {lab_pin.sym} 2820 1620 0 1 {name=l241 sig_type=std_logic lab=gn4}
 N 2820 1560 2910 1560 {lab=vdd}
 C {lab_pin.sym} 2910 1560 0 1 {name=l242 sig_type=std_logic lab=vdd}
-T {diode switch, w/l follows the segment so every
-diode gate lags alike; p-channel alone, since the
+T {diode switch, w/l follows the segment from segment 1
+up so those diode gates lag alike; p-channel alone, since the
 low level stays near Vc, where an n-channel one
 would add drain capacitance and little conductance} 2760 1630 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3200 1560 0 0 {name=sun4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
