@@ -146,6 +146,20 @@ proc offsets {nets} {
 }
 set gate_pad_drop 0.35
 
+# The diode gates of a segment are contacted on a Metal1 bar just below their row, which also takes
+# the strips of that segment's switches: gp on the upper bar, gn on the lower one. Every other gate
+# of such a row drops below both bars.
+set bar_drops {gp 0.40 gn 0.86}
+set segment_drop 1.32
+
+proc gate_drop {net} {
+    global bar_drops gate_pad_drop
+    if {[regexp {^(g[pn])\d$} $net -> side]} {
+        return [dict get $bar_drops $side]
+    }
+    return $gate_pad_drop
+}
+
 proc contact_reach {w} {
     # narrow fingers get dogbone pads, and the pad must clear the gate by 0.07
     if {$w < 0.30} {
@@ -186,8 +200,8 @@ proc plan_row {fingers start} {
 }
 
 # draws one row with its lower left diffusion corner at (x, y); returns {width strips gates}, where
-# strips and gates are lists of {x net}
-proc draw_row {type w l x y fingers start {stack 1}} {
+# strips and gates are lists of {x net}; ends says which ends get their dummy
+proc draw_row {type w l x y fingers start {stack 1} {ends {1 1}}} {
     set diff [expr {$type eq "n" ? "ndiff" : "pdiff"}]
     set fet [expr {$type eq "n" ? "nfet" : "pfet"}]
     set contact [expr {$type eq "n" ? "ndc" : "pdc"}]
@@ -200,15 +214,16 @@ proc draw_row {type w l x y fingers start {stack 1}} {
     # signal gets its dummy on an island of its own, tied to the rail.
     set rail [expr {$type eq "n" ? "vss" : "vdd"}]
     set placed [plan_row $fingers $start]
-    set dummy [list $rail $rail $rail 0]
-    if {[lindex $placed 0 1] ne $rail} {
-        lset placed 0 3 1
+    lassign $ends left_end right_end
+    if {$right_end} {
+        lappend placed [list $rail $rail $rail [expr {[lindex $placed end 2] ne $rail}]]
     }
-    if {[lindex $placed end 2] ne $rail} {
-        lset dummy 3 1
+    if {$left_end} {
+        if {[lindex $placed 0 1] ne $rail} {
+            lset placed 0 3 1
+        }
+        set placed [linsert $placed 0 [list $rail $rail $rail 0]]
     }
-    set placed [linsert $placed 0 [lreplace $dummy 3 3 0]]
-    lappend placed $dummy
 
     set strips {}
     set gates {}
@@ -237,10 +252,10 @@ proc draw_row {type w l x y fingers start {stack 1}} {
     set height [stack_height $w $stack]
 
     # gates and their contacts below the diffusion
-    set pad_y [expr {$y - $gate_pad_drop}]
     set half_pad [expr {max($l / 2.0, 0.15)}]
     foreach gate $gates {
-        set gx [lindex $gate 0]
+        lassign $gate gx net
+        set pad_y [expr {$y - [gate_drop $net]}]
         foreach low [island_lows $y $w $stack] {
             rect $fet [expr {$gx - $l / 2.0}] $low [expr {$gx + $l / 2.0}] [expr {$low + $w}]
             if {$low > $y} {
@@ -312,18 +327,6 @@ proc row_stack {names} {
         }
     }
     return 1
-}
-
-proc row_plan {type w l fingers start {stack 1}} {
-    global dry
-    set dry 1
-    set plan [draw_row $type $w $l 0 0 $fingers $start $stack]
-    set dry 0
-    return $plan
-}
-
-proc row_width {type w l fingers start {stack 1}} {
-    return [lindex [row_plan $type $w $l $fingers $start $stack] 0]
 }
 
 # fingers of the schematic's devices
@@ -407,18 +410,6 @@ proc side {names from to} {
     return $result
 }
 
-# segments of the p side from the highest, then those of the n side from the lowest
-proc sides {p n {segments {4 3 2 1 0}}} {
-    set result {}
-    foreach k $segments {
-        lappend result {*}[fingers $p$k]
-    }
-    foreach k [lreverse $segments] {
-        lappend result {*}[fingers $n$k]
-    }
-    return $result
-}
-
 # rows of the cell: {devices fingers start}
 
 proc cell_rows {} {
@@ -430,35 +421,133 @@ proc cell_rows {} {
     dict set plan pair {{m1 m2} {abba [fingers m1] [fingers m2] 1} outp}
     dict set plan kick {{kp kn} {concat [fingers kp] [fingers kn]} outp}
 
-    dict set plan switch_p {{spp0 spp1 spp2 spp3 spp4 spn0 spn1 spn2 spn3 spn4} {sides spp spn} outp}
-
-    # each pair of parking switches shares its vdd strip
-    dict set plan park {{sup0 sup1 sup2 sup3 sup4 sun0 sun1 sun2 sun3 sun4} {sides sup sun} gp4}
-
-    # the base and segments 2 to 4 in columns of four units, segments 0 and 1 in single units
-    # The diodes interleave their two sides segment by segment, so that each diode-gate net stays within
-    # its own segment's columns: a long gate net adds the same capacitance to the output for every
-    # segment switched on, which bent the trim's binary steps.
+    # loads on vcp of the base and segments 2 to 4, and the base diodes, in columns of four units
     dict set plan load0 [list {lbp lp4 lp3 lp2 lbn ln4 ln3 ln2} "load_fingers {lbp lp4 lp3 lp2}" vdd]
-    dict set plan load1 [list {dbp dp4 dp3 dp2 dbn dn4 dn3 dn2} "segment_fingers {dbp dp4 dp3 dp2}" vdd]
-    dict set plan load2 [list {dp1 dp0 lp1 lp0 dn1 dn0 ln1 ln0} "segment_fingers {dp1 dp0 lp1 lp0}" vdd]
+    dict set plan load1 [list {dbp dbn} "load_fingers dbp" vdd]
 
     dict for {name row} $plan {
         lassign $row members build start
         set stack [row_stack $members]
         dict set rows $name [list $members [eval $build] $start $stack]
     }
+
+    # Each diode segment stands between its own switch and parking devices, so that its diode-gate net
+    # is a short bar whose length follows the segment. A long gate net adds the same capacitance to the
+    # output for every segment switched on, which bent the trim's binary steps.
+    dict set rows upper_segments [list segments [concat [segment_rows 4] [segment_rows 3]]]
+    set stack 1
+    set loads [list {lp1 lp0 ln1 ln0} [load_fingers {lp1 lp0}] vdd 1]
+    dict set rows lower_segments [list segments [concat [segment_rows 2] [segment_rows 1] [segment_rows 0] \
+        [list $loads]]]
     set stack 1
     return $rows
 }
 
-# both sides of each device in turn, interleaved a column at a time
-proc segment_fingers {group} {
-    set result {}
-    foreach name $group {
-        lappend result {*}[abba [fingers $name] [fingers [side $name p n]] 1]
+# p switch, p parking device, both diodes interleaved, n parking device, n switch
+proc segment_rows {k} {
+    global stack
+    set rows {}
+    set switch_stack [row_stack spp$k]
+    set stack $switch_stack
+    lappend rows [list spp$k [fingers spp$k] outp $stack]
+    set stack 1
+    lappend rows [list sup$k [fingers sup$k] gp$k 1]
+    set stack [diode_stack dp$k]
+    lappend rows [list "dp$k dn$k" [abba [fingers dp$k] [fingers dn$k] 2] vdd $stack]
+    set stack 1
+    lappend rows [list sun$k [fingers sun$k] vdd 1]
+    set stack $switch_stack
+    lappend rows [list spn$k [fingers spn$k] gn$k $stack]
+    set stack 1
+    return $rows
+}
+
+# the tallest column that still leaves each side four columns to interleave two at a time
+proc diode_stack {name} {
+    set count [dict get [device $name] ng]
+    foreach stack {4 2} {
+        if {$count % $stack == 0 && $count / $stack >= 4} {
+            return $stack
+        }
     }
-    return $result
+    return 1
+}
+
+# draws the sub-rows of a segment row side by side and joins each diode-gate net on its bar; returns
+# {width strips gates height} without the diode-gate nets
+proc draw_segments {rows x0 y} {
+    set x $x0
+    set strips {}
+    set gates {}
+    set height 1.6
+    set bar_strips [dict create]
+    set bar_gates [dict create]
+    # switch and parking devices have a dummy only at the ends of the whole row
+    set last [expr {[llength $rows] - 1}]
+    foreach row $rows index [lsearch -all $rows *] {
+        lassign $row members row_fingers start row_stack
+        lassign [row_size $members] type w l
+        set ends {1 1}
+        if {[llength $members] == 1} {
+            set ends [list [expr {$index == 0}] [expr {$index == $last}]]
+        }
+        lassign [draw_row $type $w $l $x $y $row_fingers $start $row_stack $ends] width row_strips row_gates
+        set height [expr {max($height, [stack_height $w $row_stack])}]
+        foreach strip $row_strips {
+            lassign $strip sx net
+            if {[regexp {^g[pn]\d$} $net]} {
+                dict lappend bar_strips $net [list $sx $w]
+            } else {
+                lappend strips [list $sx $net $w]
+            }
+        }
+        foreach gate $row_gates {
+            lassign $gate gx net
+            if {[regexp {^g[pn]\d$} $net]} {
+                dict lappend bar_gates $net $gx
+            } else {
+                lappend gates $gate
+            }
+        }
+        set x [expr {$x + $width + 0.3}]
+    }
+
+    # diode-gate bars
+    dict for {net xs} $bar_gates {
+        set bar_y [expr {$y - [gate_drop $net]}]
+        foreach strip [dict get $bar_strips $net] {
+            lassign $strip sx w
+            lappend xs $sx
+            rect m1 [expr {$sx - 0.08}] $bar_y [expr {$sx + 0.08}] [expr {$y + $w / 2.0}]
+        }
+        rect m1 [expr {[tcl::mathfunc::min {*}$xs] - 0.08}] [expr {$bar_y - 0.13}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.08}] [expr {$bar_y + 0.13}]
+    }
+
+    set result {}
+    foreach strip $strips {
+        lappend result [lrange $strip 0 1]
+    }
+    return [list [expr {$x - 0.3 - $x0}] $result $gates $height]
+}
+
+# {width strips gates height} of one row of the cell, drawn at (x, y)
+proc draw_named_row {name x y} {
+    set row [dict get [cell_rows] $name]
+    if {[lindex $row 0] eq "segments"} {
+        return [draw_segments [lindex $row 1] $x $y]
+    }
+    lassign $row members row_fingers start row_stack
+    lassign [row_size $members] type w l
+    return [concat [draw_row $type $w $l $x $y $row_fingers $start $row_stack] [stack_height $w $row_stack]]
+}
+
+proc plan_named_row {name} {
+    global dry
+    set dry 1
+    set plan [draw_named_row $name 0 0]
+    set dry 0
+    return $plan
 }
 
 # both sides of a load row, interleaved two columns at a time
@@ -514,13 +603,20 @@ proc draw_band {y0 names centre} {
     set above {}
     set rail_strips 0
     set contact_low 1.0
+    set segments 0
     foreach name $names {
-        lassign [dict get $rows $name] members row_fingers start stack
-        lassign [row_size $members] type w l
-        lassign [row_plan $type $w $l $row_fingers $start $stack] width strips gates
-        lappend plans [list $type $w $l $row_fingers $start $width $stack]
+        set row [dict get $rows $name]
+        if {[lindex $row 0] eq "segments"} {
+            set type p
+            incr segments
+        } else {
+            lassign [row_size [lindex $row 0]] type w
+            set contact_low [expr {min($contact_low, $w < 0.30 ? $w / 2.0 - 0.13 : 0.02)}]
+        }
+        lassign [plan_named_row $name] width strips gates height
+        lappend plans [list $name $width $height]
         set total [expr {$total + $width}]
-        set tallest [expr {max($tallest, [stack_height $w $stack])}]
+        set tallest [expr {max($tallest, $height)}]
         foreach gate $gates {
             lappend below [lindex $gate 1]
         }
@@ -531,15 +627,18 @@ proc draw_band {y0 names centre} {
             lappend nets [lindex $strip 1]
         }
         lappend row_nets [unique $nets]
-        set contact_low [expr {min($contact_low, $w < 0.30 ? $w / 2.0 - 0.13 : 0.02)}]
     }
     set total [expr {$total + 2.0 * ([llength $names] - 1)}]
 
     # Rows with many rail strips join them with a Metal1 bus between the diffusion and the gate
-    # contacts. Rail stripes upwards would run beside every output stripe.
+    # contacts. Rail stripes upwards would run beside every output stripe. A segment row has its
+    # diode-gate bars there instead.
     set bus {}
     set saved_drop $gate_pad_drop
-    if {$rail_strips >= 6} {
+    if {$segments} {
+        global segment_drop
+        set gate_pad_drop $segment_drop
+    } elseif {$rail_strips >= 6} {
         set bus $rail
         set bus_top [expr {$contact_low - 0.2}]
         set bus_middle [expr {$bus_top - 0.15}]
@@ -552,9 +651,9 @@ proc draw_band {y0 names centre} {
     set over {}
     set highest 0
     foreach plan $plans index [lsearch -all $plans *] {
-        lassign $plan - w - - - - stack
-        if {[stack_height $w $stack] > $highest} {
-            set highest [stack_height $w $stack]
+        set height [lindex $plan 2]
+        if {$height > $highest} {
+            set highest $height
             set over_row $index
         }
     }
@@ -573,9 +672,8 @@ proc draw_band {y0 names centre} {
     set x [expr {$centre - $total / 2.0}]
     set drawn {}
     foreach plan $plans index [lsearch -all $plans *] {
-        lassign $plan type w l row_fingers start width stack
-        lassign [draw_row $type $w $l $x $y $row_fingers $start $stack] - strips gates
-        set height [stack_height $w $stack]
+        lassign $plan name width height
+        lassign [draw_named_row $name $x $y] - strips gates
         if {$index == $over_row && $over ne {}} {
             set count [llength $over]
             set reach [dict create]
@@ -583,7 +681,11 @@ proc draw_band {y0 names centre} {
                 lassign $strip sx net
                 set slot [lsearch -exact $over $net]
                 if {$slot >= 0} {
-                    via1_at $sx [over_y $y $height $slot $count]
+                    # strips of a segment row are only as tall as their own device, and each must
+                    # still hold the least Metal1 area with its via
+                    set line_y [over_y $y $height $slot $count]
+                    rect m1 [expr {$sx - 0.08}] [expr {$y + 0.07}] [expr {$sx + 0.08}] [expr {max($line_y, $y + 0.6)}]
+                    via1_at $sx $line_y
                     dict lappend reach $net $sx
                 }
             }
@@ -700,8 +802,7 @@ proc strap {net y width tap} {
 }
 
 # Metal3 columns join the tracks of one net; the left half mirrors the right
-set column_order {kickp inp gp4 gp3 gp2 gp1 gp0 outp vss on0 on2 on4 vdd tail vcp vdd on1 on3 vss
-    outn gn0 gn1 gn2 gn3 gn4 inn kickn}
+set column_order {kickp inp outp vss on0 on2 on4 vdd tail vcp vdd on1 on3 vss outn inn kickn}
 
 # nets that ring_core reaches in Metal4, and the slots of its Metal4 tracks
 set ring_nets {inp inn outp outn kickp kickn vss vdd vcp}
@@ -720,14 +821,11 @@ proc draw_cell {} {
     set tracks {}
 
     # widest band sets the width
-    set rows [cell_rows]
     set widest 0
-    foreach band {{tail tail0} {pair kick} load0 load1 {switch_p park} load2} {
+    foreach band {{tail tail0} {pair kick} load0 load1 upper_segments lower_segments} {
         set total [expr {2.0 * ([llength $band] - 1)}]
         foreach name $band {
-            lassign [dict get $rows $name] members row_fingers start stack
-            lassign [row_size $members] type w l
-            set total [expr {$total + [row_width $type $w $l $row_fingers $start $stack]}]
+            set total [expr {$total + [lindex [plan_named_row $name] 0]}]
         }
         set widest [expr {max($widest, $total)}]
     }
@@ -745,12 +843,11 @@ proc draw_cell {} {
     strap vdd [expr {$nwell_low + 0.6}] $width n
 
     # p-channel half in one well
-    # the switches of the diode gates sit between the two diode rows, to keep those nets short
     set y [draw_band [expr {$nwell_low + 2.3}] load0 $centre]
     strap vdd [expr {$y + 0.3}] $width n
     set y [draw_band [expr {$y + 1.8}] load1 $centre]
-    set y [draw_band [expr {$y + 0.3}] {switch_p park} $centre]
-    set y [draw_band [expr {$y + 0.3}] load2 $centre]
+    set y [draw_band [expr {$y + 0.3}] upper_segments $centre]
+    set y [draw_band [expr {$y + 0.3}] lower_segments $centre]
     strap vdd [expr {$y + 0.6}] $width n
     set height [snap [expr {$y + 2.4}]]
     rect nwell 0 $nwell_low $width $height
