@@ -37,7 +37,62 @@ Attempts
 Fix
 ---
 
-Not fixed. The switch and parking devices of each diode column must sit beside it, so that a diode-gate net
-is a few um of poly and Metal1 and its capacitance scales with the segment. The layout script's rows hold one
-finger size each, so that needs rows of mixed devices. Until then the trim rows stand in signoff/pending with
-their figures.
+Each segment is now drawn as its own group in a segment row: the p switch and parking device, both sides'
+diodes, the n parking device and switch, side by side (document Layout of the ring core, section Segment
+rows, commit 4f44f28). The diode gates of a segment and the strips of its own switch and parking device meet
+on one Metal1 bar just below the diodes, which only poly crosses, so the net has no Metal2 or Metal3 and no
+neighbouring diode-gate net runs beside it. Summed from Magic's netlist of ring_core (``make extract``), stage
+1's nets changed as below; the cell outputs stayed in their earlier range (31.4 and 28.1 fF against 27.7 and
+31.6 fF).
+
+==========  ===========================  ===========================
+Segment     gp, commit 97349e0           gp, commit 4f44f28
+==========  ===========================  ===========================
+0           10.9 fF                      0.7 fF
+1           11.3 fF                      0.9 fF
+2           15.6 fF                      2.2 fF
+3           20.4 fF                      2.6 fF
+4           16.9 fF                      3.2 fF
+==========  ===========================  ===========================
+
+The gn nets moved alike, from 11.4 to 21.0 fF to 0.8 to 3.5 fF. The trim and osc runs below are ``signoff sim
+signoff/tauringtrim.toml trim --corner C -j 1`` and ``signoff sim signoff/tauringtrim.toml osc --corner C --at
+code=0,16,31 -j 2`` on the extracted core, on the tree of commit 97349e0 (before) and of commit 4f44f28
+(after). CPU is the user time of the whole command under ``/usr/bin/time``.
+
+=========  ======  ==========  ============  ========================  ============  =======
+Corner     Tree    error_pct   code 31       largest step              least step    CPU
+=========  ======  ==========  ============  ========================  ============  =======
+ss_cold    before  11.46%      1.1067 GHz    4.80% (code 3 to 4)       0.72%         445 s
+ss_cold    after   10.76%      1.1156 GHz    4.27% (code 1 to 2)       0.97%         433 s
+ff_hot     before  1.05%       2.2763 GHz    5.56% (code 3 to 4)       0.61%         307 s
+ff_hot     after   0.15%       2.3512 GHz    5.02% (code 1 to 2)       0.88%         278 s
+=========  ======  ==========  ============  ========================  ============  =======
+
+=========  ======  ================  ================  ================  =======
+Corner     Tree    osc code 0        osc code 16       osc code 31       CPU
+=========  ======  ================  ================  ================  =======
+ss_cold    before  no value          no value          1.1069 GHz        43 s
+ss_cold    after   no value          0.8926 GHz        1.1154 GHz        47 s
+ff_hot     before  1.1173 GHz        1.7991 GHz        2.2787 GHz        42 s
+ff_hot     after   1.1003 GHz        1.8578 GHz        2.3528 GHz        49 s
+=========  ======  ================  ================  ================  =======
+
+The osc bench gave no value where its run held fewer than the 8 whole periods that it needs after settling
+(5 at code 0 and 7 at code 16 at ss_cold).
+
+The steps are now regular. Before, they jumped between 0.6% and 5.6% with no order (ff_hot: 1.88% at code 2
+to 3, then 5.56%), and after they fall smoothly with the code, those that turn segment 0 on from 4.23% to
+0.88% at ff_hot. The trim stays monotonic at both corners.
+
+Still open
+----------
+
+The trim rows still miss. Segment 0 is weaker than its share: the steps in which a higher segment replaces
+the lower ones are larger than those that add segment 0 (ff_hot: 5.02% at code 1 to 2 against 4.23% and
+3.64% either side, 4.62% at 7 to 8, 4.72% at 15 to 16). For its one unit, segment 0 carries a switch of the
+0.3 um least width, which is twice the share of the other segments, the same 0.15 um parking device as
+every segment, and the longest bar for its weight. A single unit step is also close to the limit by itself
+at the bottom of the range, since code 0 to 31 spans 1.100 to 2.351 GHz at ff_hot, 3.7% of code 0's
+frequency for each code. Code 31 at ss_cold rose by less than 1%, so reach_slow and the trimmed error there
+need a change of sizes, which the drawing cannot make.

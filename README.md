@@ -34,8 +34,9 @@ Every row below except the mismatch rows runs on the drawn core, through the pro
 layout (see the document Layout of the ring core). The figures are from `signoff run
 signoff/tauringtrim.toml -j 8` of commit 901a38a; the mismatch rows run the core's schematic with the
 extracted output wire loads. The redrawn core misses several rows, each listed with its figure in
-`signoff/pending`: most follow from the wiring of the diode-gate nets, and the ring does not yet start from a
-disabled state. The model is not built.
+`signoff/pending`: the trim rows, and the ring does not yet start from a disabled state. The diode-gate nets
+have been redrawn since that run, and the trim runs made on the new drawing at ss_cold and ff_hot are in the
+failure note Diode-gate wiring bends the trim. The model is not built.
 
 | Row | Limit | Figure | Corners | Source |
 |---|---|---|---|---|
@@ -61,17 +62,17 @@ ff_hot, the ring stopping at tt, ss_cold and ss_hot. `doc/characterisation.rst` 
 schematic core at each corner and at the crossings of the ranges.
 
 The drawn core, from `signoff run signoff/ring_core.toml` (SIGNOFF PASS) and the own rule scripts (`make rules`),
-both on commit 901a38a:
+both on commit e15a707:
 
 | Item | Limit | Figure | Source |
 |---|---|---|---|
 | DRC, the kit's KLayout deck | no violation | none | layout |
 | LVS, delay_cell and ring_core | match | 54 and 270 devices match | layout |
-| area of ring_core | | 15615 um2 | layout |
+| area of ring_core | | 12675 um2 | layout |
 | LU.b, own script | at most 20 um | 7.65 um | layout |
 | wide-metal spacing, own script | margin at least 0 | 0.23 um (Metal2) | layout |
-| core_swing, core_track, ring biased by the replica amplifier | at least 1.0 V; at most 20 mV | 1.39 V and 2.26 mV at worst (ff_hot) | extracted |
-| wire on each cell output, each ring net | | 27.7 to 31.6 fF; 38.7 to 48.8 fF | extracted |
+| core_swing, core_track, ring biased by the replica amplifier | at least 1.0 V; at most 20 mV | 1.40 V and 2.49 mV at worst (ff_hot) | extracted |
+| wire on each cell output, each ring net, each diode-gate net | | 28.1 to 31.4 fF; 40.5 to 49.5 fF; 0.7 to 3.5 fF | extracted |
 
 ## Blocks
 
