@@ -96,3 +96,9 @@ every segment, and the longest bar for its weight. A single unit step is also cl
 at the bottom of the range, since code 0 to 31 spans 1.100 to 2.351 GHz at ff_hot, 3.7% of code 0's
 frequency for each code. Code 31 at ss_cold rose by less than 1%, so reach_slow and the trimmed error there
 need a change of sizes, which the drawing cannot make.
+
+A copy of commit b48ccf6's tree with the switches of segment 0 at 0.15 um (``python3 xschem/delay_cell.py
+wsmin=0.15``, then ``make``), not in the project's history, gave a largest step of 4.83% at ff_hot and 4.22%
+at ss_cold (code 1 to 2 at both), a least step of 1.03% and code 31 at 1.1165 GHz at ss_cold (trim runs as
+above, 320 s and 465 s of CPU). The least switch width is therefore part of the cause. The fixed parking
+device and the compression at the bottom of the range remain as likely causes of the rest, and were not tried.
