@@ -86,6 +86,42 @@ proc via3_at {x y} {
     rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
+proc via4_at {x y} {
+    rect m4 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$y + 0.15}]
+    rect m5 [expr {$x - 0.15}] [expr {$y - 0.13}] [expr {$x + 0.15}] [expr {$y + 0.13}]
+    rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# A pad that only passes a via on to the next layer must still hold the least metal area (0.144 um2),
+# so it is 0.58 um long, across the column or line that it leaves.
+proc pad {layer x y across} {
+    if {$across eq "x"} {
+        rect $layer [expr {$x - 0.29}] [expr {$y - 0.13}] [expr {$x + 0.29}] [expr {$y + 0.13}]
+    } else {
+        rect $layer [expr {$x - 0.13}] [expr {$y - 0.29}] [expr {$x + 0.13}] [expr {$y + 0.29}]
+    }
+}
+
+# a Metal2 line onto a Metal4 column; the Metal3 pad leans by shift, away from a Metal3 column beside it
+proc via24_at {x y {shift 0}} {
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.13}] [expr {$x + 0.15}] [expr {$y + 0.13}]
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    pad m3 [expr {$x + $shift}] $y x
+    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect m4 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$y + 0.15}]
+}
+
+proc lean {x centre} {
+    return [expr {$x < $centre ? -0.14 : 0.14}]
+}
+
+# a Metal1 strip onto a Metal3 line
+proc via13_at {x y} {
+    via1_at $x $y
+    pad m2 $x $y y
+    via2_at $x $y
+}
+
 proc port_label {name layer x y} {
     box values [snap $x] [snap $y] [snap $x] [snap $y]
     label $name c $layer
@@ -151,6 +187,7 @@ set gate_pad_drop 0.35
 # of such a row drops below both bars.
 set bar_drops {gp 0.40 gn 0.86}
 set segment_drop 1.32
+set segment_height 1.6
 
 proc gate_drop {net} {
     global bar_drops gate_pad_drop
@@ -479,7 +516,7 @@ proc draw_segments {rows x0 y} {
     set x $x0
     set strips {}
     set gates {}
-    set height 1.6
+    set height $::segment_height
     set bar_strips [dict create]
     set bar_gates [dict create]
     # switch and parking devices have a dummy only at the ends of the whole row
@@ -657,8 +694,18 @@ proc draw_band {y0 names centre} {
             set over_row $index
         }
     }
+    # A segment row carries only its outputs over itself, in Metal3, and its vdd strips climb to a line
+    # above; its rows are the longest of the cell, and a vdd line between the outputs held most of their
+    # capacitance.
+    set over_kind track
     if {$highest >= 0.9} {
         set over [quiet_first [lsearch -all -inline -not -exact [lindex $row_nets $over_row] $bus]]
+        if {$segments} {
+            set over [lsearch -all -inline -regexp $over {^out[pn]$}]
+        }
+        if {$type eq "p"} {
+            set over_kind m3
+        }
         if {[llength $over] * 0.5 > $highest} {
             set over {}
         }
@@ -685,14 +732,18 @@ proc draw_band {y0 names centre} {
                     # still hold the least Metal1 area with its via
                     set line_y [over_y $y $height $slot $count]
                     rect m1 [expr {$sx - 0.08}] [expr {$y + 0.07}] [expr {$sx + 0.08}] [expr {max($line_y, $y + 0.6)}]
-                    via1_at $sx $line_y
+                    if {$over_kind eq "m3" && $net eq "outp"} {
+                        via13_at $sx $line_y
+                    } else {
+                        via1_at $sx $line_y
+                    }
                     dict lappend reach $net $sx
                 }
             }
             foreach net $over slot [lsearch -all $over *] {
                 set xs [dict get $reach $net]
                 add_track $net [over_y $y $height $slot $count] \
-                    [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
+                    [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$over_kind eq "m3" && $net eq "outp" ? "m3" : "track"}]
             }
             set strips [lsearch -all -inline -not -regexp $strips "^\\S+ ([join $over |])\$"]
         }
@@ -753,7 +804,8 @@ proc draw_band {y0 names centre} {
     set bus_xs {}
     foreach row $drawn {
         lassign $row w strips gates
-        set low [expr {$y + $w / 2.0}]
+        # a segment row's strips are only as tall as their own device
+        set low [expr {$segments ? $y + 0.07 : $y + $w / 2.0}]
         foreach strip $strips {
             lassign $strip sx net
             if {$net eq $bus} {
@@ -804,11 +856,35 @@ proc strap {net y width tap} {
 # Metal3 columns join the tracks of one net; the left half mirrors the right
 set column_order {kickp inp outp vss on0 on2 on4 vdd tail vcp vdd on1 on3 vss outn inn kickn}
 
-# nets that ring_core reaches in Metal4, and the slots of its Metal4 tracks
+# The output and vdd columns are drawn in Metal4, so that the outputs cross the Metal2 lines with less
+# capacitance than in Metal3, and the segment rows can carry their output lines in Metal3.
+set upper_columns {outp outn vdd}
+
+proc column_layer {net} {
+    global upper_columns
+    return [expr {[lsearch -exact $upper_columns $net] >= 0 ? "m4" : "m3"}]
+}
+
+# nets that ring_core reaches in Metal5, and the slots of its Metal4 tracks
 set ring_nets {inp inn outp outn kickp kickn vss vdd vcp}
-# p4 and n4 run the length of the core, so they are kept apart
-set slots {kickp kickn replica_inp replica_inn p4 p1 n1 p2 n2 p3 n3 rlow n4}
-set slot_pitch 1.0
+# Metal5 rows of the core, each with its distance from the row below. Links whose spans do not overlap
+# share a row. The rows stand over the pair, where the output columns start, so that the input columns
+# stay short; ring rows that carry opposite phases over a cell width stand 2 um apart or have a quiet row
+# between them.
+set slot_rows {{n4} 0.4 {p1 p2 p3} 2.0 {replica_inp replica_inn} 1.0 {n1 n3} 1.0 {n2} 1.0 {p4} 2.0
+    {kickp kickn} 1.0 {rlow} 1.0}
+
+proc slot_y {name} {
+    global slot_rows ring_band
+    set y [lindex $ring_band 0]
+    foreach {row gap} $slot_rows {
+        set y [expr {$y + $gap}]
+        if {[lsearch -exact $row $name] >= 0} {
+            return $y
+        }
+    }
+    error "no Metal4 slot $name"
+}
 
 # control tracks run the whole cell width so that abutted cells join; the tail
 # tracks stop short of the edge, because the replica's tails are other nets
@@ -817,7 +893,7 @@ set tails {tailb tail0 tail1 tail2 tail3 tail4}
 
 proc draw_cell {} {
     global tracks column_order ring_nets full tails cell_width cell_height columns
-    global ring_band slots slot_pitch
+    global ring_band upper_columns
     set tracks {}
 
     # widest band sets the width
@@ -853,7 +929,10 @@ proc draw_cell {} {
     rect nwell 0 $nwell_low $width $height
 
     # columns
-    set ring_band [list $ring_low [expr {$ring_low + 0.4 + [llength $slots] * $slot_pitch}]]
+    set ring_low [tcl::mathfunc::min {*}[lmap track $tracks {
+        expr {[lsearch -exact $upper_columns [lindex $track 0]] >= 0 && [lindex $track 0] ne "vdd" ? [lindex $track 1] : 1e9}}]]
+    set ring_band [list $ring_low $ring_low]
+    lset ring_band 1 [expr {[slot_y rlow] + 0.4}]
     set column_offsets [offsets $column_order]
     set first [expr {$centre - [lindex $column_offsets end] / 2.0}]
     set columns [dict create]
@@ -867,7 +946,11 @@ proc draw_cell {} {
             foreach cx [dict get $columns $net] {
                 if {$cx > $x1 - 3.0 && $cx < $x2 + 3.0} {
                     via1_at $cx $ty
-                    via2_at $cx $ty
+                    if {[column_layer $net] eq "m4"} {
+                        via24_at $cx $ty [lean $cx $centre]
+                    } else {
+                        via2_at $cx $ty
+                    }
                     rect m2 [expr {$cx - 0.3}] [expr {$ty - 0.13}] [expr {$cx + 0.3}] [expr {$ty + 0.13}]
                     set x1 [expr {min($x1, $cx - 0.13)}]
                     set x2 [expr {max($x2, $cx + 0.13)}]
@@ -879,7 +962,13 @@ proc draw_cell {} {
         }
         if {[dict exists $columns $net]} {
             foreach cx [dict get $columns $net] {
-                via2_at $cx $ty
+                if {[column_layer $net] eq "m3"} {
+                    via2_at $cx $ty
+                } elseif {$kind ne "m3"} {
+                    via24_at $cx $ty [lean $cx $centre]
+                } else {
+                    via3_at $cx $ty
+                }
                 if {$x1 >= 0} {
                     set x1 [expr {min($x1, $cx)}]
                     set x2 [expr {max($x2, $cx)}]
@@ -897,7 +986,7 @@ proc draw_cell {} {
             set x2 [expr {$x2 + 0.2}]
         }
         if {$x1 >= 0} {
-            rect m2 $x1 [expr {$ty - 0.13}] $x2 [expr {$ty + 0.13}]
+            rect [expr {$kind eq "m3" ? "m3" : "m2"}] $x1 [expr {$ty - 0.13}] $x2 [expr {$ty + 0.13}]
         }
         lappend drawn [list $net $ty $x1 $x2 $kind]
     }
@@ -918,8 +1007,9 @@ proc draw_cell {} {
             set low [expr {min($low, [lindex $ring_band 0])}]
             set high [expr {max($high, [lindex $ring_band 1])}]
         }
+        set layer [column_layer $net]
         foreach cx [dict get $columns $net] {
-            rect m3 [expr {$cx - 0.13}] $low [expr {$cx + 0.13}] $high
+            rect $layer [expr {$cx - 0.13}] $low [expr {$cx + 0.13}] $high
         }
     }
 
@@ -976,27 +1066,37 @@ proc track_of {net} {
     error "no track of $net"
 }
 
-proc slot_y {name} {
-    global slots slot_pitch ring_band
-    set index [lsearch -exact $slots $name]
-    if {$index < 0} {
-        error "no Metal4 slot $name"
+
+# a link lands on a Metal4 column, or on a Metal3 column through a Metal4 pad
+proc land {x y} {
+    global cell_width columns upper_columns
+    set inside [expr {fmod($x, $cell_width)}]
+    foreach net $upper_columns {
+        foreach cx [dict get $columns $net] {
+            if {abs($cx - $inside) < 1e-6} {
+                via4_at $x $y
+                return
+            }
+        }
     }
-    return [expr {[lindex $ring_band 0] + 0.4 + $index * $slot_pitch}]
+    rect m3 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$y + 0.15}]
+    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    pad m4 $x $y y
+    via4_at $x $y
 }
 
 proc link {slot x1 x2 {name ""}} {
     set y [slot_y $slot]
-    via3_at $x1 $y
+    land $x1 $y
     if {$x2 ne ""} {
-        via3_at $x2 $y
+        land $x2 $y
     } else {
         set x2 $x1
     }
     set left [expr {min($x1, $x2) - 0.4}]
-    rect m4 $left [expr {$y - 0.13}] [expr {max($x1, $x2) + 0.4}] [expr {$y + 0.13}]
+    rect m5 $left [expr {$y - 0.13}] [expr {max($x1, $x2) + 0.4}] [expr {$y + 0.13}]
     if {$name ne ""} {
-        port_label $name m4 [expr {$left + 0.1}] $y
+        port_label $name m5 [expr {$left + 0.1}] $y
     }
 }
 
