@@ -629,7 +629,7 @@ proc over_y {y height slot count} {
 }
 
 # draws the band from y0 upwards and returns its top
-proc draw_band {y0 names centre} {
+proc draw_band {y0 names centre {rail_up 0}} {
     global pitch_track gate_pad_drop
     set rows [cell_rows]
     set plans {}
@@ -756,6 +756,12 @@ proc draw_band {y0 names centre} {
         set x [expr {$x + $width + 2.0}]
     }
     set above [unique $above]
+    # Under the top strap, the rail strips climb into it and leave the outputs no rail line beside them.
+    set rail_strips {}
+    if {$rail_up} {
+        set rail_strips [lsearch -all -inline -exact $above $rail]
+        set above [lsearch -all -inline -not -exact $above $rail]
+    }
     # the bus net keeps a line between the two outputs as a shield
     set shield [expr {$bus ne {} && [lsearch -exact $above outp] >= 0 && [lsearch -exact $above outn] >= 0}]
     if {$shield} {
@@ -800,6 +806,7 @@ proc draw_band {y0 names centre} {
         set top [expr {$y + $tallest + 0.7 + $offset}]
         dict set track_y $net $top
     }
+    set band_top [expr {$top + [spacing [lindex $above end] {}] - 0.26}]
     set reach [dict create]
     set bus_xs {}
     foreach row $drawn {
@@ -811,6 +818,10 @@ proc draw_band {y0 names centre} {
             if {$net eq $bus} {
                 rect m1 [expr {$sx - 0.08}] [expr {$y + $bus_middle}] [expr {$sx + 0.08}] $low
                 lappend bus_xs $sx
+                continue
+            }
+            if {$net in $rail_strips} {
+                rect m1 [expr {$sx - 0.08}] $low [expr {$sx + 0.08}] [expr {$band_top + 0.9}]
                 continue
             }
             set ty [dict get $track_y $net]
@@ -833,7 +844,7 @@ proc draw_band {y0 names centre} {
         add_track $bus [expr {$y + $bus_middle}] $x1 $x2 bus
     }
     set gate_pad_drop $saved_drop
-    return [expr {$top + [spacing [lindex $above end] {}] - 0.26}]
+    return $band_top
 }
 
 # tap strip with a supply strap in Metal1 and Metal2 over it
@@ -923,7 +934,7 @@ proc draw_cell {} {
     strap vdd [expr {$y + 0.3}] $width n
     set y [draw_band [expr {$y + 1.8}] load1 $centre]
     set y [draw_band [expr {$y + 0.3}] upper_segments $centre]
-    set y [draw_band [expr {$y + 0.3}] lower_segments $centre]
+    set y [draw_band [expr {$y + 0.3}] lower_segments $centre 1]
     strap vdd [expr {$y + 0.6}] $width n
     set height [snap [expr {$y + 2.4}]]
     rect nwell 0 $nwell_low $width $height
