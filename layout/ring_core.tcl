@@ -458,9 +458,8 @@ proc cell_rows {} {
     dict set plan pair {{m1 m2} {abba [fingers m1] [fingers m2] 1} outp}
     dict set plan kick {{kp kn} {concat [fingers kp] [fingers kn]} outp}
 
-    # loads on vcp of the base and segments 2 to 4, and the base diodes, in columns of four units
+    # loads on vcp of the base and segments 2 to 4, in columns of four units
     dict set plan load0 [list {lbp lp4 lp3 lp2 lbn ln4 ln3 ln2} "load_fingers {lbp lp4 lp3 lp2}" vdd]
-    dict set plan load1 [list {dbp dbn} "load_fingers dbp" vdd]
 
     dict for {name row} $plan {
         lassign $row members build start
@@ -471,7 +470,11 @@ proc cell_rows {} {
     # Each diode segment stands between its own switch and parking devices, so that its diode-gate net
     # is a short bar whose length follows the segment. A long gate net adds the same capacitance to the
     # output for every segment switched on, which bent the trim's binary steps.
-    dict set rows upper_segments [list segments [concat [segment_rows 4] [segment_rows 3]]]
+    # The base diodes stand between segments 4 and 3, over the output columns, so that their gates
+    # reach the columns on short lines and need no band of their own.
+    set stack [row_stack {dbp dbn}]
+    set base [list {dbp dbn} [load_fingers dbp] vdd $stack]
+    dict set rows upper_segments [list segments [concat [segment_rows 4] [list $base] [segment_rows 3]]]
     set stack 1
     set loads [list {lp1 lp0 ln1 ln0} [load_fingers {lp1 lp0}] vdd 1]
     dict set rows lower_segments [list segments [concat [segment_rows 2] [segment_rows 1] [segment_rows 0] \
@@ -909,7 +912,7 @@ proc draw_cell {} {
 
     # widest band sets the width
     set widest 0
-    foreach band {{tail tail0} {pair kick} load0 load1 upper_segments lower_segments} {
+    foreach band {{tail tail0} {pair kick} load0 upper_segments lower_segments} {
         set total [expr {2.0 * ([llength $band] - 1)}]
         foreach name $band {
             set total [expr {$total + [lindex [plan_named_row $name] 0]}]
@@ -924,7 +927,6 @@ proc draw_cell {} {
     strap vss 0 $width p
     set y [draw_band 1.5 {tail tail0} $centre]
     set y [draw_band [expr {$y + 0.3}] {pair kick} $centre]
-    set ring_low $y
     strap vss [expr {$y + 0.5}] $width p
     set nwell_low [expr {$y + 2.6}]
     strap vdd [expr {$nwell_low + 0.6}] $width n
@@ -932,8 +934,7 @@ proc draw_cell {} {
     # p-channel half in one well
     set y [draw_band [expr {$nwell_low + 2.3}] load0 $centre]
     strap vdd [expr {$y + 0.3}] $width n
-    set y [draw_band [expr {$y + 1.8}] load1 $centre]
-    set y [draw_band [expr {$y + 0.3}] upper_segments $centre]
+    set y [draw_band [expr {$y + 1.8}] upper_segments $centre]
     set y [draw_band [expr {$y + 0.3}] lower_segments $centre 1]
     strap vdd [expr {$y + 0.6}] $width n
     set height [snap [expr {$y + 2.4}]]
