@@ -93,9 +93,9 @@ proc via4_at {x y} {
 }
 
 # A pad that only passes a via on to the next layer must still hold the least metal area (0.144 um2),
-# so it is 0.58 um long, across the column or line that it leaves.
-proc pad {layer x y across} {
-    if {$across eq "x"} {
+# so it is 0.58 um long in x or in y.
+proc pad {layer x y along} {
+    if {$along eq "x"} {
         rect $layer [expr {$x - 0.29}] [expr {$y - 0.13}] [expr {$x + 0.29}] [expr {$y + 0.13}]
     } else {
         rect $layer [expr {$x - 0.13}] [expr {$y - 0.29}] [expr {$x + 0.13}] [expr {$y + 0.29}]
@@ -187,7 +187,6 @@ set gate_pad_drop 0.35
 # of such a row drops below both bars.
 set bar_drops {gp 0.40 gn 0.86}
 set segment_drop 1.32
-set segment_height 1.6
 
 proc gate_drop {net} {
     global bar_drops gate_pad_drop
@@ -519,7 +518,7 @@ proc draw_segments {rows x0 y} {
     set x $x0
     set strips {}
     set gates {}
-    set height $::segment_height
+    set height 1.6
     set bar_strips [dict create]
     set bar_gates [dict create]
     # switch and parking devices have a dummy only at the ends of the whole row
@@ -631,6 +630,10 @@ proc over_y {y height slot count} {
     return [expr {$y + 0.15 + $slot * ($height - 0.3) / ($count - 1)}]
 }
 
+proc line_kind {over_kind net} {
+    return [expr {$over_kind eq "m3" && $net eq "outp" ? "m3" : "track"}]
+}
+
 # draws the band from y0 upwards and returns its top
 proc draw_band {y0 names centre {rail_up 0}} {
     global pitch_track gate_pad_drop
@@ -697,9 +700,10 @@ proc draw_band {y0 names centre {rail_up 0}} {
             set over_row $index
         }
     }
-    # A segment row carries only its outputs over itself, in Metal3, and its vdd strips climb to a line
-    # above; its rows are the longest of the cell, and a vdd line between the outputs held most of their
-    # capacitance.
+    # A p-channel row carries outp over itself in Metal3 and outn in Metal2, so that the two lines
+    # couple less than on one layer. A segment row carries only its outputs there and sends its vdd
+    # strips to a line above, because a vdd line between the outputs of these long rows held most of
+    # their capacitance.
     set over_kind track
     if {$highest >= 0.9} {
         set over [quiet_first [lsearch -all -inline -not -exact [lindex $row_nets $over_row] $bus]]
@@ -735,7 +739,7 @@ proc draw_band {y0 names centre {rail_up 0}} {
                     # still hold the least Metal1 area with its via
                     set line_y [over_y $y $height $slot $count]
                     rect m1 [expr {$sx - 0.08}] [expr {$y + 0.07}] [expr {$sx + 0.08}] [expr {max($line_y, $y + 0.6)}]
-                    if {$over_kind eq "m3" && $net eq "outp"} {
+                    if {[line_kind $over_kind $net] eq "m3"} {
                         via13_at $sx $line_y
                     } else {
                         via1_at $sx $line_y
@@ -746,7 +750,8 @@ proc draw_band {y0 names centre {rail_up 0}} {
             foreach net $over slot [lsearch -all $over *] {
                 set xs [dict get $reach $net]
                 add_track $net [over_y $y $height $slot $count] \
-                    [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$over_kind eq "m3" && $net eq "outp" ? "m3" : "track"}]
+                    [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] \
+                    [line_kind $over_kind $net]
             }
             set strips [lsearch -all -inline -not -regexp $strips "^\\S+ ([join $over |])\$"]
         }
@@ -867,7 +872,7 @@ proc strap {net y width tap} {
     add_track $net $middle -1 -1
 }
 
-# Metal3 columns join the tracks of one net; the left half mirrors the right
+# columns join the tracks of one net; the left half mirrors the right
 set column_order {kickp inp outp vss on0 on2 on4 vdd tail vcp vdd on1 on3 vss outn inn kickn}
 
 # The output and vdd columns are drawn in Metal4, so that the outputs cross the Metal2 lines with less
@@ -879,7 +884,7 @@ proc column_layer {net} {
     return [expr {[lsearch -exact $upper_columns $net] >= 0 ? "m4" : "m3"}]
 }
 
-# nets that ring_core reaches in Metal5, and the slots of its Metal4 tracks
+# nets that ring_core reaches from its Metal5 rows
 set ring_nets {inp inn outp outn kickp kickn vss vdd vcp}
 # Metal5 rows of the core, each with its distance from the row below. Links whose spans do not overlap
 # share a row. The rows stand over the pair, where the output columns start, so that the input columns
@@ -897,7 +902,7 @@ proc slot_y {name} {
             return $y
         }
     }
-    error "no Metal4 slot $name"
+    error "no Metal5 row for $name"
 }
 
 # control tracks run the whole cell width so that abutted cells join; the tail
@@ -907,7 +912,7 @@ set tails {tailb tail0 tail1 tail2 tail3 tail4}
 
 proc draw_cell {} {
     global tracks column_order ring_nets full tails cell_width cell_height columns
-    global ring_band upper_columns
+    global ring_band
     set tracks {}
 
     # widest band sets the width
@@ -941,8 +946,14 @@ proc draw_cell {} {
     rect nwell 0 $nwell_low $width $height
 
     # columns
-    set ring_low [tcl::mathfunc::min {*}[lmap track $tracks {
-        expr {[lsearch -exact $upper_columns [lindex $track 0]] >= 0 && [lindex $track 0] ne "vdd" ? [lindex $track 1] : 1e9}}]]
+    # the Metal5 rows start where the output columns do
+    set ring_low 1e9
+    foreach track $tracks {
+        lassign $track net ty
+        if {$net in {outp outn}} {
+            set ring_low [expr {min($ring_low, $ty)}]
+        }
+    }
     set ring_band [list $ring_low $ring_low]
     lset ring_band 1 [expr {[slot_y rlow] + 0.4}]
     set column_offsets [offsets $column_order]
@@ -1077,7 +1088,6 @@ proc track_of {net} {
     }
     error "no track of $net"
 }
-
 
 # a link lands on a Metal4 column, or on a Metal3 column through a Metal4 pad
 proc land {x y} {
