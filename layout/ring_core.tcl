@@ -630,6 +630,16 @@ proc over_y {y height slot count} {
     return [expr {$y + 0.15 + $slot * ($height - 0.3) / ($count - 1)}]
 }
 
+# the pair's dummy gates take the track between inp and inn
+proc shielded {nets} {
+    set inputs [lsearch -all -inline -regexp $nets {^in[pn]$}]
+    if {[llength $inputs] == 2 && "vss" in $nets} {
+        set rest [lsearch -all -inline -not -regexp $nets {^(inp|inn|vss)$}]
+        return [concat [lindex $inputs 0] vss [lindex $inputs 1] $rest]
+    }
+    return $nets
+}
+
 proc line_kind {over_kind net} {
     return [expr {$over_kind eq "m3" && $net eq "outp" ? "m3" : "track"}]
 }
@@ -707,6 +717,10 @@ proc draw_band {y0 names centre {rail_up 0}} {
     set over_kind track
     if {$highest >= 0.9} {
         set over [quiet_first [lsearch -all -inline -not -exact [lindex $row_nets $over_row] $bus]]
+        # a third net over the row (the pair's tail) goes between the outputs as a shield
+        if {[llength $over] > 2 && [lrange $over 0 1] in {{outp outn} {outn outp}}} {
+            set over [concat [lindex $over 0] [lrange $over 2 end] [lindex $over 1]]
+        }
         if {$segments} {
             set over [lsearch -all -inline -regexp $over {^out[pn]$}]
         }
@@ -718,7 +732,7 @@ proc draw_band {y0 names centre {rail_up 0}} {
         }
     }
 
-    set below [quiet_first [unique $below]]
+    set below [shielded [quiet_first [unique $below]]]
     set below_offsets [offsets $below]
     set margin [expr {[spacing [lindex $below end] {}] - 0.26}]
     set planned [expr {$margin + [lindex $below_offsets end]}]
@@ -779,7 +793,7 @@ proc draw_band {y0 names centre {rail_up 0}} {
     global output_order
     set above [quiet_first $above]
     set output_order [lreverse $output_order]
-    set below [quiet_first $below]
+    set below [shielded [quiet_first $below]]
     set below_offsets [offsets $below]
     set margin [expr {[spacing [lindex $below end] {}] - 0.26}]
     if {abs($margin + [lindex $below_offsets end] - $planned) > 1e-6} {
