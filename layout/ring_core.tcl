@@ -455,7 +455,9 @@ proc cell_rows {} {
     dict set plan tail {{tb t4 t3 t2 t1} {mirrored {tb t4 t3 t2 t1}} vss}
     dict set plan tail0 {{t0} {fingers t0} vss}
     dict set plan pair {{m1 m2} {abba [fingers m1] [fingers m2] 1} outp}
-    dict set plan kick {{kp kn} {concat [fingers kp] [fingers kn]} outp}
+    # each kick device stands at its own side of the pair, near its output's column
+    dict set plan kickp {{kp} {fingers kp} outp}
+    dict set plan kickn {{kn} {fingers kn} outn}
 
     # loads on vcp of the base and segments 2 to 4, in columns of four units
     dict set plan load0 [list {lbp lp4 lp3 lp2 lbn ln4 ln3 ln2} "load_fingers {lbp lp4 lp3 lp2}" vdd]
@@ -931,7 +933,7 @@ proc draw_cell {} {
 
     # widest band sets the width
     set widest 0
-    foreach band {{tail tail0} {pair kick} load0 upper_segments lower_segments} {
+    foreach band {{tail tail0} {kickp pair kickn} load0 upper_segments lower_segments} {
         set total [expr {2.0 * ([llength $band] - 1)}]
         foreach name $band {
             set total [expr {$total + [lindex [plan_named_row $name] 0]}]
@@ -945,7 +947,7 @@ proc draw_cell {} {
     # n-channel half
     strap vss 0 $width p
     set y [draw_band 1.5 {tail tail0} $centre]
-    set y [draw_band [expr {$y + 0.3}] {pair kick} $centre]
+    set y [draw_band [expr {$y + 0.3}] {kickp pair kickn} $centre]
     strap vss [expr {$y + 0.5}] $width p
     set nwell_low [expr {$y + 2.6}]
     strap vdd [expr {$nwell_low + 0.6}] $width n
