@@ -15,13 +15,13 @@ The picture is made by ``make layout-png`` (``layout/plot.py``).
 Delay cell
 ----------
 
-The cell is 40.8 um wide and 62.1 um high. Its devices stand in rows of fingers, and the rows stand in
+The cell is 40.8 um wide and 57.8 um high. Its devices stand in rows of fingers, and the rows stand in
 horizontal bands. Each band has the gate lines of its rows below them and the source and drain lines above
-them, in Metal2 across the band, and Metal3 columns join the lines of one net in different bands. The tallest
-row of a band, if it is at least 0.9 um high, carries the Metal2 lines of its own diffusion nets over itself,
-spread to its edges, so that no Metal1 climbs from its strips to a line above. The n-channel half sits between
-two substrate ties with vss straps. The p-channel half is one n-well with a tie and strap of vdd at its
-bottom, above the first load row and at its top.
+them, in Metal2 across the band. Columns join the lines of one net in different bands, in Metal4 for outp,
+outn and vdd and in Metal3 for every other net. The tallest row of a band, if it is at least 0.9 um high,
+carries the lines of its own diffusion nets over itself, spread to its edges, so that no Metal1 climbs from its
+strips to a line above. The n-channel half sits between two substrate ties with vss straps. The p-channel half
+is one n-well with a tie and strap of vdd at its bottom, above the load row and at its top.
 
 Unit devices keep their size. A row whose devices all have a multiple of four (or two) fingers stands them in
 columns of four (or two) islands under one gate, 0.21 um apart, so a segment of 16 units of 0.37 um by
@@ -33,10 +33,11 @@ Band            Devices                                     Finger W/L          
 tail            tb, t1 to t4                                2.0/0.3 um            mirrored about the middle
 tail            t0                                          2.0/0.3 um            a row of its own
 pair            m1, m2 (6 fingers each)                     2.0/0.13 um           A B B A ..., common centroid
-pair            kp, kn                                      0.5/0.13 um           sharing their vss strip
+pair            kp, kn                                      0.5/0.13 um           kp left of the pair, kn right
 load0           lbp, lp2 to lp4 and their n twins           0.37/0.25 um          columns of 4, A A B B B B A A
-load1           dbp, dbn                                    0.37/0.25 um          columns of 4, A A B B B B A A
-upper segments  segments 4 and 3                            see below             one segment row
+upper segments  segment 4, dbp and dbn, segment 3           see below             one segment row, the base
+                                                                                  diodes in columns of 4,
+                                                                                  A A B B B B A A
 lower segments  segments 2, 1 and 0, then lp1, lp0, ln1,    see below             one segment row
                 ln0
 ==============  ==========================================  ====================  ============================
@@ -63,7 +64,24 @@ onto the same bar. Every other gate of the row (off, on and the dummies) is cont
 under both bars, so the bars are crossed only by poly. A diode-gate net is therefore one Metal1 bar as long
 as its segment, with no Metal2 or Metal3, and its wire capacitance follows the segment's weight (table in
 Wiring capacitance). A segment row has no vdd bus, because its bars take that place. Its strips are only as
-tall as their own device and climb to their own line over the row.
+tall as their own device. The output strips climb to the two lines over the row, and the vdd strips to a
+line above it, or into the top strap in the lower segment row.
+
+Output wiring
+~~~~~~~~~~~~~
+
+Each ring net's wire sets the ring's speed, so the outputs are drawn to keep it small and the two outputs
+apart.
+
+- A p-channel row carries outp over itself in Metal3 and outn in Metal2, one at each edge of the row, so the
+  two lines are on different layers and at least 1 um apart. Only the outputs run over a segment row. A vdd
+  line between them, as drawn before, held most of the outputs' capacitance.
+- The output columns are in Metal4, which holds only them and the two vdd columns, so they run beside no
+  other column. A pad that only passes a via on (Metal3 of a column stack, Metal2 under a Metal3 line) is
+  0.58 um long, to hold the least metal area.
+- The base diodes stand between segments 4 and 3, over the output columns, and need no band of their own.
+- In the pair row the tail line runs between the two output lines, and the line of the dummy gates between
+  the inp and inn lines below the pair.
 
 The control lines (vcp, vcp0 to vcp4, on0 to on4, off0 to off4) and the supply straps run the whole cell
 width, so that abutted cells join. The tail lines (tailb, tail0 to tail4) stop 0.15 um short of each edge.
@@ -71,12 +89,15 @@ width, so that abutted cells join. The tail lines (tailb, tail0 to tail4) stop 0
 Ring core
 ---------
 
-The five cells abut in one row: the replica, then stages 1 to 4. The core is 204 um by 62.1 um (12675 um2).
+The five cells abut in one row: the replica, then stages 1 to 4. The core is 204 um by 57.8 um (11797 um2).
 Between the stages, short Metal2 pieces join the tail lines. None join the replica's, whose tails are vbn and
-rtail0 to rtail4. Metal4 lines on a 1 um pitch over the cells join the stage outputs to the next inputs,
-stage 4 crossed into stage 1, and tie the replica's inputs to vdd and vcp and the kick inputs to vss, except
-stage 1's kickp, which is the port en_off. Every port of ``ring_core`` is labelled in the top cell, on Metal2
-for the control, tail and supply lines and on Metal4 for en_off, rlow, rhigh and p1 to n4.
+rtail0 to rtail4. Metal5 lines join the stage outputs to the next inputs, stage 4 crossed into stage 1, and
+tie the replica's inputs to vdd and vcp and the kick inputs to vss, except stage 1's kickp, which is the port
+en_off. They stand in rows over the pair, where the output columns begin, so that the input columns stay
+short. Links whose spans do not overlap share a row (p1 to p3 in one, n1 and n3 in another). Rows that carry
+opposite phases along a whole cell stand 2 um apart or have a quiet row between them. p4 and n4 cross the core
+and are the only long links. Every port of ``ring_core`` is labelled in the top cell, on Metal2 for the
+control, tail and supply lines and on Metal5 for en_off, rlow, rhigh and p1 to n4.
 
 Sign-off
 --------
@@ -85,7 +106,7 @@ Sign-off
 (``benches/core_ring.sp``) runs the extracted core at code 16 and Vc 0.80 V, biased by the replica amplifier
 from its schematic and loaded by four ``buffer_load`` cells, for 8 ns at tt, ss_cold and ff_hot. Its planted
 fault, ``tests/faults/stage4_tails_open.patch``, leaves stage 4's tail lines unjoined. The figures below are
-from ``signoff run signoff/ring_core.toml -j 2`` of commit e15a707, which ended in SIGNOFF PASS after 94 s
+from ``signoff run signoff/ring_core.toml -j 2`` of commit c7f922c, which ended in SIGNOFF PASS after 91 s
 of wall time and 147 s of CPU, and from ``make rules`` on the same layout.
 
 ================  =====================================  ===========================================
@@ -94,44 +115,73 @@ Check             Item                                   Result
 drc               kit KLayout deck, both cells           no violation
 lvs               delay_cell                             54 devices and 30 ports match
 lvs               ring_core                              270 devices and 41 ports match
-pex               delay_cell, ring_core                  296.6 fF, 1502 fF of wiring
-area              delay_cell, ring_core                  2535 um2, 12675 um2
+pex               delay_cell, ring_core                  282.7 fF, 1425 fF of wiring
+area              delay_cell, ring_core                  2359 um2, 11797 um2
 faults            stage 4 tails open                     caught by lvs
-spec              core_swing                             1.404 to 1.657 V (least at ff_hot)
-spec              core_track                             0.50 to 2.49 mV (most at ff_hot)
+spec              core_swing                             1.391 to 1.641 V (least at ff_hot)
+spec              core_track                             0.48 to 2.47 mV (most at ff_hot)
 rules             LU.b, own script                       7.65 um at most
 rules             wide-metal spacing, own script         0.23 um margin (Metal2)
 ================  =====================================  ===========================================
 
+The script was also run on copies of commit c7f922c with the schematic written by ``python3
+xschem/delay_cell.py`` at n0=14, at n0=18 wl=0.32, at n0=20 wl=0.45 and at n0=14 wl=0.3, then ``make``.
+``signoff run signoff/ring_core.toml --only drc,lvs`` passed on each, with cells 40.0 to 43.6 um wide and
+58.5 to 60.3 um high.
+
 Wiring capacitance
 ------------------
 
-The table sums every capacitor of Magic's netlist on the net, to ground and to other nets
-(``signoff extract signoff/ring_core.toml delay_cell ring_core`` of commit 4f44f28, summed by net).
+The tables sum every capacitor of Magic's netlist on the net, to ground and to other nets: the cell outputs
+from ``build/extracted/delay_cell.spice`` (``signoff extract signoff/ring_core.toml delay_cell``), the ring
+nets from ``build/layout/ring_core.extracted.spice`` (``make extract``). The other output is n1 for p1, outn
+for outp, and so on. Before is commit 67f2952, after is commit c7f922c.
+
+==========  ======  ========  ========  ========  ==============  ========
+Net         Tree    Total     vdd       vss       other output    others
+==========  ======  ========  ========  ========  ==============  ========
+outp        before  31.4 fF   19.1 fF   3.5 fF    2.6 fF          6.3 fF
+outp        after   25.0 fF   13.3 fF   4.4 fF    2.2 fF          5.2 fF
+outn        before  28.1 fF   16.5 fF   3.0 fF    2.6 fF          6.0 fF
+outn        after   24.1 fF   14.7 fF   2.2 fF    2.2 fF          5.1 fF
+p1          before  43.9 fF   19.8 fF   7.0 fF    6.7 fF          10.3 fF
+p1          after   32.8 fF   13.4 fF   8.0 fF    4.2 fF          7.2 fF
+n1          before  40.7 fF   17.5 fF   7.1 fF    6.7 fF          9.4 fF
+n1          after   32.7 fF   14.8 fF   6.6 fF    4.2 fF          7.1 fF
+p4          before  49.5 fF   22.1 fF   10.2 fF   4.6 fF          12.7 fF
+p4          after   39.5 fF   14.6 fF   12.7 fF   3.2 fF          9.0 fF
+n4          before  45.3 fF   22.0 fF   7.4 fF    4.6 fF          11.3 fF
+n4          after   38.3 fF   15.0 fF   9.4 fF    3.2 fF          10.7 fF
+==========  ======  ========  ========  ========  ==============  ========
+
+p2 and p3 carry 32.8 and 33.0 fF (43.1 and 42.9 fF before), n2 and n3 32.9 and 32.7 fF (40.6 and 40.5 fF).
+Each ring net carries its cell's output and 8 to 9 fF more (14 to 15 fF on p4 and n4): the input wiring of the
+next stage (inp 4.5 fF and inn 5.2 fF, against 6.7 and 7.4 fF before) and the Metal5 link with its via stacks.
+The coupling between the two inputs of a cell fell from 1.9 to 0.9 fF, and the tail couples
+1.8 fF to each output. The rest of the others column is mostly the tail, the diode-gate bar of segment 4 and
+the other stages' links. The ring nets stay well above the wire that the sizes assume (failure note Extracted
+core at half the schematic's frequency, section Still open).
+
+The diode-gate nets keep their figures from the segment rows.
 
 ==================================  ========================  =========================================
 Net                                 Extracted                 Largest parts
 ==================================  ========================  =========================================
-delay_cell outp, outn               31.4, 28.1 fF             vdd 19.1 and 16.5 fF, each other 2.6 fF
-delay_cell tail                     17.4 fF                   vss 11.5 fF
-ring_core p1 to p3, n1 to n3        42.9 to 43.9, 40.5 to
-                                    40.7 fF
-ring_core p4, n4                    49.5, 45.3 fF
+delay_cell tail                     17.6 fF                   vss 11.4 fF
 stage 1 gp0 to gp4                  0.7, 0.9, 2.2, 2.6,       vdd 0.5 to 1.4 fF, the gn bar of the
-                                    3.2 fF                    same segment 0.8 fF (segments 2 to 4)
-stage 1 gn0 to gn4                  0.8, 1.0, 2.2, 2.5,       vdd 0.6 to 1.6 fF, the gp bar of the
-                                    3.5 fF                    same segment 0.8 fF (segments 2 to 4)
+                                    3.0 fF                    same segment 0.8 fF (segments 2 to 4)
+stage 1 gn0 to gn4                  0.8, 1.0, 2.1, 2.4,       vdd 0.6 to 1.6 fF, the gp bar of the
+                                    3.4 fF                    same segment 0.8 fF (segments 2 to 4)
 ==================================  ========================  =========================================
 
 The drawing before the segment rows (commit 97349e0) had the switch and parking devices of every segment in
 one band between the diode rows, and its diode-gate nets carried 10.9 to 20.6 fF each (gp0 10.9 fF, gp4
-16.9 fF, gn4 21.0 fF), mostly to the neighbouring diode-gate nets, and its cell outputs 27.7 and 31.6 fF. The
-first drawing had 69 fF on each cell output: 102 load fingers of 0.25 um a side, each with its own strip,
-spread over five bands. Stacked unit islands, lines over the rows and the loss of the n-channel switch row
-brought it to under half. Diode columns that stand two at a time share every output strip, which keeps the
-segment rows' output wire at the earlier figure. ``spice/core_wires.spice`` carries the extracted output
-figures for the benches that run the core's schematic. The diode-gate nets are not carried there, because
-they are inside the cell.
+16.9 fF, gn4 21.0 fF), mostly to the neighbouring diode-gate nets. The first drawing had 69 fF on each cell
+output: 102 load fingers of 0.25 um a side, each with its own strip, spread over five bands. Stacked unit
+islands, lines over the rows and the loss of the n-channel switch row brought it to under half.
+``spice/core_wires.spice`` carries the extracted output figures for the benches that run the core's
+schematic: the cell's output, and the rest of the ring net as the wire between stages. The diode-gate nets are
+not carried there, because they are inside the cell.
 
 Own extraction
 --------------

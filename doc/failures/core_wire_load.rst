@@ -30,3 +30,77 @@ where it was. The cell was then redrawn: unit loads in columns of four islands u
 lines over their rows, no n-channel diode switches and a minimum-length pair of 12 um. Each cell output carries
 28 to 32 fF and each ring net 39 to 49 fF (Magic's extraction of commit 901a38a), and code 16 runs at
 1.238 GHz at tt on the extracted core.
+
+Output wiring
+-------------
+
+The redrawn core still ran slow. On commit 67f2952 each ring net carried 40.5 to 49.5 fF (p1 43.9 fF, of
+which 19.8 fF to vdd, 7.0 fF to vss and 6.7 fF to n1), against the 5 fF of cell output and 3 to 6 fF between
+stages that the sizes assume, and code 31 ran at 1.115 GHz at ss_cold where 1.25 GHz is needed. Magic's
+extraction of a working copy of the cell with the output columns cut from their lines, so that each band's
+part of an output became a net of its own, showed where the wire was. That copy had its output columns in
+Metal4 and was otherwise drawn as commit 67f2952. The segment rows held the most (8.1 fF of outp in the lower
+one, 7.4 fF of it to vdd), because a vdd line ran 0.39 um from each output over their whole length. The load
+rows held 4 to 5 fF each, the base diodes' gate lines 2.7 fF, each column 3.2 fF and the pair band 3.4 fF.
+
+The cell and the core were redrawn (commits 0d9c570 to c7f922c, document Layout of the ring core, section
+Output wiring):
+
+- only the outputs over the segment rows, outp in Metal3 and outn in Metal2 over every p-channel row;
+- the output and vdd columns in Metal4;
+- the links in Metal5 rows over the pair, those that do not overlap sharing a row, 2 um apart where they
+  carry opposite phases;
+- the base diodes in the upper segment row, which removes a band and 5 um of height;
+- the pair's tail line between its output lines and the dummy gates' line between inp and inn, and each kick
+  device on its own output's side.
+
+The cell outputs fell from 31.4 and 28.1 fF to 25.0 and 24.1 fF and the ring nets to 32.7 to 33.0 fF (39.5
+and 38.3 fF for p4 and n4), with the coupling between the two outputs of a cell at 2.2 fF and between p1 and
+n1 at 4.2 fF (table in that document, section Wiring capacitance).
+
+The osc runs below are ``signoff sim signoff/tauringtrim.toml osc --corner C --at code=0,16,31 -j 1 --out
+build/osc_redrawn_C`` on the extracted core of commit c7f922c. Before is the same command on commit 67f2952,
+at ss_cold and ff_hot the runs recorded in the failure note Diode-gate wiring bends the trim (commit 4f44f28,
+the same layout). CPU is the user time of the whole command under ``/usr/bin/time``; the runs after took 42
+to 49 s each.
+
+=========  ==============  ==============  ==============  ========
+Corner     code 0          code 16         code 31         CPU
+=========  ==============  ==============  ==============  ========
+tt         no value        1.2863 GHz      1.6130 GHz      47 s
+           no value        1.4458 GHz      1.8009 GHz      42 s
+ss_cold    no value        0.8926 GHz      1.1154 GHz      47 s
+           no value        1.0127 GHz      1.2577 GHz      47 s
+ff_hot     1.1003 GHz      1.8578 GHz      2.3528 GHz      49 s
+           1.2433 GHz      2.0761 GHz      2.6076 GHz      49 s
+=========  ==============  ==============  ==============  ========
+
+The first line of each corner is before, the second after. The ring runs 11 to 13% faster at every corner,
+and code 31 now reaches 1.258 GHz at ss_cold. The osc bench gave no value at code 0 at tt and ss_cold,
+because its run held 7 and 6 whole periods after settling, fewer than the 8 it needs. At ff_hot code 0 now
+runs at 1.243 GHz, 0.5% under the 1.25 GHz that the trim must reach from below there.
+
+Attempts that did not help, each measured by ``make layout extract`` on a working copy of the script (not in
+the project's history):
+
+1. The vdd line taken out from between the outputs with both lines in Metal2: outp fell from 31.4 to 30.1 fF,
+   but the coupling between the outputs rose from 2.6 to 4.2 fF.
+2. Segment rows 2.2 um high instead of 1.6 um, to hold the outputs' lines farther apart: outp 27.7 fF against
+   27.2 fF and outn 23.9 fF against 24.2 fF, the coupling 3.6 fF against 4.0 fF, for a taller cell.
+3. outn over the p-channel rows in Metal5: 26.2 and 25.1 fF against 25.8 and 24.4 fF in Metal2, because of
+   the via stacks on every outn strip.
+4. outn in Metal3 and outp in Metal2 at the row's lower edge: outp 28.4 fF.
+5. Gate lines at a 0.48 um pitch: the cell 3.4 um lower, the outputs unchanged.
+
+Still open
+----------
+
+The ring nets carry 33 fF (39.5 fF on p4), against the 5 fF of cell output and 3 to 6 fF between stages that
+the sizes assume, and the outputs of a cell couple by 2.2 fF. What remains follows the number of output strips and the length of the rows that hold
+them. Cut as above on commit c7f922c, the upper segment row puts 8 to 9 fF on each output with the base
+diodes' gate lines, the lower segment row and the load row 4 to 6 fF each, most of it to vdd through the
+rows' own vdd strips, each Metal4 column 3 fF and the pair band 4 fF (1.8 fF of it to the tail). The next
+stage's input wiring and the link add 8 to 9 fF to each ring net (14 to 15 fF on p4 and n4, whose links
+cross the core). Fewer load and diode units of a
+wider unit (from 0.37 um towards 0.45 um) would shorten every p-channel row and remove strips, which the
+drawing alone cannot do.
