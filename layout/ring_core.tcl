@@ -287,19 +287,46 @@ proc draw_row {type w l x y fingers start {stack 1} {ends {1 1}}} {
     islands $diff $island_start $y $island_end $w $stack
     set height [stack_height $w $stack]
 
-    # gates and their contacts below the diffusion
+    # Gates are contacted below the diffusion. A diode's gate, on an output, is contacted just above its
+    # row and joined there to its own drain strip, so that it needs no line below the row.
     set half_pad [expr {max($l / 2.0, 0.15)}]
+    set below_gates {}
     foreach gate $gates {
         lassign $gate gx net
-        set pad_y [expr {$y - [gate_drop $net]}]
         foreach low [island_lows $y $w $stack] {
             rect $fet [expr {$gx - $l / 2.0}] $low [expr {$gx + $l / 2.0}] [expr {$low + $w}]
             if {$low > $y} {
                 rect poly [expr {$gx - $l / 2.0}] [expr {$low - 0.21}] [expr {$gx + $l / 2.0}] $low
             }
         }
-        rect poly [expr {$gx - $l / 2.0}] [expr {$y + $height}] [expr {$gx + $l / 2.0}] [expr {$y + $height + 0.18}]
-        rect poly [expr {$gx - $l / 2.0}] [expr {$pad_y + 0.15}] [expr {$gx + $l / 2.0}] $y
+        set drain {}
+        if {$net in {outp outn}} {
+            foreach strip $strips {
+                lassign $strip sx strip_net
+                if {$strip_net eq $net && abs($sx - $gx) < $l / 2.0 + $reach + 0.01} {
+                    set drain $sx
+                }
+            }
+        }
+        if {$drain ne {}} {
+            # the contact leans towards the drain, to keep its Metal1 clear of the source strip
+            set pad_y [expr {$y + $height + 0.30}]
+            set cx [expr {$gx + ($drain > $gx ? 0.07 : -0.07)}]
+            rect poly [expr {$gx - $l / 2.0}] [expr {$y - 0.18}] [expr {$gx + $l / 2.0}] $y
+            rect poly [expr {$gx - $l / 2.0}] [expr {$y + $height}] [expr {$gx + $l / 2.0}] $pad_y
+            rect poly [expr {min($cx - 0.15, $gx - $l / 2.0)}] [expr {$pad_y - 0.15}] \
+                [expr {max($cx + 0.15, $gx + $l / 2.0)}] [expr {$pad_y + 0.15}]
+            rect m1 [expr {min($cx, $drain) - 0.08}] [expr {$pad_y - 0.13}] [expr {max($cx, $drain) + 0.08}] \
+                [expr {$pad_y + 0.13}]
+            rect m1 [expr {$drain - 0.13}] [expr {$y + $height - 0.1}] [expr {$drain + 0.13}] $pad_y
+            rect pc [expr {$cx - 0.08}] [expr {$pad_y - 0.08}] [expr {$cx + 0.08}] [expr {$pad_y + 0.08}]
+            continue
+        } else {
+            set pad_y [expr {$y - [gate_drop $net]}]
+            rect poly [expr {$gx - $l / 2.0}] [expr {$y + $height}] [expr {$gx + $l / 2.0}] [expr {$y + $height + 0.18}]
+            rect poly [expr {$gx - $l / 2.0}] [expr {$pad_y + 0.15}] [expr {$gx + $l / 2.0}] $y
+            lappend below_gates $gate
+        }
         rect poly [expr {$gx - $half_pad}] [expr {$pad_y - 0.15}] [expr {$gx + $half_pad}] [expr {$pad_y + 0.15}]
         rect m1 [expr {$gx - 0.08}] [expr {$pad_y - 0.13}] [expr {$gx + 0.08}] [expr {$pad_y + 0.13}]
         rect pc [expr {$gx - 0.08}] [expr {$pad_y - 0.08}] [expr {$gx + 0.08}] [expr {$pad_y + 0.08}]
@@ -320,7 +347,7 @@ proc draw_row {type w l x y fingers start {stack 1} {ends {1 1}}} {
             }
         }
     }
-    return [list [expr {$island_end - $x}] $strips $gates]
+    return [list [expr {$island_end - $x}] $strips $below_gates]
 }
 
 # Unit fingers stand in columns of up to four islands under one gate, so that a binary segment keeps
