@@ -15,7 +15,7 @@ The picture is made by ``make layout-png`` (``layout/plot.py``).
 Delay cell
 ----------
 
-The cell is 40.8 um wide and 57.8 um high. Its devices stand in rows of fingers, and the rows stand in
+The cell is 40.8 um wide and 54.6 um high. Its devices stand in rows of fingers, and the rows stand in
 horizontal bands. Each band has the gate lines of its rows below them and the source and drain lines above
 them, in Metal2 across the band. Columns join the lines of one net in different bands, in Metal4 for outp,
 outn and vdd and in Metal3 for every other net. The tallest row of a band, if it is at least 0.9 um high,
@@ -37,7 +37,8 @@ pair            kp, kn                                      0.5/0.13 um         
 load0           lbp, lp2 to lp4 and their n twins           0.37/0.25 um          columns of 4, A A B B B B A A
 upper segments  segment 4, dbp and dbn, segment 3           see below             one segment row, the base
                                                                                   diodes in columns of 4,
-                                                                                  A A B B B B A A
+                                                                                  A A B B B B A A, their
+                                                                                  gates contacted above
 lower segments  segments 2, 1 and 0, then lp1, lp0, ln1,    see below             one segment row
                 ln0
 ==============  ==========================================  ====================  ============================
@@ -79,7 +80,9 @@ apart.
 - The output columns are in Metal4, which holds only them and the two vdd columns, so they run beside no
   other column. A pad that only passes a via on (Metal3 of a column stack, Metal2 under a Metal3 line) is
   0.58 um long, to hold the least metal area.
-- The base diodes stand between segments 4 and 3, over the output columns, and need no band of their own.
+- The base diodes stand between segments 4 and 3, over the output columns. Each one's gate is contacted just
+  above the row and joined there to its own drain strip, so the base diodes need no gate lines and no band of
+  their own.
 - In the pair row the tail line runs between the two output lines, and the line of the dummy gates between
   the inp and inn lines below the pair.
 
@@ -89,7 +92,7 @@ width, so that abutted cells join. The tail lines (tailb, tail0 to tail4) stop 0
 Ring core
 ---------
 
-The five cells abut in one row: the replica, then stages 1 to 4. The core is 204 um by 57.8 um (11797 um2).
+The five cells abut in one row: the replica, then stages 1 to 4. The core is 204 um by 54.6 um (11140 um2).
 Between the stages, short Metal2 pieces join the tail lines. None join the replica's, whose tails are vbn and
 rtail0 to rtail4. Metal5 lines join the stage outputs to the next inputs, stage 4 crossed into stage 1, and
 tie the replica's inputs to vdd and vcp and the kick inputs to vss, except stage 1's kickp, which is the port
@@ -106,8 +109,8 @@ Sign-off
 (``benches/core_ring.sp``) runs the extracted core at code 16 and Vc 0.80 V, biased by the replica amplifier
 from its schematic and loaded by four ``buffer_load`` cells, for 8 ns at tt, ss_cold and ff_hot. Its planted
 fault, ``tests/faults/stage4_tails_open.patch``, leaves stage 4's tail lines unjoined. The figures below are
-from ``signoff run signoff/ring_core.toml -j 2`` of commit c7f922c, which ended in SIGNOFF PASS after 91 s
-of wall time and 147 s of CPU, and from ``make rules`` on the same layout.
+from ``signoff run signoff/ring_core.toml -j 1`` of commit ade2860, which ended in SIGNOFF PASS after 138 s
+of wall time and 139 s of CPU, and from ``make rules`` on the same layout.
 
 ================  =====================================  ===========================================
 Check             Item                                   Result
@@ -115,19 +118,19 @@ Check             Item                                   Result
 drc               kit KLayout deck, both cells           no violation
 lvs               delay_cell                             54 devices and 30 ports match
 lvs               ring_core                              270 devices and 41 ports match
-pex               delay_cell, ring_core                  282.7 fF, 1425 fF of wiring
-area              delay_cell, ring_core                  2359 um2, 11797 um2
+pex               delay_cell, ring_core                  282.1 fF, 1422 fF of wiring
+area              delay_cell, ring_core                  2228 um2, 11140 um2
 faults            stage 4 tails open                     caught by lvs
-spec              core_swing                             1.391 to 1.641 V (least at ff_hot)
-spec              core_track                             0.48 to 2.47 mV (most at ff_hot)
+spec              core_swing                             1.390 to 1.640 V (least at ff_hot)
+spec              core_track                             0.48 to 2.46 mV (most at ff_hot)
 rules             LU.b, own script                       7.65 um at most
 rules             wide-metal spacing, own script         0.23 um margin (Metal2)
 ================  =====================================  ===========================================
 
-The script was also run on copies of commit c7f922c with the schematic written by ``python3
+The script was also run on copies of commit 1b8010a with the schematic written by ``python3
 xschem/delay_cell.py`` at n0=14, at n0=18 wl=0.32, at n0=20 wl=0.45 and at n0=14 wl=0.3, then ``make``.
 ``signoff run signoff/ring_core.toml --only drc,lvs`` passed on each, with cells 40.0 to 43.6 um wide and
-58.5 to 60.3 um high.
+55.3 to 57.1 um high.
 
 Wiring capacitance
 ------------------
@@ -135,30 +138,30 @@ Wiring capacitance
 The tables sum every capacitor of Magic's netlist on the net, to ground and to other nets: the cell outputs
 from ``build/extracted/delay_cell.spice`` (``signoff extract signoff/ring_core.toml delay_cell``), the ring
 nets from ``build/layout/ring_core.extracted.spice`` (``make extract``). The other output is n1 for p1, outn
-for outp, and so on. Before is commit 67f2952, after is commit c7f922c.
+for outp, and so on. Before is commit 67f2952, after is commit ade2860.
 
 ==========  ======  ========  ========  ========  ==============  ========
 Net         Tree    Total     vdd       vss       other output    others
 ==========  ======  ========  ========  ========  ==============  ========
 outp        before  31.4 fF   19.1 fF   3.5 fF    2.6 fF          6.3 fF
-outp        after   25.0 fF   13.3 fF   4.4 fF    2.2 fF          5.2 fF
+outp        after   23.5 fF   12.3 fF   4.3 fF    1.7 fF          5.1 fF
 outn        before  28.1 fF   16.5 fF   3.0 fF    2.6 fF          6.0 fF
-outn        after   24.1 fF   14.7 fF   2.2 fF    2.2 fF          5.1 fF
+outn        after   22.6 fF   13.9 fF   2.1 fF    1.7 fF          4.8 fF
 p1          before  43.9 fF   19.8 fF   7.0 fF    6.7 fF          10.3 fF
-p1          after   32.8 fF   13.4 fF   8.0 fF    4.2 fF          7.2 fF
+p1          after   31.3 fF   12.5 fF   7.9 fF    3.7 fF          7.2 fF
 n1          before  40.7 fF   17.5 fF   7.1 fF    6.7 fF          9.4 fF
-n1          after   32.7 fF   14.8 fF   6.6 fF    4.2 fF          7.1 fF
+n1          after   31.3 fF   14.1 fF   6.6 fF    3.7 fF          6.9 fF
 p4          before  49.5 fF   22.1 fF   10.2 fF   4.6 fF          12.7 fF
-p4          after   39.5 fF   14.6 fF   12.7 fF   3.2 fF          9.0 fF
+p4          after   38.0 fF   13.7 fF   12.7 fF   2.8 fF          8.9 fF
 n4          before  45.3 fF   22.0 fF   7.4 fF    4.6 fF          11.3 fF
-n4          after   38.3 fF   15.0 fF   9.4 fF    3.2 fF          10.7 fF
+n4          after   36.8 fF   14.3 fF   9.3 fF    2.8 fF          10.5 fF
 ==========  ======  ========  ========  ========  ==============  ========
 
-p2 and p3 carry 32.8 and 33.0 fF (43.1 and 42.9 fF before), n2 and n3 32.9 and 32.7 fF (40.6 and 40.5 fF).
+p2 and p3 carry 31.3 and 31.5 fF (43.1 and 42.9 fF before), n2 and n3 31.5 and 31.2 fF (40.6 and 40.5 fF).
 Each ring net carries its cell's output and 8 to 9 fF more (14 to 15 fF on p4 and n4): the input wiring of the
 next stage (inp 4.5 fF and inn 5.2 fF, against 6.7 and 7.4 fF before) and the Metal5 link with its via stacks.
-The coupling between the two inputs of a cell fell from 1.9 to 0.9 fF, and the tail couples
-1.8 fF to each output. The rest of the others column is mostly the tail, the diode-gate bar of segment 4 and
+The outputs of a cell couple by 1.7 fF, its two inputs by 0.9 fF (1.9 fF before), and the tail
+couples 1.8 fF to each output. The rest of the others column is mostly the tail, the diode-gate bar of segment 4 and
 the other stages' links. The ring nets stay well above the wire that the sizes assume (failure note Extracted
 core at half the schematic's frequency, section Still open).
 
@@ -169,8 +172,8 @@ Net                                 Extracted                 Largest parts
 ==================================  ========================  =========================================
 delay_cell tail                     17.6 fF                   vss 11.4 fF
 stage 1 gp0 to gp4                  0.7, 0.9, 2.2, 2.6,       vdd 0.5 to 1.4 fF, the gn bar of the
-                                    3.0 fF                    same segment 0.8 fF (segments 2 to 4)
-stage 1 gn0 to gn4                  0.8, 1.0, 2.1, 2.4,       vdd 0.6 to 1.6 fF, the gp bar of the
+                                    3.1 fF                    same segment 0.8 fF (segments 2 to 4)
+stage 1 gn0 to gn4                  0.8, 1.0, 2.1, 2.5,       vdd 0.6 to 1.7 fF, the gp bar of the
                                     3.4 fF                    same segment 0.8 fF (segments 2 to 4)
 ==================================  ========================  =========================================
 

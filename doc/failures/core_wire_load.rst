@@ -43,42 +43,61 @@ Metal4 and was otherwise drawn as commit 67f2952. The segment rows held the most
 one, 7.4 fF of it to vdd), because a vdd line ran 0.39 um from each output over their whole length. The load
 rows held 4 to 5 fF each, the base diodes' gate lines 2.7 fF, each column 3.2 fF and the pair band 3.4 fF.
 
-The cell and the core were redrawn (commits 0d9c570 to c7f922c, document Layout of the ring core, section
+The cell and the core were redrawn (commits 0d9c570 to ade2860, document Layout of the ring core, section
 Output wiring):
 
 - only the outputs over the segment rows, outp in Metal3 and outn in Metal2 over every p-channel row;
 - the output and vdd columns in Metal4;
 - the links in Metal5 rows over the pair, those that do not overlap sharing a row, 2 um apart where they
   carry opposite phases;
-- the base diodes in the upper segment row, which removes a band and 5 um of height;
+- the base diodes in the upper segment row, each gate contacted above the row and joined to its own drain,
+  which removes a band, the diodes' gate lines and 8 um of height;
 - the pair's tail line between its output lines and the dummy gates' line between inp and inn, and each kick
   device on its own output's side.
 
-The cell outputs fell from 31.4 and 28.1 fF to 25.0 and 24.1 fF and the ring nets to 32.7 to 33.0 fF (39.5
-and 38.3 fF for p4 and n4), with the coupling between the two outputs of a cell at 2.2 fF and between p1 and
-n1 at 4.2 fF (table in that document, section Wiring capacitance).
+The cell outputs fell from 31.4 and 28.1 fF to 23.5 and 22.6 fF and the ring nets to 31.2 to 31.5 fF (38.0
+and 36.8 fF for p4 and n4). The two outputs of a cell couple by 1.7 fF, p1 and n1 by 3.7 fF (table in that
+document, section Wiring capacitance).
 
 The osc runs below are ``signoff sim signoff/tauringtrim.toml osc --corner C --at code=0,16,31 -j 1 --out
-build/osc_redrawn_C`` on the extracted core of commit c7f922c. Before is the same command on commit 67f2952,
-at ss_cold and ff_hot the runs recorded in the failure note Diode-gate wiring bends the trim (commit 4f44f28,
-the same layout). CPU is the user time of the whole command under ``/usr/bin/time``; the runs after took 42
-to 49 s each.
+build/osc_redrawn_C`` on the extracted core of commit ade2860. Before is the same command on commit 67f2952
+at tt, and at ss_cold and ff_hot the runs recorded in the failure note Diode-gate wiring bends the trim
+(commit 4f44f28, the same layout). CPU is the user time of the whole command under ``/usr/bin/time``.
 
-=========  ==============  ==============  ==============  ========
-Corner     code 0          code 16         code 31         CPU
-=========  ==============  ==============  ==============  ========
-tt         no value        1.2863 GHz      1.6130 GHz      47 s
-           no value        1.4458 GHz      1.8009 GHz      42 s
-ss_cold    no value        0.8926 GHz      1.1154 GHz      47 s
-           no value        1.0127 GHz      1.2577 GHz      47 s
-ff_hot     1.1003 GHz      1.8578 GHz      2.3528 GHz      49 s
-           1.2433 GHz      2.0761 GHz      2.6076 GHz      49 s
-=========  ==============  ==============  ==============  ========
+=========  ======  ==============  ==============  ==============  ========
+Corner     Tree    code 0          code 16         code 31         CPU
+=========  ======  ==============  ==============  ==============  ========
+tt         before  no value        1.2863 GHz      1.6130 GHz      47 s
+tt         after   0.9000 GHz      1.4753 GHz      1.8353 GHz      42 s
+ss_cold    before  no value        0.8926 GHz      1.1154 GHz      47 s
+ss_cold    after   no value        1.0353 GHz      1.2842 GHz      38 s
+ff_hot     before  1.1003 GHz      1.8578 GHz      2.3528 GHz      49 s
+ff_hot     after   1.2702 GHz      2.1160 GHz      2.6536 GHz      39 s
+=========  ======  ==============  ==============  ==============  ========
 
-The first line of each corner is before, the second after. The ring runs 11 to 13% faster at every corner,
-and code 31 now reaches 1.258 GHz at ss_cold. The osc bench gave no value at code 0 at tt and ss_cold,
-because its run held 7 and 6 whole periods after settling, fewer than the 8 it needs. At ff_hot code 0 now
-runs at 1.243 GHz, 0.5% under the 1.25 GHz that the trim must reach from below there.
+The ring runs 13 to 16% faster at every corner, and code 31 reaches 1.284 GHz at ss_cold. The osc bench gave
+no value where its run held fewer than the 8 whole periods that it needs after settling (7 at tt before, 6 at
+ss_cold after). At ff_hot code 0 now runs at 1.270 GHz, above the 1.25 GHz that the trim
+must reach from below there. The window between code 0 at ff_hot and code 31 at ss_cold is no wider than
+before (1.270 against 1.284 GHz), but it has moved up, so the sizes must bring it back around 1.25 GHz.
+
+The trim bench was run twice, on commit c7f922c, whose ring nets carry 1.5 fF more than those of commit
+ade2860 (32.7 to 33.0 fF): ``signoff sim signoff/tauringtrim.toml trim --corner C -j 1 --out
+build/trim_redrawn_C``.
+
+=========  ==========  ============  ============  ====================  ==========  ========  =======
+Corner     error_pct   code 31       code 0        largest step          least step  power     CPU
+=========  ==========  ============  ============  ====================  ==========  ========  =======
+ss_cold    0.29%       1.2582 GHz    0.6429 GHz    4.23% (code 1 to 2)   0.94%       4.16 mW   351 s
+ff_hot     stopped     not run       1.2433 GHz    4.95% (code 1 to 2)   1.52%       stopped   151 s
+=========  ==========  ============  ============  ====================  ==========  ========  =======
+
+At ss_cold the trimmed code is 30, and the last round's drawing gave 10.76% and 1.1156 GHz at code 31
+(failure note Diode-gate wiring bends the trim), so reach_slow and the trimmed error are met there on this
+drawing, and the largest step still misses 4%. At ff_hot the bench stopped, because ngspice met a singular matrix in the operating point of
+code 17 and reached it by source stepping, which the bench's session does not accept as it does gmin
+stepping. The ff_hot figures above are ``benches.session.ring_frequency`` of the bench's own run files for
+codes 0 to 17, so its steps cover those codes only.
 
 Attempts that did not help, each measured by ``make layout extract`` on a working copy of the script (not in
 the project's history):
@@ -95,12 +114,11 @@ the project's history):
 Still open
 ----------
 
-The ring nets carry 33 fF (39.5 fF on p4), against the 5 fF of cell output and 3 to 6 fF between stages that
-the sizes assume, and the outputs of a cell couple by 2.2 fF. What remains follows the number of output strips and the length of the rows that hold
-them. Cut as above on commit c7f922c, the upper segment row puts 8 to 9 fF on each output with the base
-diodes' gate lines, the lower segment row and the load row 4 to 6 fF each, most of it to vdd through the
-rows' own vdd strips, each Metal4 column 3 fF and the pair band 4 fF (1.8 fF of it to the tail). The next
-stage's input wiring and the link add 8 to 9 fF to each ring net (14 to 15 fF on p4 and n4, whose links
-cross the core). Fewer load and diode units of a
+The ring nets carry 31 fF (38.0 fF on p4), against the 5 fF of cell output and 3 to 6 fF between stages that
+the sizes assume. What remains follows the number of output strips and the length of the rows that hold
+them. Cut as above on commit ade2860, the upper segment row puts 7 to 8 fF on each output, the lower segment
+row and the load row 4 to 6 fF each, most of it to vdd through the rows' own vdd strips, each Metal4 column
+3 fF and the pair band 4 fF (1.8 fF of it to the tail). The next stage's input wiring and the link add 8 to
+9 fF to each ring net (14 to 15 fF on p4 and n4, whose links cross the core). Fewer load and diode units of a
 wider unit (from 0.37 um towards 0.45 um) would shorten every p-channel row and remove strips, which the
 drawing alone cannot do.

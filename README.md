@@ -36,8 +36,9 @@ signoff/tauringtrim.toml -j 8` of commit 901a38a; the mismatch rows run the core
 extracted output wire loads. The redrawn core misses several rows, each listed with its figure in
 `signoff/pending`: the trim rows, and the ring does not yet start from a disabled state. The diode-gate nets
 have been redrawn since that run, and the trim runs made on the new drawing at ss_cold and ff_hot are in the
-failure note Diode-gate wiring bends the trim. The output wiring has been redrawn after that, and the osc runs
-on it are in the failure note Extracted core at half the schematic's frequency. The model is not built.
+failure note Diode-gate wiring bends the trim. The output wiring has been redrawn after that, and the osc and
+trim runs on it are in the failure note Extracted core at half the schematic's frequency. The model is not
+built.
 
 | Row | Limit | Figure | Corners | Source |
 |---|---|---|---|---|
@@ -63,17 +64,17 @@ ff_hot, the ring stopping at tt, ss_cold and ss_hot. `doc/characterisation.rst` 
 schematic core at each corner and at the crossings of the ranges.
 
 The drawn core, from `signoff run signoff/ring_core.toml` (SIGNOFF PASS) and the own rule scripts (`make rules`),
-both on commit c7f922c:
+both on commit ade2860:
 
 | Item | Limit | Figure | Source |
 |---|---|---|---|
 | DRC, the kit's KLayout deck | no violation | none | layout |
 | LVS, delay_cell and ring_core | match | 54 and 270 devices match | layout |
-| area of ring_core | | 11797 um2 | layout |
+| area of ring_core | | 11140 um2 | layout |
 | LU.b, own script | at most 20 um | 7.65 um | layout |
 | wide-metal spacing, own script | margin at least 0 | 0.23 um (Metal2) | layout |
-| core_swing, core_track, ring biased by the replica amplifier | at least 1.0 V; at most 20 mV | 1.39 V and 2.47 mV at worst (ff_hot) | extracted |
-| wire on each cell output, each ring net, each diode-gate net | | 24.1 to 25.0 fF; 32.7 to 39.5 fF; 0.7 to 3.4 fF | extracted |
+| core_swing, core_track, ring biased by the replica amplifier | at least 1.0 V; at most 20 mV | 1.39 V and 2.46 mV at worst (ff_hot) | extracted |
+| wire on each cell output, each ring net, each diode-gate net | | 22.6 to 23.5 fF; 31.2 to 38.0 fF; 0.7 to 3.4 fF | extracted |
 
 ## Blocks
 
