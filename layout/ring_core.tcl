@@ -321,12 +321,11 @@ proc draw_row {type w l x y fingers start {stack 1} {ends {1 1}}} {
             rect m1 [expr {$drain - 0.13}] [expr {$y + $height - 0.1}] [expr {$drain + 0.13}] $pad_y
             rect pc [expr {$cx - 0.08}] [expr {$pad_y - 0.08}] [expr {$cx + 0.08}] [expr {$pad_y + 0.08}]
             continue
-        } else {
-            set pad_y [expr {$y - [gate_drop $net]}]
-            rect poly [expr {$gx - $l / 2.0}] [expr {$y + $height}] [expr {$gx + $l / 2.0}] [expr {$y + $height + 0.18}]
-            rect poly [expr {$gx - $l / 2.0}] [expr {$pad_y + 0.15}] [expr {$gx + $l / 2.0}] $y
-            lappend below_gates $gate
         }
+        set pad_y [expr {$y - [gate_drop $net]}]
+        rect poly [expr {$gx - $l / 2.0}] [expr {$y + $height}] [expr {$gx + $l / 2.0}] [expr {$y + $height + 0.18}]
+        rect poly [expr {$gx - $l / 2.0}] [expr {$pad_y + 0.15}] [expr {$gx + $l / 2.0}] $y
+        lappend below_gates $gate
         rect poly [expr {$gx - $half_pad}] [expr {$pad_y - 0.15}] [expr {$gx + $half_pad}] [expr {$pad_y + 0.15}]
         rect m1 [expr {$gx - 0.08}] [expr {$pad_y - 0.13}] [expr {$gx + 0.08}] [expr {$pad_y + 0.13}]
         rect pc [expr {$gx - 0.08}] [expr {$pad_y - 0.08}] [expr {$gx + 0.08}] [expr {$pad_y + 0.08}]
