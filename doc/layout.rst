@@ -160,10 +160,10 @@ n4          after   36.8 fF   14.3 fF   9.3 fF    2.8 fF          10.5 fF
 p2 and p3 carry 31.3 and 31.5 fF (43.1 and 42.9 fF before), n2 and n3 31.5 and 31.2 fF (40.6 and 40.5 fF).
 Each ring net carries its cell's output and 8 to 9 fF more (14 to 15 fF on p4 and n4): the input wiring of the
 next stage (inp 4.5 fF and inn 5.2 fF, against 6.7 and 7.4 fF before) and the Metal5 link with its via stacks.
-The outputs of a cell couple by 1.7 fF, its two inputs by 0.9 fF (1.9 fF before), and the tail
-couples 1.8 fF to each output. The rest of the others column is mostly the tail, the diode-gate bar of segment 4 and
-the other stages' links. The ring nets stay well above the wire that the sizes assume (failure note Extracted
-core at half the schematic's frequency, section Still open).
+The outputs of a cell couple by 1.7 fF and its two inputs by 0.9 fF (1.9 fF before), and the tail couples 1.8
+fF to each output. The rest of the others column is mostly the diode-gate bar of segment 4 and the other
+stages' links. The ring nets stay well above the wire that the sizes assume (failure note Extracted core at
+half the schematic's frequency, section Still open).
 
 The diode-gate nets keep their figures from the segment rows.
 

@@ -77,9 +77,10 @@ ff_hot     after   1.2702 GHz      2.1160 GHz      2.6536 GHz      39 s
 
 The ring runs 13 to 16% faster at every corner, and code 31 reaches 1.284 GHz at ss_cold. The osc bench gave
 no value where its run held fewer than the 8 whole periods that it needs after settling (7 at tt before, 6 at
-ss_cold after). At ff_hot code 0 now runs at 1.270 GHz, above the 1.25 GHz that the trim
-must reach from below there. The window between code 0 at ff_hot and code 31 at ss_cold is no wider than
-before (1.270 against 1.284 GHz), but it has moved up, so the sizes must bring it back around 1.25 GHz.
+ss_cold after). At ff_hot code 0 now runs at 1.270 GHz, above the 1.25 GHz that the trim must reach from below
+there. Code 31 at ss_cold still lies only 1.1% above code 0 at ff_hot (1.4% before), so the window that holds
+1.25 GHz at both corners has moved up with the ring rather than grown, and the sizes must bring it back around
+1.25 GHz.
 
 The trim bench was run twice, on commit c7f922c, whose ring nets carry 1.5 fF more than those of commit
 ade2860 (32.7 to 33.0 fF): ``signoff sim signoff/tauringtrim.toml trim --corner C -j 1 --out
@@ -92,12 +93,12 @@ ss_cold    0.29%       1.2582 GHz    0.6429 GHz    4.23% (code 1 to 2)   0.94%  
 ff_hot     stopped     not run       1.2433 GHz    4.95% (code 1 to 2)   1.52%       stopped   151 s
 =========  ==========  ============  ============  ====================  ==========  ========  =======
 
-At ss_cold the trimmed code is 30, and the last round's drawing gave 10.76% and 1.1156 GHz at code 31
-(failure note Diode-gate wiring bends the trim), so reach_slow and the trimmed error are met there on this
-drawing, and the largest step still misses 4%. At ff_hot the bench stopped, because ngspice met a singular matrix in the operating point of
-code 17 and reached it by source stepping, which the bench's session does not accept as it does gmin
-stepping. The ff_hot figures above are ``benches.session.ring_frequency`` of the bench's own run files for
-codes 0 to 17, so its steps cover those codes only.
+At ss_cold the trimmed code is 30, and the last round's drawing gave 10.76% and 1.1156 GHz at code 31 (failure
+note Diode-gate wiring bends the trim), so reach_slow and the trimmed error are met there on this drawing, and
+the largest step still misses 4%. At ff_hot the bench stopped, because ngspice met a singular matrix in the
+operating point of code 17 and reached it by source stepping, which the bench's session does not accept as it
+does gmin stepping. The ff_hot figures above are ``benches.session.ring_frequency`` of the bench's own run
+files for codes 0 to 17, so its steps cover those codes only.
 
 Attempts that did not help, each measured by ``make layout extract`` on a working copy of the script (not in
 the project's history):
