@@ -102,7 +102,7 @@ proc pad {layer x y along} {
     }
 }
 
-# a Metal2 line onto a Metal4 column; the Metal3 pad leans by shift, away from a Metal3 column beside it
+# a Metal2 line onto a Metal4 column, its Metal3 pad leaning by shift away from a Metal3 column beside it
 proc via24_at {x y {shift 0}} {
     rect m2 [expr {$x - 0.15}] [expr {$y - 0.13}] [expr {$x + 0.15}] [expr {$y + 0.13}]
     rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
@@ -497,8 +497,7 @@ proc cell_rows {} {
     # Each diode segment stands between its own switch and parking devices, so that its diode-gate net
     # is a short bar whose length follows the segment. A long gate net adds the same capacitance to the
     # output for every segment switched on, which bent the trim's binary steps.
-    # The base diodes stand between segments 4 and 3, over the output columns, so that their gates
-    # reach the columns on short lines and need no band of their own.
+    # the base diodes between segments 4 and 3, over the output columns
     set stack [row_stack {dbp dbn}]
     set base [list {dbp dbn} [load_fingers dbp] vdd $stack]
     dict set rows upper_segments [list segments [concat [segment_rows 4] [list $base] [segment_rows 3]]]
@@ -914,11 +913,11 @@ proc strap {net y width tap} {
     add_track $net $middle -1 -1
 }
 
-# columns join the tracks of one net; the left half mirrors the right
+# columns join the tracks of one net, and the left half mirrors the right
 set column_order {kickp inp outp vss on0 on2 on4 vdd tail vcp vdd on1 on3 vss outn inn kickn}
 
 # The output and vdd columns are drawn in Metal4, so that the outputs cross the Metal2 lines with less
-# capacitance than in Metal3, and the segment rows can carry their output lines in Metal3.
+# capacitance than in Metal3, and the p-channel rows can carry outp in Metal3.
 set upper_columns {outp outn vdd}
 
 proc column_layer {net} {
@@ -930,7 +929,7 @@ proc column_layer {net} {
 set ring_nets {inp inn outp outn kickp kickn vss vdd vcp}
 # Metal5 rows of the core, each with its distance from the row below. Links whose spans do not overlap
 # share a row. The rows stand over the pair, where the output columns start, so that the input columns
-# stay short; ring rows that carry opposite phases over a cell width stand 2 um apart or have a quiet row
+# stay short. Ring rows that carry opposite phases over a cell width stand 2 um apart or have a quiet row
 # between them.
 set slot_rows {{n4} 0.4 {p1 p2 p3} 2.0 {replica_inp replica_inn} 1.0 {n1 n3} 1.0 {n2} 1.0 {p4} 2.0
     {kickp kickn} 1.0 {rlow} 1.0}
