@@ -9,6 +9,7 @@ from tauringtrim import measure
 ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|error:|simulation\(s\) aborted|timestep too small|no such command|"
                    r"unable to open|too (few|many) parameters|undefined parameter|could not find|"
                    r"warning from checkvalid|ic on non-existent node|warning: (upper|lower) limit", re.IGNORECASE)
+STEPPED = re.compile(r"(gmin|source) stepping completed", re.IGNORECASE)
 OUR_CELLS = ("delay_cell", "replica_amp", "trim_gates", "pin_buffer", "output_buffer", "buffer_load", "ring_core")
 SETTLE = 2e-9
 MIN_PERIODS = 4
@@ -17,6 +18,17 @@ FREE_RUNNING = [".param tied=1", "vctl vctl 0 {vdd+dv-vc}", "ven enx 0 {vdig}",
                 "* stage 1 off balance, so the ring starts without relying on numerical noise",
                 ".ic v(xdut.p1)={vdd+dv-0.2} v(xdut.n1)={vdd+dv-0.5}"]
 
+
+
+def error_lines(printed):
+    """Lines of ngspice output that make a run fail."""
+    errors = [line.strip() for line in printed if ERROR.search(line)]
+
+    # a singular matrix met at the operating point is harmless once gmin or source stepping completes
+    singular = [line.strip() for line in printed if "singular matrix" in line.lower()]
+    if singular and not any(STEPPED.search(line) for line in printed):
+        errors += singular
+    return errors
 
 class SimulationError(RuntimeError):
     """ngspice failed, so no figure of the run can stand."""
@@ -132,12 +144,7 @@ class Session:
         else:
             raise SimulationError(f"ngspice ended during: {'; '.join(commands)} (see {self.log.name})")
         self.log.flush()
-        errors = [line.strip() for line in printed if ERROR.search(line)]
-
-        # a singular matrix met inside gmin stepping is harmless once the stepping completes
-        singular = [line.strip() for line in printed if "singular matrix" in line.lower()]
-        if singular and not any("gmin stepping completed" in line.lower() for line in printed):
-            errors += singular
+        errors = error_lines(printed)
         if errors:
             raise SimulationError(f"{errors[0]} (see {self.log.name})")
         return printed

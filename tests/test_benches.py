@@ -62,6 +62,14 @@ def test_loop_break_needs_one_amplifier():
 # ngspice in pipe mode
 
 @pytest.mark.skipif(NGSPICE is None, reason="ngspice is not installed")
+def test_singular_matrix_passes_only_when_stepping_completes():
+    found = ["Warning: singular matrix:  check nodes xff.net2 and vsense#branch", "Note: Starting dynamic gmin stepping"]
+    assert session.error_lines(found + ["Warning: True gmin stepping failed", "Note: Source stepping completed"]) == []
+    assert session.error_lines(found + ["Note: Dynamic gmin stepping completed"]) == []
+    assert session.error_lines(found + ["Warning: source stepping failed"]) == [found[0]]
+    assert session.error_lines(["Error: no such vector v(x)"]) == ["Error: no such vector v(x)"]
+
+
 def test_session_raises_on_missing_vector(tmp_path):
     shutil.copy(CASES / "broken.sp", tmp_path)
     with session.Session(tmp_path / "broken.sp", tmp_path / "run.log") as spice:
