@@ -1,0 +1,55 @@
+Trim window against the corner span
+===================================
+
+After the output wiring was redrawn (ring nets of 31 to 38 fF), the ring ran 13 to 16% faster at every corner and
+code 16 at tt rose to 1.475 GHz, above the centred row's 1.3125 GHz. Slowing the cell until code 16 at tt lies in
+that window leaves code 31 at ss_cold well under 1.25 GHz, so the centred row and the trimmed row at ss_cold
+cannot both hold with this cell.
+
+Cause
+-----
+
+Code 31 at ss_cold must reach what code 16 gives at tt. The osc bench at codes 0, 16 and 31 on the extracted core
+of commit 1d3e8d4 gives:
+
+=========  =========  =========  =========
+Corner     Code 0     Code 16    Code 31
+=========  =========  =========  =========
+tt         0.900      1.475      1.835
+ss_cold    (short)    1.035      1.284
+ff_hot     1.270      2.116      2.654
+=========  =========  =========  =========
+
+Frequencies are in GHz. At ss_cold code 31 runs 1.24 times faster than code 16, while tt runs 1.43 times faster than
+ss_cold at the same code. Code 31 at ss_cold is therefore at most 0.87 times code 16 at tt, and with code 16 at
+tt at 1.3125 GHz it lies near 1.14 GHz, 9% short of 1.25 GHz. A single load unit's current differs by only 1.33
+between tt and ss_cold (``load_unit`` bench); the rest is the slow-corner deficit of the minimum-length pair that
+the failure note on the first ring describes.
+
+The same deck run directly in ngspice on copies of that commit with one size changed gave the ratio of code 31
+at ss_cold to code 16 at tt as follows:
+
+============================  =======  ===================================
+Change                        Ratio    Largest step seen (ff_hot, 0 to 1)
+============================  =======  ===================================
+none (pair 12 um by 0.13 um)  0.870    4.1%
+16 base units to 12           0.884    5.9%
+16 base units to 10           0.890    7.4%
+pair 14 um by 0.2 um          0.896
+pair 16 um by 0.25 um         0.906
+pair 16 by 0.25, tail 2.6 um  0.912
+pair 20 um by 0.3 um          0.910
+============================  =======  ===================================
+
+The trimmed row needs 0.924 (1.2125 GHz against 1.3125 GHz), and code 31 at 1.25 GHz needs 0.952. Fewer base
+units buy little, because each added unit also adds its own capacitance, and they enlarge the first steps. A
+longer pair removes part of the deficit but not enough.
+
+Fix
+---
+
+Not fixed. The cell keeps the minimum-length pair and is centred for the trim window instead of for code 16 at
+tt: a load unit of 0.36 um and a pair of 12.6 um put code 31 at ss_cold at 1.264 GHz and code 0 at ff_hot at
+1.25 GHz (``trim`` bench at ss_cold and ff_hot on a copy of commit 1d3e8d4 with a load unit of 0.36 um). Every
+corner then trims to within 3% of 1.25 GHz, and code 16 at tt runs near 1.44 GHz, which leaves the centred row
+unmet.
