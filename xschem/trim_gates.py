@@ -1,7 +1,7 @@
 """Writes xschem/trim_gates.sch and trim_gates.sym."""
 import os
 
-from sheet import Sheet, symbol
+from sheet import PR, Sheet, num, symbol
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 BITS = range(5)
@@ -22,6 +22,26 @@ TTAIL_PASS = 1.2
 TTAIL_PULLDOWN = 0.3
 TAILB_FINGERS = 24
 EXTRA = 3
+
+# The ring's tail gate nets draw their charge from vbn when en rises, 16% of vbn at code 31 (startup bench,
+# tt, Vc 0.70 V). Each balance capacitor is driven by the same edge and hands vbn back about that charge, so
+# its side follows the tail units it serves: 2^k unit squares for bit k, and one square for the base tail,
+# the output buffer's tail and the routes.
+BALANCE_UNIT = 2.3
+BALANCE_BASE = 8.64
+
+
+
+def cmim(name, x, y, plus, minus, side, count, note=''):
+    sheet.items.append(f'C {{{PR}/cap_cmim.sym}} {num(x)} {num(y)} 0 0 '
+                       f'{{name={name} model=cap_cmim w={side}u l={side}u m={count} spiceprefix=X}}')
+    sheet.wire(x, y - 30, x, y - 50, plus)
+    sheet.label(x, y - 50, plus)
+    sheet.wire(x, y + 30, x, y + 50, minus)
+    sheet.label(x, y + 50, minus)
+    if note:
+        sheet.text(x - 40, y + 70, note)
+
 
 sheet = Sheet()
 sheet.ports(PORTS, -400, -1000, pitch=25)
@@ -66,6 +86,9 @@ for k in BITS:
     sheet.mos('nmos', f'tt_dn{k}', 14 * pitch_x, y, f'ttail{k}', f'ring_off{k}', 'vss', 'vss', TTAIL_PULLDOWN * u, 0.13,
               u, 'pull-down')
 
+    # charge balance of the ring tail units at enable
+    cmim(f'cbal{k}', 15 * pitch_x, y - 120, 'vbn', f'ring_on{k}', BALANCE_UNIT, u)
+
     # local wire loads
     for i, net in enumerate((f'vcp{k}', f'rtail{k}', f'ttail{k}', f'ring_on{k}', f'ring_off{k}')):
         sheet.cpara(f'cw_{net}', (15 + i) * pitch_x - 200 * i, y, net, 'vss', '2f' if i < 3 else '1f',
@@ -81,6 +104,7 @@ sheet.mos('pmos', 'tb_p', pitch_x, y, 'tailb', 'en_off', 'vbn', 'vbn', TTAIL_PAS
 sheet.mos('nmos', 'tb_dn', 2 * pitch_x, y, 'tailb', 'en_off', 'vss', 'vss', TTAIL_PULLDOWN * TAILB_FINGERS, 0.13,
           TAILB_FINGERS, 'pull-down')
 sheet.cpara('cw_tailb', 3 * pitch_x, y, 'tailb', 'vss', '2f', 'estimated wire load')
+cmim('cbalb', 4 * pitch_x, y, 'vbn', 'en_on', BALANCE_BASE, 1, 'charge balance of the base tails')
 
 sheet.write(os.path.join(HERE, 'trim_gates.sch'))
 symbol(os.path.join(HERE, 'trim_gates.sym'), PORTS)
