@@ -2,13 +2,13 @@
 
 .subckt tauringtrim vdd vss vcp ibias en code0 code1 code2 code3 code4 ck
 
-xpins en code0 code1 code2 code3 code4 en_on en_off on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 vdd vss
+xpins en code0 code1 code2 code3 code4 en_on en_off kick on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 vdd vss
 + pin_buffer
 xgates vcp vbn en_on en_off on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 vcp0 vcp1 vcp2 vcp3 vcp4
 + rtail0 rtail1 rtail2 rtail3 rtail4 tailb ttail0 ttail1 ttail2 ttail3 ttail4 vdd vss trim_gates
 xamp vcp rlow ibias vbn vdd vss replica_amp
 xcore vcp vcp0 vcp1 vcp2 vcp3 vcp4 vbn rtail0 rtail1 rtail2 rtail3 rtail4 tailb ttail0 ttail1 ttail2 ttail3
-+ ttail4 on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 en_off rlow rhigh p1 n1 p2 n2 p3 n3 p4 n4 vdd vss ring_core
++ ttail4 on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 kick rlow rhigh p1 n1 p2 n2 p3 n3 p4 n4 vdd vss ring_core
 
 * output and equal loading of stages 1 to 3
 * stage 2's dummy is turned round so that the heavier input alternates along the ring, since with every
@@ -24,6 +24,7 @@ xroute_vbn vbn vss cparasitic c=20f
 xroute_tailb tailb vss cparasitic c=20f
 xroute_en_on en_on vss cparasitic c=20f
 xroute_en_off en_off vss cparasitic c=20f
+xroute_kick kick vss cparasitic c=20f
 xroute_vcp0 vcp0 vss cparasitic c=20f
 xroute_vcp1 vcp1 vss cparasitic c=20f
 xroute_vcp2 vcp2 vss cparasitic c=20f
