@@ -37,6 +37,43 @@ schematic core with the extracted output wire loads, found every sample oscillat
 105 C and none at -40 C, where the ring cannot reach 1.25 GHz. The failure note Diode-gate wiring bends the trim
 gives the cause of the trim rows and the attempts made.
 
+Start-up and the replica loop after the enable fix
+--------------------------------------------------
+
+From ``signoff sim signoff/tauringtrim.toml BENCH --corner C`` on the extracted core, one bench and one corner
+at a time, on the circuit of commit 67639e0 (charge-balance capacitors in the trim gates, the kick released
+by pin_buffer's kick line, no vbn limiter). The ``startup`` bench's post prints no figure while any of its
+cases fails, so the table gives the full-swing time of every case, read from the bench's own waveform files
+with the post's measurement (tauringtrim.measure.full_swing_time). A dash is a ring that latched or stopped.
+
+========  ==========  ==========  ==========  ==========  ==========  ==========
+Corner    Vc 0.70 V   Vc 0.70 V   vcp 0.25 V  vcp 0.25 V  vcp 0 V     vcp 0 V
+\         code 0      code 31     code 0      code 31     code 0      code 31
+========  ==========  ==========  ==========  ==========  ==========  ==========
+tt        3.58 ns     2.95 ns     2.16 ns     1.68 ns     \-          \-
+ss_cold   3.14 ns     4.56 ns     3.55 ns     7.28 ns     \-          \-
+ss_hot    3.87 ns     3.27 ns     1.95 ns     2.46 ns     \-          \-
+ff_cold   1.34 ns     2.79 ns     1.58 ns     1.01 ns     \-          \-
+ff_hot    2.03 ns     2.45 ns     0.92 ns     \-          \-          \-
+========  ==========  ==========  ==========  ==========  ==========  ==========
+
+=========  ==============  ==================================  ================
+Corner     Replica track   Loop: phase margin, unity gain      vc_range
+=========  ==============  ==================================  ================
+tt         1.06 mV         81.1 deg, 5.10 MHz                  VCRTT
+ss_cold    0.35 mV         79.1 deg, 19.3 MHz                  not run
+ss_hot     1.69 mV         83.2 deg, 5.51 MHz                  stops, code 31
+ff_cold    1.24 mV         78.9 deg, 1.93 MHz                  not run
+ff_hot     5.73 mV         81.3 deg, 0.223 MHz                 met
+=========  ==============  ==================================  ================
+
+The replica and loop figures are the worst over Vc and codes 0 and 31. The loop's weakest point is ff_hot,
+code 31, Vc = vdd - 0.25 V, with 5.5 dB of dc loop gain. The ``vc_range`` run at ff_hot was made on the same
+amplifier and trim gates before the kick line was added, which does not act while en stays high. At ss_cold
+the same amplifier with an inactive slew boost stopped code 31 at vcp 0 V as well. The supply
+sensitivity at tt is 0.291 (``supply``). CPU time was 90 to 117 s for a ``startup`` corner, 6 to 9 s for
+``replica``, 14 to 19 s for ``loop`` and 220 to 320 s for ``vc_range``.
+
 Load unit
 ---------
 

@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 requirements and the plan only, worked concrete cases through it by hand, and reported the faults below,
 each with its failing case. A second set of cases (R1 to R3) was raised later against the same plan and
 was checked by simulation before the circuits were frozen. A review of the first schematic at five corners
-raised R4 to R14, and the drawn core R15 to R18. Each row names the bench or run that covers it.
+raised R4 to R14, and the drawn core R15 to R19. Each row names the bench or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -202,11 +202,25 @@ raised R4 to R14, and the drawn core R15 to R18. Each row names the bench or run
      - The ring does not start from a disabled state, and stops in the vc_range sweep at tt, ss_cold and
        ss_hot, with the redrawn cell's sizes.
      - high
-     - Not fixed. The startup and vc_range rows stand in the pending list with the runs that were tried.
-     - startup and vc_range in the full run of commit 901a38a
+     - At Vc 0.70 V vbn drooped 15 to 18% at code 31 when en rose. Charge-balance capacitors in the trim gates
+       hold the droop to 1.2 to 2.4%, and the kick is released 2.6 ns after en; every case at Vc 0.70 V starts in
+       at most 4.6 ns. With vcp at 0 V, and at 0.25 V at ff_hot, code 31 still latches in common mode from the
+       disabled state, because the cell has no vbn that starts it at every corner, and the sweep still stops
+       code 31 at vcp 0 V at ss_hot and ss_cold; those fixes belong in the cell. A limiter keyed to the
+       replica's state mended the sweep but was dropped for the convergence of the replica and loop benches.
+     - startup and vc_range at every corner (characterisation record); failure notes Redrawn ring does not
+       start and Common-mode latch at start-up with vcp at 0 V
    * - R18
      - ck's duty cycle reached 0.552 at ss, 1.26 V, -40 C with wcs passives.
      - medium
      - The output buffer mirrors both sides of its pair onto the output (failure note on ck's duty and the
        input level); 0.488 to 0.506 at the five corners and four crossings on the schematic core.
      - osc at every corner and crossing; crossings section of the characterisation record
+   * - R19
+     - replica_track read 25.8 mV and the replica loop had no unity crossing at ff_hot, code 31,
+       Vc = vdd - 0.25 V: the fixed vbn limiter's soft turn-on loaded vbn at 0.79 V, while the stack needed 1.03 V.
+     - high
+     - The fixed limiter is removed. The loop at that point keeps only a few dB of dc gain, from the stack in
+       triode.
+     - replica and loop at every corner (characterisation record); failure note Replica loop without gain at
+       fast and hot

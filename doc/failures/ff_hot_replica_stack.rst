@@ -35,6 +35,17 @@ full run of commit 901a38a on the extracted core, ``replica`` read 25.8 mV at ff
 found no unity-gain crossing there (-9.1 dB at 1 kHz). A ``replica`` run at ff_hot of the same pair with the
 0.3 um load unit and 20 base units, on the schematic core with 40 fF on each output in a copy of the tree
 outside the project's history, read 10.2 mV, so the
-wider load unit's code-31 current is what the stack cannot carry. Not fixed; both rows stand in the pending
-list.
+wider load unit's code-31 current is what the stack cannot carry.
 
+The stack can still carry it, but only with vbn above the fixed limiter. A ``dc`` sweep of vcp at ff_hot, code
+31, with en low and the limiter's tail switched off, put vbn at 1.029 V and the replica's low level 6.2 mV above
+vcp at vcp 0.25 V. With the limiter, vbn stopped at 0.786 V, 114 mV under its limit of 0.90 V, where the
+limiter's pair already drew a few microamps from vbn. Its conductance there is far larger than the amplifier's
+output conductance, and the replica's low level moves only a little with vbn, so the loop had no gain left.
+
+The fixed limiter is removed (failure note Common-mode latch at start-up with vcp at 0 V). ``signoff sim
+signoff/tauringtrim.toml replica --corner ff_hot`` then gives a tracking error of 5.7 mV, and the ``loop``
+bench gives a unity-gain crossing at every point. The worst point is still weak: 5.5 dB of dc loop gain and a
+crossing at 0.22 MHz at code 31 and Vc = vdd - 0.25 V, against the architecture's target of 20 MHz. That is
+the stack deep in triode, a matter of the cell's sizes. The figures at every corner are in the characterisation
+record.

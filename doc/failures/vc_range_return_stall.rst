@@ -25,3 +25,30 @@ vdd - 0.70 V, which the bench's monotonic check tolerates because the ring keeps
 
 The runs are ``signoff sim signoff/tauringtrim.toml vc_range`` at each corner, and
 ``signoff sim signoff/crossings/tauringtrim.toml vc_range --corner ff_wcs`` with the 10 mV/ns form.
+
+On the redrawn cell
+-------------------
+
+In the full run of commit 901a38a on the extracted core the sweep stopped the ring at tt, ss_cold and ss_hot.
+Transients of the sweep that also saved vbn and the replica's low level, run at ss_hot and ss_cold outside
+the project's benches on intermediate forms of the amplifier, show two separate stops at code 31:
+
+- On the way down, vbn rose at only about 3.3 mV/ns while vcp fell at 20 mV/ns, so the loads outgrew the
+  tails and the ring died as vcp neared 0 V, with vbn still near 0.53 V. At vcp 0 V a running ring needs vbn
+  of about 0.6 to 0.7 V at ss_hot and ss_cold (failure note Common-mode latch at start-up with vcp at 0 V).
+- On the way back, vbn stood high while vcp returned to vdd - 0.70 V, and the ring died at about 92 ns
+  at ss_cold, the stall of this note.
+
+A copy of the same sweep with the circuit of commit 97349e0 (the fixed limiter) stopped code 31 at vcp 0 V at
+ss_cold as well.
+
+Fix
+---
+
+Partly fixed. Without the fixed limiter, vbn at vcp 0 V goes to the amplifier's ceiling, and the sweep is met at
+tt, ff_cold and ff_hot; at ss_hot and ss_cold code 31 still stops at vcp 0 V. A hold of vbn at 3/5 of vdd while
+the replica cannot reach vcp, with a pull-down while the replica sits far below vcp, kept the ring running
+through the sweep at both slow corners, but was dropped because the replica and loop benches could not find
+an operating point with it at ss_cold (failure note Common-mode latch at start-up with vcp at 0 V). At ss_cold
+the sweep also fails in its first hold at code 0 whatever the amplifier: the ring runs there at about 0.37 GHz,
+and the post finds one whole period in the span it reads, the same message as in the copy of commit 97349e0.

@@ -14,7 +14,7 @@ which makes the swing equal to Vc = vdd - vcp and the delay insensitive to the s
   +----------------+   vbn   +------------------+    |     pin_buffer     |
   |   trim_gates   |<--------|   replica_amp    |<-- ibias (10 uA)        |
   | vcp_k, tails   |         | folded cascode,  |    +--------------------+
-  +----------------+         | vbn limiter      |         |  on/off, en_on/en_off
+  +----------------+         | 4.7 pF on vbn    |         |  on/off, en_on/en_off, kick
          |                   +------------------+         |
          v                      ^ rlow                     |
   +--------------------------------------------------------------------+
@@ -33,9 +33,10 @@ which makes the swing equal to Vc = vdd - vcp and the delay insensitive to the s
 Every row below except the mismatch rows runs on the drawn core, through the project's own extraction of its
 layout (see the document Layout of the ring core). The figures are from `signoff run
 signoff/tauringtrim.toml -j 8` of commit 901a38a; the mismatch rows run the core's schematic with the
-extracted output wire loads. The redrawn core misses several rows, each listed with its figure in
+extracted output wire loads. Rows whose source names commit 67639e0 come from `signoff sim` of that bench at each corner
+on that commit (see the characterisation record). The redrawn core misses several rows, each listed with its figure in
 `signoff/pending`: most follow from the wiring of the diode-gate nets, and the ring does not yet start from a
-disabled state. The model is not built.
+disabled state with vcp below the Vc range. The model is not built.
 
 | Row | Limit | Figure | Corners | Source |
 |---|---|---|---|---|
@@ -46,12 +47,12 @@ disabled state. The model is not built.
 | monotonic: least step | at least 0% | 0.30% (ff_cold) | all five | trim, extracted |
 | trim_step: largest step | at most 4% | 4.58 to 5.56% (ff_hot), unmet | all five | trim, extracted |
 | supply: sensitivity | at most 0.5 | 0.452 (ss_hot) | all five | supply, extracted |
-| startup: full swing after en | at most 20 ns | does not start, unmet | all five | startup, extracted |
+| startup: full swing after en | at most 20 ns | 1.34 to 4.56 ns in every case at Vc 0.70 V, but no figure while the vcp 0 V cases latch, unmet | all five | startup, extracted, 67639e0 |
 | power at the trimmed code | at most 4.4 mW | 4.468 mW, unmet | tt | trim, extracted |
 | mc_oscillate | every sample | 60 of 60 | ss_cold at -40 and 105 C | mc, schematic |
 | mc_trim | 96.6% within 3% | 0 of 30 at -40 C, 30 of 30 at 105 C, unmet | ss_cold at -40 and 105 C | mc, schematic |
-| replica_track | at most 20 mV | 1.0 to 5.1 mV; 25.8 mV at ff_hot, code 31, unmet | all five | replica, extracted |
-| loop_stability | at least 60 deg | no unity crossing at ff_hot, unmet | all five | loop, extracted |
+| replica_track | at most 20 mV | 0.35 to 5.73 mV (ff_hot) | all five | replica, extracted, 67639e0 |
+| loop_stability | at least 60 deg | 78.9 deg (ff_cold); 5.5 dB of dc loop gain at ff_hot, code 31 | all five | loop, extracted, 67639e0 |
 | trim_step_stretch | 3% | 5.56%, unmet | all five | trim, extracted |
 | model, logic, flow | | not built yet | | pending |
 
@@ -78,9 +79,9 @@ both on commit 901a38a:
 | Block | Form | Contents |
 |---|---|---|
 | delay_cell | xschem (typed out by `xschem/delay_cell.py`) | NMOS pair 12/0.13 um, tail of 16 base units and binary segments of 2.0/0.3 um units, symmetric loads of 0.37/0.25 um units (a diode PMOS and a PMOS on vcp_k), p-channel diode-gate switches of 0.15 um a unit (0.3 um at least), start-up kick devices |
-| replica_amp | xschem (typed out by `xschem/replica_amp.py`) | PMOS-input folded cascode with its pair's n-well on the common source, bias mirror from ibias, vbn limiter at five sevenths of vdd, 4.7 pF cap_cmim on vbn |
-| trim_gates | xschem (typed out by `xschem/trim_gates.py`) | transmission gates for vcp_k and the tail nets, enable gating of the ring tails |
-| pin_buffer | xschem (typed out by `xschem/pin_buffer.py`) | inverters from the vdig pins into the vdd domain |
+| replica_amp | xschem (typed out by `xschem/replica_amp.py`) | PMOS-input folded cascode with its pair's n-well on the common source, bias mirror from ibias, 4.7 pF cap_cmim on vbn, no vbn limiter |
+| trim_gates | xschem (typed out by `xschem/trim_gates.py`) | transmission gates for vcp_k and the tail nets, enable gating of the ring tails, a cap_cmim from each ring enable line to vbn that returns the tail nets' charge at enable |
+| pin_buffer | xschem (typed out by `xschem/pin_buffer.py`) | inverters from the vdig pins into the vdd domain; the kick line, en_off with its fall delayed by about 2.6 ns |
 | output_buffer | xschem | NMOS differential pair with both sides mirrored onto one output, inverters, ck held low while disabled |
 | buffer_load | xschem | a pair with no current, sized to take the charge of the output_buffer's loaded inputs, for stages 1 to 3 |
 | ring_core | SPICE (`spice/ring_core.spice`), drawn by `layout/ring_core.tcl` | four ring cells and the replica cell |
