@@ -60,7 +60,7 @@ ff_hot    2.03 ns     2.45 ns     0.92 ns     \-          \-          \-
 =========  ==============  ==================================  ================
 Corner     Replica track   Loop: phase margin, unity gain      vc_range
 =========  ==============  ==================================  ================
-tt         1.06 mV         81.1 deg, 5.10 MHz                  VCRTT
+tt         1.06 mV         81.1 deg, 5.10 MHz                  stops, 51 ns
 ss_cold    0.35 mV         79.1 deg, 19.3 MHz                  not run
 ss_hot     1.69 mV         83.2 deg, 5.51 MHz                  stops, code 31
 ff_cold    1.24 mV         78.9 deg, 1.93 MHz                  not run

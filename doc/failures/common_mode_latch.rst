@@ -77,7 +77,7 @@ A limiter keyed to the cause was built and run, and dropped. A PMOS pair with a 
 replica's low level with vcp and, while rlow stood 70 to 120 mV above vcp, switched on a 160 uA buffer that held
 vbn at 3/5 of vdd (from five equal PMOS diodes); its mirror image switched a 160 uA sink onto vbn while rlow
 stood that far below vcp. Operating points with en low gave vbn of 0.68 to 0.78 V at vcp 0 V and a buffer tail of
-at most 27 nA at vcp 0.25 V. In ``signoff sim`` of ``vc_range`` it kept the ring running through the sweep at
+at most 27 nA at vcp 0.25 V. In ``signoff sim`` of ``vc_range`` on commit ff38c76 it kept the ring running through the sweep at
 ss_hot (met) and ss_cold, and the row was met at tt, ff_cold and ff_hot too. But the ``replica`` and ``loop``
 benches could not find an operating point at ss_cold, code 31 (gmin and source stepping failed), and a form
 with mirrors in place of the switches converged only for some ratios of the two tails, failed the ``loop``
