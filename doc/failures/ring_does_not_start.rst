@@ -32,7 +32,7 @@ ff_hot     7.8% then 1.2%       18.1% then 1.9%
 
 These are the fall of vbn in the first 4 ns after en over its settled level, Vc 0.70 V, from transients of
 the macro in the fixture of the ``startup`` bench, saving vbn (the second figures with the balance
-capacitors below, at the corners where they were run). The budget of the architecture is 5%.
+capacitors below and the amplifier of commit 97349e0, at the corners where they were run). The budget of the architecture is 5%.
 
 With vcp held at 0 V or 0.25 V and code 31 the ring latches in common mode, which is a separate fault of the
 cell (failure note Common-mode latch at start-up with vcp at 0 V).
@@ -51,14 +51,15 @@ loop while the ring is stopped.
 The kick is no longer released by en_off. pin_buffer gives a separate output, kick, whose fall is delayed by a
 starved inverter (0.15 um by 4 um pull-down into 10 fF) and squared by two inverters; it falls to half of vdd
 2.6 ns after en at tt. The ring then starts from the kick's imbalance with the tails already conducting. In
-the ``startup`` bench at ss_cold it shortened the start at Vc 0.70 V from 3.59 to 3.14 ns at code 0 and from
-5.02 to 4.58 ns at code 31.
+the ``startup`` bench at ss_cold, on an intermediate form of the amplifier with and without the kick line, it
+shortened the start at Vc 0.70 V from 3.59 to 3.14 ns at code 0 and from 5.02 to 4.58 ns at code 31.
 
-A larger vbn capacitor was not used: four times 4.7 pF brings the droop to about 5% but slows vbn by the same
+A larger vbn capacitor was not used. A copy of the bench with the capacitor 112 um square, four times 4.7 pF,
+run outside CI at tt and ss_cold, gave a droop of 5.4% and starts in 3.5 and 6 ns, but it slows vbn by the same
 factor in the ``vc_range`` sweep. A slew boost in the amplifier was tried and dropped (failure note Ring
 stopping while vcp moved).
 
-``signoff sim signoff/tauringtrim.toml startup --corner C`` on the final circuit gives the full-swing times
-listed in the characterisation record. Every case at Vc 0.70 V starts, at every corner, in at most 5 ns; the
+``signoff sim signoff/tauringtrim.toml startup --corner C`` on commit 67639e0 gives the full-swing times
+listed in the characterisation record. Every case at Vc 0.70 V starts, at every corner, in at most 4.56 ns; the
 cases with vcp at 0 V, and at 0.25 V at ff_hot, code 31, still latch, so the bench's post prints no figure and
 the three start-up rows stay in the pending list.
