@@ -63,7 +63,7 @@ Corner     Replica track   Loop: phase margin, unity gain      vc_range
 tt         1.06 mV         81.1 deg, 5.10 MHz                  stops, 51 ns
 ss_cold    0.35 mV         79.1 deg, 19.3 MHz                  not run
 ss_hot     1.69 mV         83.2 deg, 5.51 MHz                  stops, code 31
-ff_cold    1.24 mV         78.9 deg, 1.93 MHz                  not run
+ff_cold    1.24 mV         78.9 deg, 1.93 MHz                  stalls, 58 ns
 ff_hot     5.73 mV         81.3 deg, 0.223 MHz                 met
 =========  ==============  ==================================  ================
 
@@ -72,7 +72,7 @@ code 31, Vc = vdd - 0.25 V, with 5.5 dB of dc loop gain. The ``vc_range`` run at
 amplifier and trim gates before the kick line was added, which does not act while en stays high. At ss_cold
 the same amplifier with an inactive slew boost stopped code 31 at vcp 0 V as well. The supply
 sensitivity at tt is 0.291 (``supply``). CPU time was 90 to 117 s for a ``startup`` corner, 6 to 9 s for
-``replica``, 14 to 19 s for ``loop`` and 220 to 320 s for ``vc_range``.
+``replica``, 14 to 19 s for ``loop`` and 200 to 350 s for ``vc_range``.
 
 Load unit
 ---------

@@ -206,7 +206,7 @@ raised R4 to R14, and the drawn core R15 to R19. Each row names the bench or run
        hold the droop to 1.2 to 2.4%, and the kick is released 2.6 ns after en; every case at Vc 0.70 V starts in
        at most 4.6 ns. With vcp at 0 V, and at 0.25 V at ff_hot, code 31 still latches in common mode from the
        disabled state, because the cell has no vbn that starts it at every corner, and the sweep still stops
-       the ring near vcp 0 V at tt, ss_hot and ss_cold; those fixes belong in the cell. A limiter keyed to the
+       the ring near vcp 0 V at tt, ss_hot, ss_cold and ff_cold; those fixes belong in the cell. A limiter keyed to the
        replica's state mended the sweep but was dropped for the convergence of the replica and loop benches.
      - startup and vc_range at every corner (characterisation record); failure notes Redrawn ring does not
        start and Common-mode latch at start-up with vcp at 0 V

@@ -47,8 +47,8 @@ Fix
 
 Not fixed. Without the fixed limiter, vbn at vcp 0 V goes to the amplifier's ceiling. ``signoff sim`` of
 ``vc_range`` on commit 67639e0 meets the sweep at ff_hot, and the ring stops with vcp near 0 V at tt (no crossing
-after 51 ns) and at ss_hot (code 31); ff_cold and ss_cold were not run on that commit, and at ss_cold the same
-amplifier with an inactive slew boost stopped code 31 at vcp 0 V too. A hold of vbn at 3/5 of vdd while
+after 51 ns), at ss_hot (code 31) and at ff_cold (a gap of 2.4 ns after 58 ns); ss_cold was not run on that
+commit, and there the same amplifier with an inactive slew boost stopped code 31 at vcp 0 V too. A hold of vbn at 3/5 of vdd while
 the replica cannot reach vcp, with a pull-down while the replica sits far below vcp, kept the ring running
 through the sweep at both slow corners, but was dropped because the replica and loop benches could not find
 an operating point with it at ss_cold (failure note Common-mode latch at start-up with vcp at 0 V). At ss_cold
