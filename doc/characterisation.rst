@@ -71,7 +71,8 @@ The replica and loop figures are the worst over Vc and codes 0 and 31. The loop'
 code 31, Vc = vdd - 0.25 V, with 5.5 dB of dc loop gain. The ``vc_range`` run at ff_hot was made on the same
 amplifier and trim gates before the kick line was added, which does not act while en stays high. At ss_cold
 the same amplifier with an inactive slew boost stopped code 31 at vcp 0 V as well. The supply
-sensitivity at tt is 0.291 (``supply``). CPU time was 90 to 117 s for a ``startup`` corner, 6 to 9 s for
+sensitivity at tt is 0.291 (``supply``), and the power at the trimmed code (17) at tt 4.417 mW, with
+0.075 mA in replica_amp (``trim``, 444 s of CPU). CPU time was 90 to 117 s for a ``startup`` corner, 6 to 9 s for
 ``replica``, 14 to 19 s for ``loop`` and 200 to 350 s for ``vc_range``.
 
 Load unit

@@ -48,7 +48,7 @@ disabled state with vcp below the Vc range. The model is not built.
 | trim_step: largest step | at most 4% | 4.58 to 5.56% (ff_hot), unmet | all five | trim, extracted |
 | supply: sensitivity | at most 0.5 | 0.452 (ss_hot) | all five | supply, extracted |
 | startup: full swing after en | at most 20 ns | 1.34 to 4.56 ns in every case at Vc 0.70 V, but no figure while the vcp 0 V cases latch, unmet | all five | startup, extracted, 67639e0 |
-| power at the trimmed code | at most 4.4 mW | 4.468 mW, unmet | tt | trim, extracted |
+| power at the trimmed code | at most 4.4 mW | 4.417 mW, unmet | tt | trim, extracted, 67639e0 |
 | mc_oscillate | every sample | 60 of 60 | ss_cold at -40 and 105 C | mc, schematic |
 | mc_trim | 96.6% within 3% | 0 of 30 at -40 C, 30 of 30 at 105 C, unmet | ss_cold at -40 and 105 C | mc, schematic |
 | replica_track | at most 20 mV | 0.35 to 5.73 mV (ff_hot) | all five | replica, extracted, 67639e0 |
