@@ -58,21 +58,8 @@ sheet.mos('pmos', 'mp8', 0, y, 'mirror', 'mirror', 'vdd', 'vdd', 4, 1, 2, 'as mp
 sheet.mos('pmos', 'mp7', pitch_x, y, 'vbn', 'mirror', 'vdd', 'vdd', 4, 1, 2,
           'plain mirror, lets vbn rise to about\nvdd - 0.15 V for the tails at ss_cold')
 
-# vbn limiter
-y = section(4, 'vbn limiter')
-sheet.mos('pmos', 'md1', 0, y, 'limit1', 'limit1', 'vdd', 'vdd', 0.3, 4, 1, 'seven equal diodes, bulk on source\nvlimit 5/7 vdd at any corner, nA')
-sheet.mos('pmos', 'md2', pitch_x, y, 'vlimit', 'vlimit', 'limit1', 'limit1', 0.3, 4, 1, 'as md1')
-for i in range(3, 8):
-    upper = 'vlimit' if i == 3 else f'limit{i - 1}'
-    lower = 'vss' if i == 7 else f'limit{i}'
-    sheet.mos('pmos', f'md{i}', (i - 3) * pitch_x, y + pitch_y, lower, lower, upper, upper, 0.3, 4, 1, 'as md1')
-sheet.mos('nmos', 'ml1', 3 * pitch_x, y, 'vbn', 'vbn', 'limtail', 'vss', 8, 0.5, 4, 'sinks vbn above vlimit')
-sheet.mos('nmos', 'ml2', 4 * pitch_x, y, 'vdd', 'vlimit', 'limtail', 'vss', 8, 0.5, 4, 'limiter pair, equal to ml1')
-sheet.mos('nmos', 'ml3', 5 * pitch_x, y, 'limtail', 'ibias', 'vss', 'vss', 8, 1, 2,
-          '40 uA, above the largest\namplifier output of 30 uA')
-sheet.text(3 * pitch_x - 40, y + 140,
-           'vbn is held below vlimit because a vcp far below its range would drive the tails\n'
-           'into triode, where the ring can latch in common mode at start-up')
+# vbn has no limiter. A fixed limit low enough to matter at vcp 0 V loaded vbn where the stack needs it at
+# ff_hot, code 31, Vc = vdd - 0.25 V (about 1.03 V).
 
 # compensation
 y = section(6, 'compensation')
