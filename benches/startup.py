@@ -13,13 +13,18 @@ def full_swing(name):
 
 
 def main():
-    try:
-        worst = {figure: max(full_swing(f"start_{case}_code{code}.txt") for code in (0, 31))
-                 for figure, case in CASES.items()}
-    except MeasureError as error:
-        post.fail("startup", error)
-    for figure, seconds in worst.items():
-        post.figure(figure, seconds * 1e9)
+    failures = []
+    for figure, case in CASES.items():
+        try:
+            worst = max(full_swing(f"start_{case}_code{code}.txt") for code in (0, 31))
+        except MeasureError as error:
+            failures.append(f"{figure}: {error}")
+            continue
+        post.figure(figure, worst * 1e9)
+
+    # each case that did start is printed first, so one case that fails hides no other
+    if failures:
+        post.fail("startup", "; ".join(failures))
 
 
 if __name__ == "__main__":
