@@ -54,7 +54,7 @@ C {lab_pin.sym} 420 60 0 1 {name=l37 sig_type=std_logic lab=tail}
 N 420 0 510 0 {lab=vss}
 C {lab_pin.sym} 510 0 0 1 {name=l38 sig_type=std_logic lab=vss}
 T {pair, minimum length: least gate load on the stage before} 360 70 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=tb l=0.3u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=tb l=0.3u w=48u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 780 0 760 0 {lab=tailb}
 C {lab_pin.sym} 760 0 0 0 {name=l39 sig_type=std_logic lab=tailb}
 N 820 -30 820 -50 {lab=tail}
@@ -63,9 +63,9 @@ N 820 30 820 60 {lab=vss}
 C {lab_pin.sym} 820 60 0 1 {name=l41 sig_type=std_logic lab=vss}
 N 820 0 910 0 {lab=vss}
 C {lab_pin.sym} 910 0 0 1 {name=l42 sig_type=std_logic lab=vss}
-T {base tail, 16 units of 2/0.3, small vdsat
+T {base tail, 16 units of 3/0.3, small vdsat
 at the crossing and at a 0.25 V low level} 760 70 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=lbp l=0.25u w=5.76u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=lbp l=0.25u w=5.6u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1180 0 1160 0 {lab=vcp}
 C {lab_pin.sym} 1160 0 0 0 {name=l43 sig_type=std_logic lab=vcp}
 N 1220 -30 1220 -50 {lab=vdd}
@@ -74,9 +74,9 @@ N 1220 30 1220 60 {lab=outp}
 C {lab_pin.sym} 1220 60 0 1 {name=l45 sig_type=std_logic lab=outp}
 N 1220 0 1310 0 {lab=vdd}
 C {lab_pin.sym} 1310 0 0 1 {name=l46 sig_type=std_logic lab=vdd}
-T {base load, 16 units of 0.36/0.25,
+T {base load, 16 units of 0.35/0.25,
 range to span the corners} 1160 70 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=dbp l=0.25u w=5.76u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=dbp l=0.25u w=5.6u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1580 0 1560 0 {lab=outp}
 C {lab_pin.sym} 1560 0 0 0 {name=l47 sig_type=std_logic lab=outp}
 N 1620 -30 1620 -50 {lab=vdd}
@@ -86,7 +86,7 @@ C {lab_pin.sym} 1620 60 0 1 {name=l49 sig_type=std_logic lab=outp}
 N 1620 0 1710 0 {lab=vdd}
 C {lab_pin.sym} 1710 0 0 1 {name=l50 sig_type=std_logic lab=vdd}
 T {base diode load, same unit} 1560 70 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=lbn l=0.25u w=5.76u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=lbn l=0.25u w=5.6u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1980 0 1960 0 {lab=vcp}
 C {lab_pin.sym} 1960 0 0 0 {name=l51 sig_type=std_logic lab=vcp}
 N 2020 -30 2020 -50 {lab=vdd}
@@ -95,9 +95,9 @@ N 2020 30 2020 60 {lab=outn}
 C {lab_pin.sym} 2020 60 0 1 {name=l53 sig_type=std_logic lab=outn}
 N 2020 0 2110 0 {lab=vdd}
 C {lab_pin.sym} 2110 0 0 1 {name=l54 sig_type=std_logic lab=vdd}
-T {base load, 16 units of 0.36/0.25,
+T {base load, 16 units of 0.35/0.25,
 range to span the corners} 1960 70 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=dbn l=0.25u w=5.76u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=dbn l=0.25u w=5.6u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2380 0 2360 0 {lab=outn}
 C {lab_pin.sym} 2360 0 0 0 {name=l55 sig_type=std_logic lab=outn}
 N 2420 -30 2420 -50 {lab=vdd}
@@ -128,7 +128,7 @@ N 420 260 510 260 {lab=vss}
 C {lab_pin.sym} 510 260 0 1 {name=l66 sig_type=std_logic lab=vss}
 T {weak kick, 50 mV off balance} 360 330 0 0 0.25 0.25 {}
 T {segment 0} -300 440 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=t0 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=t0 l=0.3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -20 520 -40 520 {lab=tail0}
 C {lab_pin.sym} -40 520 0 0 {name=l67 sig_type=std_logic lab=tail0}
 N 20 490 20 470 {lab=tail}
@@ -138,7 +138,7 @@ C {lab_pin.sym} 20 580 0 1 {name=l69 sig_type=std_logic lab=vss}
 N 20 520 110 520 {lab=vss}
 C {lab_pin.sym} 110 520 0 1 {name=l70 sig_type=std_logic lab=vss}
 T {1 tail unit} -40 590 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 520 0 0 {name=lp0 l=0.25u w=0.36u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 520 0 0 {name=lp0 l=0.25u w=0.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 380 520 360 520 {lab=vcp0}
 C {lab_pin.sym} 360 520 0 0 {name=l71 sig_type=std_logic lab=vcp0}
 N 420 490 420 470 {lab=vdd}
@@ -148,7 +148,7 @@ C {lab_pin.sym} 420 580 0 1 {name=l73 sig_type=std_logic lab=outp}
 N 420 520 510 520 {lab=vdd}
 C {lab_pin.sym} 510 520 0 1 {name=l74 sig_type=std_logic lab=vdd}
 T {1 load unit on vcp0} 360 590 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 520 0 0 {name=dp0 l=0.25u w=0.36u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 520 0 0 {name=dp0 l=0.25u w=0.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 780 520 760 520 {lab=gp0}
 C {lab_pin.sym} 760 520 0 0 {name=l75 sig_type=std_logic lab=gp0}
 N 820 490 820 470 {lab=vdd}
@@ -181,7 +181,7 @@ C {lab_pin.sym} 1620 580 0 1 {name=l85 sig_type=std_logic lab=gp0}
 N 1620 520 1710 520 {lab=vdd}
 C {lab_pin.sym} 1710 520 0 1 {name=l86 sig_type=std_logic lab=vdd}
 T {parks the diode gate at vdd} 1560 590 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 520 0 0 {name=ln0 l=0.25u w=0.36u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 520 0 0 {name=ln0 l=0.25u w=0.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1980 520 1960 520 {lab=vcp0}
 C {lab_pin.sym} 1960 520 0 0 {name=l87 sig_type=std_logic lab=vcp0}
 N 2020 490 2020 470 {lab=vdd}
@@ -191,7 +191,7 @@ C {lab_pin.sym} 2020 580 0 1 {name=l89 sig_type=std_logic lab=outn}
 N 2020 520 2110 520 {lab=vdd}
 C {lab_pin.sym} 2110 520 0 1 {name=l90 sig_type=std_logic lab=vdd}
 T {1 load unit on vcp0} 1960 590 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 520 0 0 {name=dn0 l=0.25u w=0.36u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 520 0 0 {name=dn0 l=0.25u w=0.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2380 520 2360 520 {lab=gn0}
 C {lab_pin.sym} 2360 520 0 0 {name=l91 sig_type=std_logic lab=gn0}
 N 2420 490 2420 470 {lab=vdd}
@@ -225,7 +225,7 @@ N 3220 520 3310 520 {lab=vdd}
 C {lab_pin.sym} 3310 520 0 1 {name=l102 sig_type=std_logic lab=vdd}
 T {parks the diode gate at vdd} 3160 590 0 0 0.25 0.25 {}
 T {segment 1} -300 700 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=t1 l=0.3u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=t1 l=0.3u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -20 780 -40 780 {lab=tail1}
 C {lab_pin.sym} -40 780 0 0 {name=l103 sig_type=std_logic lab=tail1}
 N 20 750 20 730 {lab=tail}
@@ -235,7 +235,7 @@ C {lab_pin.sym} 20 840 0 1 {name=l105 sig_type=std_logic lab=vss}
 N 20 780 110 780 {lab=vss}
 C {lab_pin.sym} 110 780 0 1 {name=l106 sig_type=std_logic lab=vss}
 T {2 tail units} -40 850 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 780 0 0 {name=lp1 l=0.25u w=0.72u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 780 0 0 {name=lp1 l=0.25u w=0.7u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 380 780 360 780 {lab=vcp1}
 C {lab_pin.sym} 360 780 0 0 {name=l107 sig_type=std_logic lab=vcp1}
 N 420 750 420 730 {lab=vdd}
@@ -245,7 +245,7 @@ C {lab_pin.sym} 420 840 0 1 {name=l109 sig_type=std_logic lab=outp}
 N 420 780 510 780 {lab=vdd}
 C {lab_pin.sym} 510 780 0 1 {name=l110 sig_type=std_logic lab=vdd}
 T {2 load units on vcp1} 360 850 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 780 0 0 {name=dp1 l=0.25u w=0.72u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 780 0 0 {name=dp1 l=0.25u w=0.7u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 780 780 760 780 {lab=gp1}
 C {lab_pin.sym} 760 780 0 0 {name=l111 sig_type=std_logic lab=gp1}
 N 820 750 820 730 {lab=vdd}
@@ -278,7 +278,7 @@ C {lab_pin.sym} 1620 840 0 1 {name=l121 sig_type=std_logic lab=gp1}
 N 1620 780 1710 780 {lab=vdd}
 C {lab_pin.sym} 1710 780 0 1 {name=l122 sig_type=std_logic lab=vdd}
 T {parks the diode gate at vdd} 1560 850 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 780 0 0 {name=ln1 l=0.25u w=0.72u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 780 0 0 {name=ln1 l=0.25u w=0.7u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1980 780 1960 780 {lab=vcp1}
 C {lab_pin.sym} 1960 780 0 0 {name=l123 sig_type=std_logic lab=vcp1}
 N 2020 750 2020 730 {lab=vdd}
@@ -288,7 +288,7 @@ C {lab_pin.sym} 2020 840 0 1 {name=l125 sig_type=std_logic lab=outn}
 N 2020 780 2110 780 {lab=vdd}
 C {lab_pin.sym} 2110 780 0 1 {name=l126 sig_type=std_logic lab=vdd}
 T {2 load units on vcp1} 1960 850 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 780 0 0 {name=dn1 l=0.25u w=0.72u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 780 0 0 {name=dn1 l=0.25u w=0.7u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2380 780 2360 780 {lab=gn1}
 C {lab_pin.sym} 2360 780 0 0 {name=l127 sig_type=std_logic lab=gn1}
 N 2420 750 2420 730 {lab=vdd}
@@ -322,7 +322,7 @@ N 3220 780 3310 780 {lab=vdd}
 C {lab_pin.sym} 3310 780 0 1 {name=l138 sig_type=std_logic lab=vdd}
 T {parks the diode gate at vdd} 3160 850 0 0 0.25 0.25 {}
 T {segment 2} -300 960 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=t2 l=0.3u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=t2 l=0.3u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -20 1040 -40 1040 {lab=tail2}
 C {lab_pin.sym} -40 1040 0 0 {name=l139 sig_type=std_logic lab=tail2}
 N 20 1010 20 990 {lab=tail}
@@ -332,7 +332,7 @@ C {lab_pin.sym} 20 1100 0 1 {name=l141 sig_type=std_logic lab=vss}
 N 20 1040 110 1040 {lab=vss}
 C {lab_pin.sym} 110 1040 0 1 {name=l142 sig_type=std_logic lab=vss}
 T {4 tail units} -40 1110 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1040 0 0 {name=lp2 l=0.25u w=1.44u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1040 0 0 {name=lp2 l=0.25u w=1.4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 380 1040 360 1040 {lab=vcp2}
 C {lab_pin.sym} 360 1040 0 0 {name=l143 sig_type=std_logic lab=vcp2}
 N 420 1010 420 990 {lab=vdd}
@@ -342,7 +342,7 @@ C {lab_pin.sym} 420 1100 0 1 {name=l145 sig_type=std_logic lab=outp}
 N 420 1040 510 1040 {lab=vdd}
 C {lab_pin.sym} 510 1040 0 1 {name=l146 sig_type=std_logic lab=vdd}
 T {4 load units on vcp2} 360 1110 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1040 0 0 {name=dp2 l=0.25u w=1.44u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1040 0 0 {name=dp2 l=0.25u w=1.4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 780 1040 760 1040 {lab=gp2}
 C {lab_pin.sym} 760 1040 0 0 {name=l147 sig_type=std_logic lab=gp2}
 N 820 1010 820 990 {lab=vdd}
@@ -375,7 +375,7 @@ C {lab_pin.sym} 1620 1100 0 1 {name=l157 sig_type=std_logic lab=gp2}
 N 1620 1040 1710 1040 {lab=vdd}
 C {lab_pin.sym} 1710 1040 0 1 {name=l158 sig_type=std_logic lab=vdd}
 T {parks the diode gate at vdd} 1560 1110 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1040 0 0 {name=ln2 l=0.25u w=1.44u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1040 0 0 {name=ln2 l=0.25u w=1.4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1980 1040 1960 1040 {lab=vcp2}
 C {lab_pin.sym} 1960 1040 0 0 {name=l159 sig_type=std_logic lab=vcp2}
 N 2020 1010 2020 990 {lab=vdd}
@@ -385,7 +385,7 @@ C {lab_pin.sym} 2020 1100 0 1 {name=l161 sig_type=std_logic lab=outn}
 N 2020 1040 2110 1040 {lab=vdd}
 C {lab_pin.sym} 2110 1040 0 1 {name=l162 sig_type=std_logic lab=vdd}
 T {4 load units on vcp2} 1960 1110 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1040 0 0 {name=dn2 l=0.25u w=1.44u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1040 0 0 {name=dn2 l=0.25u w=1.4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2380 1040 2360 1040 {lab=gn2}
 C {lab_pin.sym} 2360 1040 0 0 {name=l163 sig_type=std_logic lab=gn2}
 N 2420 1010 2420 990 {lab=vdd}
@@ -419,7 +419,7 @@ N 3220 1040 3310 1040 {lab=vdd}
 C {lab_pin.sym} 3310 1040 0 1 {name=l174 sig_type=std_logic lab=vdd}
 T {parks the diode gate at vdd} 3160 1110 0 0 0.25 0.25 {}
 T {segment 3} -300 1220 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=t3 l=0.3u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=t3 l=0.3u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -20 1300 -40 1300 {lab=tail3}
 C {lab_pin.sym} -40 1300 0 0 {name=l175 sig_type=std_logic lab=tail3}
 N 20 1270 20 1250 {lab=tail}
@@ -429,7 +429,7 @@ C {lab_pin.sym} 20 1360 0 1 {name=l177 sig_type=std_logic lab=vss}
 N 20 1300 110 1300 {lab=vss}
 C {lab_pin.sym} 110 1300 0 1 {name=l178 sig_type=std_logic lab=vss}
 T {8 tail units} -40 1370 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1300 0 0 {name=lp3 l=0.25u w=2.88u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1300 0 0 {name=lp3 l=0.25u w=2.8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 380 1300 360 1300 {lab=vcp3}
 C {lab_pin.sym} 360 1300 0 0 {name=l179 sig_type=std_logic lab=vcp3}
 N 420 1270 420 1250 {lab=vdd}
@@ -439,7 +439,7 @@ C {lab_pin.sym} 420 1360 0 1 {name=l181 sig_type=std_logic lab=outp}
 N 420 1300 510 1300 {lab=vdd}
 C {lab_pin.sym} 510 1300 0 1 {name=l182 sig_type=std_logic lab=vdd}
 T {8 load units on vcp3} 360 1370 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1300 0 0 {name=dp3 l=0.25u w=2.88u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1300 0 0 {name=dp3 l=0.25u w=2.8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 780 1300 760 1300 {lab=gp3}
 C {lab_pin.sym} 760 1300 0 0 {name=l183 sig_type=std_logic lab=gp3}
 N 820 1270 820 1250 {lab=vdd}
@@ -472,7 +472,7 @@ C {lab_pin.sym} 1620 1360 0 1 {name=l193 sig_type=std_logic lab=gp3}
 N 1620 1300 1710 1300 {lab=vdd}
 C {lab_pin.sym} 1710 1300 0 1 {name=l194 sig_type=std_logic lab=vdd}
 T {parks the diode gate at vdd} 1560 1370 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1300 0 0 {name=ln3 l=0.25u w=2.88u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1300 0 0 {name=ln3 l=0.25u w=2.8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1980 1300 1960 1300 {lab=vcp3}
 C {lab_pin.sym} 1960 1300 0 0 {name=l195 sig_type=std_logic lab=vcp3}
 N 2020 1270 2020 1250 {lab=vdd}
@@ -482,7 +482,7 @@ C {lab_pin.sym} 2020 1360 0 1 {name=l197 sig_type=std_logic lab=outn}
 N 2020 1300 2110 1300 {lab=vdd}
 C {lab_pin.sym} 2110 1300 0 1 {name=l198 sig_type=std_logic lab=vdd}
 T {8 load units on vcp3} 1960 1370 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1300 0 0 {name=dn3 l=0.25u w=2.88u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1300 0 0 {name=dn3 l=0.25u w=2.8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2380 1300 2360 1300 {lab=gn3}
 C {lab_pin.sym} 2360 1300 0 0 {name=l199 sig_type=std_logic lab=gn3}
 N 2420 1270 2420 1250 {lab=vdd}
@@ -516,7 +516,7 @@ N 3220 1300 3310 1300 {lab=vdd}
 C {lab_pin.sym} 3310 1300 0 1 {name=l210 sig_type=std_logic lab=vdd}
 T {parks the diode gate at vdd} 3160 1370 0 0 0.25 0.25 {}
 T {segment 4} -300 1480 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1560 0 0 {name=t4 l=0.3u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1560 0 0 {name=t4 l=0.3u w=48u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -20 1560 -40 1560 {lab=tail4}
 C {lab_pin.sym} -40 1560 0 0 {name=l211 sig_type=std_logic lab=tail4}
 N 20 1530 20 1510 {lab=tail}
@@ -526,7 +526,7 @@ C {lab_pin.sym} 20 1620 0 1 {name=l213 sig_type=std_logic lab=vss}
 N 20 1560 110 1560 {lab=vss}
 C {lab_pin.sym} 110 1560 0 1 {name=l214 sig_type=std_logic lab=vss}
 T {16 tail units} -40 1630 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1560 0 0 {name=lp4 l=0.25u w=5.76u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1560 0 0 {name=lp4 l=0.25u w=5.6u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 380 1560 360 1560 {lab=vcp4}
 C {lab_pin.sym} 360 1560 0 0 {name=l215 sig_type=std_logic lab=vcp4}
 N 420 1530 420 1510 {lab=vdd}
@@ -536,7 +536,7 @@ C {lab_pin.sym} 420 1620 0 1 {name=l217 sig_type=std_logic lab=outp}
 N 420 1560 510 1560 {lab=vdd}
 C {lab_pin.sym} 510 1560 0 1 {name=l218 sig_type=std_logic lab=vdd}
 T {16 load units on vcp4} 360 1630 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1560 0 0 {name=dp4 l=0.25u w=5.76u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1560 0 0 {name=dp4 l=0.25u w=5.6u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 780 1560 760 1560 {lab=gp4}
 C {lab_pin.sym} 760 1560 0 0 {name=l219 sig_type=std_logic lab=gp4}
 N 820 1530 820 1510 {lab=vdd}
@@ -569,7 +569,7 @@ C {lab_pin.sym} 1620 1620 0 1 {name=l229 sig_type=std_logic lab=gp4}
 N 1620 1560 1710 1560 {lab=vdd}
 C {lab_pin.sym} 1710 1560 0 1 {name=l230 sig_type=std_logic lab=vdd}
 T {parks the diode gate at vdd} 1560 1630 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1560 0 0 {name=ln4 l=0.25u w=5.76u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1560 0 0 {name=ln4 l=0.25u w=5.6u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1980 1560 1960 1560 {lab=vcp4}
 C {lab_pin.sym} 1960 1560 0 0 {name=l231 sig_type=std_logic lab=vcp4}
 N 2020 1530 2020 1510 {lab=vdd}
@@ -579,7 +579,7 @@ C {lab_pin.sym} 2020 1620 0 1 {name=l233 sig_type=std_logic lab=outn}
 N 2020 1560 2110 1560 {lab=vdd}
 C {lab_pin.sym} 2110 1560 0 1 {name=l234 sig_type=std_logic lab=vdd}
 T {16 load units on vcp4} 1960 1630 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1560 0 0 {name=dn4 l=0.25u w=5.76u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1560 0 0 {name=dn4 l=0.25u w=5.6u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2380 1560 2360 1560 {lab=gn4}
 C {lab_pin.sym} 2360 1560 0 0 {name=l235 sig_type=std_logic lab=gn4}
 N 2420 1530 2420 1510 {lab=vdd}
