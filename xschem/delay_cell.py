@@ -11,7 +11,7 @@ PORTS = [('inp', 'in'), ('inn', 'in'), ('outp', 'out'), ('outn', 'out'), ('vdd',
         [(f'tail{k}', 'in') for k in range(5)] + [(f'on{k}', 'in') for k in range(5)] + \
         [(f'off{k}', 'in') for k in range(5)] + [('kickp', 'in'), ('kickn', 'in')]
 
-size = dict(wl=0.35, ll=0.25, n0=16, wt=3.0, lt=0.3, wp=12.6, lp=0.13, ngp=6, wk=0.5, ws=0.15, wsf=0.3, wsmin=0.3)
+size = dict(wl=0.35, ll=0.25, n0=16, wt=4.0, lt=0.3, wp=12.6, lp=0.13, ngp=6, wk=0.5, ws=0.15, wsf=0.3, wsmin=0.3)
 for arg in sys.argv[1:]:
     key, value = arg.split('=')
     if key not in size:

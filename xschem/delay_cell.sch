@@ -54,7 +54,7 @@ C {lab_pin.sym} 420 60 0 1 {name=l37 sig_type=std_logic lab=tail}
 N 420 0 510 0 {lab=vss}
 C {lab_pin.sym} 510 0 0 1 {name=l38 sig_type=std_logic lab=vss}
 T {pair, minimum length: least gate load on the stage before} 360 70 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=tb l=0.3u w=48u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=tb l=0.3u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 780 0 760 0 {lab=tailb}
 C {lab_pin.sym} 760 0 0 0 {name=l39 sig_type=std_logic lab=tailb}
 N 820 -30 820 -50 {lab=tail}
@@ -63,7 +63,7 @@ N 820 30 820 60 {lab=vss}
 C {lab_pin.sym} 820 60 0 1 {name=l41 sig_type=std_logic lab=vss}
 N 820 0 910 0 {lab=vss}
 C {lab_pin.sym} 910 0 0 1 {name=l42 sig_type=std_logic lab=vss}
-T {base tail, 16 units of 3/0.3, small vdsat
+T {base tail, 16 units of 4/0.3, small vdsat
 at the crossing and at a 0.25 V low level} 760 70 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=lbp l=0.25u w=5.6u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1180 0 1160 0 {lab=vcp}
@@ -128,7 +128,7 @@ N 420 260 510 260 {lab=vss}
 C {lab_pin.sym} 510 260 0 1 {name=l66 sig_type=std_logic lab=vss}
 T {weak kick, 50 mV off balance} 360 330 0 0 0.25 0.25 {}
 T {segment 0} -300 440 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=t0 l=0.3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=t0 l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -20 520 -40 520 {lab=tail0}
 C {lab_pin.sym} -40 520 0 0 {name=l67 sig_type=std_logic lab=tail0}
 N 20 490 20 470 {lab=tail}
@@ -225,7 +225,7 @@ N 3220 520 3310 520 {lab=vdd}
 C {lab_pin.sym} 3310 520 0 1 {name=l102 sig_type=std_logic lab=vdd}
 T {parks the diode gate at vdd} 3160 590 0 0 0.25 0.25 {}
 T {segment 1} -300 700 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=t1 l=0.3u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=t1 l=0.3u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -20 780 -40 780 {lab=tail1}
 C {lab_pin.sym} -40 780 0 0 {name=l103 sig_type=std_logic lab=tail1}
 N 20 750 20 730 {lab=tail}
@@ -322,7 +322,7 @@ N 3220 780 3310 780 {lab=vdd}
 C {lab_pin.sym} 3310 780 0 1 {name=l138 sig_type=std_logic lab=vdd}
 T {parks the diode gate at vdd} 3160 850 0 0 0.25 0.25 {}
 T {segment 2} -300 960 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=t2 l=0.3u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=t2 l=0.3u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -20 1040 -40 1040 {lab=tail2}
 C {lab_pin.sym} -40 1040 0 0 {name=l139 sig_type=std_logic lab=tail2}
 N 20 1010 20 990 {lab=tail}
@@ -419,7 +419,7 @@ N 3220 1040 3310 1040 {lab=vdd}
 C {lab_pin.sym} 3310 1040 0 1 {name=l174 sig_type=std_logic lab=vdd}
 T {parks the diode gate at vdd} 3160 1110 0 0 0.25 0.25 {}
 T {segment 3} -300 1220 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=t3 l=0.3u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=t3 l=0.3u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -20 1300 -40 1300 {lab=tail3}
 C {lab_pin.sym} -40 1300 0 0 {name=l175 sig_type=std_logic lab=tail3}
 N 20 1270 20 1250 {lab=tail}
@@ -516,7 +516,7 @@ N 3220 1300 3310 1300 {lab=vdd}
 C {lab_pin.sym} 3310 1300 0 1 {name=l210 sig_type=std_logic lab=vdd}
 T {parks the diode gate at vdd} 3160 1370 0 0 0.25 0.25 {}
 T {segment 4} -300 1480 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1560 0 0 {name=t4 l=0.3u w=48u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1560 0 0 {name=t4 l=0.3u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -20 1560 -40 1560 {lab=tail4}
 C {lab_pin.sym} -40 1560 0 0 {name=l211 sig_type=std_logic lab=tail4}
 N 20 1530 20 1510 {lab=tail}

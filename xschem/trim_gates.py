@@ -24,11 +24,11 @@ TAILB_FINGERS = 24
 EXTRA = 3
 
 # The ring's tail gate nets draw their charge from vbn when en rises, 16% of vbn at code 31 with tail units of
-# 2 um (startup bench, tt, Vc 0.70 V) and more with the present 3 um. Each balance capacitor is driven by the same edge and hands vbn back about that charge, so
+# 2 um (startup bench, tt, Vc 0.70 V) and more with the present 4 um. Each balance capacitor is driven by the same edge and hands vbn back about that charge, so
 # its side follows the tail units it serves: 2^k unit squares for bit k, and one square for the base tail,
 # the output buffer's tail and the routes.
-BALANCE_UNIT = 2.82
-BALANCE_BASE = 10.58
+BALANCE_UNIT = 3.25
+BALANCE_BASE = 12.22
 
 
 
