@@ -299,6 +299,26 @@ outside the 0.45 to 0.55 that the project row ck_duty holds at tt, which the out
 ``vc_range`` bench was also run at ff_wcs, where the cell before the stronger stack stalled, and passed (ramps of
 10 mV/ns, ``signoff sim signoff/crossings/tauringtrim.toml vc_range --corner ff_wcs``).
 
+On the extracted core
+~~~~~~~~~~~~~~~~~~~~~
+
+``make crossings`` was run again on commit 330f0ff, with every bench on the extracted core (tail unit 3 um, load
+unit 0.35 um, charge-balance capacitors on vbn, no vbn limiter).
+
+============  ==========  ========  ========  ==================  ==========  ==============
+Crossing      osc f(16)   ck duty   Replica   Loop, worst         Start-up    vcp 0 / 0.25 V
+============  ==========  ========  ========  ==================  ==========  ==============
+ff_hot_low    2.039 GHz   0.489     6.4 mV    81.6 deg            2.9 ns      latch / 1.7 ns
+ss_cold_high  1.049 GHz   0.493     0.8 mV    81.6 deg            2.8 ns      latch / 4.0 ns
+ss_bcs        1.020 GHz   0.505     0.2 mV    79.8 deg            5.2 ns      latch / 9.1 ns
+ff_wcs        1.964 GHz   0.499     1.4 mV    80.0 deg            2.1 ns      latch / 1.3 ns
+============  ==========  ========  ========  ==================  ==========  ==============
+
+The start-up figures are the worst of codes 0 and 31, read from each run's post log. With vcp held at 0 V the ring
+latches in common mode at every crossing, as at the five corners, and the startup rows therefore print no figure
+there. Every other row that these benches carry holds. The centred row holds at tt only and is printed for
+reference.
+
 Duty cycle of ck
 ~~~~~~~~~~~~~~~~
 

@@ -86,3 +86,11 @@ replica needs 1.03 V. With its convergence not settled the limiter was left out.
 
 Not fixed. The startup rows with vcp at 0 V and 0.25 V stand in the pending list. The runs above were made
 outside the project's benches in copies of the macro and are not kept, except the ``signoff sim`` runs named.
+
+With the tail unit at 3 um (commit 330f0ff) the stack needs less vbn: at most 0.67 V at ff_hot, code 31,
+Vc = vdd - 0.25 V, against 1.03 V before (``replica`` bench on a copy with that change), and the ring then starts
+with vcp at 0.25 V at every corner and crossing. With vcp at 0 V it still latches. Transients of that circuit
+with vbn held by a source and vcp at 0 V, code 31, started the ring only with vbn near 0.5 V: 0.50 and 0.55 V
+started it at tt (0.45 and 0.60 V did not), and 0.50 V at ss_hot and ff_hot (0.40 and 0.60 V did not). A window
+that narrow lies below what the top of the Vc range needs at ff_hot, so no fixed limit of vbn can serve both,
+and a hold keyed to the replica's state would have to set vbn within it at every corner.

@@ -54,3 +54,9 @@ through the sweep at both slow corners, but was dropped because the replica and 
 an operating point with it at ss_cold (failure note Common-mode latch at start-up with vcp at 0 V). At ss_cold
 the sweep also fails in its first hold at code 0 whatever the amplifier: the ring runs there at about 0.37 GHz,
 and the post finds one whole period in the span it reads, the same message as in the copy of commit 97349e0.
+
+The tail unit of 3 um (was 2 um) mended the stall. The wider tails stay saturated at a lower vbn, so the same
+amplifier without a limiter keeps the ring running through the whole sweep. ``signoff sim`` of ``vc_range`` met
+the row at tt and ss_hot on a copy of commit 589fba1 with that change alone, and at ss_cold and ff_cold with the
+balance capacitors scaled to the wider tails as well (the circuit of commit 330f0ff). The full run of that
+commit gives the figures at every corner.
