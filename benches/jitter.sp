@@ -23,13 +23,10 @@ xnext op on np nn vdd 0 vcp xdut.vcp0 xdut.vcp1 xdut.vcp2 xdut.vcp3 xdut.vcp4 xd
 + xdut.off0 xdut.off1 xdut.off2 xdut.off3 xdut.off4 0 0 delay_cell
 xload op on vdd 0 buffer_load
 
-* each cell's output wire as drawn (cell and wire of spice/core_wires.spice), which its schematic lacks
-xwirehp hp 0 cparasitic c=40f
-xwirehn hn 0 cparasitic c=40f
-xwireop op 0 cparasitic c=40f
-xwireon on 0 cparasitic c=40f
-xwirenp np 0 cparasitic c=40f
-xwirenn nn 0 cparasitic c=40f
+* each cell's output wire as drawn, which its schematic lacks: the first three ring nets of the extraction,
+* with the ports it has no use for on ground
+.include spice/core_wires.spice
+xwires hp hn op on np nn 0 0 0 0 0 core_wires
 
 * reference source for .noise, connected to nothing that matters
 vnref nref 0 dc 0 ac 1
