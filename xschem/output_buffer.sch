@@ -56,7 +56,7 @@ C {lab_pin.sym} 420 60 0 1 {name=l15 sig_type=std_logic lab=tail}
 N 420 0 510 0 {lab=vss}
 C {lab_pin.sym} 510 0 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {4 fF on stage 4, as each dummy} 360 70 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=tail l=0.3u w=6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=tail l=0.3u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 180 300 160 300 {lab=tail_gate}
 C {lab_pin.sym} 160 300 0 0 {name=l17 sig_type=std_logic lab=tail_gate}
 N 220 270 220 250 {lab=tail}
@@ -65,7 +65,8 @@ N 220 330 220 360 {lab=vss}
 C {lab_pin.sym} 220 360 0 1 {name=l19 sig_type=std_logic lab=vss}
 N 220 300 310 300 {lab=vss}
 C {lab_pin.sym} 310 300 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {on vbn, tracks the cell current} 160 370 0 0 0.25 0.25 {}
+T {on vbn, three ring tail units,
+tracks the cell current} 160 370 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -600 300 0 0 {name=gate_n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -620 300 -640 300 {lab=en_on}
 C {lab_pin.sym} -640 300 0 0 {name=l21 sig_type=std_logic lab=en_on}
