@@ -2,7 +2,7 @@ Characterisation record
 =======================
 
 The first section gives the figures of the drawn core, from ``signoff run signoff/tauringtrim.toml -j 8`` of
-commit 901a38a (the full run of the extracted core), read from its report and logs. Every bench but ``mc`` ran
+commit c58ba77 (the full run of the extracted core), read from its report and logs. Every bench but ``mc`` ran
 the core through the project's own extraction of its layout, as the document Layout of the ring core describes.
 
 The later sections come from the schematic of the core before it was redrawn (pair 16 um by 0.25 um, load unit
@@ -17,31 +17,36 @@ at fast and hot describes.
 Extracted core
 --------------
 
-Full run of the extracted core. A blank is a bench that gave no figure at that corner.
+Full run of the extracted core (tail unit 4 um, load unit 0.35 um, pair 12.6 um by 0.13 um, 16 base units).
 
 ========  ==========  ==========  =====  ========  ==========  ==========  ======  ======  ==========
 Corner    f(0)        f(31)       Code   Error     Least step  Most step   Supply  Track   vc_range
 ========  ==========  ==========  =====  ========  ==========  ==========  ======  ======  ==========
-tt        0.7868 GHz  1.5586 GHz  17     1.15%     0.63%       5.07%       0.290   1.06    stops
-ss_cold   0.5711 GHz  1.1067 GHz  31     11.46%    0.72%       4.80%       0.317   3.87    stops
-ss_hot    0.6250 GHz  1.2220 GHz  31     2.24%     0.79%       4.58%       0.452   1.68    stops
-ff_cold   1.0700 GHz  2.1250 GHz  5      1.31%     0.30%       5.53%       0.198   1.24    met
-ff_hot    1.1173 GHz  2.2763 GHz  3      1.05%     0.61%       5.56%       0.046   25.80   met
+tt        0.8614 GHz  1.7999 GHz  11     0.02%     0.91%       4.92%       0.229   1.88    met
+ss_cold   0.6272 GHz  1.2915 GHz  28     0.34%     0.97%       4.50%       0.231   0.33    met
+ss_hot    0.6884 GHz  1.4151 GHz  22     0.15%     0.92%       4.59%       0.414   4.34    met
+ff_cold   1.1673 GHz  2.4449 GHz  2      2.04%     0.86%       5.27%       0.187   1.47    met
+ff_hot    1.2345 GHz  2.5935 GHz  0      1.24%     0.83%       4.94%       0.009   8.96    met
 ========  ==========  ==========  =====  ========  ==========  ==========  ======  ======  ==========
 
 Track is the worst replica tracking error in mV over codes 0 and 31 and the Vc range. At tt code 16 runs at
-1.2379 GHz (centred) with ck's duty cycle 0.501, and the power at the trimmed code is 4.468 mW. The replica
-loop had a phase margin at four corners and no unity crossing at ff_hot (-9.1 dB at 1 kHz). The ring did not
-start from a disabled state at any corner, so the start-up rows have no figure. The mismatch bench, on the
-schematic core with the extracted output wire loads, found every sample oscillating, 30 of 30 within 3% at
-105 C and none at -40 C, where the ring cannot reach 1.25 GHz. The failure note Diode-gate wiring bends the trim
-gives the cause of the trim rows and the attempts made.
+1.4324 GHz, above the centred row (failure note Trim window against the corner span), with ck's duty cycle
+0.504, and the power at the trimmed code is 3.512 mW. The replica loop's least phase margin is 79.5 degrees
+(ff_cold). Every start-up case at Vc 0.70 V started, in 2.19 to 4.24 ns (ss_cold), and every case with vcp at
+0.25 V in 1.13 to 6.05 ns (ss_cold); with vcp held at 0 V the ring latched in common mode at every corner, so
+the bench's post gave none of the three start-up figures to the rows, and these times are read from its post
+logs. The jitter estimate is 0.198 to 0.406 ps. The mismatch bench, on the schematic core with the extracted wire
+loads, found 60 of 60 samples oscillating and 30 of 30 within 3% at both -40 C and 105 C.
+
+The full run of commit 901a38a, before the diode-gate nets and the output wiring were redrawn, gave code 31 at
+1.107 GHz at ss_cold and an error of 11.46% there, steps up to 5.56%, 4.468 mW, and no start at any corner; the
+failure notes Diode-gate wiring bends the trim and Redrawn ring does not start keep those figures.
 
 Start-up and the replica loop after the enable fix
 --------------------------------------------------
 
 From ``signoff sim signoff/tauringtrim.toml BENCH --corner C`` on the extracted core, one bench and one corner
-at a time, on the circuit of commit 67639e0 (charge-balance capacitors in the trim gates, the kick released
+at a time, on the intermediate circuit of commit 67639e0, with 2 um tail units (charge-balance capacitors in the trim gates, the kick released
 by pin_buffer's kick line, no vbn limiter). The ``startup`` bench's post prints no figure while any of its
 cases fails, so the table gives the full-swing time of every case, read from the bench's own waveform files
 with the post's measurement (tauringtrim.measure.full_swing_time). A dash is a ring that latched or stopped.
@@ -302,22 +307,23 @@ outside the 0.45 to 0.55 that the project row ck_duty holds at tt, which the out
 On the extracted core
 ~~~~~~~~~~~~~~~~~~~~~
 
-``make crossings`` was run again on commit 330f0ff, with every bench on the extracted core (tail unit 3 um, load
-unit 0.35 um, charge-balance capacitors on vbn, no vbn limiter).
+``make crossings`` was run again on commit c58ba77, with every bench on the extracted core (tail unit 4 um, load
+unit 0.35 um, charge-balance capacitors on vbn, no vbn limiter, output buffer tail of three tail units).
 
 ============  ==========  ========  ========  ==================  ==========  ==============
 Crossing      osc f(16)   ck duty   Replica   Loop, worst         Start-up    vcp 0 / 0.25 V
 ============  ==========  ========  ========  ==================  ==========  ==============
-ff_hot_low    2.039 GHz   0.489     6.4 mV    81.6 deg            2.9 ns      latch / 1.7 ns
-ss_cold_high  1.049 GHz   0.493     0.8 mV    81.6 deg            2.8 ns      latch / 4.0 ns
-ss_bcs        1.020 GHz   0.505     0.2 mV    79.8 deg            5.2 ns      latch / 9.1 ns
-ff_wcs        1.964 GHz   0.499     1.4 mV    80.0 deg            2.1 ns      latch / 1.3 ns
+ff_hot_low    2.047 GHz   0.495     8.0 mV    81.7 deg            2.8 ns      latch / 1.5 ns
+ss_cold_high  1.043 GHz   0.506     0.9 mV    82.0 deg            3.6 ns      latch / 3.3 ns
+ss_bcs        1.024 GHz   0.509     0.3 mV    80.4 deg            4.8 ns      latch / 8.9 ns
+ff_wcs        1.954 GHz   0.504     1.5 mV    80.4 deg            2.2 ns      latch / 1.5 ns
 ============  ==========  ========  ========  ==================  ==========  ==============
 
 The start-up figures are the worst of codes 0 and 31, read from each run's post log. With vcp held at 0 V the ring
 latches in common mode at every crossing, as at the five corners, and the startup rows therefore print no figure
 there. Every other row that these benches carry holds. The centred row holds at tt only and is printed for
-reference.
+reference. A run of commit 85a2744, whose output buffer still had a tail of three 2 um units on the lower vbn of
+the 4 um ring tails, gave a ck duty cycle of 0.432 at ss_cold_high.
 
 Duty cycle of ck
 ~~~~~~~~~~~~~~~~
@@ -393,27 +399,28 @@ proportion to the period of a 0.55 GHz floor (``max_step`` in ``benches/session.
 CPU time
 --------
 
-In the full run of the extracted core the spec check took 20 minutes of wall time on eight cores. The table
-gives the time between the first and the last file of each run folder, summed over the bench's runs, for that
-run and for the full run of the schematic core (commit d95a94a). With eight simulations at once these sums
-exceed the CPU time by about a fifth.
+In the full run of commit c58ba77 the spec check took 18.9 minutes of wall time on eight cores, while the
+crossing runs of ``make crossings`` shared the machine. The table gives the time between the first and the last
+file of each run folder, summed over the bench's runs, for that run, for the full run of commit 901a38a (the
+first drawn core) and for the full run of the schematic core (commit d95a94a). With eight simulations at once
+these sums exceed the CPU time by about a fifth.
 
-=========  ======================================  ==============  ==============
-Bench      Corners and samples                     Extracted core  Schematic core
-=========  ======================================  ==============  ==============
-osc        tt                                      16 s            28 s
-startup    5                                       640 s           961 s
-trim       5                                       2214 s          2348 s
-supply     5                                       415 s           488 s
-mc         ss_cold, 30 at -40 C and 30 at 105 C    2995 s          3187 s
-replica    5                                       38 s            37 s
-loop       5                                       93 s            90 s
-jitter     5                                       182 s           175 s
-vc_range   5, two 112 ns runs each                 1746 s          1637 s
-=========  ======================================  ==============  ==============
+=========  ======================================  ==========  ==========  ==============
+Bench      Corners and samples                     c58ba77     901a38a     Schematic core
+=========  ======================================  ==========  ==========  ==============
+osc        tt                                      31 s        16 s        28 s
+startup    5                                       908 s       640 s       961 s
+trim       5                                       2245 s      2214 s      2348 s
+supply     5                                       483 s       415 s       488 s
+mc         ss_cold, 30 at -40 C and 30 at 105 C    2870 s      2995 s      3187 s
+replica    5                                       37 s        38 s        37 s
+loop       5                                       103 s       93 s        90 s
+jitter     5                                       147 s       182 s       175 s
+vc_range   5, two 112 ns runs each                 1250 s      1746 s      1637 s
+=========  ======================================  ==========  ==========  ==============
 
 ``signoff run signoff/ring_core.toml`` (DRC, LVS, extraction, the ``core_ring`` bench at three corners and the
-layout fault) takes about 4.3 minutes of CPU, and pytest and the own rule scripts under a minute. The whole CI
+layout fault) takes about 2.5 minutes of CPU, and pytest and the own rule scripts under a minute. The whole CI
 check of commit ddfddcb on a clean clone (``bash .ci/run`` with an empty HOME, both configurations) took
 20.4 minutes of wall time and 7794 s (2.17 hours) of user CPU on eight cores, and ended SIGNOFF PASS for
 ring_core and SIGNOFF OPEN for tauringtrim, every failure in the pending list. The check of commit 0640f68,

@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 requirements and the plan only, worked concrete cases through it by hand, and reported the faults below,
 each with its failing case. A second set of cases (R1 to R3) was raised later against the same plan and
 was checked by simulation before the circuits were frozen. A review of the first schematic at five corners
-raised R4 to R14, and the drawn core R15 to R19. Each row names the bench or run that covers it.
+raised R4 to R14, and the drawn core R15 to R22. Each row names the bench or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -195,21 +195,20 @@ raised R4 to R14, and the drawn core R15 to R19. Each row names the bench or run
      - On the extracted core every diode segment switched on adds 11 to 20 fF of diode-gate wiring to the
        output, whatever its weight: the trim loses its binary steps and its reach at ss_cold.
      - high
-     - Not fixed after five recorded attempts. Each segment's switch and parking devices must be drawn beside
-       its diode columns. trimmed, reach_slow, trim_step and mc_trim stand in the pending list.
-     - trim at ff_cold and ss_cold on the extracted core; failure note Diode-gate wiring bends the trim
+     - Each segment's switch and parking devices are drawn beside its own diodes, and each diode-gate net is one
+       Metal1 bar of 0.7 to 3.5 fF. The steps are regular again, the largest at the bottom of the range (R21).
+     - trim at every corner in the full run of commit 85a2744; failure note Diode-gate wiring bends the trim
    * - R17
      - The ring does not start from a disabled state, and stops in the vc_range sweep at tt, ss_cold and
        ss_hot, with the redrawn cell's sizes.
      - high
-     - At Vc 0.70 V vbn drooped 15 to 18% at code 31 when en rose. Charge-balance capacitors in the trim gates
-       hold the droop to 1.2 to 2.4%, and the kick is released 2.6 ns after en; every case at Vc 0.70 V starts in
-       at most 4.6 ns. With vcp at 0 V, and at 0.25 V at ff_hot, code 31 still latches in common mode from the
-       disabled state, because the cell has no vbn that starts it at every corner, and the sweep still stops
-       the ring near vcp 0 V at tt, ss_hot, ss_cold and ff_cold; those fixes belong in the cell. A limiter keyed to the
-       replica's state mended the sweep but was dropped for the convergence of the replica and loop benches.
-     - startup and vc_range at every corner (characterisation record); failure notes Redrawn ring does not
-       start and Common-mode latch at start-up with vcp at 0 V
+     - vbn drooped 15 to 18% at code 31 when en rose. Charge-balance capacitors in the trim gates hand vbn back
+       the tail nets' charge, and the kick is released 2.6 ns after en. Tail units of 4 um keep the tails
+       saturated at the top of the Vc range and through the sweep. Every case at Vc 0.70 V and with vcp at
+       0.25 V starts, and vc_range is met at every corner. With vcp held at 0 V code 31 still latches in common
+       mode, since it starts only with vbn near 0.5 V, below what the top of the range needs at ff_hot.
+     - startup and vc_range in the full run of commit 85a2744 and at the crossings; failure notes Redrawn ring
+       does not start and Common-mode latch at start-up with vcp at 0 V
    * - R18
      - ck's duty cycle reached 0.552 at ss, 1.26 V, -40 C with wcs passives.
      - medium
@@ -220,7 +219,29 @@ raised R4 to R14, and the drawn core R15 to R19. Each row names the bench or run
      - replica_track read 25.8 mV and the replica loop had no unity crossing at ff_hot, code 31,
        Vc = vdd - 0.25 V: the fixed vbn limiter's soft turn-on loaded vbn at 0.79 V, while the stack needed 1.03 V.
      - high
-     - The fixed limiter is removed. The loop at that point keeps only a few dB of dc gain, from the stack in
-       triode.
-     - replica and loop at every corner (characterisation record); failure note Replica loop without gain at
-       fast and hot
+     - The fixed limiter is removed, and the 4 um tail units lower the vbn that the stack needs there to about
+       0.67 V.
+     - replica and loop at every corner and crossing; failure note Replica loop without gain at fast and hot
+   * - R20
+     - Each ring net carried 40 to 50 fF of wire, 7 fF of it between the two outputs of a cell, which counts
+       twice, against about 10 fF in the plan.
+     - high
+     - Outputs drawn over their own rows at the row edges, stage links in Metal5, no supply line between the
+       outputs. Each ring net carries 31 to 38 fF and each output pair 1.7 fF, and the ring runs 13 to 16%
+       faster.
+     - osc at tt, ss_cold and ff_hot on both drawings; layout document; failure note on the core's wire load
+   * - R21
+     - Code 31 at ss_cold runs at most 0.87 to 0.91 times as fast as code 16 at tt, so the centred row and the
+       trim window at ss_cold cannot both hold, and one unit on 16 base units is a step near 4% by itself.
+     - high
+     - The cell is centred for the window: code 31 at ss_cold and code 0 at ff_hot lie on either side of
+       1.25 GHz, every corner trims to within 3%, and code 16 at tt runs at 1.44 GHz. The centred and trim_step
+       rows stand in the pending list with the sizes that were tried.
+     - trim at every corner and osc at tt in the full run of commit 85a2744; failure note Trim window against the
+       corner span
+   * - R22
+     - With the wiring redrawn, the supply sensitivity at ss_hot, code 31 read 0.532 against 0.5.
+     - medium
+     - The tail unit went from 2 um to 3 and then 4 um, and the sensitivity fell with each step:
+       0.635, 0.552 and 0.413 in the supply bench at ss_hot on copies with each width.
+     - supply at every corner in the full run of commit 85a2744

@@ -15,7 +15,7 @@ The picture is made by ``make layout-png`` (``layout/plot.py``).
 Delay cell
 ----------
 
-The cell is 40.8 um wide and 54.6 um high. Its devices stand in rows of fingers, and the rows stand in
+The cell is 40.8 um wide and 56.55 um high. Its devices stand in rows of fingers, and the rows stand in
 horizontal bands. Each band has the gate lines of its rows below them and the source and drain lines above
 them, in Metal2 across the band. Columns join the lines of one net in different bands, in Metal4 for outp,
 outn and vdd and in Metal3 for every other net. The tallest row of a band, if it is at least 0.9 um high,
@@ -92,7 +92,7 @@ width, so that abutted cells join. The tail lines (tailb, tail0 to tail4) stop 0
 Ring core
 ---------
 
-The five cells abut in one row: the replica, then stages 1 to 4. The core is 204 um by 54.6 um (11140 um2).
+The five cells abut in one row: the replica, then stages 1 to 4. The core is 204 um by 56.55 um (11536 um2).
 Between the stages, short Metal2 pieces join the tail lines. None join the replica's, whose tails are vbn and
 rtail0 to rtail4. Metal5 lines join the stage outputs to the next inputs, stage 4 crossed into stage 1, and
 tie the replica's inputs to vdd and vcp and the kick inputs to vss, except stage 1's kickp, which is the port
@@ -109,8 +109,8 @@ Sign-off
 (``benches/core_ring.sp``) runs the extracted core at code 16 and Vc 0.80 V, biased by the replica amplifier
 from its schematic and loaded by four ``buffer_load`` cells, for 8 ns at tt, ss_cold and ff_hot. Its planted
 fault, ``tests/faults/stage4_tails_open.patch``, leaves stage 4's tail lines unjoined. The figures below are
-from ``signoff run signoff/ring_core.toml -j 1`` of commit ade2860, which ended in SIGNOFF PASS after 138 s
-of wall time and 139 s of CPU, and from ``make rules`` on the same layout.
+from ``signoff run signoff/ring_core.toml -j 1`` of commit ffaacdd (tail unit 4 um), which ended in SIGNOFF PASS,
+and from ``make rules`` on the same layout.
 
 ================  =====================================  ===========================================
 Check             Item                                   Result
@@ -118,12 +118,12 @@ Check             Item                                   Result
 drc               kit KLayout deck, both cells           no violation
 lvs               delay_cell                             54 devices and 30 ports match
 lvs               ring_core                              270 devices and 41 ports match
-pex               delay_cell, ring_core                  282.1 fF, 1422 fF of wiring
-area              delay_cell, ring_core                  2228 um2, 11140 um2
+pex               delay_cell, ring_core                  293.4 fF, 1479 fF of wiring
+area              delay_cell, ring_core                  2307 um2, 11536 um2
 faults            stage 4 tails open                     caught by lvs
-spec              core_swing                             1.390 to 1.640 V (least at ff_hot)
-spec              core_track                             0.48 to 2.46 mV (most at ff_hot)
-rules             LU.b, own script                       7.65 um at most
+spec              core_swing                             1.395 to 1.630 V (least at ff_hot)
+spec              core_track                             1.84 to 4.69 mV (most at ff_hot)
+rules             LU.b, own script                       9.65 um at most
 rules             wide-metal spacing, own script         0.23 um margin (Metal2)
 ================  =====================================  ===========================================
 

@@ -84,10 +84,10 @@ with mirrors in place of the switches converged only for some ratios of the two 
 bench at tt, ss_cold and ff_cold, and let the buffer pull vbn down to 0.95 V at ff_hot, code 31, where the
 replica needs 1.03 V. With its convergence not settled the limiter was left out.
 
-Not fixed. The startup rows with vcp at 0 V and 0.25 V stand in the pending list. The runs above were made
+Not fixed then. The startup rows with vcp at 0 V and 0.25 V stood in the pending list. The runs above were made
 outside the project's benches in copies of the macro and are not kept, except the ``signoff sim`` runs named.
 
-With the tail unit at 3 um (commit 330f0ff) the stack needs less vbn: at most 0.67 V at ff_hot, code 31,
+With the tail unit at 3 um (commit 330f0ff, and 4 um since) the stack needs less vbn: at most 0.67 V at ff_hot, code 31,
 Vc = vdd - 0.25 V, against 1.03 V before (``replica`` bench on a copy with that change), and the ring then starts
 with vcp at 0.25 V at every corner and crossing. With vcp at 0 V it still latches. Transients of that circuit
 with vbn held by a source and vcp at 0 V, code 31, started the ring only with vbn near 0.5 V: 0.50 and 0.55 V

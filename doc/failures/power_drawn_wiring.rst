@@ -15,5 +15,6 @@ wiring bends the trim).
 Fix
 ---
 
-Not fixed. Shorter diode-gate nets return part of the capacitance, and with it part of the current; the row
-stands in the pending list until then.
+The diode-gate nets were redrawn (0.7 to 3.5 fF) and then the output wiring (31 to 38 fF a ring net), and the
+load unit went back to 0.35 um. The full run of commit 85a2744 gives the power at the trimmed code at tt in the
+characterisation record, under the row.

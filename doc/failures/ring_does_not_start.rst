@@ -41,8 +41,7 @@ Fix
 ---
 
 The ring's tail gate nets now get their charge from the enable edge itself. The trim gates place a cap_cmim
-from each bit's ring enable line (ring_on) to vbn, 2^k squares of 2.3 um for bit k, and one square of
-8.64 um from en_on to vbn for the base tails, the output buffer's tail and the routes. When en rises these
+from each bit's ring enable line (ring_on) to vbn, 2^k squares for bit k, and one larger square from en_on to vbn for the base tails, the output buffer's tail and the routes. When en rises these
 lines swing to vdd and hand vbn about the charge that the tail nets of that bit draw. The charge drawn follows
 vbn, and the charge handed back follows vdd, so the balance varies a little across the corners, but the droop
 stays at 1.2 to 2.4% (table above). When en falls, vbn dips by as much and settles again through the replica
@@ -63,3 +62,9 @@ stopping while vcp moved).
 listed in the characterisation record. Every case at Vc 0.70 V starts, at every corner, in at most 4.56 ns; the
 cases with vcp at 0 V, and at 0.25 V at ff_hot, code 31, still latch, so the bench's post prints no figure and
 the three start-up rows stay in the pending list.
+
+The squares were 2.3 um and 8.64 um for tail units of 2 um. The tail unit is now 4 um (failure note Common-mode
+latch at start-up with vcp at 0 V, and the supply row), and the squares are 3.25 um and 12.22 um, so that their
+area follows the tail gate area. With the 4 um tails the case at vcp 0.25 V, code 31, ff_hot starts too (1.13 ns,
+``signoff sim`` of ``startup`` at ss_cold and ff_hot on commit ffaacdd). Only the cases with vcp held at 0 V still
+latch, and the full run of commit 85a2744 gives the rest.

@@ -26,8 +26,8 @@ tt at 1.3125 GHz it lies near 1.14 GHz, 9% short of 1.25 GHz. A single load unit
 between tt and ss_cold (``load_unit`` bench); the rest is the slow-corner deficit of the minimum-length pair that
 the failure note on the first ring describes.
 
-The same deck run directly in ngspice on copies of that commit with one size changed gave the ratio of code 31
-at ss_cold to code 16 at tt as follows:
+The same deck run directly in ngspice on copies of the tree of that time (the redrawn output wiring) with one
+size changed gave the ratio of code 31 at ss_cold to code 16 at tt as follows:
 
 ============================  =======  ===================================
 Change                        Ratio    Largest step seen (ff_hot, 0 to 1)
@@ -49,7 +49,11 @@ Fix
 ---
 
 Not fixed. The cell keeps the minimum-length pair and is centred for the trim window instead of for code 16 at
-tt: a load unit of 0.36 um and a pair of 12.6 um put code 31 at ss_cold at 1.264 GHz and code 0 at ff_hot at
-1.25 GHz (``trim`` bench at ss_cold and ff_hot on a copy of commit 1d3e8d4 with a load unit of 0.36 um). Every
-corner then trims to within 3% of 1.25 GHz, and code 16 at tt runs near 1.44 GHz, which leaves the centred row
-unmet.
+tt. A load unit of 0.35 um, a pair of 12.6 um and a tail unit of 4 um (which also lifted the ratio above to
+about 0.9) put code 31 at ss_cold at 1.292 GHz and code 0 at ff_hot at 1.235 GHz in the full run of commit
+c58ba77. Every corner then trims to within 2.04% of 1.25 GHz, the mismatch samples to within 3%, and code 16 at
+tt runs at 1.432 GHz, which leaves the centred row unmet. The same run gives the largest step as 4.50 to 5.27%:
+with 16 base units the first unit alone is near 4%, and 18 or 20 base units, which make the steps smaller,
+narrow the window until it no longer holds 1.25 GHz at both ends (the osc deck run directly in ngspice on
+copies of commit 67f2952 at codes 0, 1, 2 and 31: 18 units gave code 31 at ss_cold 0.964 times code 0 at ff_hot and steps of 3.7 and 4.5%,
+20 units 0.921 and 3.2 and 4.0%).

@@ -32,49 +32,50 @@ which makes the swing equal to Vc = vdd - vcp and the delay insensitive to the s
 
 Every row below except the mismatch rows runs on the drawn core, through the project's own extraction of its
 layout (see the document Layout of the ring core). The figures are from `signoff run
-signoff/tauringtrim.toml -j 8` of commit 901a38a; the mismatch rows run the core's schematic with the
-extracted output wire loads. The redrawn core misses several rows, each listed with its figure in
-`signoff/pending`: the trim rows, and the ring does not yet start from a disabled state. The diode-gate nets
-have been redrawn since that run, and the trim runs made on the new drawing at ss_cold and ff_hot are in the
-failure note Diode-gate wiring bends the trim. The output wiring has been redrawn after that, and the osc and
-trim runs on it are in the failure note Extracted core at half the schematic's frequency. The model is not
-built.
+signoff/tauringtrim.toml -j 8` of commit c58ba77, which ended in SIGNOFF OPEN; the mismatch rows run the core's
+schematic with the extracted wire loads of `spice/core_wires.spice`. The rows still missed stand in
+`signoff/pending` with their figures. The model, the trim logic and its flow are not built.
 
 | Row | Limit | Figure | Corners | Source |
 |---|---|---|---|---|
-| centred: code 16, Vc 0.80 V | 1.1875 to 1.3125 GHz | 1.238 GHz | tt | osc, extracted |
-| trimmed: error at the trimmed code | at most 3% | 1.05 to 2.24%; 11.46% at ss_cold, unmet | all five | trim, extracted |
-| cover_low: trimmed code at Vc 0.70 V | at most 1.1 GHz | 0.61 to 0.89 GHz | all five | trim, extracted |
-| cover_high: trimmed code at vdd - 0.25 V | at least 1.4 GHz | 1.58 to 2.19 GHz | all five | trim, extracted |
-| monotonic: least step | at least 0% | 0.30% (ff_cold) | all five | trim, extracted |
-| trim_step: largest step | at most 4% | 4.58 to 5.56% (ff_hot), unmet | all five | trim, extracted |
-| supply: sensitivity | at most 0.5 | 0.452 (ss_hot) | all five | supply, extracted |
-| startup: full swing after en | at most 20 ns | 1.34 to 4.56 ns in every case at Vc 0.70 V, but no figure while the vcp 0 V cases latch, unmet | all five | startup, extracted, 67639e0 |
-| power at the trimmed code | at most 4.4 mW | 4.417 mW, unmet | tt | trim, extracted, 67639e0 |
+| centred: code 16, Vc 0.80 V | 1.1875 to 1.3125 GHz | 1.432 GHz, unmet | tt | osc, extracted |
+| trimmed: error at the trimmed code | at most 3% | 0.02 to 2.04% (ff_cold) | all five | trim, extracted |
+| cover_low: trimmed code at Vc 0.70 V | at most 1.1 GHz | 0.70 to 0.91 GHz | all five | trim, extracted |
+| cover_high: trimmed code at vdd - 0.25 V | at least 1.4 GHz | 1.59 to 2.25 GHz | all five | trim, extracted |
+| monotonic: least step | at least 0% | 0.83% (ff_hot) | all five | trim, extracted |
+| trim_step: largest step | at most 4% | 4.50 to 5.27% (ff_cold), unmet | all five | trim, extracted |
+| supply: sensitivity | at most 0.5 | 0.414 (ss_hot) | all five | supply, extracted |
+| startup: full swing after en | at most 20 ns | 2.19 to 4.24 ns at Vc 0.70 V, but no figure while the vcp 0 V cases latch, unmet | all five | startup, extracted |
+| startup_vcp0 | at most 20 ns | latches in common mode, unmet | all five | startup, extracted |
+| startup_vcp025 | at most 20 ns | 1.13 to 6.05 ns, printed only with the other cases | all five | startup, extracted |
+| power at the trimmed code | at most 4.4 mW | 3.512 mW | tt | trim, extracted |
 | mc_oscillate | every sample | 60 of 60 | ss_cold at -40 and 105 C | mc, schematic |
-| mc_trim | 96.6% within 3% | 0 of 30 at -40 C, 30 of 30 at 105 C, unmet | ss_cold at -40 and 105 C | mc, schematic |
-| replica_track | at most 20 mV | 0.35 to 5.73 mV (ff_hot) | all five | replica, extracted, 67639e0 |
-| loop_stability | at least 60 deg | 78.9 deg (ff_cold); 5.5 dB of dc loop gain at ff_hot, code 31 | all five | loop, extracted, 67639e0 |
-| trim_step_stretch | 3% | 5.56%, unmet | all five | trim, extracted |
+| mc_trim | 96.6% within 3% | 30 of 30 at -40 C and at 105 C | ss_cold at -40 and 105 C | mc, schematic |
+| replica_track | at most 20 mV | 0.31 to 8.96 mV (ff_hot) | all five | replica, extracted |
+| loop_stability | at least 60 deg | 79.5 deg (ff_cold) | all five | loop, extracted |
+| jitter (stretch), estimated from .noise | 1.5 ps | 0.198 to 0.406 ps | all five | jitter, extracted |
+| trim_step_stretch | 3% | 5.27%, unmet | all five | trim, extracted |
 | model, logic, flow | | not built yet | | pending |
 
-Project rows in the same run: ck_duty 0.501 at tt (0.45 to 0.55); code 0 at most 1.117 GHz (ff_hot) against
-1.25 GHz; code 31 at 1.107 GHz (ss_cold) and 1.222 GHz (ss_hot), under 1.25 GHz; vc_range met at ff_cold and
-ff_hot, the ring stopping at tt, ss_cold and ss_hot. `doc/characterisation.rst` has the earlier figures of the
-schematic core at each corner and at the crossings of the ranges.
+Project rows in the same run: ck_duty 0.504 at tt (0.45 to 0.55); code 0 at most 1.235 GHz (ff_hot) against
+1.25 GHz; code 31 at least 1.292 GHz (ss_cold) against 1.25 GHz; vc_range met at every corner. The trimmed codes
+are 11 at tt, 28 at ss_cold, 22 at ss_hot, 2 at ff_cold and 0 at ff_hot. The cell is centred for this trim
+window rather than for code 16 at tt, because code 31 at ss_cold runs at most about 0.9 times code 16 at tt
+(failure note Trim window against the corner span). `doc/characterisation.rst` has the crossing runs on the
+extracted core and the earlier figures of the schematic core.
 
 The drawn core, from `signoff run signoff/ring_core.toml` (SIGNOFF PASS) and the own rule scripts (`make rules`),
-both on commit ade2860:
+both on commit ffaacdd:
 
 | Item | Limit | Figure | Source |
 |---|---|---|---|
 | DRC, the kit's KLayout deck | no violation | none | layout |
 | LVS, delay_cell and ring_core | match | 54 and 270 devices match | layout |
-| area of ring_core | | 11140 um2 | layout |
-| LU.b, own script | at most 20 um | 7.65 um | layout |
+| area of ring_core | | 11536 um2 | layout |
+| LU.b, own script | at most 20 um | 9.65 um | layout |
 | wide-metal spacing, own script | margin at least 0 | 0.23 um (Metal2) | layout |
-| core_swing, core_track, ring biased by the replica amplifier | at least 1.0 V; at most 20 mV | 1.39 V and 2.46 mV at worst (ff_hot) | extracted |
-| wire on each cell output, each ring net, each diode-gate net | | 22.6 to 23.5 fF; 31.2 to 38.0 fF; 0.7 to 3.4 fF | extracted |
+| core_swing, core_track, ring biased by the replica amplifier | at least 1.0 V; at most 20 mV | 1.395 V and 4.69 mV at worst (ff_hot) | extracted |
+| wire on each ring net, each diode-gate net | | 31.1 to 37.9 fF; 0.7 to 3.4 fF | extracted |
 
 ## Blocks
 
