@@ -18,16 +18,6 @@ def section(row, title):
     return y
 
 
-def cmim(name, x, y, plus, minus, w, l, note=''):
-    sheet.items.append(f'C {{{PR}/cap_cmim.sym}} {num(x)} {num(y)} 0 0 '
-                       f'{{name={name} model=cap_cmim w={w} l={l} m=1 spiceprefix=X}}')
-    sheet.wire(x, y - 30, x, y - 50, plus)
-    sheet.label(x, y - 50, plus)
-    sheet.wire(x, y + 30, x, y + 50, minus)
-    sheet.label(x, y + 50, minus)
-    if note:
-        sheet.text(x - 40, y + 70, note)
-
 
 # bias
 y = section(0, 'bias')
@@ -63,8 +53,8 @@ sheet.mos('pmos', 'mp7', pitch_x, y, 'vbn', 'mirror', 'vdd', 'vdd', 4, 1, 2,
 
 # compensation
 y = section(6, 'compensation')
-cmim('cc', 20, y, 'vbn', 'vss', '56u', '56u',
-     '4.7 pF, dominant pole of the replica loop\nand reservoir for the ring tail gates at enable')
+sheet.cmim('cc', 20, y, 'vbn', 'vss', '56u', '56u',
+           note='4.7 pF, dominant pole of the replica loop\nand reservoir for the ring tail gates at enable')
 
 sheet.write(os.path.join(HERE, 'replica_amp.sch'))
 symbol(os.path.join(HERE, 'replica_amp.sym'), PORTS)

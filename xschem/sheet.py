@@ -42,14 +42,22 @@ class Sheet:
         if note:
             self.text(x - 40, y + 70, note)
 
-    def cpara(self, name, x, y, plus, minus, c, note=''):
-        self.items.append(f'C {{{PR}/cap_cpara.sym}} {num(x)} {num(y)} 0 0 {{name={name} model=cparasitic C={c} spiceprefix=X}}')
+    def terminals(self, x, y, plus, minus, note):
         self.wire(x, y - 30, x, y - 50, plus)
         self.label(x, y - 50, plus)
         self.wire(x, y + 30, x, y + 50, minus)
         self.label(x, y + 50, minus)
         if note:
             self.text(x - 40, y + 70, note)
+
+    def cmim(self, name, x, y, plus, minus, w, l, count=1, note=''):
+        self.items.append(f'C {{{PR}/cap_cmim.sym}} {num(x)} {num(y)} 0 0 '
+                          f'{{name={name} model=cap_cmim w={w} l={l} m={count} spiceprefix=X}}')
+        self.terminals(x, y, plus, minus, note)
+
+    def cpara(self, name, x, y, plus, minus, c, note=''):
+        self.items.append(f'C {{{PR}/cap_cpara.sym}} {num(x)} {num(y)} 0 0 {{name={name} model=cparasitic C={c} spiceprefix=X}}')
+        self.terminals(x, y, plus, minus, note)
 
     def ports(self, ports, x, y, pitch=30):
         kinds = {'in': 'ipin', 'out': 'opin', 'inout': 'iopin'}

@@ -30,19 +30,6 @@ EXTRA = 3
 BALANCE_UNIT = 3.25
 BALANCE_BASE = 12.22
 
-
-
-def cmim(name, x, y, plus, minus, side, count, note=''):
-    sheet.items.append(f'C {{{PR}/cap_cmim.sym}} {num(x)} {num(y)} 0 0 '
-                       f'{{name={name} model=cap_cmim w={side}u l={side}u m={count} spiceprefix=X}}')
-    sheet.wire(x, y - 30, x, y - 50, plus)
-    sheet.label(x, y - 50, plus)
-    sheet.wire(x, y + 30, x, y + 50, minus)
-    sheet.label(x, y + 50, minus)
-    if note:
-        sheet.text(x - 40, y + 70, note)
-
-
 sheet = Sheet()
 sheet.ports(PORTS, -400, -1000, pitch=25)
 pitch_x, pitch_y = 400, 260
@@ -87,7 +74,8 @@ for k in BITS:
               u, 'pull-down')
 
     # charge balance of the ring tail units at enable
-    cmim(f'cbal{k}', 15 * pitch_x, y - 120, 'vbn', f'ring_on{k}', BALANCE_UNIT, u)
+    side = f'{BALANCE_UNIT}u'
+    sheet.cmim(f'cbal{k}', 15 * pitch_x, y - 120, 'vbn', f'ring_on{k}', side, side, u)
 
     # local wire loads
     for i, net in enumerate((f'vcp{k}', f'rtail{k}', f'ttail{k}', f'ring_on{k}', f'ring_off{k}')):
@@ -104,7 +92,8 @@ sheet.mos('pmos', 'tb_p', pitch_x, y, 'tailb', 'en_off', 'vbn', 'vbn', TTAIL_PAS
 sheet.mos('nmos', 'tb_dn', 2 * pitch_x, y, 'tailb', 'en_off', 'vss', 'vss', TTAIL_PULLDOWN * TAILB_FINGERS, 0.13,
           TAILB_FINGERS, 'pull-down')
 sheet.cpara('cw_tailb', 3 * pitch_x, y, 'tailb', 'vss', '2f', 'estimated wire load')
-cmim('cbalb', 4 * pitch_x, y, 'vbn', 'en_on', BALANCE_BASE, 1, 'charge balance of the base tails')
+side = f'{BALANCE_BASE}u'
+sheet.cmim('cbalb', 4 * pitch_x, y, 'vbn', 'en_on', side, side, note='charge balance of the base tails')
 
 sheet.write(os.path.join(HERE, 'trim_gates.sch'))
 symbol(os.path.join(HERE, 'trim_gates.sym'), PORTS)
