@@ -24,17 +24,17 @@ strips to a line above. The n-channel half sits between two substrate ties with 
 is one n-well with a tie and strap of vdd at its bottom, above the load row and at its top.
 
 Unit devices keep their size. A row whose devices all have a multiple of four (or two) fingers stands them in
-columns of four (or two) islands under one gate, 0.21 um apart, so a segment of 16 units of 0.37 um by
+columns of four (or two) islands under one gate, 0.21 um apart, so a segment of 16 units of 0.35 um by
 0.25 um is four columns long and each finger is still the unit the schematic simulates.
 
 ==============  ==========================================  ====================  ============================
 Band            Devices                                     Finger W/L            Arrangement
 ==============  ==========================================  ====================  ============================
-tail            tb, t1 to t4                                2.0/0.3 um            mirrored about the middle
-tail            t0                                          2.0/0.3 um            a row of its own
-pair            m1, m2 (6 fingers each)                     2.0/0.13 um           A B B A ..., common centroid
+tail            tb, t1 to t4                                4.0/0.3 um            mirrored about the middle
+tail            t0                                          4.0/0.3 um            a row of its own
+pair            m1, m2 (6 fingers each)                     2.1/0.13 um           A B B A ..., common centroid
 pair            kp, kn                                      0.5/0.13 um           kp left of the pair, kn right
-load0           lbp, lp2 to lp4 and their n twins           0.37/0.25 um          columns of 4, A A B B B B A A
+load0           lbp, lp2 to lp4 and their n twins           0.35/0.25 um          columns of 4, A A B B B B A A
 upper segments  segment 4, dbp and dbn, segment 3           see below             one segment row, the base
                                                                                   diodes in columns of 4,
                                                                                   A A B B B B A A, their
@@ -53,7 +53,7 @@ Segment rows
 
 A segment row holds whole trim segments side by side. Each segment is drawn from left to right as its p
 switch (spp, 0.3/0.13 um fingers), its p parking device (sup, 0.15/0.13 um), the diodes of both sides
-(dp and dn, 0.37/0.25 um) with a dummy at each end, the n parking device (sun) and the n switch (spn). The
+(dp and dn, 0.35/0.25 um) with a dummy at each end, the n parking device (sun) and the n switch (spn). The
 diodes stand two columns at a time, A A B B B B A A, in columns of four units for segment 4, two for segment 3
 and single units below, so that each side has four columns where the segment has enough units. The switches
 of segments 2 to 4 stand in columns too. The switch and parking devices get a dummy only at the two ends of

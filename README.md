@@ -81,11 +81,11 @@ both on commit ffaacdd:
 
 | Block | Form | Contents |
 |---|---|---|
-| delay_cell | xschem (typed out by `xschem/delay_cell.py`) | NMOS pair 12/0.13 um, tail of 16 base units and binary segments of 2.0/0.3 um units, symmetric loads of 0.37/0.25 um units (a diode PMOS and a PMOS on vcp_k), p-channel diode-gate switches of 0.15 um a unit (0.3 um at least), start-up kick devices |
+| delay_cell | xschem (typed out by `xschem/delay_cell.py`) | NMOS pair 12.6/0.13 um, tail of 16 base units and binary segments of 4.0/0.3 um units, symmetric loads of 0.35/0.25 um units (a diode PMOS and a PMOS on vcp_k), p-channel diode-gate switches of 0.15 um a unit (0.3 um at least), start-up kick devices |
 | replica_amp | xschem (typed out by `xschem/replica_amp.py`) | PMOS-input folded cascode with its pair's n-well on the common source, bias mirror from ibias, 4.7 pF cap_cmim on vbn, no vbn limiter |
 | trim_gates | xschem (typed out by `xschem/trim_gates.py`) | transmission gates for vcp_k and the tail nets, enable gating of the ring tails, a cap_cmim from each ring enable line to vbn that returns the tail nets' charge at enable |
 | pin_buffer | xschem (typed out by `xschem/pin_buffer.py`) | inverters from the vdig pins into the vdd domain; the kick line, en_off with its fall delayed by about 2.6 ns |
-| output_buffer | xschem | NMOS differential pair with both sides mirrored onto one output, inverters, ck held low while disabled |
+| output_buffer | xschem | NMOS differential pair with both sides mirrored onto one output, a tail of three ring tail units on vbn, inverters, ck held low while disabled |
 | buffer_load | xschem | a pair with no current, sized to take the charge of the output_buffer's loaded inputs, for stages 1 to 3 |
 | ring_core | SPICE (`spice/ring_core.spice`), drawn by `layout/ring_core.tcl` | four ring cells and the replica cell |
 | tauringtrim | SPICE (`spice/tauringtrim.spice`) | the macro, estimated routing loads and 20 pF of supply decoupling |
