@@ -421,7 +421,9 @@ vc_range   5, two 112 ns runs each                 1250 s      1746 s      1637 
 
 ``signoff run signoff/ring_core.toml`` (DRC, LVS, extraction, the ``core_ring`` bench at three corners and the
 layout fault) takes about 2.5 minutes of CPU, and pytest and the own rule scripts under a minute. The whole CI
-check of commit ddfddcb on a clean clone (``bash .ci/run`` with an empty HOME, both configurations) took
+check of commit 4122196 on a clean clone (``bash .ci/run`` with an empty HOME, both configurations) took 16.4
+minutes of wall time and 6490 s (1.80 hours) of user CPU on eight cores, and ended SIGNOFF PASS for ring_core
+and SIGNOFF OPEN for tauringtrim, every failure in the pending list. The check of commit ddfddcb on a clean clone (``bash .ci/run`` with an empty HOME, both configurations) took
 20.4 minutes of wall time and 7794 s (2.17 hours) of user CPU on eight cores, and ended SIGNOFF PASS for
 ring_core and SIGNOFF OPEN for tauringtrim, every failure in the pending list. The check of commit 0640f68,
 on the schematic core, took 17.2 minutes and 6777 s.

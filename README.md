@@ -131,12 +131,12 @@ its crossing, because ngspice has no periodic noise analysis and its devices are
 
 ## CPU time
 
-The full run of the tauringtrim configuration on commit 901a38a took 20 minutes of wall time for its spec
-check on eight cores. One osc run at tt takes 19.8 s of CPU on the own extraction and 90.2 s on Magic's
-netlist, which is why the own extraction is signed off. The whole CI check (`bash .ci/run` on a clean clone
-of commit ddfddcb, with an empty HOME) took 20.4 minutes of wall time and 2.17 CPU-hours on eight cores, and
-ended SIGNOFF PASS for ring_core and SIGNOFF OPEN for tauringtrim. The characterisation record gives each
-bench's share.
+The full run of the tauringtrim configuration on commit c58ba77 took 18.9 minutes of wall time for its spec
+check on eight cores, while other runs shared the machine. One osc run at tt takes 19.8 s of CPU on the own
+extraction and 90.2 s on Magic's netlist (commit 901a38a), which is why the own extraction is signed off. The
+whole CI check (`bash .ci/run` on a clean clone of commit 4122196, with an empty HOME) took 16.4 minutes of wall
+time and 6490 s (1.80 hours) of user CPU on eight cores, and ended SIGNOFF PASS for ring_core and SIGNOFF OPEN
+for tauringtrim. The characterisation record gives each bench's share.
 
 ## Documents
 
