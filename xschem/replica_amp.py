@@ -48,8 +48,8 @@ sheet.mos('pmos', 'mp8', 0, y, 'mirror', 'mirror', 'vdd', 'vdd', 4, 1, 2, 'as mp
 sheet.mos('pmos', 'mp7', pitch_x, y, 'vbn', 'mirror', 'vdd', 'vdd', 4, 1, 2,
           'plain mirror, lets vbn rise to about\nvdd - 0.15 V for the tails at ss_cold')
 
-# vbn has no limiter. A fixed limit low enough to matter at vcp 0 V loaded vbn where the stack needs it at
-# ff_hot, code 31, Vc = vdd - 0.25 V (about 1.03 V).
+# vbn has no limiter. A fixed limit low enough to matter at vcp 0 V loads vbn where the stack needs it at
+# ff_hot, code 31, Vc = vdd - 0.25 V.
 
 # compensation
 y = section(6, 'compensation')
