@@ -206,7 +206,8 @@ raised R4 to R14, and the drawn core R15 to R22. Each row names the bench or run
        the tail nets' charge, and the kick is released 2.6 ns after en. Tail units of 4 um keep the tails
        saturated at the top of the Vc range and through the sweep. Every case at Vc 0.70 V and with vcp at
        0.25 V starts, and vc_range is met at every corner. With vcp held at 0 V code 31 still latches in common
-       mode, since it starts only with vbn near 0.5 V, below what the top of the range needs at ff_hot.
+       mode. With 3 um tails it started only with vbn near 0.5 V (transients with vbn held), below what the top
+       of the range needed at ff_hot; that window was not measured again with the 4 um tails.
      - startup and vc_range in the full run of commit 85a2744 and at the crossings; failure notes Redrawn ring
        does not start and Common-mode latch at start-up with vcp at 0 V
    * - R18
@@ -219,8 +220,9 @@ raised R4 to R14, and the drawn core R15 to R22. Each row names the bench or run
      - replica_track read 25.8 mV and the replica loop had no unity crossing at ff_hot, code 31,
        Vc = vdd - 0.25 V: the fixed vbn limiter's soft turn-on loaded vbn at 0.79 V, while the stack needed 1.03 V.
      - high
-     - The fixed limiter is removed, and the 4 um tail units lower the vbn that the stack needs there to about
-       0.67 V.
+     - The fixed limiter is removed, and wider tail units lower the vbn that the stack needs there: 0.67 V with
+       3 um units (replica bench on a copy of commit 589fba1 with that change) and 0.54 V with the present 4 um
+       (replica bench at ff_hot in the clean-clone CI check of commit 2bde5e2).
      - replica and loop at every corner and crossing; failure note Replica loop without gain at fast and hot
    * - R20
      - Each ring net carried 40 to 50 fF of wire, 7 fF of it between the two outputs of a cell, which counts

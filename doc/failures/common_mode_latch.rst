@@ -87,10 +87,13 @@ replica needs 1.03 V. With its convergence not settled the limiter was left out.
 Not fixed then. The startup rows with vcp at 0 V and 0.25 V stood in the pending list. The runs above were made
 outside the project's benches in copies of the macro and are not kept, except the ``signoff sim`` runs named.
 
-With the tail unit at 3 um (commit 330f0ff, and 4 um since) the stack needs less vbn: at most 0.67 V at ff_hot, code 31,
-Vc = vdd - 0.25 V, against 1.03 V before (``replica`` bench on a copy with that change), and the ring then starts
+With the tail unit at 3 um (commit 330f0ff) the stack needs less vbn: at most 0.67 V at ff_hot, code 31,
+Vc = vdd - 0.25 V, against 1.03 V before (``replica`` bench on a copy of commit 589fba1 with that change), and
+0.54 V with the present 4 um units (``replica`` at ff_hot in the clean-clone CI check of commit 2bde5e2). The ring
+then starts
 with vcp at 0.25 V at every corner and crossing. With vcp at 0 V it still latches. Transients of that circuit
 with vbn held by a source and vcp at 0 V, code 31, started the ring only with vbn near 0.5 V: 0.50 and 0.55 V
 started it at tt (0.45 and 0.60 V did not), and 0.50 V at ss_hot and ff_hot (0.40 and 0.60 V did not). A window
-that narrow lies below what the top of the Vc range needs at ff_hot, so no fixed limit of vbn can serve both,
-and a hold keyed to the replica's state would have to set vbn within it at every corner.
+that narrow lay below what the top of the Vc range needed at ff_hot with those tails, so no fixed limit of vbn
+could serve both, and a hold keyed to the replica's state would have to set vbn within it at every corner. The
+window was not measured again with the 4 um tails, which move both figures down.
