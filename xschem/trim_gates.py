@@ -24,9 +24,10 @@ TAILB_FINGERS = 24
 EXTRA = 3
 
 # The ring's tail gate nets draw their charge from vbn when en rises, 16% of vbn at code 31 with tail units of
-# 2 um (startup bench, tt, Vc 0.70 V) and more with the present 4 um. Each balance capacitor is driven by the same edge and hands vbn back about that charge, so
-# its side follows the tail units it serves: 2^k unit squares for bit k, and one square for the base tail,
-# the output buffer's tail and the routes.
+# 2 um (startup bench, tt, Vc 0.70 V) and more with the present 4 um. Each balance capacitor is driven by the
+# same edge and hands vbn back about that charge, so its area follows the tail units it serves: 2^k unit
+# squares for bit k, and one square for the base tail, the output buffer's tail and the routes. The sides
+# were 2.3 and 8.64 um for 2 um tail units, and must be scaled by hand with the tail unit in delay_cell.py.
 BALANCE_UNIT = 3.25
 BALANCE_BASE = 12.22
 
