@@ -12,6 +12,8 @@ include mk/rules.mk
 include mk/crossings.mk
 include mk/vc_hold.mk
 include mk/layout.mk
+include mk/logic.mk
+include mk/flow.mk
 
 sim: all
 	signoff sim signoff/tauringtrim.toml osc --corner tt

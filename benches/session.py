@@ -36,7 +36,7 @@ class SimulationError(RuntimeError):
 
 def environment():
     """Corner, folder and netlists that signoff hands a command bench."""
-    names = ("DIR", "HEADER", "NETLIST", "VDD", "CORNER")
+    names = ("DIR", "HEADER", "NETLIST", "VDD", "TEMP", "CORNER")
     missing = [name for name in names if not os.environ.get(f"SIGNOFF_{name}")]
     if missing:
         raise SimulationError(f"SIGNOFF_{', SIGNOFF_'.join(missing)} not set (run through signoff sim)")

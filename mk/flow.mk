@@ -1,0 +1,4 @@
+.PHONY: flow
+
+flow:
+	python3 -m benches.flow

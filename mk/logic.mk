@@ -1,0 +1,4 @@
+.PHONY: logic
+
+logic:
+	python3 -m benches.logic
