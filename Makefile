@@ -14,6 +14,7 @@ include mk/vc_hold.mk
 include mk/layout.mk
 include mk/logic.mk
 include mk/flow.mk
+include mk/pinned.mk
 
 sim: all
 	signoff sim signoff/tauringtrim.toml osc --corner tt

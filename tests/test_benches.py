@@ -228,3 +228,32 @@ def test_max_step_keeps_a_share_of_the_period():
     assert session.max_step(0.866667e9) == "15.00p"
     assert session.max_step(0.3e9) == "20.00p"
     assert session.max_step(3e9) == "10.00p"
+
+
+def standby_record(current, before, dip, dip_at=3e-9):
+    time = np.linspace(0, 10e-9, 2001)
+    vbn = np.where(time < 2e-9, before, before - dip * np.exp(-((time - dip_at) / 0.5e-9) ** 2))
+    return {"time": time, "v(xdut.vbn)": vbn, "i(vsup)": np.full(time.size, -current)}
+
+
+def test_standby_post_reads_current_and_droop(tmp_path):
+    # the worst droop comes from a case other than the nominal one, in either order
+    records = {"vc080_code16": (0.6e-3, 0.5, 0.01), "vc070_code0": (0.4e-3, 0.4, 0.02),
+               "vchigh_code31": (2.0e-3, 0.5, 0.05)}
+    for case, (current, before, dip) in records.items():
+        write_wrdata(tmp_path / f"standby_{case}.txt", standby_record(current, before, dip))
+    done = run_post("benches.standby", tmp_path)
+    assert done.returncode == 0, done.stderr
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.splitlines())}
+    assert figures["standby_ma"] == pytest.approx(0.6, rel=1e-6)
+    assert figures["standby_vchigh_code31_ma"] == pytest.approx(2.0, rel=1e-6)
+    assert figures["vbn_droop_pct"] == pytest.approx(10.0, rel=1e-3)
+    assert figures["droop_vc070_code0_pct"] == pytest.approx(5.0, rel=1e-3)
+
+
+def test_standby_post_fails_without_a_case(tmp_path):
+    write_wrdata(tmp_path / "standby_vc080_code16.txt", standby_record(0.6e-3, 0.5, 0.01))
+    done = run_post("benches.standby", tmp_path)
+    assert done.returncode != 0
+    assert "no such file" in done.stderr
+    assert "standby_ma" not in done.stdout
