@@ -11,6 +11,7 @@ include mk/xschem.mk
 include mk/rules.mk
 include mk/crossings.mk
 include mk/vc_hold.mk
+include mk/response.mk
 include mk/layout.mk
 include mk/logic.mk
 include mk/flow.mk

@@ -8,6 +8,8 @@ from benches import session
 from benches.session import SimulationError
 
 AMP_OUTPUT = 3
+PROBED = ["vctl vctl 0 {vdd-vc}", "ven enx 0 {vdig}", "* series voltage and shunt current injection at the break",
+          "vprobe xdut.vbn_amp xdut.vbn dc 0 ac 0", "iprobe 0 xdut.vbn dc 0 ac 0"]
 
 
 def broken_at_vbn(text):
@@ -62,10 +64,7 @@ def margin(freq, gain_db, phase_deg):
 def main():
     env = session.environment()
     folder, supply = Path(env["dir"]), float(env["vdd"])
-    body = ["vctl vctl 0 {vdd-vc}", "ven enx 0 {vdig}",
-            "* series voltage and shunt current injection at the break",
-            "vprobe xdut.vbn_amp xdut.vbn dc 0 ac 0", "iprobe 0 xdut.vbn dc 0 ac 0"]
-    deck, _ = session.write_deck(folder, "tauringtrim replica loop", body, Path.cwd(), broken_at_vbn)
+    deck, _ = session.write_deck(folder, "tauringtrim replica loop", PROBED, Path.cwd(), broken_at_vbn)
     with session.Session(deck, folder / "run.log") as spice:
         spice.run("set num_threads=1", "set wr_singlescale", "set wr_vecnames")
         for vc in (0.7, round(supply - 0.25, 4)):
