@@ -16,6 +16,7 @@ include mk/layout.mk
 include mk/logic.mk
 include mk/flow.mk
 include mk/pinned.mk
+include mk/datasheet.mk
 
 sim: all
 	signoff sim signoff/tauringtrim.toml osc --corner tt
