@@ -17,7 +17,8 @@ at fast and hot describes.
 Extracted core
 --------------
 
-Full run of the extracted core (tail unit 4 um, load unit 0.35 um, pair 12.6 um by 0.13 um, 16 base units).
+Full run of the extracted core (tail unit 4 um, load unit 0.35 um, pair 12.6 um by 0.13 um, 16 base units). The
+clean-clone CI check of commit 11ae853, on the same circuits, gives every figure of this table again.
 
 ========  ==========  ==========  =====  ========  ==========  ==========  ======  ======  ==========
 Corner    f(0)        f(31)       Code   Error     Least step  Most step   Supply  Track   vc_range
@@ -41,6 +42,54 @@ loads, found 60 of 60 samples oscillating and 30 of 30 within 3% at both -40 C a
 The full run of commit 901a38a, before the diode-gate nets and the output wiring were redrawn, gave code 31 at
 1.107 GHz at ss_cold and an error of 11.46% there, steps up to 5.56%, 4.468 mW, and no start at any corner; the
 failure notes Diode-gate wiring bends the trim and Redrawn ring does not start keep those figures.
+
+Model
+-----
+
+The model's form and its fitted points were chosen from a grid of 49 ring runs a corner: codes 0, 4, 8, 16, 24, 27
+and 31 at Vc 0.62, 0.65, 0.70, 0.75, 0.80, 0.85 and 0.90 V, made with ``signoff sim`` of a scratch command bench
+on the extracted core of commit 58236bb at every corner (the circuits of the full run of commit 11ae853). At tt,
+in GHz:
+
+=====  ======  ======  ======  ======  ======  ======  ======
+Code   0.62 V  0.65 V  0.70 V  0.75 V  0.80 V  0.85 V  0.90 V
+=====  ======  ======  ======  ======  ======  ======  ======
+0      0.3531  0.4254  0.5581  0.7041  0.8612  1.0271  1.1988
+8      0.4843  0.5825  0.7604  0.9532  1.1584  1.3723  1.5854
+16     0.6125  0.7348  0.9534  1.1863  1.4314  1.6816  1.9204
+24     0.7100  0.8504  1.1004  1.3674  1.6475  1.9287  2.1859
+31     0.7722  0.9245  1.1973  1.4909  1.8002  2.1033  2.3777
+=====  ======  ======  ======  ======  ======  ======  ======
+
+and at ss_cold:
+
+=====  ======  ======  ======  ======  ======  ======  ======
+Code   0.62 V  0.65 V  0.70 V  0.75 V  0.80 V  0.85 V  0.90 V
+=====  ======  ======  ======  ======  ======  ======  ======
+0      0.1708  0.2291  0.3434  0.4771  0.6272  0.7885  0.9488
+8      0.2335  0.3107  0.4616  0.6379  0.8345  1.0381  1.2309
+16     0.2945  0.3893  0.5740  0.7884  1.0236  1.2566  1.4772
+24     0.3407  0.4499  0.6631  0.9114  1.1787  1.4347  1.6860
+31     0.3708  0.4904  0.7258  1.0002  1.2915  1.5674  1.8463
+=====  ======  ======  ======  ======  ======  ======  ======
+
+The worst error at the nine compared points, over the five corners, for some of the sets of six fitted points
+tried with the final form (self-loading growing as a power of Vc):
+
+=============  ====================  ===========
+Fitted codes   Fitted Vc             Worst error
+=============  ====================  ===========
+4 and 27       0.65, 0.75, 0.85 V    1.90%
+4 and 27       0.62, 0.70, 0.85 V    1.95%
+4 and 24       0.65, 0.75, 0.85 V    2.11%
+4 and 27       0.65, 0.80, 0.90 V    2.15%
+8 and 27       0.62, 0.70, 0.85 V    2.21%
+4 and 24       0.65, 0.75, 0.90 V    2.34%
+=============  ====================  ===========
+
+The first form, with one self-loading share at every Vc and a mobility term, gave 3.81 to 5.39% for the same
+sets, worst at ss_cold in each (failure note Model with a fixed self-loading term). The model bench runs its fifteen points in one ngspice process, 124 s of CPU at
+tt and 2 to 2.5 minutes a corner.
 
 Start-up and the replica loop after the enable fix
 --------------------------------------------------
@@ -399,29 +448,39 @@ proportion to the period of a 0.55 GHz floor (``max_step`` in ``benches/session.
 CPU time
 --------
 
-In the full run of commit c58ba77 the spec check took 18.9 minutes of wall time on eight cores, while the
-crossing runs of ``make crossings`` shared the machine. The table gives the time between the first and the last
-file of each run folder, summed over the bench's runs, for that run, for the full run of commit 901a38a (the
-first drawn core) and for the full run of the schematic core (commit d95a94a). With eight simulations at once
-these sums exceed the CPU time by about a fifth.
+In the clean-clone CI check of commit 11ae853 the spec check of tauringtrim took 716 s of wall time and its three
+faults 296 s, on eight cores with nothing else running. In the full run of commit c58ba77 the spec check took 18.9
+minutes, while the crossing runs of ``make crossings`` shared the machine. The table gives the time between the
+first and the last file of each run folder, summed over the bench's runs, for those two runs, for the full run of
+commit 901a38a (the first drawn core) and for the full run of the schematic core (commit d95a94a). With eight
+simulations at once these sums exceed the CPU time by about a fifth.
 
-=========  ======================================  ==========  ==========  ==============
-Bench      Corners and samples                     c58ba77     901a38a     Schematic core
-=========  ======================================  ==========  ==========  ==============
-osc        tt                                      31 s        16 s        28 s
-startup    5                                       908 s       640 s       961 s
-trim       5                                       2245 s      2214 s      2348 s
-supply     5                                       483 s       415 s       488 s
-mc         ss_cold, 30 at -40 C and 30 at 105 C    2870 s      2995 s      3187 s
-replica    5                                       37 s        38 s        37 s
-loop       5                                       103 s       93 s        90 s
-jitter     5                                       147 s       182 s       175 s
-vc_range   5, two 112 ns runs each                 1250 s      1746 s      1637 s
-=========  ======================================  ==========  ==========  ==============
+=========  ======================================  ==========  ==========  ==========  ==============
+Bench      Corners and samples                     11ae853     c58ba77     901a38a     Schematic core
+=========  ======================================  ==========  ==========  ==========  ==============
+osc        tt                                      10 s        31 s        16 s        28 s
+startup    5                                       321 s       908 s       640 s       961 s
+trim       5                                       1098 s      2245 s      2214 s      2348 s
+supply     5                                       207 s       483 s       415 s       488 s
+mc         ss_cold, 30 at -40 C and 30 at 105 C    1652 s      2870 s      2995 s      3187 s
+replica    5                                       21 s        37 s        38 s        37 s
+loop       5                                       60 s        103 s       93 s        90 s
+jitter     5                                       110 s       147 s       182 s       175 s
+vc_range   5, two 112 ns runs each                 814 s       1250 s      1746 s      1637 s
+model      5, fifteen ring runs each               734 s
+logic      one, no corner                          6 s
+flow       one, no corner                          105 s
+=========  ======================================  ==========  ==========  ==========  ==============
+
+The fault that swaps two code bits reruns the model bench at every corner, and its run folder spans 295 s of wall
+time with the five corners side by side. The standby bench, which no row uses, takes about 21 s of CPU a corner
+(``make standby``), and ``make response`` 108 s.
 
 ``signoff run signoff/ring_core.toml`` (DRC, LVS, extraction, the ``core_ring`` bench at three corners and the
 layout fault) takes about 2.5 minutes of CPU, and pytest and the own rule scripts under a minute. The whole CI
-check of commit 4122196 on a clean clone (``bash .ci/run`` with an empty HOME, both configurations) took 16.4
+check of commit 11ae853 on a clean clone (``bash .ci/run`` with an empty HOME, both configurations) took 17.9
+minutes of wall time and 5726 s (1.59 hours) of user CPU on eight cores, and ended SIGNOFF PASS for ring_core
+and SIGNOFF OPEN for tauringtrim, every failure in the pending list. The check of commit 4122196 on a clean clone (``bash .ci/run`` with an empty HOME, both configurations) took 16.4
 minutes of wall time and 6490 s (1.80 hours) of user CPU on eight cores, and ended SIGNOFF PASS for ring_core
 and SIGNOFF OPEN for tauringtrim, every failure in the pending list. The check of commit ddfddcb on a clean clone (``bash .ci/run`` with an empty HOME, both configurations) took
 20.4 minutes of wall time and 7794 s (2.17 hours) of user CPU on eight cores, and ended SIGNOFF PASS for

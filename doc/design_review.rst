@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 requirements and the plan only, worked concrete cases through it by hand, and reported the faults below,
 each with its failing case. A second set of cases (R1 to R3) was raised later against the same plan and
 was checked by simulation before the circuits were frozen. A review of the first schematic at five corners
-raised R4 to R14, and the drawn core R15 to R22. Each row names the bench or run that covers it.
+raised R4 to R14, the drawn core R15 to R22, and the model, the trim logic and its flow R23 to R28. Each row names the bench or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -247,3 +247,45 @@ raised R4 to R14, and the drawn core R15 to R22. Each row names the bench or run
      - The tail unit went from 2 um to 3 and then 4 um, and the sensitivity fell with each step:
        0.635, 0.552 and 0.413 in the supply bench at ss_hot on copies with each width.
      - supply at every corner in the full run of commit 85a2744
+   * - R23
+     - A model with one self-loading share for every Vc missed the transistors by up to 3.89% at tt and 4.20% at
+       ss_cold, because the trim range falls as Vc rises (f(31)/f(0) 2.187 at Vc 0.62 V, 1.983 at 0.90 V at tt).
+     - high
+     - The self-loading share grows as a power of Vc. Fitted at codes 4 and 27 and Vc 0.65, 0.75 and 0.85 V, the
+       model lies within 1.57% (ss_hot) to 1.92% (ff_cold) of the nine compared runs.
+     - model bench at every corner in the full run of commit 11ae853; failure note Model with a fixed
+       self-loading term
+   * - R24
+     - The model runs 1.4% under the transistors at code 0 at ff_hot, so the logic picks code 1 from it where the
+       transistor trim picks code 0, and code 1 runs at 1.2857 GHz (+2.86%), close to the trimmed row's 3%.
+     - medium
+     - None in the logic: the pick lies within one code of the transistors' pick, as the specification asks. The
+       model's code-0 error follows the segment weights, which the work on equal trim units addresses.
+     - make pinned-code on commit 77a0fc3 (ss_cold code 29 at +0.71%, ff_hot code 1 at +2.86%)
+   * - R25
+     - Code 31 at ff_hot runs at 2.594 GHz at Vc 0.80 V, so ring/32 reaches 81 MHz against the 80 MHz that the
+       plan allows the logic's synchroniser.
+     - low
+     - None: each level of ring/32 still lasts 6.2 ns against a 5 ns reference period, so no edge is lost, and
+       the search tries code 31 only where the ring runs slow.
+     - trim bench at ff_hot in the full run of commit 11ae853; logic bench cases beyond both ends of the range
+   * - R26
+     - vbn falls by 8.99% at ff_cold and 12.68% at ff_hot when en rises at code 31 with Vc 0.25 V below the supply,
+       against the plan's 5%.
+     - medium
+     - Not fixed, and listed as pending. Start-up at that Vc is still met within 6.05 ns at every corner.
+     - make standby on commit 77a0fc3; failure note vbn droop at enable at the top of the Vc range
+   * - R27
+     - The clock tree of the trim logic put 16 loads on its root buffer against the kit's fanout limit of 8 with a
+       buffer every 100 um.
+     - medium
+     - A buffer every 50 um and leaf clusters of 8. No slew, capacitance or fanout violation remains.
+     - flow bench in the full run of commit 11ae853; failure note Clock tree root over the fanout limit
+   * - R28
+     - In the transistor check of the Vc-to-frequency response, the fixture's 2 kOhm and 2 pF put a 4.9 ns lag on
+       vcp, near the replica loop's 6.5 ns time constant, and a fit through it (the first period after the step
+       included) read the immediate step 5.1% low.
+     - low
+     - The step run shorts the 2 kOhm, so vcp follows within 2.3 ps. The step run then agrees with the model's
+       final step within 2.20%, the immediate step within 2.33% and the time constant within 0.44%.
+     - make response on commit 77a0fc3

@@ -31,10 +31,10 @@ which makes the swing equal to Vc = vdd - vcp and the delay insensitive to the s
 ## Results
 
 Every row below except the mismatch rows runs on the drawn core, through the project's own extraction of its
-layout (see the document Layout of the ring core). The figures are from `signoff run
-signoff/tauringtrim.toml -j 8` of commit c58ba77, which ended in SIGNOFF OPEN; the mismatch rows run the core's
-schematic with the extracted wire loads of `spice/core_wires.spice`. The rows still missed stand in
-`signoff/pending` with their figures. The model, the trim logic and its flow are not built.
+layout (see the document Layout of the ring core). The figures are from the clean-clone CI check of commit
+11ae853 (`bash .ci/run`, whose `signoff run signoff/tauringtrim.toml` ended in SIGNOFF OPEN); the mismatch rows
+run the core's schematic with the extracted wire loads of `spice/core_wires.spice`. The rows still missed stand
+in `signoff/pending` with their figures. The datasheet (`doc/datasheet.rst`) gives every row with its margin.
 
 | Row | Limit | Figure | Corners | Source |
 |---|---|---|---|---|
@@ -55,17 +55,23 @@ schematic with the extracted wire loads of `spice/core_wires.spice`. The rows st
 | loop_stability | at least 60 deg | 79.5 deg (ff_cold) | all five | loop, extracted |
 | jitter (stretch), estimated from .noise | 1.5 ps | 0.198 to 0.406 ps | all five | jitter, extracted |
 | trim_step_stretch | 3% | 5.27%, unmet | all five | trim, extracted |
-| model, logic, flow | | not built yet | | pending |
+| model against the transistors at Vc 0.70, 0.80, 0.85 V, codes 0, 16, 31 | at most 3% | 1.57 to 1.92% (ff_cold) | all five | model bench, model against extracted |
+| logic_bench: cases more than one code from the best | 0 | 0 of 16 | every corner's model | logic, model |
+| logic_reset: unknown outputs after reset | 0 | 0 | | logic, Icarus |
+| flow_setup, flow_hold: slack at 200 MHz, 5% derate | at least 0 ns | 1.450 ns (slow), 0.097 ns (fast) | slow and fast | flow, routed |
+| flow_route: violations after routing | 0 | 0 | | flow, routed |
 
 Project rows in the same run: ck_duty 0.504 at tt (0.45 to 0.55); code 0 at most 1.235 GHz (ff_hot) against
-1.25 GHz; code 31 at least 1.292 GHz (ss_cold) against 1.25 GHz; vc_range met at every corner. The trimmed codes
+1.25 GHz; code 31 at least 1.292 GHz (ss_cold) against 1.25 GHz; vc_range met at every corner. The planted
+faults (replica inputs swapped, code bits 3 and 4 swapped at the pins, code 0 left uncounted by the logic) are
+each caught; the swapped bits move the model's error to 22.8 to 23.5%. The trimmed codes
 are 11 at tt, 28 at ss_cold, 22 at ss_hot, 2 at ff_cold and 0 at ff_hot. The cell is centred for this trim
 window rather than for code 16 at tt, because code 31 at ss_cold runs at most about 0.9 times code 16 at tt
 (failure note Trim window against the corner span). `doc/characterisation.rst` has the crossing runs on the
 extracted core and the earlier figures of the schematic core.
 
 The drawn core, from `signoff run signoff/ring_core.toml` (SIGNOFF PASS) and the own rule scripts (`make rules`),
-both on commit ffaacdd:
+both in the clean-clone CI check of commit 11ae853:
 
 | Item | Limit | Figure | Source |
 |---|---|---|---|
@@ -89,6 +95,8 @@ both on commit ffaacdd:
 | buffer_load | xschem | a pair with no current, sized to take the charge of the output_buffer's loaded inputs, for stages 1 to 3 |
 | ring_core | SPICE (`spice/ring_core.spice`), drawn by `layout/ring_core.tcl` | four ring cells and the replica cell |
 | tauringtrim | SPICE (`spice/tauringtrim.spice`) | the macro, estimated routing loads and 20 pF of supply decoupling |
+| trim_ctrl | SystemVerilog (`rtl/trim_ctrl.sv`), closed by `flow/` | counts ring/32 over 2048 cycles of the 200 MHz reference behind a two-flop synchroniser, 10-bit saturating counter, binary search of the code from its top bit, code 0 counted, fail flag |
+| model | Python (`tauringtrim/model.py`) | frequency against Vc and code: EKV load current, self-loading that grows with Vc, one parameter set a corner in `tauringtrim/model_parameters.json` (written by `tauringtrim/make_parameters.py`); the Vc-to-frequency response with the replica loop's pole and zero (`tauringtrim/response.py`) |
 
 ## Ports
 
@@ -121,7 +129,14 @@ make extract     # Magic's extraction of the core and the project's own, merged 
 make rules       # own LU.b and wide-line spacing scripts on build/layout/ring_core.gds
 make crossings   # shortest benches at the crossings of the ranges, outside CI
 make vc-hold     # vcp held at 0 V for 1 us and released, outside CI
+make logic       # the trim logic's cocotb bench around the model and its Icarus reset test
+make flow        # the trim logic through the kit's OpenROAD flow at 200 MHz, timed at slow and fast
+make response    # the Vc-to-frequency response against a 10 mV vcp step on transistors at tt, outside CI
+make pinned-code # the code that the logic picks from the model, on the macro's pins at ss_cold and ff_hot
 make test        # pytest, then signoff run on every configuration, then the pending list
+
+python3 -m tauringtrim.make_parameters  # refits tauringtrim/model_parameters.json at every corner
+python3 doc/plots.py                    # the datasheet's curves, from a signoff run and make response
 ```
 
 `.ci/run` installs what the tests use and calls `make test`. The frequency measurement
@@ -131,15 +146,15 @@ its crossing, because ngspice has no periodic noise analysis and its devices are
 
 ## CPU time
 
-The full run of the tauringtrim configuration on commit c58ba77 took 18.9 minutes of wall time for its spec
-check on eight cores, while other runs shared the machine. One osc run at tt takes 19.8 s of CPU on the own
-extraction and 90.2 s on Magic's netlist (commit 901a38a), which is why the own extraction is signed off. The
-whole CI check (`bash .ci/run` on a clean clone of commit 4122196, with an empty HOME) took 16.4 minutes of wall
-time and 6490 s (1.80 hours) of user CPU on eight cores, and ended SIGNOFF PASS for ring_core and SIGNOFF OPEN
-for tauringtrim. The characterisation record gives each bench's share.
+The whole CI check (`bash .ci/run` on a clean clone of commit 11ae853, with an empty HOME) took 17.9 minutes
+of wall time and 5726 s (1.59 hours) of user CPU on eight cores, and ended SIGNOFF PASS for ring_core and SIGNOFF
+OPEN for tauringtrim. The spec check of tauringtrim took 716 s of wall time and its three faults 296 s. One osc
+run at tt takes 19.8 s of CPU on the own extraction and 90.2 s on Magic's netlist (commit 901a38a), which is why
+the own extraction is signed off. The characterisation record gives each bench's share.
 
 ## Documents
 
+- `doc/datasheet.rst`: ports, operating range, every row with its figure and source, the model and the curves.
 - `doc/design_review.rst`: the failing cases found in the plan, their fixes and the benches that cover them.
 - `doc/layout_rules.rst`: the own scripts for LU.b and the wide-line spacing rules, their figures and command lines.
 - `doc/layout.rst`: the drawn core, its sign-off and its wiring capacitance.
