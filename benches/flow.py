@@ -4,6 +4,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from benches import session
+
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "flow" / "run.sh"
 CORNERS = ("slow", "fast")
@@ -14,12 +16,6 @@ NUMBER = r"-?\d+(?:\.\d+)?"
 
 class FlowError(RuntimeError):
     pass
-
-
-def work_folder():
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow")
-    folder.mkdir(parents=True, exist_ok=True)
-    return folder
 
 
 def run_flow(folder):
@@ -57,7 +53,7 @@ def parse(text):
 
 
 def main():
-    folder = work_folder()
+    folder = session.work_folder("flow")
     corners, route = parse(run_flow(folder))
 
     for corner, items in corners.items():

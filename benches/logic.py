@@ -1,5 +1,4 @@
 import json
-import os
 import re
 import shutil
 import subprocess
@@ -7,6 +6,7 @@ import sys
 from pathlib import Path
 from xml.etree import ElementTree
 
+from benches import session
 from tauringtrim import model
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -17,12 +17,6 @@ BENCH_MODULE = "trim_ctrl_bench"
 
 class LogicError(RuntimeError):
     pass
-
-
-def work_folder():
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
-    folder.mkdir(parents=True, exist_ok=True)
-    return folder
 
 
 def tool(name):
@@ -100,7 +94,7 @@ def case_line(name, passed, line):
 
 
 def main():
-    folder = work_folder()
+    folder = session.work_folder("logic")
     expected = 3 * len(model.load_parameters()) + 1
     unknown = reset_test(folder)
     outcome, records = search_bench(folder)

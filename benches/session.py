@@ -43,6 +43,13 @@ def environment():
     return {name.lower(): os.environ[f"SIGNOFF_{name}"] for name in names}
 
 
+def work_folder(name):
+    """signoff's run folder, or build/NAME where a bench runs by hand."""
+    folder = Path(os.environ.get("SIGNOFF_DIR") or Path(__file__).resolve().parent.parent / "build" / name)
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
 def flat_macro(path, root):
     """The macro's SPICE with its own includes read in and continuation lines joined."""
     lines = []
