@@ -118,8 +118,7 @@ def held_levels(folder, vbn):
 # the step record
 
 def before_step(time, values):
-    inside = (time >= STEP_AT - BEFORE) & (time < STEP_AT)
-    return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+    return measure.window_mean(time, values, STEP_AT - BEFORE, STEP_AT)
 
 
 def input_lag(time, vcp):

@@ -1,5 +1,3 @@
-import numpy as np
-
 from benches import post
 from tauringtrim import measure
 from tauringtrim.measure import MeasureError
@@ -8,18 +6,11 @@ EN_RISES = 2e-9
 CASES = ("vc080_code16", "vc070_code0", "vchigh_code31")
 
 
-def window_mean(time, value, start, stop):
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 2:
-        raise MeasureError(f"fewer than 2 points between {start:.3g} and {stop:.3g} s")
-    return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
-
-
 def standby_and_droop(data):
     """Supply current with en low (A) and the largest fall of vbn after en rises, in % of its level before."""
     time, vbn = measure.column(data, "time"), measure.column(data, "v(xdut.vbn)")
-    current = -window_mean(time, measure.column(data, "i(vsup)"), 0.2e-9, EN_RISES - 0.1e-9)
-    before = window_mean(time, vbn, 1e-9, EN_RISES - 0.1e-9)
+    current = -measure.window_mean(time, measure.column(data, "i(vsup)"), 0.2e-9, EN_RISES - 0.1e-9)
+    before = measure.window_mean(time, vbn, 1e-9, EN_RISES - 0.1e-9)
     after = vbn[time > EN_RISES]
     if before <= 0 or after.size < 2:
         raise MeasureError(f"vbn {before:.3g} V before en rises, {after.size} points after it")

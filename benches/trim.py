@@ -1,8 +1,6 @@
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from benches import session
 from benches.session import RING, SETTLE, MIN_PERIODS, SimulationError
 from tauringtrim import measure
@@ -25,8 +23,7 @@ def period_average(data, name):
     marks = marks[marks >= SETTLE]
     if len(marks) < MIN_PERIODS + 1:
         raise MeasureError(f"{len(marks) - 1} whole periods to average {name} over")
-    inside = (time >= marks[0]) & (time <= marks[-1])
-    return np.trapezoid(measure.column(data, name)[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+    return measure.window_mean(time, measure.column(data, name), marks[0], marks[-1])
 
 
 def main():

@@ -15,9 +15,9 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from tauringtrim import model, response
+from tauringtrim.make_parameters import figures
 
 HERE = Path(__file__).parent
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 CODE_LINE = re.compile(r"^code\s+(\d+): ([0-9.]+) GHz$")
 LIMITS = HERE.parent / "signoff" / "tauringtrim.limits.toml"
 VDD = {corner["name"]: corner["vdd"] for corner in tomllib.loads(LIMITS.read_text())["corner"]}
@@ -32,20 +32,17 @@ def bench_log(run, bench, corner):
     path = Path(run) / "spec" / bench / corner / "command.log"
     if not path.exists():
         raise PlotError(f"no log of the {bench} bench at {corner}: {path}")
-    return path.read_text().splitlines()
-
-
-def figures(lines):
-    return {match[1]: float(match[2]) for match in map(FIGURE.match, map(str.strip, lines)) if match}
+    return path
 
 
 def trim_record(run, corner):
     """The trim bench's 32 frequencies (Hz) and figures at one corner."""
-    lines = bench_log(run, "trim", corner)
-    freqs = {int(match[1]): float(match[2]) * 1e9 for match in map(CODE_LINE.match, lines) if match}
+    log = bench_log(run, "trim", corner)
+    freqs = {int(match[1]): float(match[2]) * 1e9 for match in map(CODE_LINE.match, log.read_text().splitlines())
+             if match}
     if sorted(freqs) != list(range(32)):
         raise PlotError(f"the trim log at {corner} holds {len(freqs)} codes, not 32")
-    found = figures(lines)
+    found = figures(log)
     for name in ("code", "f_vc_low_ghz", "f_trim_ghz", "f_vc_high_ghz"):
         if name not in found:
             raise PlotError(f"the trim log at {corner} has no {name}")

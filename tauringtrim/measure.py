@@ -216,6 +216,15 @@ def duty_cycle(time, value, level, settle, min_swing=0.1):
     return float(np.mean(fractions))
 
 
+def window_mean(time, value, start, stop):
+    """Time-weighted mean of value between start and stop, both included."""
+    time, value = _series(time, value)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than 2 points between {start:.4g} and {stop:.4g} s")
+    return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
 def swing(time, value, settle):
     """Settled (low, high) levels, as medians of the per-period minima and maxima."""
     time, value = _series(time, value)

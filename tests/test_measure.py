@@ -274,6 +274,23 @@ def test_full_swing_time_ring_that_dies_raises():
         measure.full_swing_time(time, np.where(alive, plus, 0.8), np.where(alive, minus, 0.8), 5e-9)
 
 
+def test_window_mean_weights_by_time():
+    # uneven steps: a ramp from 0 to 10 over 0..10 ns averages 3 between 2 and 4 ns
+    time = np.concatenate([np.linspace(0, 5e-9, 11), np.linspace(5.5e-9, 10e-9, 4)])
+    ramp = time * 1e9
+    assert measure.window_mean(time, ramp, 2e-9, 4e-9) == pytest.approx(3.0)
+    assert measure.window_mean(time, ramp, 0, 10e-9) == pytest.approx(5.0)
+    assert measure.window_mean(time, -2 * ramp, 2e-9, 4e-9) == pytest.approx(-6.0)
+
+
+def test_window_mean_needs_two_points():
+    time = np.linspace(0, 10e-9, 11)
+    with pytest.raises(MeasureError):
+        measure.window_mean(time, time, 2.1e-9, 2.9e-9)
+    with pytest.raises(MeasureError):
+        measure.window_mean(time, time[:5], 0, 10e-9)
+
+
 # tuning figures
 
 def test_kvco_slope_and_intercept():
