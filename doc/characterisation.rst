@@ -88,8 +88,9 @@ Fitted codes   Fitted Vc             Worst error
 =============  ====================  ===========
 
 The first form, with one self-loading share at every Vc and a mobility term, gave 3.81 to 5.39% for the same
-sets, worst at ss_cold in each (failure note Model with a fixed self-loading term). The model bench runs its fifteen points in one ngspice process, 124 s of CPU at
-tt and 2 to 2.5 minutes a corner.
+sets, worst at ss_cold in each (failure note Model with a fixed self-loading term). The model bench runs its fifteen points in one ngspice process. On the files of
+commit 431f3c9 it took 124 s of CPU at tt (``signoff sim``), and 603 s for the five corners in ``python3 -m
+tauringtrim.make_parameters``.
 
 Start-up and the replica loop after the enable fix
 --------------------------------------------------

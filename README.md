@@ -81,7 +81,7 @@ both in the clean-clone CI check of commit 11ae853:
 | LU.b, own script | at most 20 um | 9.65 um | layout |
 | wide-metal spacing, own script | margin at least 0 | 0.23 um (Metal2) | layout |
 | core_swing, core_track, ring biased by the replica amplifier | at least 1.0 V; at most 20 mV | 1.395 V and 4.69 mV at worst (ff_hot) | extracted |
-| wire on each ring net, each diode-gate net | | 31.1 to 37.9 fF; 0.7 to 3.4 fF | extracted |
+| wire on each ring net, each diode-gate net | | 31.1 to 37.9 fF; 0.7 to 3.4 fF | extracted, from the runs named in the document Layout of the ring core |
 
 ## Blocks
 
