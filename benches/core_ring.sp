@@ -40,15 +40,10 @@ ron1 0 on1 1k
 ron2 0 on2 1k
 ron3 0 on3 1k
 ron4 high on4 1k
-roff0 high off0 1k
-roff1 high off1 1k
-roff2 high off2 1k
-roff3 high off3 1k
-roff4 0 off4 1k
 renoff 0 en_off 1k
 
 xcore vcp vcp0 vcp1 vcp2 vcp3 vcp4 vbn rtail0 rtail1 rtail2 rtail3 rtail4 tailb ttail0 ttail1 ttail2 ttail3
-+ ttail4 on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 en_off rlow rhigh p1 n1 p2 n2 p3 n3 p4 n4 vdd 0 ring_core
++ ttail4 on0 on1 on2 on3 on4 en_off rlow rhigh p1 n1 p2 n2 p3 n3 p4 n4 vdd 0 ring_core
 
 * each stage loaded by the output buffer's input pair
 .include build/xschem/buffer_load.spice

@@ -9,18 +9,15 @@ ven enx 0 {vdig}
 * a twin with inputs tied to outputs finds the crossing level; a low-pass brings it to the cell
 * with no ac, so only the cell under test and its loads make noise at its outputs
 xtwin hp hn hp hn vdd 0 vcp xdut.vcp0 xdut.vcp1 xdut.vcp2 xdut.vcp3 xdut.vcp4 xdut.tailb
-+ xdut.ttail0 xdut.ttail1 xdut.ttail2 xdut.ttail3 xdut.ttail4 xdut.on0 xdut.on1 xdut.on2 xdut.on3 xdut.on4
-+ xdut.off0 xdut.off1 xdut.off2 xdut.off3 xdut.off4 0 0 delay_cell
++ xdut.ttail0 xdut.ttail1 xdut.ttail2 xdut.ttail3 xdut.ttail4 xdut.on0 xdut.on1 xdut.on2 xdut.on3 xdut.on4 0 0 delay_cell
 rholdp hp ip 1
 rholdn hn in 1
 choldp ip 0 1
 choldn in 0 1
 xcell ip in op on vdd 0 vcp xdut.vcp0 xdut.vcp1 xdut.vcp2 xdut.vcp3 xdut.vcp4 xdut.tailb
-+ xdut.ttail0 xdut.ttail1 xdut.ttail2 xdut.ttail3 xdut.ttail4 xdut.on0 xdut.on1 xdut.on2 xdut.on3 xdut.on4
-+ xdut.off0 xdut.off1 xdut.off2 xdut.off3 xdut.off4 0 0 delay_cell
++ xdut.ttail0 xdut.ttail1 xdut.ttail2 xdut.ttail3 xdut.ttail4 xdut.on0 xdut.on1 xdut.on2 xdut.on3 xdut.on4 0 0 delay_cell
 xnext op on np nn vdd 0 vcp xdut.vcp0 xdut.vcp1 xdut.vcp2 xdut.vcp3 xdut.vcp4 xdut.tailb
-+ xdut.ttail0 xdut.ttail1 xdut.ttail2 xdut.ttail3 xdut.ttail4 xdut.on0 xdut.on1 xdut.on2 xdut.on3 xdut.on4
-+ xdut.off0 xdut.off1 xdut.off2 xdut.off3 xdut.off4 0 0 delay_cell
++ xdut.ttail0 xdut.ttail1 xdut.ttail2 xdut.ttail3 xdut.ttail4 xdut.on0 xdut.on1 xdut.on2 xdut.on3 xdut.on4 0 0 delay_cell
 xload op on vdd 0 buffer_load
 
 * each cell's output wire as drawn, which its schematic lacks: the first three ring nets of the extraction,

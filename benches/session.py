@@ -10,7 +10,8 @@ ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|error:|simulation\(s\) aborted|
                    r"unable to open|too (few|many) parameters|undefined parameter|could not find|"
                    r"warning from checkvalid|ic on non-existent node|warning: (upper|lower) limit", re.IGNORECASE)
 STEPPED = re.compile(r"(gmin|source) stepping completed", re.IGNORECASE)
-OUR_CELLS = ("delay_cell", "replica_amp", "trim_gates", "pin_buffer", "output_buffer", "buffer_load", "ring_core")
+OUR_CELLS = ("delay_cell", "replica_amp", "vcp_floor", "trim_gates", "pin_buffer", "output_buffer", "buffer_load",
+             "ring_core")
 SETTLE = 2e-9
 MIN_PERIODS = 4
 RING = ("v(xdut.p4)", "v(xdut.n4)")

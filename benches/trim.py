@@ -3,7 +3,7 @@ from pathlib import Path
 
 from benches import session
 from benches.session import RING, SETTLE, MIN_PERIODS, SimulationError
-from tauringtrim import measure
+from tauringtrim import measure, model
 from tauringtrim.measure import MeasureError
 
 
@@ -54,6 +54,7 @@ def main():
     least, _ = measure.least_step(freqs)
     largest, step_code = measure.largest_step(freqs)
     total = -period_average(runs[pick], "i(vsup)")
+    weights = model.fit_trim(freqs)
 
     for code, freq in enumerate(freqs):
         print(f"code {code:2d}: {freq / 1e9:.5f} GHz")
@@ -63,7 +64,10 @@ def main():
         "f_trim_ghz": freqs[pick] / 1e9, "trim_range": freqs[-1] / freqs[0],
         "f_code0_ghz": freqs[0] / 1e9, "f_code31_ghz": freqs[-1] / 1e9,
         "power_mw": supply * total * 1e3, "i_supply_ma": total * 1e3,
+        "self_load": weights.self_load, "weight_error_pct": weights.weight_error_pct(), "fit_rms_pct": weights.rms_pct,
     }
+    figures |= {f"weight{bit}": weight / units for bit, (weight, units) in
+                enumerate(zip(weights.weights, model.SEGMENT_UNITS))}
     figures |= {name: period_average(runs[pick], vector) * 1e3 for name, vector in blocks.items()}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -72,6 +76,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (MeasureError, SimulationError) as error:
+    except (MeasureError, SimulationError, model.ModelError) as error:
         print(f"trim: {error}", file=sys.stderr)
         sys.exit(1)

@@ -51,22 +51,28 @@ Metal3, and the column order of the right half mirrors the left.
 Segment rows
 ~~~~~~~~~~~~
 
-A segment row holds whole trim segments side by side. Each segment is drawn from left to right as its p
-switch (spp, 0.3/0.13 um fingers), its p parking device (sup, 0.15/0.13 um), the diodes of both sides
-(dp and dn, 0.35/0.25 um) with a dummy at each end, the n parking device (sun) and the n switch (spn). The
-diodes stand two columns at a time, A A B B B B A A, in columns of four units for segment 4, two for segment 3
-and single units below, so that each side has four columns where the segment has enough units. The switches
-of segments 2 to 4 stand in columns too. The switch and parking devices get a dummy only at the two ends of
-the whole row.
+A segment row holds whole trim groups side by side, 2.6 um apart: segments 4, the base units and segment 3 in
+the upper row, segments 2, 1 and 0 and the loads lp1, lp0, ln1 and ln0 in the lower one. Every unit of the trim
+is the same drawn unit, and the base units are drawn as one more group. Each group is drawn from left to right
+as its p parking device (sup, 0.15 um a unit), the diodes of both sides (dp and dn, 0.3/0.3 um) and the n
+parking device (sun). The diodes stand two columns at a time, A A B B B B A A, in columns of four units for
+the base and segment 4, two for segment 3 and single units below. The parking devices get a dummy only at the
+two ends of the whole row.
 
-The diode gates are contacted just below the diffusion: gp0 to gp4 on a Metal1 bar 0.40 um below the row,
-gn0 to gn4 on a bar 0.86 um below it. The gp (gn) strips of the segment's own switch and parking device drop
-onto the same bar. Every other gate of the row (off, on and the dummies) is contacted 1.32 um below the row,
-under both bars, so the bars are crossed only by poly. A diode-gate net is therefore one Metal1 bar as long
-as its segment, with no Metal2 or Metal3, and its wire capacitance follows the segment's weight (table in
-Wiring capacitance). A segment row has no vdd bus, because its bars take that place. Its strips are only as
-tall as their own device. The output strips climb to the two lines over the row, and the vdd strips to a
-line above it, or into the top strap in the lower segment row.
+The diode gates are contacted just below the diffusion: gp on a Metal1 bar 0.40 um below the row, gn on a bar
+0.86 um below it. Each bar also takes the strips of its parking device and reaches 0.45 um beyond its group,
+gp to the left and gn to the right, where it meets its switch. A diode-gate net is therefore one Metal1 bar as
+long as its group and one short Metal1 drop, with no Metal2 or Metal3.
+
+The diode switches (spp and spn, 0.15 um a unit, one finger each) are n-channel devices, so they stand outside
+the well. Below each segment row the well stops 0.42 um under the diffusion, and the switches hang from a line
+1.2 um below the row, in the gaps between groups: the n switch of a group and the p switch of the group to its
+right share a gap, each with its diode-gate strip under the end of its own bar. Their output strips drop to a
+Metal2 line of outp and one of outn, 1 um apart, just above the row's gate pads, and these lines join the
+output columns. Their gates (on0 to on4, and vdd for the base units) and the parking gates are contacted
+below those lines, on the row's gate lines. A substrate tie with a vss strap runs under each segment row's
+gate lines, and the p-channel half is three wells, each with its own vdd tie: under the load row, under the
+upper segment row and under the lower one.
 
 Output wiring
 ~~~~~~~~~~~~~
@@ -77,16 +83,17 @@ apart.
 - A p-channel row carries outp over itself in Metal3 and outn in Metal2, one at each edge of the row, so the
   two lines are on different layers and at least 1 um apart. Only the outputs run over a segment row. A vdd
   line between them, as drawn before, held most of the outputs' capacitance.
-- The output columns are in Metal4, which holds only them and the two vdd columns, so they run beside no
-  other column. A pad that only passes a via on (Metal3 of a column stack, Metal2 under a Metal3 line) is
+- The output columns are in Metal4, which holds only them and the vdd and vss columns. vss climbs in Metal4
+  because its ties under the segment rows would otherwise cross the outp lines in Metal3. A pad that only passes a via on (Metal3 of a column stack, Metal2 under a Metal3 line) is
   0.58 um long, to hold the least metal area.
-- The base diodes stand between segments 4 and 3, over the output columns. Each one's gate is contacted just
-  above the row and joined there to its own drain strip, so the base diodes need no gate lines and no band of
-  their own.
+- The base units stand between segments 4 and 3, over the output columns.
+- A via from a Metal1 strip onto a Metal3 line keeps its pads along the line, and a gate line's via onto a
+  Metal4 column keeps its Metal3 pad along the column, because pads standing out of a line or across a
+  column left notches and shorts beside the next via or column.
 - In the pair row the tail line runs between the two output lines, and the line of the dummy gates between
   the inp and inn lines below the pair.
 
-The control lines (vcp, vcp0 to vcp4, on0 to on4, off0 to off4) and the supply straps run the whole cell
+The control lines (vcp, vcp0 to vcp4, on0 to on4) and the supply straps run the whole cell
 width, so that abutted cells join. The tail lines (tailb, tail0 to tail4) stop 0.15 um short of each edge.
 
 Ring core

@@ -80,12 +80,6 @@ proc via2_at {x y} {
     rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-proc via3_at {x y} {
-    rect m3 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$y + 0.15}]
-    rect m4 [expr {$x - 0.15}] [expr {$y - 0.13}] [expr {$x + 0.15}] [expr {$y + 0.13}]
-    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
 proc via4_at {x y} {
     rect m4 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$y + 0.15}]
     rect m5 [expr {$x - 0.15}] [expr {$y - 0.13}] [expr {$x + 0.15}] [expr {$y + 0.13}]
@@ -102,11 +96,16 @@ proc pad {layer x y along} {
     }
 }
 
-# a Metal2 line onto a Metal4 column, its Metal3 pad leaning by shift away from a Metal3 column beside it
+# a Metal2 line onto a Metal4 column, its Metal3 pad leaning by shift away from a Metal3 column beside it, or
+# standing along the column (shift y) where Metal3 columns stand on both sides
 proc via24_at {x y {shift 0}} {
     rect m2 [expr {$x - 0.15}] [expr {$y - 0.13}] [expr {$x + 0.15}] [expr {$y + 0.13}]
     rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    pad m3 [expr {$x + $shift}] $y x
+    if {$shift eq "y"} {
+        pad m3 $x $y y
+    } else {
+        pad m3 [expr {$x + $shift}] $y x
+    }
     rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     rect m4 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$y + 0.15}]
 }
@@ -116,10 +115,19 @@ proc lean {x centre} {
 }
 
 # a Metal1 strip onto a Metal3 line
+# Vias onto a Metal3 line keep to the line's width, because pads standing out of it leave notches between
+# two vias close together.
 proc via13_at {x y} {
     via1_at $x $y
-    pad m2 $x $y y
-    via2_at $x $y
+    pad m2 $x $y x
+    pad m3 $x $y x
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc via3_on_line {x y} {
+    pad m3 $x $y x
+    rect m4 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$y + 0.15}]
+    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
 proc port_label {name layer x y} {
@@ -190,7 +198,7 @@ set segment_drop 1.32
 
 proc gate_drop {net} {
     global bar_drops gate_pad_drop
-    if {[regexp {^(g[pn])\d$} $net -> side]} {
+    if {[regexp {^(g[pn])[\db]$} $net -> side]} {
         return [dict get $bar_drops $side]
     }
     return $gate_pad_drop
@@ -494,37 +502,38 @@ proc cell_rows {} {
         dict set rows $name [list $members [eval $build] $start $stack]
     }
 
-    # Each diode segment stands between its own switch and parking devices, so that its diode-gate net
-    # is a short bar whose length follows the segment. A long gate net adds the same capacitance to the
-    # output for every segment switched on, which bent the trim's binary steps.
-    # the base diodes between segments 4 and 3, over the output columns
-    set stack [row_stack {dbp dbn}]
-    set base [list {dbp dbn} [load_fingers dbp] vdd $stack]
-    dict set rows upper_segments [list segments [concat [segment_rows 4] [list $base] [segment_rows 3]]]
+    # Each diode segment stands between its own parking devices, so that its diode-gate net is a short
+    # bar whose length follows the segment. A long gate net adds the same capacitance to the output for
+    # every segment switched on, which bent the trim's binary steps.
+    # the base units between segments 4 and 3, over the output columns
+    dict set rows upper_segments [list segments [list [list 4 [segment_rows 4]] [list b [segment_rows b]] \
+        [list 3 [segment_rows 3]]]]
     set stack 1
     set loads [list {lp1 lp0 ln1 ln0} [load_fingers {lp1 lp0}] vdd 1]
-    dict set rows lower_segments [list segments [concat [segment_rows 2] [segment_rows 1] [segment_rows 0] \
-        [list $loads]]]
+    dict set rows lower_segments [list segments [list [list 2 [segment_rows 2]] [list 1 [segment_rows 1]] \
+        [list 0 [segment_rows 0]] [list {} [list $loads]]]]
+
+    # The n-channel diode switches stand outside the well just below their segment row, in the gaps
+    # between groups, each under its own end of the segment's bars. They have no dummies, so that no vss
+    # strip sits among them.
+    foreach k {4 b 3 2 1 0} {
+        dict set rows switch_p$k [list spp$k [fingers spp$k] outp 1 {0 0}]
+        dict set rows switch_n$k [list spn$k [fingers spn$k] gn$k 1 {0 0}]
+    }
     set stack 1
     return $rows
 }
 
-# p switch, p parking device, both diodes interleaved, n parking device, n switch
+# p parking device, both diodes interleaved, n parking device
 proc segment_rows {k} {
     global stack
     set rows {}
-    set switch_stack [row_stack spp$k]
-    set stack $switch_stack
-    lappend rows [list spp$k [fingers spp$k] outp $stack]
     set stack 1
     lappend rows [list sup$k [fingers sup$k] gp$k 1]
     set stack [diode_stack dp$k]
     lappend rows [list "dp$k dn$k" [abba [fingers dp$k] [fingers dn$k] 2] vdd $stack]
     set stack 1
     lappend rows [list sun$k [fingers sun$k] vdd 1]
-    set stack $switch_stack
-    lappend rows [list spn$k [fingers spn$k] gn$k $stack]
-    set stack 1
     return $rows
 }
 
@@ -539,46 +548,71 @@ proc diode_stack {name} {
     return 1
 }
 
-# draws the sub-rows of a segment row side by side and joins each diode-gate net on its bar; returns
+# Groups of a segment row stand this far apart: the gap holds the n switch of the group on its left and
+# the p switch of the group on its right, each under the end of its bar.
+set group_gap 2.6
+set vertical_reach 0.45
+# switch tops below the segment row, under both bars
+set switch_top 1.2
+set segment_rows_y [dict create]
+# where each diode-gate net drops to its switch: {x bar_y}, from the last drawing of its segment row,
+# relative to the row's start while planning
+set verticals [dict create]
+
+# draws the groups of a segment row side by side and joins each diode-gate net on its bar; returns
 # {width strips gates height} without the diode-gate nets
-proc draw_segments {rows x0 y} {
+proc draw_segments {groups x0 y name} {
+    global group_gap vertical_reach verticals dry
     set x $x0
     set strips {}
     set gates {}
     set height 1.6
     set bar_strips [dict create]
     set bar_gates [dict create]
-    # switch and parking devices have a dummy only at the ends of the whole row
-    set last [expr {[llength $rows] - 1}]
-    foreach row $rows index [lsearch -all $rows *] {
-        lassign $row members row_fingers start row_stack
-        lassign [row_size $members] type w l
-        set ends {1 1}
-        if {[llength $members] == 1} {
-            set ends [list [expr {$index == 0}] [expr {$index == $last}]]
-        }
-        lassign [draw_row $type $w $l $x $y $row_fingers $start $row_stack $ends] width row_strips row_gates
-        set height [expr {max($height, [stack_height $w $row_stack])}]
-        foreach strip $row_strips {
-            lassign $strip sx net
-            if {[regexp {^g[pn]\d$} $net]} {
-                dict lappend bar_strips $net [list $sx $w]
-            } else {
-                lappend strips [list $sx $net $w]
+    set spans [dict create]
+    # parking devices have a dummy only at the ends of the whole row
+    set first_group [lindex $groups 0 0]
+    set last_group [lindex $groups end 0]
+    foreach group $groups {
+        lassign $group k rows
+        set left $x
+        set last [expr {[llength $rows] - 1}]
+        foreach row $rows index [lsearch -all $rows *] {
+            lassign $row members row_fingers start row_stack
+            lassign [row_size $members] type w l
+            set ends {1 1}
+            if {[llength $members] == 1} {
+                set ends [list [expr {$index == 0 && $k eq $first_group}] [expr {$index == $last && $k eq $last_group}]]
             }
-        }
-        foreach gate $row_gates {
-            lassign $gate gx net
-            if {[regexp {^g[pn]\d$} $net]} {
-                dict lappend bar_gates $net $gx
-            } else {
-                lappend gates $gate
+            lassign [draw_row $type $w $l $x $y $row_fingers $start $row_stack $ends] width row_strips row_gates
+            set height [expr {max($height, [stack_height $w $row_stack])}]
+            foreach strip $row_strips {
+                lassign $strip sx net
+                if {[regexp {^g[pn][\db]$} $net]} {
+                    dict lappend bar_strips $net [list $sx $w]
+                } else {
+                    lappend strips [list $sx $net $w]
+                }
             }
+            foreach gate $row_gates {
+                lassign $gate gx net
+                if {[regexp {^g[pn][\db]$} $net]} {
+                    dict lappend bar_gates $net $gx
+                } else {
+                    lappend gates $gate
+                }
+            }
+            set x [expr {$x + $width + 0.3}]
         }
-        set x [expr {$x + $width + 0.3}]
+        if {$k ne {}} {
+            dict set spans gp$k [expr {$left - $vertical_reach}]
+            dict set spans gn$k [expr {$x - 0.3 + $vertical_reach}]
+        }
+        set x [expr {$x - 0.3 + $group_gap}]
     }
+    set x [expr {$x - $group_gap + 0.3}]
 
-    # diode-gate bars
+    # diode-gate bars, each reaching out to its vertical
     dict for {net xs} $bar_gates {
         set bar_y [expr {$y - [gate_drop $net]}]
         foreach strip [dict get $bar_strips $net] {
@@ -586,8 +620,59 @@ proc draw_segments {rows x0 y} {
             lappend xs $sx
             rect m1 [expr {$sx - 0.08}] $bar_y [expr {$sx + 0.08}] [expr {$y + $w / 2.0}]
         }
+        set vx [dict get $spans $net]
+        lappend xs $vx
         rect m1 [expr {[tcl::mathfunc::min {*}$xs] - 0.08}] [expr {$bar_y - 0.13}] \
             [expr {[tcl::mathfunc::max {*}$xs] + 0.08}] [expr {$bar_y + 0.13}]
+        dict set verticals $net [list [expr {$dry ? $vx - $x0 : $vx}] $bar_y]
+    }
+
+    # diode switches, top-aligned below the bars; each gate drops to the row's gate lines, the
+    # diode-gate strip climbs to its bar and the output strip drops to a Metal2 line above the gate pads
+    global segment_drop gate_pad_drop segment_rows_y switch_top
+    if {!$dry} {
+        dict set segment_rows_y $name $y
+    }
+    set saved_drop $gate_pad_drop
+    # the two output lines stand 1 um apart, as the output lines do everywhere in the cell
+    set lines [dict create outp [expr {$y - $segment_drop + 1.5}] outn [expr {$y - $segment_drop + 0.5}]]
+    set reach_out [dict create]
+    foreach group $groups {
+        set k [lindex $group 0]
+        if {$k eq {}} {
+            continue
+        }
+        foreach side {p n} {
+            set row [dict get [cell_rows] switch_$side$k]
+            lassign $row members row_fingers start
+            lassign [row_size $members] type w l
+            set pitch [expr {2 * [contact_reach $w] + $l}]
+            set vx [dict get $spans g$side$k]
+            set row_x [expr {$side eq "p" ? $vx - 0.15 - $pitch : $vx - 0.15}]
+            set row_y [expr {$y - $switch_top - $w}]
+            set gate_pad_drop [expr {$row_y - $y + $segment_drop}]
+            lassign [draw_row $type $w $l $row_x $row_y $row_fingers $start 1 {0 0}] - row_strips row_gates
+            lappend gates {*}$row_gates
+            foreach strip $row_strips {
+                lassign $strip sx net
+                if {$net eq "g$side$k"} {
+                    set bar_y [lindex [dict get $verticals $net] 1]
+                    rect m1 [expr {$sx - 0.08}] [expr {$row_y + 0.02}] [expr {$sx + 0.08}] [expr {$bar_y + 0.13}]
+                } else {
+                    set line_y [dict get $lines $net]
+                    rect m1 [expr {$sx - 0.08}] [expr {$line_y - 0.15}] [expr {$sx + 0.08}] [expr {$row_y + $w - 0.02}]
+                    via1_at $sx $line_y
+                    dict lappend reach_out $net $sx
+                }
+            }
+        }
+    }
+    set gate_pad_drop $saved_drop
+    if {!$dry} {
+        dict for {net xs} $reach_out {
+            add_track $net [dict get $lines $net] [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
+        }
     }
 
     set result {}
@@ -597,15 +682,31 @@ proc draw_segments {rows x0 y} {
     return [list [expr {$x - 0.3 - $x0}] $result $gates $height]
 }
 
+# the gate pads of a segment row drop below its tallest switch and the two output lines under it
+proc switch_drop {band} {
+    global switch_top
+    set tallest 0
+    foreach group [lindex [dict get [cell_rows] $band] 1] {
+        set k [lindex $group 0]
+        if {$k ne {}} {
+            set tallest [expr {max($tallest, [dict get [device spp$k] w])}]
+        }
+    }
+    return [expr {$switch_top + $tallest + 1.95}]
+}
+
 # {width strips gates height} of one row of the cell, drawn at (x, y)
 proc draw_named_row {name x y} {
     set row [dict get [cell_rows] $name]
     if {[lindex $row 0] eq "segments"} {
-        return [draw_segments [lindex $row 1] $x $y]
+        return [draw_segments [lindex $row 1] $x $y $name]
     }
-    lassign $row members row_fingers start row_stack
+    lassign $row members row_fingers start row_stack ends
+    if {$ends eq {}} {
+        set ends {1 1}
+    }
     lassign [row_size $members] type w l
-    return [concat [draw_row $type $w $l $x $y $row_fingers $start $row_stack] [stack_height $w $row_stack]]
+    return [concat [draw_row $type $w $l $x $y $row_fingers $start $row_stack $ends] [stack_height $w $row_stack]]
 }
 
 proc plan_named_row {name} {
@@ -845,7 +946,7 @@ proc draw_band {y0 names centre {rail_up 0}} {
     }
     foreach net $below {
         set xs [dict get $reach $net]
-        add_track $net [dict get $track_y $net] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+        add_track $net [dict get $track_y $net] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] gate
     }
 
     # diffusion tracks
@@ -918,7 +1019,7 @@ set column_order {kickp inp outp vss on0 on2 on4 vdd tail vcp vdd on1 on3 vss ou
 
 # The output and vdd columns are drawn in Metal4, so that the outputs cross the Metal2 lines with less
 # capacitance than in Metal3, and the p-channel rows can carry outp in Metal3.
-set upper_columns {outp outn vdd}
+set upper_columns {outp outn vdd vss}
 
 proc column_layer {net} {
     global upper_columns
@@ -948,7 +1049,7 @@ proc slot_y {name} {
 
 # control tracks run the whole cell width so that abutted cells join; the tail
 # tracks stop short of the edge, because the replica's tails are other nets
-set full {vcp vcp0 vcp1 vcp2 vcp3 vcp4 on0 on1 on2 on3 on4 off0 off1 off2 off3 off4}
+set full {vcp vcp0 vcp1 vcp2 vcp3 vcp4 on0 on1 on2 on3 on4}
 set tails {tailb tail0 tail1 tail2 tail3 tail4}
 
 proc draw_cell {} {
@@ -977,14 +1078,28 @@ proc draw_cell {} {
     set nwell_low [expr {$y + 2.6}]
     strap vdd [expr {$nwell_low + 0.6}] $width n
 
-    # p-channel half in one well
+    # p-channel half in three wells. Each segment row has its diode switches below it outside the well,
+    # with a substrate tie under its gate lines.
+    global segment_drop segment_rows_y
     set y [draw_band [expr {$nwell_low + 2.3}] load0 $centre]
     strap vdd [expr {$y + 0.3}] $width n
-    set y [draw_band [expr {$y + 1.8}] upper_segments $centre]
-    set y [draw_band [expr {$y + 0.3}] lower_segments $centre 1]
+    set wells [list $nwell_low [expr {$y + 1.8}]]
+    strap vss [expr {$y + 2.5}] $width p
+    set segment_drop [switch_drop upper_segments]
+    set y [draw_band [expr {$y + 3.9}] upper_segments $centre]
+    lappend wells [expr {[dict get $segment_rows_y upper_segments] - 0.42}]
+    strap vdd [expr {$y + 0.3}] $width n
+    lappend wells [expr {$y + 1.8}]
+    strap vss [expr {$y + 2.5}] $width p
+    set segment_drop [switch_drop lower_segments]
+    set y [draw_band [expr {$y + 3.9}] lower_segments $centre 1]
+    lappend wells [expr {[dict get $segment_rows_y lower_segments] - 0.42}]
     strap vdd [expr {$y + 0.6}] $width n
     set height [snap [expr {$y + 2.4}]]
-    rect nwell 0 $nwell_low $width $height
+    lappend wells $height
+    foreach {low high} $wells {
+        rect nwell 0 $low $width $high
+    }
 
     # columns
     # the Metal5 rows start where the output columns do
@@ -1028,10 +1143,13 @@ proc draw_cell {} {
             foreach cx [dict get $columns $net] {
                 if {[column_layer $net] eq "m3"} {
                     via2_at $cx $ty
+                } elseif {$kind eq "gate"} {
+                    # a gate line's pad stands along the column, clear of the control columns beside it
+                    via24_at $cx $ty y
                 } elseif {$kind ne "m3"} {
                     via24_at $cx $ty [lean $cx $centre]
                 } else {
-                    via3_at $cx $ty
+                    via3_on_line $cx $ty
                 }
                 if {$x1 >= 0} {
                     set x1 [expr {min($x1, $cx)}]
@@ -1079,7 +1197,7 @@ proc draw_cell {} {
 
     # ports
     set ports {inp inn outp outn vdd vss vcp vcp0 vcp1 vcp2 vcp3 vcp4 tailb tail0 tail1 tail2 tail3 tail4
-        on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 kickp kickn}
+        on0 on1 on2 on3 on4 kickp kickn}
     foreach net $ports {
         set found 0
         foreach track $tracks {

@@ -1,5 +1,5 @@
 RESPONSE_CONFIG := build/response/tauringtrim.toml
-RESPONSE_CELLS := "ring_core", "delay_cell", "replica_amp", "trim_gates", "pin_buffer", "output_buffer", "buffer_load", "sg13g2_dfrbp_1"
+RESPONSE_CELLS := "ring_core", "delay_cell", "replica_amp", "vcp_floor", "trim_gates", "pin_buffer", "output_buffer", "buffer_load", "sg13g2_dfrbp_1"
 
 .PHONY: response
 

@@ -6,9 +6,11 @@ xpins en code0 code1 code2 code3 code4 en_on en_off kick on0 on1 on2 on3 on4 off
 + pin_buffer
 xgates vcp vbn en_on en_off on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 vcp0 vcp1 vcp2 vcp3 vcp4
 + rtail0 rtail1 rtail2 rtail3 rtail4 tailb ttail0 ttail1 ttail2 ttail3 ttail4 vdd vss trim_gates
-xamp vcp rlow ibias vbn vdd vss replica_amp
+* the amplifier holds the replica at vcp, or at a quarter of vdd while vcp is below vdd/8
+xfloor vcp ref vdd vss vcp_floor
+xamp ref rlow ibias vbn vdd vss replica_amp
 xcore vcp vcp0 vcp1 vcp2 vcp3 vcp4 vbn rtail0 rtail1 rtail2 rtail3 rtail4 tailb ttail0 ttail1 ttail2 ttail3
-+ ttail4 on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 kick rlow rhigh p1 n1 p2 n2 p3 n3 p4 n4 vdd vss ring_core
++ ttail4 on0 on1 on2 on3 on4 kick rlow rhigh p1 n1 p2 n2 p3 n3 p4 n4 vdd vss ring_core
 
 * output and equal loading of stages 1 to 3
 * stage 2's dummy is turned round so that the heavier input alternates along the ring, since with every

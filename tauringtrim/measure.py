@@ -10,6 +10,10 @@ class MeasureError(ValueError):
     """A waveform or a list of results that gives no valid figure."""
 
 
+class NotRunning(MeasureError):
+    """A well-formed waveform of a ring that never starts, stops, or has not settled by the end of the record."""
+
+
 # waveform files
 
 def load_wrdata(path):
@@ -268,7 +272,11 @@ def _edge_pairs(starts, ends):
 
 
 def full_swing_time(time, plus, minus, start, fraction=0.9, min_swing=0.1):
-    """Time from start until the differential peak reaches fraction of its settled value for good."""
+    """Time from start until the differential peak reaches fraction of its settled value for good.
+
+    A ring that never starts, stops or fades at the end raises NotRunning, and a record
+    that can't be measured raises MeasureError.
+    """
     time, plus, minus = _series(time, plus, minus)
     if not 0 < fraction <= 1:
         raise MeasureError(f"fraction must lie in (0, 1], not {fraction}")
@@ -279,17 +287,17 @@ def full_swing_time(time, plus, minus, start, fraction=0.9, min_swing=0.1):
                                       _crossings(time, value, 0.0, False, 0.0)]))
     begin = np.unique(np.searchsorted(time, marks))
     if len(begin) < 11:
-        raise MeasureError(f"full swing: {max(len(begin) - 1, 0)} half periods after start, not oscillating")
+        raise NotRunning(f"full swing: {max(len(begin) - 1, 0)} half periods after start, not oscillating")
     magnitude = np.abs(value)
     peaks = np.maximum.reduceat(magnitude, begin)[:-1]
 
     tail = peaks[-max(2, len(peaks) // 5):]
     half_period = float(np.median(np.diff(time[begin])[-len(tail):]))
     if time[-1] - time[begin[-1]] > 2.5 * 2 * half_period:
-        raise MeasureError(f"full swing: no crossing after {marks[-1]:.4g} s (oscillation stops)")
+        raise NotRunning(f"full swing: no crossing after {marks[-1]:.4g} s (oscillation stops)")
     settled = float(np.median(tail))
     if settled < min_swing:
-        raise MeasureError(f"full swing: settled amplitude {settled:.3g} V, below {min_swing} V")
+        raise NotRunning(f"full swing: settled amplitude {settled:.3g} V, below {min_swing} V")
 
     threshold = fraction * settled
     below = np.nonzero(peaks < threshold)[0]
@@ -297,7 +305,7 @@ def full_swing_time(time, plus, minus, start, fraction=0.9, min_swing=0.1):
         return float(_peak_time(time, magnitude, begin, 0) - start)
     k = int(below[-1]) + 1
     if k == len(peaks):
-        raise MeasureError("full swing: last peak is below threshold")
+        raise NotRunning("full swing: last peak is below threshold")
 
     # envelope crosses the threshold between the last low peak and the next
     t0, t1 = _peak_time(time, magnitude, begin, k - 1), _peak_time(time, magnitude, begin, k)

@@ -1,12 +1,21 @@
 import json
 import math
+import re
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
 import numpy as np
 
 BOLTZMANN_EV = 8.617333262e-5
-BASE_UNITS = 16
+
+
+def _base_units():
+    """The base count of the delay cell's generator, so that the model and the circuit cannot disagree."""
+    text = (Path(__file__).resolve().parents[1] / "xschem" / "units.py").read_text()
+    return int(re.search(r"^BASE_UNITS = (\d+)$", text, re.M).group(1))
+
+
+BASE_UNITS = _base_units()
 SEGMENT_UNITS = (1, 2, 4, 8, 16)
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 PARAMETERS = Path(__file__).with_name("model_parameters.json")
@@ -129,3 +138,65 @@ def write_parameters(corners, path=PARAMETERS, source=""):
     table = {name: asdict(corner) for name, corner in corners.items()}
     text = json.dumps({"generated_by": source, "corners": table}, indent=2) + "\n"
     Path(path).write_text(text)
+
+
+@dataclass(frozen=True)
+class TrimFit:
+    """A corner's 32 trim codes at one Vc, fitted with one weight per segment.
+
+    f = scale x / (1 + self_load x), x = base + sum of weight_k bit_k
+    """
+    scale: float
+    self_load: float
+    weights: tuple
+    base: int
+    rms_pct: float
+
+    def units(self, code):
+        code = np.asarray(code).astype(int)
+        return self.base + sum(weight * ((code >> bit) & 1) for bit, weight in enumerate(self.weights))
+
+    def frequency(self, code):
+        x = self.units(code)
+        return self.scale * x / (1 + self.self_load * x)
+
+    def weight_error_pct(self):
+        """Worst departure of a segment's fitted weight from its unit count."""
+        return max(abs(weight / count - 1) * 100 for weight, count in zip(self.weights, SEGMENT_UNITS))
+
+
+def fit_trim(freqs, base=BASE_UNITS):
+    """Fits scale, self-loading and the five segment weights to the frequencies of codes 0..31."""
+    from scipy.optimize import least_squares
+
+    freqs = np.asarray(freqs, dtype=float)
+    if freqs.shape != (32,):
+        raise ModelError(f"a trim fit needs the 32 codes, not {freqs.size} frequencies")
+    if np.any(~np.isfinite(freqs)) or np.any(freqs <= 0):
+        raise ModelError("every frequency must be positive and finite")
+    codes = np.arange(32)
+
+    def model(x):
+        return TrimFit(scale=x[0] * freqs[0], self_load=x[1], weights=tuple(x[2:]), base=base, rms_pct=0.0)
+
+    def residual(x):
+        return model(x).frequency(codes) / freqs - 1
+
+    start = [1 / base, 0.01, *SEGMENT_UNITS]
+    result = least_squares(residual, start, bounds=([0, 0, *[0] * 5], [np.inf, 1, *[64] * 5]), x_scale="jac")
+    if not result.success:
+        raise ModelError(f"trim fit did not converge: {result.message}")
+    rms = float(np.sqrt(np.mean(result.fun ** 2)) * 100)
+    return TrimFit(scale=result.x[0] * freqs[0], self_load=float(result.x[1]), weights=tuple(map(float, result.x[2:])),
+                   base=base, rms_pct=rms)
+
+
+def largest_step(base, self_load):
+    """Largest step of a trim of equal units: the first, 1 / (N (1 + (N + 1) r))."""
+    return 1 / (base * (1 + (base + 1) * self_load))
+
+
+def trim_window(base, self_load):
+    """f(31) / f(0) of a trim of equal units."""
+    top = base + sum(SEGMENT_UNITS)
+    return top / base * (1 + base * self_load) / (1 + top * self_load)

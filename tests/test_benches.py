@@ -1,4 +1,5 @@
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -7,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import jitter, loop, session, trim, vc_range
+from benches import jitter, loop, session, startup, trim, vc_range
 from benches.session import SimulationError
 from tauringtrim.measure import MeasureError
 
@@ -257,3 +258,92 @@ def test_standby_post_fails_without_a_case(tmp_path):
     assert done.returncode != 0
     assert "no such file" in done.stderr
     assert "standby_ma" not in done.stdout
+
+
+def start_record(tau, amplitude=0.4, stop=16e-9):
+    # envelope 1 - exp(-t / tau) from en, so 90% of full swing comes 2.303 tau after en
+    time = np.arange(0, stop + 1e-15, 5e-12)
+    running = np.clip(time - startup.EN_RISES, 0, None)
+    half = amplitude / 2 * (1 - np.exp(-running / tau)) * np.sin(2 * math.pi * 1.25e9 * running)
+    return {"time": time, "v(xdut.p4)": 0.8 + half, "v(xdut.n4)": 0.8 - half}
+
+
+def latched_record():
+    # both outputs held near one level, as in the common-mode latch
+    time = np.arange(0, 16e-9 + 1e-15, 5e-12)
+    level = 0.61 + 1e-4 * np.random.default_rng(8).standard_normal(time.size)
+    return {"time": time, "v(xdut.p4)": level, "v(xdut.n4)": np.full(time.size, 0.6)}
+
+
+def write_starts(folder, taus):
+    for (case, code), tau in taus.items():
+        columns = latched_record() if tau is None else start_record(tau)
+        write_wrdata(folder / f"start_{case}_code{code}.txt", columns)
+
+
+STARTS = {("vc070", 0): 1e-9, ("vc070", 31): 1.5e-9, ("vcp0", 0): 1e-9, ("vcp0", 31): None,
+          ("vcp025", 0): 0.8e-9, ("vcp025", 31): 0.6e-9}
+
+
+def test_startup_post_prints_each_case_that_starts(tmp_path):
+    write_starts(tmp_path, STARTS)
+    done = run_post("benches.startup", tmp_path)
+    assert done.returncode == 0, done.stderr
+    printed = done.stdout.splitlines()
+    figures = dict(line.split(" = ") for line in printed if " = " in line)
+    assert set(figures) == {"t_full_swing_ns", "t_full_swing_vcp025_ns"}
+    assert float(figures["t_full_swing_ns"]) == pytest.approx(1.5 * math.log(10), abs=0.2)
+    assert float(figures["t_full_swing_vcp025_ns"]) == pytest.approx(0.8 * math.log(10), abs=0.2)
+    assert [line for line in printed if " = " not in line] == [
+        "vcp0 at code 31 never reached full swing (full swing: 0 half periods after start, not oscillating), "
+        "so t_full_swing_vcp0_ns is not printed"]
+
+
+def test_startup_post_prints_nothing_for_a_case_that_latches_at_both_codes(tmp_path):
+    write_starts(tmp_path, STARTS | {("vcp0", 0): None})
+    done = run_post("benches.startup", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert "t_full_swing_vcp0_ns =" not in done.stdout
+    assert "vcp0 at code 0 never reached full swing" in done.stdout
+    assert "vcp0 at code 31 never reached full swing" in done.stdout
+
+
+def test_startup_post_fails_without_a_record(tmp_path):
+    write_starts(tmp_path, STARTS)
+    (tmp_path / "start_vcp025_code31.txt").unlink()
+    done = run_post("benches.startup", tmp_path)
+    assert done.returncode != 0
+    assert "no such file" in done.stderr
+
+
+def test_startup_post_fails_on_a_cut_row(tmp_path):
+    write_starts(tmp_path, STARTS)
+    path = tmp_path / "start_vc070_code0.txt"
+    lines = path.read_text().splitlines()
+    lines[500] = " ".join(lines[500].split()[:2])
+    path.write_text("\n".join(lines) + "\n")
+    done = run_post("benches.startup", tmp_path)
+    assert done.returncode != 0
+    assert "line 501 has 2 columns" in done.stderr
+
+
+@pytest.mark.parametrize("keep, message", [(slice(0, 1000), "record runs from 0 to"),
+                                           (slice(None, None, 4), "rows missing"),
+                                           (slice(1500, None), "record runs from 7.5e-09")])
+def test_startup_post_fails_on_a_short_record(tmp_path, keep, message):
+    write_starts(tmp_path, STARTS)
+    columns = {name: values[keep] for name, values in latched_record().items()}
+    write_wrdata(tmp_path / "start_vcp0_code31.txt", columns)
+    done = run_post("benches.startup", tmp_path)
+    assert done.returncode != 0
+    assert message in done.stderr
+    assert "never reached full swing" not in done.stdout
+
+
+def test_startup_post_matches_the_transients_of_its_deck():
+    deck = (Path(__file__).parents[1] / "benches" / "startup.sp").read_text()
+    scale = {"n": 1e-9, "p": 1e-12}
+    transients = {tuple(float(word[:-1]) * scale[word[-1]] for word in words)
+                  for words in re.findall(r"(?m)^tran\s+\S+\s+(\S+)\s+0\s+(\S+)$", deck)}
+    assert len(transients) == 1
+    assert transients.pop() == pytest.approx((startup.RUN_ENDS, startup.LONGEST_STEP))

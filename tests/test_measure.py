@@ -260,9 +260,9 @@ def test_full_swing_time(fraction):
 def test_full_swing_time_never_oscillates_raises():
     time = sample_times(60e-9)
     level = 0.8 + 1e-7 * np.random.default_rng(6).standard_normal(time.size)
-    with pytest.raises(MeasureError):
+    with pytest.raises(measure.NotRunning, match="settled amplitude"):
         measure.full_swing_time(time, level, np.full(time.size, 0.8), 5e-9)
-    with pytest.raises(MeasureError):
+    with pytest.raises(measure.NotRunning, match="not oscillating"):
         measure.full_swing_time(time, np.full(time.size, 0.8), np.full(time.size, 0.8), 5e-9)
 
 
@@ -270,8 +270,43 @@ def test_full_swing_time_ring_that_dies_raises():
     time = sample_times(60e-9)
     plus, minus = startup(time, 5e-9, 2e-9)
     alive = time < 40e-9
-    with pytest.raises(MeasureError):
+    with pytest.raises(measure.NotRunning, match="stops"):
         measure.full_swing_time(time, np.where(alive, plus, 0.8), np.where(alive, minus, 0.8), 5e-9)
+
+
+def test_full_swing_time_ring_that_fades_raises():
+    time = sample_times(60e-9)
+    plus, minus = startup(time, 5e-9, 2e-9)
+    fade = np.exp(-np.clip(time - 57e-9, 0, None) / 1e-9)
+    with pytest.raises(measure.NotRunning, match="last peak"):
+        measure.full_swing_time(time, 0.8 + (plus - 0.8) * fade, 0.8 + (minus - 0.8) * fade, 5e-9)
+
+
+def test_full_swing_time_small_swing_raises():
+    time = sample_times(60e-9)
+    plus, minus = startup(time, 5e-9, 2e-9, amplitude=0.05)
+    with pytest.raises(measure.NotRunning, match="settled amplitude"):
+        measure.full_swing_time(time, plus, minus, 5e-9)
+
+
+def garbled(time, plus, minus):
+    cut = plus.copy()
+    cut[100] = math.nan
+    yield time, cut, minus
+    yield time, plus[:-1], minus
+    yield time[time < 4e-9], plus[time < 4e-9], minus[time < 4e-9]
+    yield np.concatenate([time[:50], time[49:]]), np.concatenate([plus[:50], plus[49:]]), \
+        np.concatenate([minus[:50], minus[49:]])
+
+
+def test_full_swing_time_unreadable_record_is_no_ring_outcome():
+    # a garbled record must fail the bench, so it never raises what a ring that does not start raises
+    time = sample_times(60e-9)
+    plus, minus = startup(time, 5e-9, 4e-9)
+    for record in garbled(time, plus, minus):
+        with pytest.raises(MeasureError) as raised:
+            measure.full_swing_time(*record, 5e-9)
+        assert not isinstance(raised.value, measure.NotRunning)
 
 
 def test_window_mean_weights_by_time():

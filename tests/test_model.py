@@ -1,5 +1,7 @@
 import json
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -12,10 +14,17 @@ TYPICAL = Corner(scale=3.5e8, vt=0.44, slope=2.0, self_load=0.016, load_exponent
 
 
 def test_units_follow_the_binary_segments():
-    assert model.units(0) == 16
-    assert model.units(16) == 32
-    assert model.units(31) == 47
-    assert list(model.units(np.array([1, 2, 8]))) == [17, 18, 24]
+    assert model.BASE_UNITS == 24
+    assert model.units(0) == 24
+    assert model.units(16) == 40
+    assert model.units(31) == 55
+    assert list(model.units(np.array([1, 2, 8]))) == [25, 26, 32]
+
+
+def test_base_units_are_the_delay_cells():
+    netlist = (Path(__file__).resolve().parents[1] / "xschem" / "delay_cell.sch").read_text()
+    assert f"name=tb l=" in netlist
+    assert re.search(rf"name=tb l=\S+ w=\S+ ng={model.BASE_UNITS} ", netlist)
 
 
 @pytest.mark.parametrize("code", [-1, 32, 2.5])
@@ -37,12 +46,14 @@ def test_load_current_is_exponential_below_threshold():
 
 
 def test_frequency_is_linear_in_units_without_self_loading():
-    assert model.frequency(STRONG, 0.8, 31) / model.frequency(STRONG, 0.8, 0) == pytest.approx(47 / 16)
+    base = model.BASE_UNITS
+    assert model.frequency(STRONG, 0.8, 31) / model.frequency(STRONG, 0.8, 0) == pytest.approx((base + 31) / base)
 
 
 def test_self_loading_narrows_the_trim_range():
     loaded = Corner(scale=1e9, vt=0.0, slope=1.3, self_load=0.015, load_exponent=0.0, temp=27)
-    expected = 47 / 16 * (1 + 16 * 0.015) / (1 + 47 * 0.015)
+    base, top = model.BASE_UNITS, model.BASE_UNITS + 31
+    expected = top / base * (1 + base * 0.015) / (1 + top * 0.015)
     assert model.frequency(loaded, 0.8, 31) / model.frequency(loaded, 0.8, 0) == pytest.approx(expected)
 
 
@@ -51,13 +62,14 @@ def test_self_loading_grows_with_vc():
         return model.frequency(TYPICAL, vc, 31) / model.frequency(TYPICAL, vc, 0)
 
     r_high = 0.016 * (0.9 / 0.8) ** 1.3
-    assert span(0.9) == pytest.approx(47 / 16 * (1 + 16 * r_high) / (1 + 47 * r_high))
+    base, top = model.BASE_UNITS, model.BASE_UNITS + 31
+    assert span(0.9) == pytest.approx(top / base * (1 + base * r_high) / (1 + top * r_high))
     assert span(0.7) > span(0.8) > span(0.9)
 
 
 def test_frequency_is_current_over_swing():
     # strong inversion with vt at 0: I(Vc) / Vc = Vc / n, so f doubles with Vc
-    assert model.frequency(STRONG, 0.8, 0) == pytest.approx(1e9 * 16 * 0.8 / 1.3, rel=1e-3)
+    assert model.frequency(STRONG, 0.8, 0) == pytest.approx(1e9 * model.BASE_UNITS * 0.8 / 1.3, rel=1e-3)
     assert model.frequency(STRONG, 1.0, 5) / model.frequency(STRONG, 0.5, 5) == pytest.approx(2.0, rel=1e-3)
 
 
@@ -143,3 +155,47 @@ def test_bench_log_without_a_figure_raises(tmp_path):
     log.write_text("error_pct = 1.2\nscale_ghz = 0.35\nvt_v = 0.4\n")
     with pytest.raises(ModelError):
         make_parameters.corner_parameters(make_parameters.figures(log))
+
+
+def trim_codes(scale, self_load, weights, base=model.BASE_UNITS):
+    truth = model.TrimFit(scale=scale, self_load=self_load, weights=tuple(weights), base=base, rms_pct=0.0)
+    return truth.frequency(np.arange(32))
+
+
+def test_trim_fit_recovers_segment_weights():
+    weights = (0.8, 1.9, 3.5, 7.4, 15.7)
+    fit = model.fit_trim(trim_codes(60e6, 0.014, weights))
+    assert fit.weights == pytest.approx(weights, rel=1e-4)
+    assert fit.self_load == pytest.approx(0.014, rel=1e-4)
+    assert fit.rms_pct < 1e-4
+    assert fit.weight_error_pct() == pytest.approx(20.0, rel=1e-3)
+
+
+def test_trim_fit_of_equal_units_has_no_weight_error():
+    fit = model.fit_trim(trim_codes(50e6, 0.008, model.SEGMENT_UNITS, base=20), base=20)
+    assert fit.weight_error_pct() < 1e-3
+    assert fit.self_load == pytest.approx(0.008, rel=1e-4)
+
+
+def test_trim_fit_sees_swapped_segments():
+    # segments 3 and 4 swapped: the weights follow the circuit, not the code
+    freqs = trim_codes(50e6, 0.01, (1, 2, 4, 16, 8))
+    fit = model.fit_trim(freqs)
+    assert fit.weights[3] == pytest.approx(16, rel=1e-3)
+    assert fit.weight_error_pct() == pytest.approx(100.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("freqs", [np.linspace(1e9, 2e9, 31), np.r_[np.linspace(1e9, 2e9, 31), np.nan],
+                                   np.r_[np.linspace(1e9, 2e9, 31), -1.0]])
+def test_trim_fit_refuses_a_short_or_garbled_run(freqs):
+    with pytest.raises(model.ModelError):
+        model.fit_trim(freqs)
+
+
+def test_first_step_and_window_of_equal_units():
+    assert model.largest_step(16, 0.0) == pytest.approx(1 / 16)
+    assert model.largest_step(20, 0.01) == pytest.approx(1 / (20 * 1.21))
+    assert model.trim_window(16, 0.0) == pytest.approx(47 / 16)
+    freqs = trim_codes(50e6, 0.012, model.SEGMENT_UNITS, base=22)
+    assert model.trim_window(22, 0.012) == pytest.approx(freqs[31] / freqs[0])
+    assert model.largest_step(22, 0.012) == pytest.approx(freqs[1] / freqs[0] - 1)

@@ -5,7 +5,4 @@ from sheet import symbol
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 
-symbol(os.path.join(HERE, 'output_buffer.sym'),
-       [('inp', 'in'), ('inn', 'in'), ('en_on', 'in'), ('en_off', 'in'), ('vbn', 'in'), ('ck', 'out'),
-        ('vdd', 'inout'), ('vss', 'inout')])
 symbol(os.path.join(HERE, 'buffer_load.sym'), [('inp', 'in'), ('inn', 'in'), ('vdd', 'inout'), ('vss', 'inout')])

@@ -1,7 +1,10 @@
-"""Writes xschem/trim_gates.sch and trim_gates.sym."""
+"""Writes xschem/trim_gates.sch and trim_gates.sym, with the tail unit overrides wt=... and lt=... (um)."""
+import math
 import os
+import sys
 
 from sheet import PR, Sheet, num, symbol
+from units import BASE_UNITS, tail_unit
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 BITS = range(5)
@@ -27,9 +30,13 @@ EXTRA = 3
 # 2 um (startup bench, tt, Vc 0.70 V) and more with the present 4 um. Each balance capacitor is driven by the
 # same edge and hands vbn back about that charge, so its area follows the tail units it serves: 2^k unit
 # squares for bit k, and one square for the base tail, the output buffer's tail and the routes. The sides
-# were 2.3 and 8.64 um for 2 um tail units, and must be scaled by hand with the tail unit in delay_cell.py.
-BALANCE_UNIT = 3.25
-BALANCE_BASE = 12.22
+# were set to 2.3 and 8.64 um for tail units of 2 by 0.3 um and 16 base units. They scale with the square
+# root of the unit's gate area, and the base square with the square root of the base units and the output
+# buffer's three, rounded to 10 nm.
+TAIL_WIDTH, TAIL_LENGTH = tail_unit(sys.argv[1:])
+BALANCE_SCALE = math.sqrt(TAIL_WIDTH * TAIL_LENGTH / (2.0 * 0.3))
+BALANCE_UNIT = round(2.3 * BALANCE_SCALE, 2)
+BALANCE_BASE = round(8.64 * BALANCE_SCALE * math.sqrt((BASE_UNITS + 3) / (16 + 3)), 2)
 
 sheet = Sheet()
 sheet.ports(PORTS, -400, -1000, pitch=25)

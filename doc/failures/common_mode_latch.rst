@@ -97,3 +97,209 @@ started it at tt (0.45 and 0.60 V did not), and 0.50 V at ss_hot and ff_hot (0.4
 that narrow lay below what the top of the Vc range needed at ff_hot with those tails, so no fixed limit of vbn
 could serve both, and a hold keyed to the replica's state would have to set vbn within it at every corner. The
 window was not measured again with the 4 um tails, which move both figures down.
+
+Start window with the 4 um tails
+--------------------------------
+
+The window was measured again on commit b93b27e. vbn was held by a source inside a copy of the ``startup``
+deck, with vcp at 0 V, en rising from a settled disabled state and the held level stepped from 0.30 to 0.80 V
+by 50 mV (22 transients a corner, 177 to 204 s of CPU a corner). The levels that started the ring, with their
+full-swing times, were these:
+
+=========  ======================================  ======================================
+Corner     code 31                                 code 0
+=========  ======================================  ======================================
+tt         0.50 V (2.90 ns)                        0.45 to 0.65 V (1.16 to 1.73 ns)
+ss_cold    0.55 and 0.60 V (6.38, 5.11 ns)         0.50 to 0.75 V (1.36 to 4.32 ns)
+ss_hot     0.45 and 0.50 V (13.29, 4.68 ns)        0.45 to 0.65 V (1.58 to 2.31 ns)
+ff_cold    0.50 V (2.21 ns)                        0.45 to 0.70 V (0.85 to 1.85 ns)
+ff_hot     0.40 and 0.45 V (9.74, 2.60 ns)         0.35 to 0.65 V (0.81 to 2.71 ns)
+=========  ======================================  ======================================
+
+Below the window the ring did not oscillate and its outputs settled at 1.0 to 1.2 V in common mode. Above it
+stage 4 latched with both outputs near vdd. At Vc = vdd - 0.25 V and code 31 the replica needs vbn of 0.543 V
+at ff_hot and 0.448 V at ss_hot (``vbn_max_v`` of ``signoff sim signoff/tauringtrim.toml replica``, 4.7 and
+4.1 s of CPU). The ff_hot window lies under what the top of the range needs there, and the windows of ss_cold
+and ff_hot do not overlap, so no fixed limit of vbn can serve.
+
+A ``dc`` sweep of the held vbn with en low gave the replica's low level (rlow) at each step. The latch sets in
+when rlow at code 31 falls below about 0.36 V at ff_hot (0.358 V latched, 0.410 V started) but only below about
+0.23 V at ss_cold (0.214 V latched, 0.242 V started). The upper edge, where the ring lacks gain, lies between
+0.34 and 0.61 V at tt and between 0.34 and 0.82 V at ss_cold, where the steps are coarse. In terms of the
+replica's low level the edges of the corners lie far closer together than in terms of vbn.
+
+Floor on the replica's reference
+--------------------------------
+
+The amplifier now holds the replica at vcp, or at a floor of 2/7 of vdd while vcp is below vdd/7 (block
+vcp_floor). vcp_floor is a ladder of seven equal PMOS diodes, a PMOS-input comparator of vcp against the
+vdd/7 tap, and two transmission gates that pass either vcp or the 2/7 tap to the amplifier's reference
+input. That input is a gate, so the closed gate adds no offset in normal operation, and nothing is added on
+vbn. At vcp 0 V the replica loop stays closed and sets vbn itself: 0.500 V at tt, 0.550 V at ss_cold and
+0.500 V at ff_hot at code 31 (operating points with en low), inside each window above.
+
+The floor was chosen with the reference input held by a source in a copy of the ``startup`` deck, vcp at 0 V:
+
+=========  ==========================================  ================================================
+Corner     code 31 started at                          code 31 did not start at
+=========  ==========================================  ================================================
+tt         0.26 to 0.50 V (2.64 to 10.82 ns)           \
+ss_cold    0.26 to 0.34 V (9.00 to 11.87 ns)           0.38 V (no oscillation), 0.42 to 0.50 V (stops)
+ss_hot     0.30 to 0.46 V (4.71 to 12.75 ns)           0.26 V (stops), 0.50 V (no oscillation)
+ff_cold    0.30 to 0.50 V (1.88 to 12.62 ns)           0.26 V (stops)
+ff_hot     0.34 to 0.50 V (2.52 to 9.25 ns)            0.26 and 0.30 V (latch)
+=========  ==========================================  ================================================
+
+Code 0 started at every level from 0.26 to 0.50 V at every corner. The levels were 0.26, 0.30, 0.34, 0.38,
+0.42, 0.46 and 0.50 V (69 to 108 s of CPU a corner for each set of three or four levels). Only 0.34 V starts
+code 31 everywhere. A share of vdd moves the floor the right way between the corners, because ss runs at
+1.14 V and ff at 1.26 V: 2/7 of vdd is 0.326 V at ss_cold and 0.360 V at ff_hot. The margin is still small
+at both ends, so the ladder ratio must be checked whenever the cell changes.
+
+The ladder carries 17 pA at ss_cold and 1.1 uA at ff_hot, and the comparator 3.3 to 4.4 uA. At ss_cold the
+leakage of the gates on the floor tap moves it by 8 mV (0.334 V at vcp 0 V against 0.327 V at vcp 0.25 V).
+A 2 pF cap_cmim on the tap takes the charge of the amplifier's input gate when the reference switches.
+
+With the floor, ``signoff sim signoff/tauringtrim.toml BENCH --corner C`` on the extracted core gave:
+
+=========  ====================  ==============  ================  =============  =============  ==========
+Corner     startup, Vc 0.70 V    startup_vcp0    startup_vcp025    replica        loop           vc_range
+=========  ====================  ==============  ================  =============  =============  ==========
+tt         2.86856 ns            6.54592 ns      2.26761 ns        1.88445 mV     81.1854 deg    1
+ss_cold    4.23732 ns            11.7605 ns      6.07711 ns        0.327348 mV    80.4908 deg    1
+ss_hot     3.60501 ns            5.5902 ns       2.84892 ns        4.34405 mV     83.1303 deg    1
+ff_cold    2.20145 ns            8.38589 ns      1.6136 ns         1.47154 mV     78.9516 deg    1
+ff_hot     2.79935 ns            2.55641 ns      1.13246 ns        8.95637 mV     80.8262 deg    1
+=========  ====================  ==============  ================  =============  =============  ==========
+
+The replica figures at ff_hot and ss_hot equal those of the unchanged circuit (8.95636 and 4.34412 mV),
+because the replica and loop benches keep vcp at 0.25 V or above, where the floor is idle. In ``vc_range`` the ring at vcp 0 V runs at 1.46 to 2.83 GHz at code 0 and 3.01 to 5.67 GHz at code 31,
+well above the level before it, so the sweep stays monotonic. CPU time was 78 to 95 s for a ``startup`` corner,
+6 to 7 s for ``replica``, 13 to 20 s for ``loop`` and 165 to 207 s for ``vc_range``.
+
+At the crossings (``signoff sim signoff/crossings/tauringtrim.toml startup``) the case with vcp at 0 V is met at
+ff_hot_low (3.07724 ns), ss_cold_high (9.36732 ns) and ff_wcs (4.21157 ns), 66 to 91 s of CPU each. At ss_bcs
+code 31 stops with its outputs at 0.938 V, while code 0 starts within 8.33 ns. With the reference held by a
+source there, 0.22 and 0.26 V start code 31 (7.19, 11.08 ns) and 0.30 V does not oscillate, while ff_hot latches
+at 0.33 V and below (33 and 24 s of CPU). ss_bcs at 1.14 V needs at most about 0.28 V and ff_hot at 1.26 V at
+least 0.34 V, and no share of vdd gives both. A floor that falls with the threshold voltages as well as with
+vdd would be needed. The ss_bcs crossing is still missed.
+
+The window depends on the delay cell's sizes. Its lower edge is the latch at ff_hot, its upper edge the
+code-31 gain at ss_cold, and both move with the base units, the load unit and the diode switches. When those
+change, the reference input must be held by a source at a few levels again and the ladder ratio chosen
+anew. The vcp_floor sizes themselves do not follow the cell.
+
+Floor on the cell with 24 base units
+------------------------------------
+
+The delay cell now has 24 base units, load units of 0.3 um by 0.29 um, n-channel diode switches and a parking
+device of the same width as a unit.
+
+With the floor at 2/7 of vdd unchanged, the ``startup`` rows were met at the five corners, and at the
+crossings code 31 at ss_bcs did not oscillate with vcp at 0 V (settled swing 2.1 mV, both outputs at 0.942 V),
+so ``t_full_swing_vcp0_ns`` was not printed there. Code 0 started there within 10.04 ns. The figures, in ns,
+came from ``signoff sim signoff/tauringtrim.toml startup --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2``
+(447 s of CPU in all, 84 to 101 s of wall time a corner) and ``signoff sim signoff/crossings/tauringtrim.toml
+startup --corner ss_bcs,ff_hot_low,ss_cold_high,ff_wcs -j 2`` (311 s of CPU in all, 68 to 85 s of wall time a
+corner):
+
+============  ===================  ==============  ================
+Corner        startup, Vc 0.70 V   startup_vcp0    startup_vcp025
+============  ===================  ==============  ================
+tt            3.0452               5.6565          2.152
+ss_cold       4.3842               11.23           3.7191
+ss_hot        3.7406               4.1917          2.7439
+ff_cold       2.29                 8.2249          2.7021
+ff_hot        1.6786               2.5289          1.2993
+ss_bcs        4.394                not printed     7.7805
+ff_hot_low    1.5623               2.8692          1.5655
+ss_cold_high  3.8278               7.4003          2.857
+ff_wcs        2.1093               3.176           1.5848
+============  ===================  ==============  ================
+
+The window was therefore measured again. In copies of the ``startup`` deck under build/, xfloor was replaced
+by a source on ref, vcp was held at 0 V and en rose from a settled disabled state. ref was stepped from 0.22 to
+0.50 V by 40 mV at codes 0 and 31 (16 transients a corner, 201 to 245 s of CPU a corner), and code 31 was run
+again at 0.31 and 0.32 V at ss_bcs and at 0.27, 0.28 and 0.29 V at ff_hot (22 and 42 s of CPU):
+
+=========  ==========================================  ========================================================
+Corner     code 31 started at                          code 31 did not start at
+=========  ==========================================  ========================================================
+tt         0.22 to 0.50 V (1.86 to 7.78 ns)            \
+ss_cold    0.22 to 0.42 V (4.49 to 13.56 ns)           0.46 V (no oscillation), 0.50 V (stops)
+ss_hot     0.22 to 0.50 V (2.90 to 7.91 ns)            \
+ff_cold    0.26 to 0.50 V (1.32 to 9.33 ns)            0.22 V (latch)
+ff_hot     0.28 to 0.50 V (1.34 to 2.97 ns)            0.22, 0.26 and 0.27 V (latch)
+ss_bcs     0.22 to 0.31 V (6.81 to 14.04 ns)           0.32 and 0.34 V (no oscillation), 0.38 to 0.50 V (stops)
+=========  ==========================================  ========================================================
+
+Code 0 started at every level at every corner, within 1.14 to 10.18 ns. As a share of vdd, ss_bcs at 1.14 V
+allows at most 0.31 V (0.272 of vdd) and ff_hot at 1.26 V needs at least 0.28 V (0.222 of vdd). 2/7 of vdd
+gives 0.326 V at ss_bcs, above its edge, which is why that crossing failed. A quarter of vdd lies in the middle
+of the window, at 0.285 V for 1.14 V and 0.315 V for 1.26 V.
+
+The ladder now has eight rungs. The comparator compares vcp with the vdd/8 tap, and the floor is the tap at a
+quarter of vdd (``RUNGS`` 8, ``DETECT_TAP`` 1, ``FLOOR_TAP`` 2 in xschem/vcp_floor.py).
+Operating points with en low, in copies of the ``startup`` deck with the chosen floor and an ammeter in the
+ladder and in the comparator tail (7 to 10 s of CPU a corner), gave these levels at vcp 0 V, code 31:
+
+=========  ===========  ==============  ==============  ========
+Corner     floor tap    ladder current  comparator      vbn
+=========  ===========  ==============  ==============  ========
+tt         0.299 V      6.8 nA          4.06 uA         0.485 V
+ss_cold    0.280 V      12.6 pA         3.73 uA         0.543 V
+ss_hot     0.284 V      12.7 nA         2.71 uA         0.473 V
+ff_cold    0.314 V      4.7 nA          5.93 uA         0.507 V
+ff_hot     0.314 V      0.68 uA         4.40 uA         0.478 V
+=========  ===========  ==============  ==============  ========
+
+ss_bcs gives the same operating point as ss_cold. With vcp at 0.25 V, where the floor is idle, the tap sits at
+0.265 V at ss_cold and 0.314 V at ff_hot. Both lie inside the window of their corner.
+
+With the quarter floor, ``signoff sim signoff/tauringtrim.toml BENCH --corner C`` on the extracted core gave
+the following, and every row is met. The ``startup`` figures are in ns and came from one run at the five
+corners with ``-j 2`` (502 s of CPU in all, 92 to 126 s of wall time a corner). The other benches were run a
+corner at a time:
+
+=========  ====================  ==============  ================  =============  =============  ==========
+Corner     startup, Vc 0.70 V    startup_vcp0    startup_vcp025    replica        loop           vc_range
+=========  ====================  ==============  ================  =============  =============  ==========
+tt         3.0452                4.2425          2.152             2.18809 mV     82.0781 deg    1
+ss_cold    4.3842                9.2952          3.7191            0.36962 mV     83.346 deg     1
+ss_hot     3.7406                3.6213          2.7439            5.10947 mV     83.6845 deg    1
+ff_cold    2.29                  5.5099          2.7022            1.5285 mV      80.1664 deg    1
+ff_hot     1.6786                2.2957          1.2993            10.1513 mV     80.8396 deg    1
+=========  ====================  ==============  ================  =============  =============  ==========
+
+CPU time for each corner run:
+
+=========  =========  =========  ==========
+Corner     replica    loop       vc_range
+=========  =========  =========  ==========
+tt         6.92 s     17.75 s    184.53 s
+ss_cold    7.58 s     19.12 s    176.01 s
+ss_hot     6.61 s     14.01 s    191.24 s
+ff_cold    6.24 s     15.99 s    217.49 s
+ff_hot     10.15 s    11.65 s    200.99 s
+=========  =========  =========  ==========
+
+The case at Vc 0.70 V and the replica and loop benches keep vcp above the detect tap, so the floor is idle
+there. In ``vc_range`` the ring at vcp 0 V runs at 1.36 to 2.71 GHz at code 0 and 2.51 to 4.85 GHz at code 31,
+and the least step is 18.8 to 36.3%. ``signoff sim signoff/crossings/tauringtrim.toml startup --corner
+ss_bcs,ff_hot_low,ss_cold_high,ff_wcs -j 2`` (372 s of CPU in all, 92 to 96 s of wall time a corner) met
+every row at the crossings too:
+
+============  ===================  ==============  ================
+Corner        startup, Vc 0.70 V   startup_vcp0    startup_vcp025
+============  ===================  ==============  ================
+ss_bcs        4.394                12.035          7.7805
+ff_hot_low    1.5623               2.6378          1.5655
+ss_cold_high  3.8278               6.4707          2.8571
+ff_wcs        2.1093               1.8822          1.5848
+============  ===================  ==============  ================
+
+At ss_bcs code 31 is the slower case with vcp at 0 V (12.04 ns, against 9.49 ns at code 0). The floor lies
+30 mV under the highest level that started code 31 at ss_bcs and 34 mV over the lowest that started it at
+ff_hot. The window still moves with the delay cell's sizes, so the reference input must be held by a source
+again whenever they change.

@@ -1,0 +1,123 @@
+Diode switches that let go at the low level
+===========================================
+
+The trim's segments weighed 0.76 to 0.98 of their unit count against the base units, so the steps where a
+carry ripples were the largest (4.92% at tt and 5.27% at ff_cold from code 15 to 16 in the full run of
+commit 58236bb). The base units then had no diode switch while every segment unit had one. Drawing every unit
+alike, the base units with a switch held on, did not make the weights equal and slowed the ring by 10 to 31%.
+
+Cause
+-----
+
+The diode switch was a p-channel device with its gate at vss and its body at vdd. The low level of an output
+is vdd - Vc, 0.25 to 0.56 V above vss, so at the low level the switch's source sits there and its Vsg is below
+its threshold, which the body raises further. At the slow corners the switch is off over the lower part of the
+swing, the diode's gate stays where the switch let go, and the diode carries less than the replica assumes.
+The low level then falls below vcp, the swing grows and the ring slows. The base units, with their gate tied
+straight to the drain, had none of this, which is what the segment weights measured.
+
+The runs below are ``signoff sim signoff/tauringtrim.toml trim --corner C --schematic`` on copies of the tree
+(schematic core, no wire loads), fitted with the model's trim fit (one weight per segment and the
+self-loading term r). The weights are per unit, against the base units.
+
+===========================================  =======  ======  ======  ======  =================================
+Cell                                         Corner   Code 0  Code 16 Code 31 Weights, segment 0 to 4
+===========================================  =======  ======  ======  ======  =================================
+commit b93b27e, base units without switch    tt       1.360   2.194   2.751   0.79 0.91 0.93 0.93 0.93
+every unit with a p-channel switch           tt       1.252   2.030   2.576   0.86 0.88 0.90 0.90 0.90
+every unit with a p-channel switch           ss_cold  0.760   1.305   1.725   0.89 0.90 0.90 0.90 0.90
+every unit with an n-channel switch          tt       1.522   2.691   3.588   0.94 0.99 0.99 0.98 0.98
+every unit with an n-channel switch          ss_cold  1.145                   (codes 0 to 22 only)
+===========================================  =======  ======  ======  ======  =================================
+
+Frequencies are in GHz. With the n-channel switch, code 0 at ss_cold ran 51% faster than with the p-channel
+one, and r fell from 0.0146 to 0.0086 at tt. The ss_cold run of the last cell stopped at code 22, where ck ran
+at 2.41 GHz against a ring at 2.40 GHz on the schematic without wire loads.
+
+Fix
+---
+
+The diode switch is an n-channel device, 0.15 um a unit in one finger, with its gate on the segment's on line
+(vdd for the base units). Its Vgs at the low level is 0.58 to 0.95 V at every corner. The parking device is
+0.15 um a unit as well, so that every unit of the trim carries the same switch, parking device and gate bar
+(document Layout of the ring core, section Segment rows). At the top of the swing the n-channel switch turns
+off and the diode's gate holds near vdd minus a threshold, where the diode carries no current because its
+drain is at vdd. On the replica's high side, at vdd, that gate is held only by leakage, and the operating point
+of the trim bench at ss_cold failed at code 9 (gmin and source stepping). Every configuration therefore gives
+ngspice ``rshunt=1e12``, 1.2 pA at 1.2 V on each node.
+
+Attempts
+--------
+
+Each attempt is the ``trim`` bench at five corners on the extracted core, ``signoff sim
+signoff/tauringtrim.toml trim -j 5 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`` on a copy of the tree with the
+change. Code 0, 16 and 31 are in GHz at Vc 0.80 V. The largest step is over codes 0 to 31, with its codes.
+r and the weights are from the model's trim fit (0.007 to 0.015% rms for attempts 2 to 6). CPU is the user
+time of the whole command.
+
+1. Every unit drawn alike with the p-channel switch held on in the base units, 16 base units, load unit 0.35
+   by 0.25 um (CPU 908 s). The ss_cold run gave no figure, because code 0 ran at 0.43 GHz and the bench's
+   12 ns window held only 3 periods.
+2. n-channel switches below the segment rows, otherwise as attempt 1 (CPU 857 s). The ss_cold run failed at
+   code 9 on its operating point and was run again with ``rshunt=1e12``.
+3. 24 base units, load unit 0.3 by 0.28 um, parking device 0.15 um a unit (CPU 1209 s).
+4. As attempt 3 with a load unit 0.29 um long (CPU 1223 s).
+5. As attempt 3 with a load unit 0.30 um long (CPU 1116 s).
+6. As attempt 5 with the two output lines under each segment row 1 um apart instead of 0.5 um, which took
+   the coupling between a cell's outputs from 10.7 to 6.7 fF (CPU RUN6CPU s).
+
+=======  =========  ======  ======  ======  ===================  =======  ==============================
+Attempt  Corner     Code 0  Code 16 Code 31 Largest step         r        Weights, segment 0 to 4
+=======  =========  ======  ======  ======  ===================  =======  ==============================
+1        tt         0.767   1.277   1.620   4.77% (15 to 16)     0.0127   0.79 0.86 0.83 0.88 0.92
+1        ss_cold    no figure
+1        ss_hot     0.582   0.966   1.234   4.51% (1 to 2)       0.0117   0.77 0.84 0.82 0.86 0.89
+1        ff_cold    1.091   1.805   2.270   5.01% (15 to 16)     0.0141   0.80 0.87 0.83 0.89 0.94
+1        ff_hot     1.200   1.990   2.504   4.68% (1 to 2)       0.0145   0.80 0.90 0.86 0.91 0.95
+2        tt         0.786   1.441   1.990   5.55% (1 to 2)       0.0049   0.95 0.99 0.98 0.97 0.96
+2        ss_cold    0.580   1.085   1.522   5.91% (0 to 1)       0.0039   1.01 1.03 1.02 1.00 0.98
+2        ss_hot     0.625   1.142   1.575   5.58% (0 to 1)       0.0051   0.97 1.00 0.99 0.97 0.96
+2        ff_cold    1.077   1.959   2.684   5.52% (1 to 2)       0.0055   0.93 0.98 0.98 0.97 0.96
+2        ff_hot     1.115   1.981   2.675   5.25% (1 to 2)       0.0067   0.91 0.95 0.95 0.95 0.94
+3        tt         0.863   1.344   1.755   3.78% (1 to 2)       0.0039   0.94 0.99 0.99 0.97 0.97
+3        ss_cold    0.647   1.025   1.358   3.93% (1 to 2)       0.0031   1.01 1.03 1.02 1.00 0.99
+3        ss_hot     0.676   1.051   1.372   3.72% (1 to 2)       0.0041   0.97 1.00 0.99 0.98 0.97
+3        ff_cold    1.201   1.859   2.412   3.72% (1 to 2)       0.0045   0.92 0.98 0.98 0.98 0.97
+3        ff_hot     1.203   1.828   2.342   3.54% (1 to 2)       0.0054   0.89 0.95 0.95 0.95 0.94
+4        tt         0.845   1.316   1.718   3.75% (1 to 2)       0.0040   0.94 0.99 0.99 0.98 0.97
+4        ss_cold    0.637   1.010   1.338   3.93% (1 to 2)       0.0031   1.00 1.03 1.02 1.00 0.99
+4        ss_hot     0.660   1.027   1.341   3.72% (1 to 2)       0.0041   0.96 1.00 0.99 0.98 0.97
+4        ff_cold    1.179   1.824   2.365   3.75% (1 to 2)       0.0046   0.92 0.98 0.98 0.98 0.97
+4        ff_hot     1.173   1.780   2.280   3.55% (1 to 2)       0.0055   0.89 0.95 0.95 0.95 0.94
+5        tt         0.828   1.289   1.682   3.74% (1 to 2)       0.0040   0.94 0.99 0.99 0.98 0.97
+5        ss_cold    0.628   0.995   1.318   3.92% (1 to 2)       0.0032   1.01 1.03 1.02 1.00 0.99
+5        ss_hot     0.646   1.004   1.310   3.73% (1 to 2)       0.0041   0.96 1.00 0.99 0.98 0.97
+5        ff_cold    1.157   1.790   2.320   3.74% (1 to 2)       0.0046   0.92 0.98 0.98 0.98 0.97
+5        ff_hot     1.143   1.735   2.221   3.54% (1 to 2)       0.0055   0.89 0.95 0.95 0.95 0.94
+RUN6ROWS
+=======  =========  ======  ======  ======  ===================  =======  ==============================
+
+Choice of the base count and the load unit
+-------------------------------------------
+
+Attempt 2 gave the terms that set the trim. With equal units the first step is 1/(N (1 + (N + 1) r)) and the
+window f(31)/f(0) is (N + 31)/N (1 + N r)/(1 + (N + 31) r). r N, the share of the node capacitance that the
+conducting units add, fell from 0.22 to 0.25 with the p-channel switch to 0.06 to 0.11 with the n-channel one,
+and the spread of code 16 between ff_hot and ss_cold from 2.01 to 1.83. A wider or narrower unit moves a
+frequency scale and r together, and a longer unit moves the scale alone. Scaling attempt 2's fit at each
+corner that way, 23 base units gave a first step of 3.9% and 25 a window that leaves code 16 at tt above
+1.3125 GHz, so 24 base units were chosen. A unit narrower than 0.3 um cannot stand in columns (its contacts
+need dogbone pads) and made the cell 77 um wide, so the current was set by the length: the fit put code 16 at
+tt at 1.29 GHz and the window 3% inside both reach rows at 0.285 um. Attempts 3 to 5 then found the scale
+4% above the fit's and took the length from 0.28 to 0.30 um.
+
+Still open
+----------
+
+The weights of attempt 6 lie within 3.3 to 3.7% of the unit counts at ss_cold and ss_hot but within WEIGHTTT
+at tt, WEIGHTFFC at ff_cold and WEIGHTFFH at ff_hot (row segment_weights, pending). Two parts are seen. Segment 0
+weighs 4 to 5% less than segments 1 to 4 at every corner: its diode-gate net carries 0.68 fF of wire for one
+unit, against 0.19 to 0.23 fF a unit for segment 4 and the base units (``make extract``), because a bar and
+its drop have a length of their own whatever the group. At the fast corners every segment also weighs 3 to 6%
+less per unit than the base units, a share common to all five, so it does not come from the wiring of one
+segment. The trim's steps do not need more: the largest step is the first unit's, as the formula gives.

@@ -1,0 +1,61 @@
+"""Writes xschem/vcp_floor.sch and vcp_floor.sym."""
+import os
+
+from sheet import Sheet, symbol
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+
+PORTS = [('vcp', 'in'), ('ref', 'out'), ('vdd', 'inout'), ('vss', 'inout')]
+
+# ladder taps, in steps of vdd / RUNGS
+# The floor must start code 31 from the ss_bcs crossing at 1.14 V, where 0.31 V is the most that does, to
+# ff_hot at 1.26 V, where 0.28 V is the least. A quarter of vdd lies in the middle with the present delay cell,
+# so the ratio has to be measured again whenever the cell's sizes change.
+RUNGS = 8
+DETECT_TAP = 1
+FLOOR_TAP = 2
+
+sheet = Sheet()
+sheet.ports(PORTS, -400, -300, pitch=25)
+pitch_x, pitch_y = 400, 260
+
+# ladder
+# Every rung is the same pmos diode with its well on its own source, so the taps are exact shares of vdd.
+# The rungs run in weak inversion (13 pA at ss_cold, 0.68 uA at ff_hot), and their width holds the floor tap
+# within 5 mV of its share at vcp 0 V against the leakage of the gates on it. While the floor is idle it sags
+# to 0.265 V at ss_cold, still inside the start window there.
+for k in range(RUNGS):
+    top = 'vdd' if k == RUNGS - 1 else f'tap{k + 1}'
+    bottom = 'vss' if k == 0 else f'tap{k}'
+    sheet.mos('pmos', f'rung{k}', k * pitch_x, 0, bottom, bottom, top, top, 10, 0.13, 4,
+              'equal rungs, wide for ladder current' if k == 0 else '')
+sheet.cmim('chold', RUNGS * pitch_x, 0, f'tap{FLOOR_TAP}', 'vss', '36u', '36u',
+           note='about 2 pF, takes the charge of the\namplifier input gate at the switch')
+
+# comparator
+# vcp falling below the detect tap steers the tail into the diode side and pulls low_b down
+y = pitch_y
+sheet.mos('pmos', 'ctail', 0, y, 'csrc', 'vss', 'vdd', 'vdd', 0.5, 4, 1, 'long tail, 3 to 4 uA')
+sheet.mos('pmos', 'cin', pitch_x, y, 'cdiode', 'vcp', 'csrc', 'csrc', 2, 0.5, 1, 'well on csrc, works at vcp 0 V')
+sheet.mos('pmos', 'cref', 2 * pitch_x, y, 'low_b', f'tap{DETECT_TAP}', 'csrc', 'csrc', 2, 0.5, 1, 'as cin')
+sheet.mos('nmos', 'cdiode', 3 * pitch_x, y, 'cdiode', 'cdiode', 'vss', 'vss', 1, 1, 1, 'mirror load')
+sheet.mos('nmos', 'cmirror', 4 * pitch_x, y, 'low_b', 'cdiode', 'vss', 'vss', 1, 1, 1, 'as cdiode')
+
+# flag and its complement
+# low_b only rises to about csrc, so the first inverter's pmos is kept weak
+y = 2 * pitch_y
+sheet.mos('pmos', 'flag_p', 0, y, 'low', 'low_b', 'vdd', 'vdd', 0.3, 0.5, 1, 'weak, off with its gate at csrc')
+sheet.mos('nmos', 'flag_n', pitch_x, y, 'low', 'low_b', 'vss', 'vss', 1, 0.13, 1, 'overcomes flag_p')
+sheet.mos('pmos', 'pass_p', 2 * pitch_x, y, 'high', 'low', 'vdd', 'vdd', 1, 0.13, 1, 'plain inverter')
+sheet.mos('nmos', 'pass_n', 3 * pitch_x, y, 'high', 'low', 'vss', 'vss', 0.5, 0.13, 1, 'plain inverter')
+
+# reference select
+# ref feeds only the amplifier's input gate, so the closed gate adds no offset to the replica loop
+y = 3 * pitch_y
+sheet.mos('nmos', 'vcp_n', 0, y, 'ref', 'high', 'vcp', 'vss', 2, 0.13, 1, 'passes vcp in normal operation,\nwide, in series with the input gate')
+sheet.mos('pmos', 'vcp_p', pitch_x, y, 'ref', 'low', 'vcp', 'vdd', 2, 0.13, 1, 'as vcp_n, passes vcp near vdd')
+sheet.mos('nmos', 'floor_n', 2 * pitch_x, y, 'ref', 'low', f'tap{FLOOR_TAP}', 'vss', 0.3, 0.13, 1, 'passes the floor, narrow:\nit charges only the input gate')
+sheet.mos('pmos', 'floor_p', 3 * pitch_x, y, 'ref', 'high', f'tap{FLOOR_TAP}', 'vdd', 0.3, 0.13, 1, 'as floor_n')
+
+sheet.write(os.path.join(HERE, 'vcp_floor.sch'))
+symbol(os.path.join(HERE, 'vcp_floor.sym'), PORTS)

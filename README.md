@@ -6,11 +6,13 @@ multiplier of a 2.5 Gb/s optical-link transceiver. It runs at 1.25 GHz on the re
 control range at every corner. Four delay cells with symmetric loads form the ring. A replica cell and a
 folded-cascode amplifier set the tail bias so that the low level of every cell equals the control node vcp,
 which makes the swing equal to Vc = vdd - vcp and the delay insensitive to the supply.
+While vcp is below vdd/8, under the control range, the amplifier holds the replica at a quarter of vdd instead, so
+that the ring also starts with vcp held at 0 V.
 
 ```
   vcp ---+-------------------------------+            code[4:0]  en   (vdig domain)
          |                               |                |       |
-         v                               v           +--------------------+
+         v                     vcp_floor v           +--------------------+
   +----------------+   vbn   +------------------+    |     pin_buffer     |
   |   trim_gates   |<--------|   replica_amp    |<-- ibias (10 uA)        |
   | vcp_k, tails   |         | folded cascode,  |    +--------------------+
@@ -91,12 +93,18 @@ both in the clean-clone CI check of commit 11ae853:
 | replica_amp | xschem (typed out by `xschem/replica_amp.py`) | PMOS-input folded cascode with its pair's n-well on the common source, bias mirror from ibias, 4.7 pF cap_cmim on vbn, no vbn limiter |
 | trim_gates | xschem (typed out by `xschem/trim_gates.py`) | transmission gates for vcp_k and the tail nets, enable gating of the ring tails, a cap_cmim from each ring enable line to vbn that returns the tail nets' charge at enable |
 | pin_buffer | xschem (typed out by `xschem/pin_buffer.py`) | inverters from the vdig pins into the vdd domain; the kick line, en_off with its fall delayed by about 2.6 ns |
-| output_buffer | xschem | NMOS differential pair with both sides mirrored onto one output, a tail of three ring tail units on vbn, inverters, ck held low while disabled |
+| output_buffer | xschem (typed out by `xschem/output_buffer.py`) | NMOS differential pair with both sides mirrored onto one output, a tail of three ring tail units on vbn, inverters, ck held low while disabled |
 | buffer_load | xschem | a pair with no current, sized to take the charge of the output_buffer's loaded inputs, for stages 1 to 3 |
 | ring_core | SPICE (`spice/ring_core.spice`), drawn by `layout/ring_core.tcl` | four ring cells and the replica cell |
 | tauringtrim | SPICE (`spice/tauringtrim.spice`) | the macro, estimated routing loads and 20 pF of supply decoupling |
 | trim_ctrl | SystemVerilog (`rtl/trim_ctrl.sv`), closed by `flow/` | counts ring/32 over 2048 cycles of the 200 MHz reference behind a two-flop synchroniser, 10-bit saturating counter, binary search of the code from its top bit, code 0 counted, fail flag |
 | model | Python (`tauringtrim/model.py`) | frequency against Vc and code: EKV load current, self-loading that grows with Vc, one parameter set a corner in `tauringtrim/model_parameters.json` (written by `tauringtrim/make_parameters.py`); the Vc-to-frequency response with the replica loop's pole and zero (`tauringtrim/response.py`) |
+
+The ring's tail unit of 4.0 by 0.3 um is set once, in `xschem/units.py`. The delay cell's tails, the trim gates'
+balance capacitors (their area in proportion to the tail gate area) and the output buffer's tail of three units
+follow it. A trial unit is given to all three generators alike, for example
+`python3 xschem/delay_cell.py wt=4.5` and the same `wt=4.5` to `xschem/trim_gates.py` and
+`xschem/output_buffer.py`, because each generator writes only its own schematic.
 
 ## Ports
 
