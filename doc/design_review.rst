@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 requirements and the plan only, worked concrete cases through it by hand, and reported the faults below,
 each with its failing case. A second set of cases (R1 to R3) was raised later against the same plan and
 was checked by simulation before the circuits were frozen. A review of the first schematic at five corners
-raised R4 to R14, the drawn core R15 to R22, and the model, the trim logic and its flow R23 to R28. Each row names the bench or run that covers it.
+raised R4 to R14, the drawn core R15 to R22, the model, the trim logic and its flow R23 to R28, and the equal trim units, the trim's base count and the
+start-up with vcp at 0 V R29 to R38. Each row names the bench or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -105,8 +106,9 @@ raised R4 to R14, the drawn core R15 to R22, and the model, the trim logic and i
      - A PLL holds vcp at 0 V while en is low. When en rises the tails are driven hard, the cells pass
        common mode, and four stages latch alternately high and low.
      - high
-     - Found in simulation at tt with vcp at 0 V and code 31. replica_amp limits vbn to five sevenths of
-       vdd, above what the top of the Vc range needs and below the level where the latch sets in. See the
+     - Found in simulation at tt with vcp at 0 V and code 31. The fixed vbn limit of the first circuit was
+       removed (R19). vcp_floor now passes a quarter of vdd in place of vcp to the amplifier's reference while
+       vcp is below vdd/8, so the replica loop stays closed and sets vbn inside the start window (R35). See the
        note on the common-mode latch.
      - ``startup`` bench at vcp 0 V and 0.25 V, codes 0 and 31
    * - R4
@@ -289,3 +291,73 @@ raised R4 to R14, the drawn core R15 to R22, and the model, the trim logic and i
      - The step run shorts the 2 kOhm, so vcp follows within 2.3 ps. The step run then agrees with the model's
        final step within 2.20%, the immediate step within 2.33% and the time constant within 0.44%.
      - make response on commit 77a0fc3
+   * - R29
+     - The trim's segments weighed 0.76 to 0.98 of their unit count against the base units, so the steps where a
+       carry ripples were the largest (4.92% at tt and 5.27% at ff_cold from code 15 to 16). The base units had
+       no diode switch and every segment unit had one.
+     - high
+     - Every unit of the trim is the same drawn unit, the base units with their switch held on, and the switch
+       and parking device are the same width a unit in every segment. The weights now lie within 3.4% of the
+       unit counts at ss_cold but within 11.5% at ff_hot, and stand pending (segment_weights).
+     - trim bench at every corner in the full run of commit 4718c8b, which prints the fitted weights; failure
+       note Diode switches that let go at the low level
+   * - R30
+     - The p-channel diode switch, with its gate at vss and its body at vdd, hardly conducts at a low level of
+       0.25 to 0.56 V at the slow corners, so the diode's gate lags its drain. With the switch in the base units
+       too, code 0 at ss_cold fell to 0.43 GHz.
+     - high
+     - The diode switch is an n-channel device, drawn below the segment rows outside the well. Code 0 at
+       ss_cold ran 51% faster on the schematic and the self-loading r N fell from 0.22 to 0.25 to 0.06 to 0.11.
+     - trim bench at five corners on the extracted core (attempts 1 and 2 of the failure note) and on the
+       schematic
+   * - R31
+     - With 16 base units the first step is 1/(N (1 + (N + 1) r)), near 5%, above the 4% row, and 18 to 20 base
+       units narrowed the window below the corner span.
+     - high
+     - 24 base units of 0.3 um by 0.33 um, chosen from the fitted r and spread of the n-channel cell. The
+       largest step is 3.51 to 3.92% and the window keeps 1.25 GHz at both ends with about 5% to spare.
+     - trim bench at every corner in the full run of commit 4718c8b (trim_step, reach_slow, reach_fast)
+   * - R32
+     - Code 16 at tt ran at 1.432 GHz, above the centred row's 1.3125 GHz, because code 31 at ss_cold reached at
+       most 0.91 times code 16 at tt.
+     - medium
+     - The n-channel switch took most of the slow-corner deficit, and the load unit's length set code 16 at tt
+       to 1.302 GHz in attempt 7.
+     - osc bench at tt in the full run of commit 4718c8b (centred)
+   * - R33
+     - On an output at vdd (the replica's high side, or a ring output at its top) the diode-gate net of a unit
+       that is switched on is held only by leakage, and the operating point of the trim bench at ss_cold failed
+       at code 9.
+     - medium
+     - Every configuration gives ngspice rshunt=1e12, 1.2 pA at 1.2 V on each node, far below the devices'
+       leakage.
+     - trim bench at ss_cold (attempt 2 of the failure note, run again)
+   * - R34
+     - The startup bench printed no figure at all while the cases with vcp at 0 V latched, so the startup and
+       startup_vcp025 rows, met at every corner, had no value.
+     - low
+     - Each case prints its own figure. A case that never reaches full swing prints none and a line saying
+       why, and the bench fails only on a missing or garbled run.
+     - startup bench at every corner; tests of the post
+   * - R35
+     - With vcp held at 0 V the replica cannot reach its low level, the amplifier drives vbn to its ceiling and
+       the four stages latch in common mode. No fixed limit of vbn serves both this start and the top of the
+       Vc range at ff_hot.
+     - high
+     - vcp_floor holds the amplifier's reference at a quarter of vdd while vcp is below vdd/8, inside the start
+       window that held references measured at the five corners and at ss_bcs (0.22 to 0.27 of vdd).
+     - startup bench in the full run of commit 4718c8b and make crossings; failure note Common-mode latch at
+       start-up with vcp at 0 V
+   * - R36
+     - The tail unit's size was typed by hand in three places (the delay cell, the balance capacitors and the
+       output buffer's tail), and the base count in the model.
+     - low
+     - xschem/units.py holds the tail unit and the base count. The three generators and the model read them,
+       and the balance capacitor of the base tails follows the base count.
+     - tests of the generated sheets and of the model's base count
+   * - R37
+     - The two output lines under each segment row, 0.5 um apart over most of the cell width, coupled a cell's
+       outputs by 10.7 fF.
+     - medium
+     - The lines stand 1 um apart, as every output line does elsewhere in the cell, and the coupling is 6.7 fF.
+     - make extract; attempt 6 of the failure note Diode switches that let go at the low level

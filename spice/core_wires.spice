@@ -5,24 +5,24 @@
 .subckt core_wires p1 n1 p2 n2 p3 n3 p4 n4 rlow rhigh vss
 
 * each cell's own output
-xcell1p p1 vss cparasitic c=34.8f
-xcell1n n1 vss cparasitic c=35.2f
-xcell2p p2 vss cparasitic c=34.8f
-xcell2n n2 vss cparasitic c=35.2f
-xcell3p p3 vss cparasitic c=34.8f
-xcell3n n3 vss cparasitic c=35.2f
-xcell4p p4 vss cparasitic c=34.8f
-xcell4n n4 vss cparasitic c=35.2f
-xreplicap rlow vss cparasitic c=34.8f
-xreplican rhigh vss cparasitic c=35.2f
+xcell1p p1 vss cparasitic c=31.0f
+xcell1n n1 vss cparasitic c=31.9f
+xcell2p p2 vss cparasitic c=31.0f
+xcell2n n2 vss cparasitic c=31.9f
+xcell3p p3 vss cparasitic c=31.0f
+xcell3n n3 vss cparasitic c=31.9f
+xcell4p p4 vss cparasitic c=31.0f
+xcell4n n4 vss cparasitic c=31.9f
+xreplicap rlow vss cparasitic c=31.0f
+xreplican rhigh vss cparasitic c=31.9f
 
 * wire between stages, stage 4 back to stage 1 the longest
-xwire1p p1 vss cparasitic c=8.0f
+xwire1p p1 vss cparasitic c=8.1f
 xwire1n n1 vss cparasitic c=8.7f
-xwire2p p2 vss cparasitic c=7.9f
+xwire2p p2 vss cparasitic c=8.0f
 xwire2n n2 vss cparasitic c=8.9f
-xwire3p p3 vss cparasitic c=8.1f
-xwire3n n3 vss cparasitic c=8.6f
+xwire3p p3 vss cparasitic c=8.2f
+xwire3n n3 vss cparasitic c=8.7f
 xwire4p p4 vss cparasitic c=15.4f
 xwire4n n4 vss cparasitic c=15.2f
 .ends core_wires

@@ -102,3 +102,11 @@ wsmin=0.15``, then ``make``), not in the project's history, gave a largest step 
 at ss_cold (code 1 to 2 at both), a least step of 1.03% and code 31 at 1.1165 GHz at ss_cold (trim runs as
 above, 320 s and 465 s of CPU). The least switch width is therefore part of the cause. The fixed parking
 device and the compression at the bottom of the range remain as likely causes of the rest, and were not tried.
+
+Later
+-----
+
+Segment 0's share of wire is still the part of the segment weights that differs from one segment to the next.
+The larger part of the unequal weights came from the p-channel diode switches, and every unit now has an
+n-channel switch and a parking device of the same width (failure note Diode switches that let go at the low
+level).

@@ -64,7 +64,11 @@ time of the whole command.
 4. As attempt 3 with a load unit 0.29 um long (CPU 1223 s).
 5. As attempt 3 with a load unit 0.30 um long (CPU 1116 s).
 6. As attempt 5 with the two output lines under each segment row 1 um apart instead of 0.5 um, which took
-   the coupling between a cell's outputs from 10.7 to 6.7 fF (CPU RUN6CPU s).
+   the coupling between a cell's outputs from 10.7 to 6.7 fF (CPU 1457 s). The ring ran 7% faster, and code 16
+   at tt rose to 1.381 GHz.
+7. As attempt 6 with a load unit 0.33 um long (CPU 1451 s). This is the cell of commit 4718c8b.
+
+Attempts 6 and 7 ran beside other simulations on the eight cores, so their CPU time is a little high.
 
 =======  =========  ======  ======  ======  ===================  =======  ==============================
 Attempt  Corner     Code 0  Code 16 Code 31 Largest step         r        Weights, segment 0 to 4
@@ -94,7 +98,16 @@ Attempt  Corner     Code 0  Code 16 Code 31 Largest step         r        Weight
 5        ss_hot     0.646   1.004   1.310   3.73% (1 to 2)       0.0041   0.96 1.00 0.99 0.98 0.97
 5        ff_cold    1.157   1.790   2.320   3.74% (1 to 2)       0.0046   0.92 0.98 0.98 0.98 0.97
 5        ff_hot     1.143   1.735   2.221   3.54% (1 to 2)       0.0055   0.89 0.95 0.95 0.95 0.94
-RUN6ROWS
+6        tt         0.890   1.381   1.799   3.75% (1 to 2)       0.0042   0.94 0.99 0.98 0.97 0.96
+6        ss_cold    0.675   1.067   1.412   3.89% (1 to 2)       0.0033   1.01 1.03 1.02 1.00 0.99
+6        ss_hot     0.695   1.077   1.403   3.71% (1 to 2)       0.0043   0.96 1.00 0.99 0.97 0.97
+6        ff_cold    1.243   1.916   2.477   3.71% (1 to 2)       0.0048   0.91 0.98 0.98 0.98 0.97
+6        ff_hot     1.227   1.856   2.370   3.51% (1 to 2)       0.0057   0.89 0.95 0.95 0.94 0.94
+7        tt         0.840   1.302   1.693   3.72% (1 to 2)       0.0043   0.94 0.99 0.98 0.97 0.97
+7        ss_cold    0.647   1.021   1.349   3.92% (1 to 2)       0.0035   1.00 1.03 1.02 1.01 0.99
+7        ss_hot     0.652   1.009   1.313   3.71% (1 to 2)       0.0044   0.96 1.00 0.99 0.97 0.96
+7        ff_cold    1.179   1.815   2.343   3.73% (1 to 2)       0.0050   0.91 0.98 0.98 0.98 0.97
+7        ff_hot     1.144   1.727   2.201   3.51% (1 to 2)       0.0059   0.89 0.95 0.94 0.94 0.94
 =======  =========  ======  ======  ======  ===================  =======  ==============================
 
 Choice of the base count and the load unit
@@ -107,17 +120,20 @@ and the spread of code 16 between ff_hot and ss_cold from 2.01 to 1.83. A wider 
 frequency scale and r together, and a longer unit moves the scale alone. Scaling attempt 2's fit at each
 corner that way, 23 base units gave a first step of 3.9% and 25 a window that leaves code 16 at tt above
 1.3125 GHz, so 24 base units were chosen. A unit narrower than 0.3 um cannot stand in columns (its contacts
-need dogbone pads) and made the cell 77 um wide, so the current was set by the length: the fit put code 16 at
-tt at 1.29 GHz and the window 3% inside both reach rows at 0.285 um. Attempts 3 to 5 then found the scale
-4% above the fit's and took the length from 0.28 to 0.30 um.
+need dogbone pads) and made the cell 77 um wide, so the unit is 0.3 um wide and its current is set by the
+length. With the current taken as W/L, the fit put code 16 at tt at 1.348 GHz for 0.28 um, and attempt 3 gave
+1.344 GHz. The length counts for less than W/L says: 0.29 and 0.30 um ran 1.7 and 3.6% above the fit
+(attempts 4 and 5), about 2% less frequency for each 0.01 um, and attempt 7 took 0.33 um from that slope after
+attempt 6 had made the ring faster. In attempt 7 the largest step is 3.51 to 3.92%, code 0 runs at most at
+1.179 GHz (ff_cold) and code 31 at least at 1.313 GHz (ss_hot), and code 16 at tt at 1.302 GHz.
 
 Still open
 ----------
 
-The weights of attempt 6 lie within 3.3 to 3.7% of the unit counts at ss_cold and ss_hot but within WEIGHTTT
-at tt, WEIGHTFFC at ff_cold and WEIGHTFFH at ff_hot (row segment_weights, pending). Two parts are seen. Segment 0
+The weights of attempt 7 lie within 3.4% of the unit counts at ss_cold and 4.2% at ss_hot, but within 6.4% at
+tt, 8.8% at ff_cold and 11.5% at ff_hot (row segment_weights, pending). Two parts are seen. Segment 0
 weighs 4 to 5% less than segments 1 to 4 at every corner: its diode-gate net carries 0.68 fF of wire for one
-unit, against 0.19 to 0.23 fF a unit for segment 4 and the base units (``make extract``), because a bar and
+unit, against 0.19 to 0.23 fF a unit for segment 4 and the base units (``make extract`` of attempt 5), because a bar and
 its drop have a length of their own whatever the group. At the fast corners every segment also weighs 3 to 6%
 less per unit than the base units, a share common to all five, so it does not come from the wiring of one
 segment. The trim's steps do not need more: the largest step is the first unit's, as the formula gives.

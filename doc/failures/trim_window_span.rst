@@ -57,3 +57,13 @@ with 16 base units the first unit alone is near 4%, and 18 or 20 base units, whi
 narrow the window until it no longer holds 1.25 GHz at both ends (the osc deck run directly in ngspice on
 copies of commit 67f2952 at codes 0, 1, 2 and 31: 18 units gave code 31 at ss_cold 0.964 times code 0 at ff_hot and steps of 3.7 and 4.5%,
 20 units 0.921 and 3.2 and 4.0%).
+
+Resolved by the n-channel diode switch
+--------------------------------------
+
+The deficit came mostly from the p-channel diode switches, which let go of the diode gates near the low
+level at the slow corners (failure note Diode switches that let go at the low level). With n-channel switches
+the spread of code 16 between ff_hot and ss_cold fell from 2.01 to 1.83 and the self-loading r N from 0.22 to
+0.25 to 0.06 to 0.13. With 24 base units of 0.3 by 0.33 um, code 16 at tt runs at 1.302 GHz, code 31 at
+ss_hot at 1.313 GHz and code 0 at ff_cold at 1.179 GHz, with the largest step at 3.92% (attempt 7 of that note,
+the trim bench at five corners on the extracted core).
