@@ -1,8 +1,8 @@
 Characterisation record
 =======================
 
-The first section gives the figures of the drawn core, from ``signoff run signoff/tauringtrim.toml -j 8`` of
-commit c58ba77 (the full run of the extracted core), read from its report and logs. Every bench but ``mc`` ran
+The first section gives the figures of the drawn core, from the clean-clone CI check of commit 6049675 (``bash
+.ci/run``, the full run of the extracted core), read from its report and logs. Every bench but ``mc`` ran
 the core through the project's own extraction of its layout, as the document Layout of the ring core describes.
 
 The later sections come from the schematic of the core before it was redrawn (pair 16 um by 0.25 um, load unit
@@ -17,27 +17,30 @@ at fast and hot describes.
 Extracted core
 --------------
 
-Full run of the extracted core (tail unit 4 um, load unit 0.35 um, pair 12.6 um by 0.13 um, 16 base units). The
-clean-clone CI check of commit 11ae853, on the same circuits, gives every figure of this table again.
+Full run of the extracted core (tail unit 4 um, load unit 0.3 um by 0.33 um, pair 12.6 um by 0.13 um, 24 base
+units, n-channel diode switches, the vcp floor).
 
 ========  ==========  ==========  =====  ========  ==========  ==========  ======  ======  ==========
 Corner    f(0)        f(31)       Code   Error     Least step  Most step   Supply  Track   vc_range
 ========  ==========  ==========  =====  ========  ==========  ==========  ======  ======  ==========
-tt        0.8614 GHz  1.7999 GHz  11     0.02%     0.91%       4.92%       0.229   1.88    met
-ss_cold   0.6272 GHz  1.2915 GHz  28     0.34%     0.97%       4.50%       0.231   0.33    met
-ss_hot    0.6884 GHz  1.4151 GHz  22     0.15%     0.92%       4.59%       0.414   4.34    met
-ff_cold   1.1673 GHz  2.4449 GHz  2      2.04%     0.86%       5.27%       0.187   1.47    met
-ff_hot    1.2345 GHz  2.5935 GHz  0      1.24%     0.83%       4.94%       0.009   8.96    met
+tt        0.8402 GHz  1.6926 GHz  14     0.20%     1.40%       3.72%       0.104   2.30    met
+ss_cold   0.6467 GHz  1.3486 GHz  26     0.58%     1.40%       3.92%       0.155   0.38    met
+ss_hot    0.6517 GHz  1.3127 GHz  28     0.35%     1.45%       3.71%       0.157   5.39    met
+ff_cold   1.1793 GHz  2.3425 GHz  2      1.18%     1.33%       3.73%       0.080   1.55    met
+ff_hot    1.1437 GHz  2.2012 GHz  3      0.71%     1.27%       3.51%       0.065   10.66   met
 ========  ==========  ==========  =====  ========  ==========  ==========  ======  ======  ==========
 
 Track is the worst replica tracking error in mV over codes 0 and 31 and the Vc range. At tt code 16 runs at
-1.4324 GHz, above the centred row (failure note Trim window against the corner span), with ck's duty cycle
-0.504, and the power at the trimmed code is 3.512 mW. The replica loop's least phase margin is 79.5 degrees
-(ff_cold). Every start-up case at Vc 0.70 V started, in 2.19 to 4.24 ns (ss_cold), and every case with vcp at
-0.25 V in 1.13 to 6.05 ns (ss_cold); with vcp held at 0 V the ring latched in common mode at every corner, so
-the bench's post gave none of the three start-up figures to the rows, and these times are read from its post
-logs. The jitter estimate is 0.198 to 0.406 ps. The mismatch bench, on the schematic core with the extracted wire
-loads, found 60 of 60 samples oscillating and 30 of 30 within 3% at both -40 C and 105 C.
+1.3023 GHz with ck's duty cycle 0.503, and the power at the trimmed code is 3.600 mW. The replica loop's least
+phase margin is 79.7 degrees (ff_cold). Start-up takes 1.76 to 4.37 ns at Vc 0.70 V, 2.34 to 9.41 ns with vcp
+held at 0 V and 1.36 to 3.64 ns with vcp at 0.25 V (ss_cold the slowest each time). The jitter estimate is 0.221
+to 0.470 ps. The mismatch bench, on the schematic core with the extracted wire loads, found 60 of 60 samples
+oscillating and 30 of 30 within 3% at both -40 C and 105 C. The fitted segment weights depart from the unit
+counts by 6.44% at tt, 3.44% at ss_cold, 4.18% at ss_hot, 8.76% at ff_cold and 11.55% at ff_hot.
+
+The full run of commit c58ba77 (16 base units of 0.35 um by 0.25 um with p-channel diode switches) gave code 16
+at tt at 1.4324 GHz, steps up to 5.27% (ff_cold), 3.512 mW and no start with vcp held at 0 V; the failure notes
+Trim window against the corner span and Diode switches that let go at the low level keep its trim figures.
 
 The full run of commit 901a38a, before the diode-gate nets and the output wiring were redrawn, gave code 31 at
 1.107 GHz at ss_cold and an error of 11.46% there, steps up to 5.56%, 4.468 mW, and no start at any corner; the
@@ -46,7 +49,9 @@ failure notes Diode-gate wiring bends the trim and Redrawn ring does not start k
 Model
 -----
 
-The model's form and its fitted points were chosen from a grid of 49 ring runs a corner: codes 0, 4, 8, 16, 24, 27
+On the present cell the model bench's worst error is 0.27 to 0.59% (ss_cold) in the full run. The grid below
+was run on the cell with 16 base units and p-channel diode switches. The model's form and its fitted points were
+chosen from a grid of 49 ring runs a corner: codes 0, 4, 8, 16, 24, 27
 and 31 at Vc 0.62, 0.65, 0.70, 0.75, 0.80, 0.85 and 0.90 V, made with ``signoff sim`` of a scratch command bench
 on the extracted core of commit 58236bb at every corner (the circuits of the full run of commit 11ae853). At tt,
 in GHz:
@@ -324,6 +329,22 @@ ss_cold   0.9943 GHz  2.6095 GHz   0.777 V         74.8 ns          +0.083%
 ss_cold took 2013 s of CPU. The run at ff_cold was stopped unfinished to free its core for ss_cold, so ff_cold,
 which ``make vc-hold`` also runs, has no figure in this record.
 
+On commit 6049675, with the vcp floor, the same bench was run at all three corners (``signoff sim -j 3
+build/vc_hold/tauringtrim.toml vc_hold --corner tt,ss_cold,ff_cold`` with the configuration that ``make vc-hold``
+writes, 3054 s of CPU for the three).
+
+========  ==========  ===========  ===============  ==========
+Corner    Before      During hold  Back within 1%   End of run
+========  ==========  ===========  ===============  ==========
+tt        1.3023 GHz  2.8588 GHz   37.9 ns          +0.064%
+ss_cold   1.0217 GHz  2.4836 GHz   34.2 ns          +0.059%
+ff_cold   1.8162 GHz  3.9803 GHz   42.8 ns          +0.054%
+========  ==========  ===========  ===============  ==========
+
+Every corner is back within 1% in under 43 ns, against 120.2 ns at tt before. While vcp is below vdd/8 the floor
+keeps the replica's reference at a quarter of vdd, so vbn no longer runs to the amplifier's ceiling through the
+hold. The paragraph below describes the run of commit eb654ff.
+
 The recovery is set by vbn, which stands near 0.90 V through the hold at tt (0.45 V before it) and which the replica
 loop brings back at about 4 mV/ns, while vcp is back within about 10 ns. Until vbn has returned, the ring runs
 fast (5.3% at 113 ns after the release at tt). The last column is the frequency over the last 20 ns against
@@ -357,7 +378,19 @@ outside the 0.45 to 0.55 that the project row ck_duty holds at tt, which the out
 On the extracted core
 ~~~~~~~~~~~~~~~~~~~~~
 
-``make crossings`` was run again on commit c58ba77, with every bench on the extracted core (tail unit 4 um, load
+``make crossings`` on commit 6049675 (24 base units, n-channel diode switches, the vcp floor) took 482 s of CPU.
+Every row that these benches carry holds at every crossing, start-up with vcp at 0 V included.
+
+============  ==========  ========  ========  ==================  ==========  ==============
+Crossing      osc f(16)   ck duty   Replica   Loop, worst         Start-up    vcp 0 / 0.25 V
+============  ==========  ========  ========  ==================  ==========  ==============
+ff_hot_low    1.716 GHz   0.495     9.8 mV    81.1 deg            1.8 ns      2.7 / 1.6 ns
+ss_cold_high  1.037 GHz   0.503     0.9 mV    82.1 deg            3.8 ns      6.8 / 2.9 ns
+ss_bcs        1.022 GHz   0.510     0.4 mV    82.8 deg            4.4 ns      12.1 / 7.7 ns
+ff_wcs        1.816 GHz   0.504     1.5 mV    80.3 deg            2.2 ns      1.9 / 1.6 ns
+============  ==========  ========  ========  ==================  ==========  ==============
+
+``make crossings`` was run before on commit c58ba77, with every bench on the extracted core (tail unit 4 um, load
 unit 0.35 um, charge-balance capacitors on vbn, no vbn limiter, output buffer tail of three tail units).
 
 ============  ==========  ========  ========  ==================  ==========  ==============
@@ -449,37 +482,39 @@ proportion to the period of a 0.55 GHz floor (``max_step`` in ``benches/session.
 CPU time
 --------
 
-In the clean-clone CI check of commit 11ae853 the spec check of tauringtrim took 716 s of wall time and its three
-faults 296 s, on eight cores with nothing else running. In the full run of commit c58ba77 the spec check took 18.9
-minutes, while the crossing runs of ``make crossings`` shared the machine. The table gives the time between the
-first and the last file of each run folder, summed over the bench's runs, for those two runs, for the full run of
-commit 901a38a (the first drawn core) and for the full run of the schematic core (commit d95a94a). With eight
+In the clean-clone CI check of commit 6049675 the spec check of tauringtrim took 924 s of wall time and its three
+faults 392 s, on eight cores with nothing else running. The table gives the time between the first and the last
+file of each run folder, summed over the bench's runs, for that check, for the check of commit 11ae853 (16 base
+units with p-channel switches), for the full run of commit c58ba77, while the crossing runs of ``make
+crossings`` shared the machine, and for the full run of commit 901a38a (the first drawn core). With eight
 simulations at once these sums exceed the CPU time by about a fifth.
 
-=========  ======================================  ==========  ==========  ==========  ==============
-Bench      Corners and samples                     11ae853     c58ba77     901a38a     Schematic core
-=========  ======================================  ==========  ==========  ==========  ==============
-osc        tt                                      10 s        31 s        16 s        28 s
-startup    5                                       321 s       908 s       640 s       961 s
-trim       5                                       1098 s      2245 s      2214 s      2348 s
-supply     5                                       207 s       483 s       415 s       488 s
-mc         ss_cold, 30 at -40 C and 30 at 105 C    1652 s      2870 s      2995 s      3187 s
-replica    5                                       21 s        37 s        38 s        37 s
-loop       5                                       60 s        103 s       93 s        90 s
-jitter     5                                       110 s       147 s       182 s       175 s
-vc_range   5, two 112 ns runs each                 814 s       1250 s      1746 s      1637 s
-model      5, fifteen ring runs each               734 s
-logic      one, no corner                          6 s
-flow       one, no corner                          105 s
-=========  ======================================  ==========  ==========  ==========  ==============
+=========  ======================================  ==========  ==========  ==========  ==========
+Bench      Corners and samples                     6049675     11ae853     c58ba77     901a38a
+=========  ======================================  ==========  ==========  ==========  ==========
+osc        tt                                      17 s        10 s        31 s        16 s
+startup    5                                       611 s       321 s       908 s       640 s
+trim       5                                       1549 s      1098 s      2245 s      2214 s
+supply     5                                       320 s       207 s       483 s       415 s
+mc         ss_cold, 30 at -40 C and 30 at 105 C    2074 s      1652 s      2870 s      2995 s
+replica    5                                       27 s        21 s        37 s        38 s
+loop       5                                       75 s        60 s        103 s       93 s
+jitter     5                                       104 s       110 s       147 s       182 s
+vc_range   5, two 112 ns runs each                 993 s       814 s       1250 s      1746 s
+model      5, fifteen ring runs each               754 s       734 s
+logic      one, no corner                          4 s         6 s
+flow       one, no corner                          87 s        105 s
+=========  ======================================  ==========  ==========  ==========  ==========
 
 The fault that swaps two code bits reruns the model bench at every corner, and its run folder spans 295 s of wall
-time with the five corners side by side. The standby bench, which no row uses, takes about 21 s of CPU a corner
-(``make standby``), and ``make response`` 108 s.
+time with the five corners side by side. The standby bench, which no row uses, takes about 35 s of CPU a corner
+(``make standby``, 176 s for five on commit 4718c8b), and ``make response`` 127 s.
 
 ``signoff run signoff/ring_core.toml`` (DRC, LVS, extraction, the ``core_ring`` bench at three corners and the
 layout fault) takes about 2.5 minutes of CPU, and pytest and the own rule scripts under a minute. The whole CI
-check of commit 11ae853 on a clean clone (``bash .ci/run`` with an empty HOME, both configurations) took 17.9
+check of commit 6049675 on a clean clone (``bash .ci/run`` with an empty HOME, both configurations) took 23.2
+minutes of wall time and 7219 s (2.01 hours) of user CPU on eight cores, and ended SIGNOFF PASS for ring_core
+and SIGNOFF OPEN for tauringtrim, every failure in the pending list. The check of commit 11ae853 on a clean clone (``bash .ci/run`` with an empty HOME, both configurations) took 17.9
 minutes of wall time and 5726 s (1.59 hours) of user CPU on eight cores, and ended SIGNOFF PASS for ring_core
 and SIGNOFF OPEN for tauringtrim, every failure in the pending list. The check of commit 4122196 on a clean clone (``bash .ci/run`` with an empty HOME, both configurations) took 16.4
 minutes of wall time and 6490 s (1.80 hours) of user CPU on eight cores, and ended SIGNOFF PASS for ring_core

@@ -7,9 +7,11 @@ and is built from sg13_lv devices only. Each delay cell has symmetric loads, a d
 on the control node vcp, and a replica cell with a folded-cascode amplifier sets the tail bias so that the low
 level of every cell equals vcp. The swing is then Vc = vdd - vcp, and the frequency follows the load current
 at Vsg = Vc. A 5-bit code switches binary segments of load and tail in every cell and in the replica alike, and
-the trim logic picks the code that places 1.25 GHz at Vc 0.80 V.
+the trim logic picks the code that places 1.25 GHz at Vc 0.80 V. Every unit of the trim, the 24 base units
+included, is the same drawn unit with an n-channel diode switch. While vcp is below vdd/8, under the control
+range, a floor holds the replica at a quarter of vdd, so that the ring also starts with vcp at 0 V.
 
-Unless a line says otherwise, every figure below is from the clean-clone CI check of commit 11ae853 (``bash
+Unless a line says otherwise, every figure below is from the clean-clone CI check of commit 6049675 (``bash
 .ci/run``, which ends in ``signoff run signoff/tauringtrim.toml``), called the full run here. Its benches run
 the drawn core through the project's own extraction of its layout. The mismatch bench runs the core's schematic
 with the extracted wire loads, and the other blocks are schematics with estimated wire loads.
@@ -55,42 +57,42 @@ the sign-off with its reason.
 ================  ===================  ======================  ==========  =====================  ==============
 Row               Limit                Figure (worst corner)   Margin      Source                 Status
 ================  ===================  ======================  ==========  =====================  ==============
-centred           1.1875 to 1.3125     1.432 GHz (tt)          -0.120 GHz  extracted, osc         unmet
+centred           1.1875 to 1.3125     1.302 GHz (tt)          0.010 GHz   extracted, osc         met
                   GHz
-startup           at most 20 ns        4.24 ns (ss_cold),      no figure   extracted, startup     unmet (no
-                                       post log                                                   figure)
-trimmed           at most 3%           2.04% (ff_cold)         0.96%       extracted, trim        met
-cover_low         at most 1.1 GHz      0.909 GHz (ff_hot)      0.191 GHz   extracted, trim        met
-cover_high        at least 1.4 GHz     1.590 GHz (ss_hot)      0.190 GHz   extracted, trim        met
-monotonic         at least 0%          0.83% (ff_hot)          0.83%       extracted, trim        met
-trim_step         at most 4%           5.27% (ff_cold)         -1.27%      extracted, trim        unmet
-supply            at most 0.5          0.414 (ss_hot)          0.086       extracted, supply      met
+startup           at most 20 ns        4.37 ns (ss_cold)       15.63 ns    extracted, startup     met
+trimmed           at most 3%           1.18% (ff_cold)         1.82%       extracted, trim        met
+cover_low         at most 1.1 GHz      0.961 GHz (ff_hot)      0.139 GHz   extracted, trim        met
+cover_high        at least 1.4 GHz     1.576 GHz (ss_hot)      0.176 GHz   extracted, trim        met
+monotonic         at least 0%          1.27% (ff_hot)          1.27%       extracted, trim        met
+trim_step         at most 4%           3.92% (ss_cold)         0.08%       extracted, trim        met
+supply            at most 0.5          0.157 (ss_hot)          0.343       extracted, supply      met
 mc_oscillate      every sample         60 of 60                            schematic, mc          met
 mc_trim           at least 96.6%       30 of 30 at -40 C and   3.4%        schematic, mc          met
                                        at 105 C
-power             at most 4.4 mW       3.512 mW (tt)           0.888 mW    extracted, trim        met
-replica_track     at most 20 mV        8.96 mV (ff_hot)        11.0 mV     extracted, replica     met
-loop_stability    at least 60 deg      79.5 deg (ff_cold)      19.5 deg    extracted, loop        met
-model             at most 3%           1.92% (ff_cold)         1.08%       model against          met
+power             at most 4.4 mW       3.600 mW (tt)           0.800 mW    extracted, trim        met
+replica_track     at most 20 mV        10.66 mV (ff_hot)       9.34 mV     extracted, replica     met
+loop_stability    at least 60 deg      79.7 deg (ff_cold)      19.7 deg    extracted, loop        met
+model             at most 3%           0.59% (ss_cold)         2.41%       model against          met
                                                                            extracted, model
 logic_bench       0 failures           0 of 16 cases           0           model, logic           met
-logic_reset       0 unknown            0 in 24242 samples      0           RTL in Icarus, logic   met
+logic_reset       0 unknown            0                       0           RTL in Icarus, logic   met
 flow_setup        at least 0 ns        1.450 ns (slow)         1.450 ns    routed, flow           met
 flow_hold         at least 0 ns        0.097 ns (fast)         0.097 ns    routed, flow           met
 flow_route        0 violations         0                       0           routed, flow           met
-jitter (stretch)  1.5 ps, estimate     0.406 ps (ss_hot)       1.094 ps    extracted, jitter      met
-trim_step         3%                   5.27% (ff_cold)         -2.27%      extracted, trim        unmet
+jitter (stretch)  1.5 ps, estimate     0.470 ps (ss_hot)       1.030 ps    extracted, jitter      met
+trim_step         3%                   3.92% (ss_cold)         -0.92%      extracted, trim        unmet
 (stretch)
 ================  ===================  ======================  ==========  =====================  ==============
 
-The startup row has no figure in the sign-off because the bench's post prints nothing while its cases with vcp
-held at 0 V latch (row startup_vcp0, unmet at every corner). Every case at Vc 0.70 V started within 2.19 to
-4.24 ns (ss_cold) and every case with vcp at 0.25 V within 1.13 to 6.05 ns (ss_cold), read from the post logs of
-the full run. The jitter figure is an estimate from .noise of one loaded cell held at its
-crossing, because ngspice has no periodic noise analysis and its devices are silent in a transient run.
+The jitter figure is an estimate from .noise of one loaded cell held at its crossing, because ngspice has no
+periodic noise analysis and its devices are silent in a transient run.
 
-The project's own rows in the full run are met as well: vc_range at every corner, ck's duty cycle 0.504 at tt,
-code 31 at least 1.2915 GHz (ss_cold) and code 0 at most 1.2345 GHz (ff_hot).
+The project's own rows in the full run: vc_range is met at every corner, ck's duty cycle is 0.503 at tt, code 31
+runs at least at 1.3127 GHz (ss_hot) and code 0 at most at 1.1793 GHz (ff_cold), and start-up takes at most
+9.41 ns with vcp held at 0 V and 3.64 ns with vcp at 0.25 V (ss_cold). The row segment_weights is unmet: the
+trim bench's 32 codes, fitted with one weight per segment, give each segment its unit count within 3.4% at
+ss_cold but within 11.6% at ff_hot (segment 0 at 0.89 of its unit there, failure note Diode switches that let
+go at the low level).
 
 Trim
 ----
@@ -98,18 +100,17 @@ Trim
 ================  ==========  ==========  =====  ============  ============  ============  ==========
 Corner            Code 0      Code 31     Code   Trimmed       Vc 0.70 V     vdd - 0.25 V  Power
 ================  ==========  ==========  =====  ============  ============  ============  ==========
-tt                0.861 GHz   1.800 GHz   11     1.2503 GHz    0.822 GHz     1.907 GHz     3.512 mW
-ss_cold           0.627 GHz   1.292 GHz   28     1.2458 GHz    0.700 GHz     1.727 GHz     3.751 mW
-ss_hot            0.688 GHz   1.415 GHz   22     1.2518 GHz    0.847 GHz     1.590 GHz     3.575 mW
-ff_cold           1.167 GHz   2.445 GHz   2      1.2755 GHz    0.848 GHz     2.246 GHz     3.544 mW
-ff_hot            1.235 GHz   2.594 GHz   0      1.2345 GHz    0.909 GHz     1.973 GHz     3.298 mW
+tt                0.840 GHz   1.693 GHz   14     1.2525 GHz    0.863 GHz     1.853 GHz     3.600 mW
+ss_cold           0.647 GHz   1.349 GHz   26     1.2427 GHz    0.747 GHz     1.689 GHz     3.395 mW
+ss_hot            0.652 GHz   1.313 GHz   28     1.2544 GHz    0.882 GHz     1.576 GHz     3.562 mW
+ff_cold           1.179 GHz   2.343 GHz   2      1.2648 GHz    0.885 GHz     2.105 GHz     3.753 mW
+ff_hot            1.144 GHz   2.201 GHz   3      1.2589 GHz    0.961 GHz     1.906 GHz     3.777 mW
 ================  ==========  ==========  =====  ============  ============  ============  ==========
 
 The code is the one the trim logic's rule picks from the transistor runs at Vc 0.80 V: the largest code whose
 count over 320 ns is at most 400, then the nearer of it and the next. Power is at the trimmed code and Vc 0.80
-V. Code 31 at ff_hot runs at 2.594 GHz, so ring/32 runs at 81 MHz there, above the 80 MHz of the design budget. Each level of
-ring/32 then lasts 6.2 ns, still longer than the 5 ns reference period, so the logic's synchroniser sees every
-edge.
+V. The largest step is the first unit's, from code 1 to 2 at every corner, and the steps fall smoothly with the
+code. Code 31 at ff_cold runs at 2.343 GHz, so ring/32 stays under the 80 MHz of the design budget.
 
 The curves of this datasheet are written by ``make plots`` from the full run and ``make response``.
 
@@ -126,7 +127,7 @@ cell reads, current over node capacitance and swing:
     f = scale N / (1 + r(Vc) N) I(Vc) / Vc,  r(Vc) = r (Vc / 0.80 V)^m,
     I(Vc) = (2 n Ut ln(1 + exp((Vc - Vt) / (2 n Ut))))^2 / n
 
-N = 16 + code is the count of conducting units. I is the EKV interpolation of a load unit's current, which holds
+N = 24 + code is the count of conducting units. I is the EKV interpolation of a load unit's current, which holds
 through moderate inversion (at ss_cold and Vc 0.70 V the load has about 0.19 V of overdrive). Each unit adds its
 own diode gate to the output node, a share r of the fixed node capacitance, and that share grows with Vc as the
 load goes deeper into inversion (failure note Model with a fixed self-loading term). The model bench fits the
@@ -138,20 +139,19 @@ points.
 =========  ===========  ========  =====  =======  ======  ===============  ===========
 Corner     scale        Vt        n      r        m       KVCO at code 16  Worst error
 =========  ===========  ========  =====  =======  ======  ===============  ===========
-tt         0.8970 GHz   0.446 V   2.19   0.0154   1.31    5.03 GHz/V       1.88%
-ss_cold    0.8906 GHz   0.507 V   1.97   0.0172   1.56    4.75 GHz/V       1.84%
-ss_hot     0.5953 GHz   0.447 V   1.76   0.0170   1.72    3.73 GHz/V       1.57%
-ff_cold    1.1979 GHz   0.415 V   2.52   0.0149   1.01    6.54 GHz/V       1.92%
-ff_hot     0.5945 GHz   0.322 V   1.82   0.0150   0.41    5.46 GHz/V       1.70%
+tt         0.4567 GHz   0.407 V   2.29   0.0051   1.88    4.20 GHz/V       0.39%
+ss_cold    0.4498 GHz   0.473 V   2.05   0.0038   2.78    4.38 GHz/V       0.59%
+ss_hot     0.3120 GHz   0.413 V   1.97   0.0052   2.24    3.16 GHz/V       0.41%
+ff_cold    0.6300 GHz   0.372 V   2.60   0.0057   1.44    5.45 GHz/V       0.27%
+ff_hot     0.4215 GHz   0.314 V   2.29   0.0072   1.25    4.01 GHz/V       0.38%
 =========  ===========  ========  =====  =======  ======  ===============  ===========
 
 KVCO is the model's slope at Vc 0.80 V. The fitted n lies above a device's subthreshold slope because the same
-term also follows the loss of mobility at high overdrive. The largest errors, 1.3 to 1.9% with the model under
-the transistors, sit at code 0 at every corner and at code 16 with Vc 0.70 V at tt and ff_cold. The model counts
-every segment at its unit count, while a fit of the trim bench's 32 codes at each corner weighs the segments at
-0.76 to 0.98 of a base unit, and one self-loading term cannot follow that. The committed
-parameter file (``tauringtrim/model_parameters.json``) holds the same fits, written by ``python3 -m
-tauringtrim.make_parameters``.
+term also follows the loss of mobility at high overdrive. The largest errors, 0.27 to 0.59%, sit at code 0 with
+Vc 0.70 V at ss_cold and at code 16 at the other corners. The model counts every segment at its unit count, and
+the segments' fitted weights depart from it by up to 11.6% at ff_hot, mostly in segment 0, which moves code 0
+and code 16 little. The committed parameter file (``tauringtrim/model_parameters.json``) holds fits of the same
+bench on commit 4718c8b (the same circuit), written by ``python3 -m tauringtrim.make_parameters``.
 
 .. image:: datasheet_kvco.png
 
@@ -172,19 +172,20 @@ the fixture's own 4.9 ns lag lies near the loop's time constant).
 ====================================  ==============  ==============  ==========
 Quantity                              Step run        Prediction      Agreement
 ====================================  ==============  ==============  ==========
-final step                            49.15 MHz       50.25 MHz       -2.20%
+final step                            42.20 MHz       42.05 MHz       +0.37%
                                                       (KVCO, model)
-immediate step                        37.51 MHz       36.66 MHz       +2.33%
+immediate step                        31.37 MHz       31.56 MHz       -0.61%
                                                       (K_direct)
-time constant                         6.566 ns        6.537 ns        +0.44%
+time constant                         6.422 ns        7.546 ns        -14.9%
                                                       (1/wp)
 ====================================  ==============  ==============  ==========
 
-The loop's gain at tt there is 52.3 dB at low frequency with unity gain at 24.6 MHz, wp/2pi is 24.35 MHz and
-wz/2pi 33.38 MHz, and K_direct is 3.666 GHz/V, 73% of KVCO. Over the corners the loop bench gives unity gain
-between 1.06 MHz (ff_hot, code 31, Vc = vdd - 0.25 V) and 30.9 MHz (ff_cold, code 0, Vc 0.70 V) in the full run,
-so the pole moves by a factor of about 30 with the operating point. The figures of this section are from ``make
-response`` on commit 77a0fc3.
+The loop's gain at tt there is 49.8 dB at low frequency with unity gain at 18.3 MHz, wp/2pi is 21.09 MHz and
+wz/2pi 28.10 MHz, and K_direct is 3.156 GHz/V, 75% of KVCO. The step settles 15% faster than the closed-loop
+pole of the loop bench says, which the earlier cell did not show (+0.44%); the cause was not looked for, and
+a PLL's design should take the time constant as 6.4 to 7.5 ns. Over the corners the loop bench gives unity gain
+between 3.43 MHz (ff_hot, code 31, Vc = vdd - 0.25 V) and 29.95 MHz (ff_cold, code 0) in the full run. The
+figures of this section are from ``make response`` on commit 4718c8b.
 
 .. image:: datasheet_response.png
 
@@ -199,17 +200,17 @@ rises, in percent of its level before.
 Corner    Standby, code 16, Vc 0.80   Droop, code 16   Code 31, Vc = vdd - 0.25 V:
                                                        standby, droop
 ========  ==========================  ===============  ==================================
-tt        0.925 mA                    0.57%            2.067 mA, 4.41%
-ss_cold   0.698 mA                    1.22%            1.320 mA, 2.66%
-ss_hot    0.720 mA                    0.54%            1.330 mA, 1.65%
-ff_cold   1.271 mA                    1.51%            3.299 mA, 8.99%
-ff_hot    1.259 mA                    0.71%            2.942 mA, 12.68%
+tt        0.861 mA                    0.60%            1.762 mA, 2.89%
+ss_cold   0.669 mA                    0.95%            1.234 mA, 2.49%
+ss_hot    0.658 mA                    0.58%            1.125 mA, 0.50%
+ff_cold   1.202 mA                    1.04%            2.837 mA, 6.67%
+ff_hot    1.144 mA                    0.78%            2.436 mA, 6.55%
 ========  ==========================  ===============  ==================================
 
 The standby current is mostly the replica cell, which carries one ring cell's current at every code and Vc. The
 design budget of 5% for the droop is missed at the fast corners at the top of the Vc range (failure note vbn droop
 at enable at the top of the Vc range), where start-up is still met. These figures are from ``make standby`` on
-commit 77a0fc3. No row of the sign-off uses them.
+commit 4718c8b. No row of the sign-off uses them.
 
 Trim logic
 ----------
@@ -236,15 +237,13 @@ fail       out        no ring_div edge in a window, or the count at the chosen c
 
 The cocotb bench around the model runs 16 cases in Icarus: each corner's model at Vc 0.80 V, the same model
 scaled so that 1.25 GHz lies 10% beyond code 0 and beyond code 31, and a stopped ring. In the full run every case
-landed on the best code or on the expected end with the expected fail flag (tt 11, ss_cold 29, ss_hot 22, ff_cold
-2, ff_hot 1). The Icarus reset test found no unknown output in 24242 samples, over reset with the clock stopped
+landed on the best code or on the expected end with the expected fail flag (tt 14, ss_cold 26, ss_hot 28, ff_cold
+2, ff_hot 3). The Icarus reset test found no unknown output, over reset with the clock stopped
 and running, with ring_div idle and toggling, and a reset in the middle of a search.
 
 ``make pinned-code`` applies the code the logic picks from the model to the macro's pins in the osc bench. On
-commit 77a0fc3 it gave 1.2588 GHz at ss_cold with code 29 (+0.71%) and 1.2857 GHz at ff_hot with code 1 (+2.86%),
-both on the extracted core. The transistor trim picks code 28 (1.2458 GHz) and code 0 (1.2345 GHz) there, so the
-logic lands within one code of the transistors' pick. At ff_hot the model runs 1.4% under the transistors at
-code 0, which moves its pick up by one code.
+commit 4718c8b it gave 1.2433 GHz at ss_cold with code 26 (-0.54%) and 1.2590 GHz at ff_hot with code 3
+(+0.72%), both on the extracted core, the same codes as the transistor trim picks in the full run.
 
 The kit's OpenROAD flow (``flow/``) routes the logic at 200 MHz with no violation. With a 5% derate the worst
 setup slack is 1.450 ns at the slow corner and the worst hold slack 0.097 ns at the fast corner, with no slew,
@@ -253,7 +252,7 @@ capacitance or fanout violation.
 Layout
 ------
 
-The ring and replica core is drawn by ``layout/ring_core.tcl`` in 11536 um2 (bounding box), clean in the kit's
+The ring and replica core is drawn by ``layout/ring_core.tcl`` in 15523 um2 (bounding box), clean in the kit's
 DRC and matched in LVS (document Layout of the ring core).
 
 .. image:: ring_core_layout.png

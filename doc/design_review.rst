@@ -299,7 +299,7 @@ start-up with vcp at 0 V R29 to R38. Each row names the bench or run that covers
      - Every unit of the trim is the same drawn unit, the base units with their switch held on, and the switch
        and parking device are the same width a unit in every segment. The weights now lie within 3.4% of the
        unit counts at ss_cold but within 11.5% at ff_hot, and stand pending (segment_weights).
-     - trim bench at every corner in the full run of commit 4718c8b, which prints the fitted weights; failure
+     - trim bench at every corner in the full run of commit 6049675, which prints the fitted weights; failure
        note Diode switches that let go at the low level
    * - R30
      - The p-channel diode switch, with its gate at vss and its body at vdd, hardly conducts at a low level of
@@ -316,14 +316,14 @@ start-up with vcp at 0 V R29 to R38. Each row names the bench or run that covers
      - high
      - 24 base units of 0.3 um by 0.33 um, chosen from the fitted r and spread of the n-channel cell. The
        largest step is 3.51 to 3.92% and the window keeps 1.25 GHz at both ends with about 5% to spare.
-     - trim bench at every corner in the full run of commit 4718c8b (trim_step, reach_slow, reach_fast)
+     - trim bench at every corner in the full run of commit 6049675 (trim_step, reach_slow, reach_fast)
    * - R32
      - Code 16 at tt ran at 1.432 GHz, above the centred row's 1.3125 GHz, because code 31 at ss_cold reached at
        most 0.91 times code 16 at tt.
      - medium
      - The n-channel switch took most of the slow-corner deficit, and the load unit's length set code 16 at tt
        to 1.302 GHz in attempt 7.
-     - osc bench at tt in the full run of commit 4718c8b (centred)
+     - osc bench at tt in the full run of commit 6049675 (centred)
    * - R33
      - On an output at vdd (the replica's high side, or a ring output at its top) the diode-gate net of a unit
        that is switched on is held only by leakage, and the operating point of the trim bench at ss_cold failed
@@ -346,7 +346,7 @@ start-up with vcp at 0 V R29 to R38. Each row names the bench or run that covers
      - high
      - vcp_floor holds the amplifier's reference at a quarter of vdd while vcp is below vdd/8, inside the start
        window that held references measured at the five corners and at ss_bcs (0.22 to 0.27 of vdd).
-     - startup bench in the full run of commit 4718c8b and make crossings; failure note Common-mode latch at
+     - startup bench in the full run of commit 6049675 and make crossings on it; failure note Common-mode latch at
        start-up with vcp at 0 V
    * - R36
      - The tail unit's size was typed by hand in three places (the delay cell, the balance capacitors and the
@@ -361,3 +361,10 @@ start-up with vcp at 0 V R29 to R38. Each row names the bench or run that covers
      - medium
      - The lines stand 1 um apart, as every output line does elsewhere in the cell, and the coupling is 6.7 fF.
      - make extract; attempt 6 of the failure note Diode switches that let go at the low level
+   * - R38
+     - The vcp hold run (vcp at 0 V for 1 us, then released) had been measured on an earlier circuit, at tt and
+       ss_cold only.
+     - low
+     - Run again at tt, ss_cold and ff_cold with the vcp floor: back within 1% in 37.9, 34.2 and 42.8 ns,
+       against the 200 ns of the make target.
+     - make vc-hold configuration on commit 6049675 (characterisation record, section vcp held at 0 V)

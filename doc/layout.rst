@@ -15,17 +15,17 @@ The picture is made by ``make layout-png`` (``layout/plot.py``).
 Delay cell
 ----------
 
-The cell is 40.8 um wide and 56.55 um high. Its devices stand in rows of fingers, and the rows stand in
+The cell is 46.4 um wide and 66.91 um high. Its devices stand in rows of fingers, and the rows stand in
 horizontal bands. Each band has the gate lines of its rows below them and the source and drain lines above
 them, in Metal2 across the band. Columns join the lines of one net in different bands, in Metal4 for outp,
-outn and vdd and in Metal3 for every other net. The tallest row of a band, if it is at least 0.9 um high,
+outn, vdd and vss and in Metal3 for every other net. The tallest row of a band, if it is at least 0.9 um high,
 carries the lines of its own diffusion nets over itself, spread to its edges, so that no Metal1 climbs from its
 strips to a line above. The n-channel half sits between two substrate ties with vss straps. The p-channel half
 is one n-well with a tie and strap of vdd at its bottom, above the load row and at its top.
 
 Unit devices keep their size. A row whose devices all have a multiple of four (or two) fingers stands them in
-columns of four (or two) islands under one gate, 0.21 um apart, so a segment of 16 units of 0.35 um by
-0.25 um is four columns long and each finger is still the unit the schematic simulates.
+columns of four (or two) islands under one gate, 0.21 um apart, so a segment of 16 units of 0.3 um by
+0.33 um is four columns long and each finger is still the unit the schematic simulates.
 
 ==============  ==========================================  ====================  ============================
 Band            Devices                                     Finger W/L            Arrangement
@@ -34,11 +34,8 @@ tail            tb, t1 to t4                                4.0/0.3 um          
 tail            t0                                          4.0/0.3 um            a row of its own
 pair            m1, m2 (6 fingers each)                     2.1/0.13 um           A B B A ..., common centroid
 pair            kp, kn                                      0.5/0.13 um           kp left of the pair, kn right
-load0           lbp, lp2 to lp4 and their n twins           0.35/0.25 um          columns of 4, A A B B B B A A
-upper segments  segment 4, dbp and dbn, segment 3           see below             one segment row, the base
-                                                                                  diodes in columns of 4,
-                                                                                  A A B B B B A A, their
-                                                                                  gates contacted above
+load0           lbp, lp2 to lp4 and their n twins           0.3/0.33 um           columns of 4, A A B B B B A A
+upper segments  segment 4, the base units, segment 3        see below             one segment row
 lower segments  segments 2, 1 and 0, then lp1, lp0, ln1,    see below             one segment row
                 ln0
 ==============  ==========================================  ====================  ============================
@@ -99,7 +96,7 @@ width, so that abutted cells join. The tail lines (tailb, tail0 to tail4) stop 0
 Ring core
 ---------
 
-The five cells abut in one row: the replica, then stages 1 to 4. The core is 204 um by 56.55 um (11536 um2).
+The five cells abut in one row: the replica, then stages 1 to 4. The core is 232 um by 66.91 um (15523 um2).
 Between the stages, short Metal2 pieces join the tail lines. None join the replica's, whose tails are vbn and
 rtail0 to rtail4. Metal5 lines join the stage outputs to the next inputs, stage 4 crossed into stage 1, and
 tie the replica's inputs to vdd and vcp and the kick inputs to vss, except stage 1's kickp, which is the port
@@ -116,92 +113,80 @@ Sign-off
 (``benches/core_ring.sp``) runs the extracted core at code 16 and Vc 0.80 V, biased by the replica amplifier
 from its schematic and loaded by four ``buffer_load`` cells, for 8 ns at tt, ss_cold and ff_hot. Its planted
 fault, ``tests/faults/stage4_tails_open.patch``, leaves stage 4's tail lines unjoined. The figures below are
-from ``signoff run signoff/ring_core.toml -j 1`` of commit ffaacdd (tail unit 4 um), which ended in SIGNOFF PASS,
-and from ``make rules`` on the same layout.
+from ``signoff run signoff/ring_core.toml`` in the clean-clone CI check of commit 6049675, which ended in SIGNOFF
+PASS, and from ``make rules`` in the same check.
 
 ================  =====================================  ===========================================
 Check             Item                                   Result
 ================  =====================================  ===========================================
 drc               kit KLayout deck, both cells           no violation
-lvs               delay_cell                             54 devices and 30 ports match
-lvs               ring_core                              270 devices and 41 ports match
-pex               delay_cell, ring_core                  293.4 fF, 1479 fF of wiring
-area              delay_cell, ring_core                  2307 um2, 11536 um2
+lvs               delay_cell                             58 devices and 25 ports match
+lvs               ring_core                              290 devices and 36 ports match
+pex               delay_cell, ring_core                  341.6 fF, 1722 fF of wiring
+area              delay_cell, ring_core                  3105 um2, 15523 um2
 faults            stage 4 tails open                     caught by lvs
-spec              core_swing                             1.395 to 1.630 V (least at ff_hot)
-spec              core_track                             1.84 to 4.69 mV (most at ff_hot)
+spec              core_swing                             1.372 to 1.488 V (least at ff_hot)
+spec              core_track                             0.37 to 7.45 mV (most at ff_hot)
 rules             LU.b, own script                       9.65 um at most
-rules             wide-metal spacing, own script         0.23 um margin (Metal2)
+rules             wide-metal spacing, own script         0.13 um margin (Metal2)
 ================  =====================================  ===========================================
 
 The script was also run on copies of commit 1b8010a with the schematic written by ``python3
 xschem/delay_cell.py`` at n0=14, at n0=18 wl=0.32, at n0=20 wl=0.45 and at n0=14 wl=0.3, then ``make``.
 ``signoff run signoff/ring_core.toml --only drc,lvs`` passed on each, with cells 40.0 to 43.6 um wide and
-55.3 to 57.1 um high.
+55.3 to 57.1 um high. The present script passed the same check with 16 base units of 0.35 by 0.25 um and with
+24 base units of 0.3 um by 0.28, 0.29, 0.30 and 0.33 um (the attempts of the failure note Diode switches that
+let go at the low level). A unit narrower than 0.3 um cannot stand in columns, and at 0.255 um the cell was
+76.6 um wide.
 
 Wiring capacitance
 ------------------
 
-The tables sum every capacitor of Magic's netlist on the net, to ground and to other nets: the cell outputs
-from ``build/extracted/delay_cell.spice`` (``signoff extract signoff/ring_core.toml delay_cell``), the ring
-nets from ``build/layout/ring_core.extracted.spice`` (``make extract``). The other output is n1 for p1, outn
-for outp, and so on. Before is commit 67f2952, after is commit ade2860.
+The table sums every capacitor of ``build/layout/ring_core.extracted.spice`` (``make extract``) on the net, to
+ground and to other nets. The other output is n1 for p1, and so on. Before is commit b93b27e, with p-channel
+switches inside the segment rows, after is commit 6049675.
 
 ==========  ======  ========  ========  ========  ==============  ========
 Net         Tree    Total     vdd       vss       other output    others
 ==========  ======  ========  ========  ========  ==============  ========
-outp        before  31.4 fF   19.1 fF   3.5 fF    2.6 fF          6.3 fF
-outp        after   23.5 fF   12.3 fF   4.3 fF    1.7 fF          5.1 fF
-outn        before  28.1 fF   16.5 fF   3.0 fF    2.6 fF          6.0 fF
-outn        after   22.6 fF   13.9 fF   2.1 fF    1.7 fF          4.8 fF
-p1          before  43.9 fF   19.8 fF   7.0 fF    6.7 fF          10.3 fF
-p1          after   31.3 fF   12.5 fF   7.9 fF    3.7 fF          7.2 fF
-n1          before  40.7 fF   17.5 fF   7.1 fF    6.7 fF          9.4 fF
-n1          after   31.3 fF   14.1 fF   6.6 fF    3.7 fF          6.9 fF
-p4          before  49.5 fF   22.1 fF   10.2 fF   4.6 fF          12.7 fF
-p4          after   38.0 fF   13.7 fF   12.7 fF   2.8 fF          8.9 fF
-n4          before  45.3 fF   22.0 fF   7.4 fF    4.6 fF          11.3 fF
-n4          after   36.8 fF   14.3 fF   9.3 fF    2.8 fF          10.5 fF
+p1          before  31.3 fF   12.5 fF   7.9 fF    3.7 fF          7.2 fF
+p1          after   39.1 fF   10.3 fF   13.9 fF   6.8 fF          8.1 fF
+n1          before  31.3 fF   14.1 fF   6.6 fF    3.7 fF          6.9 fF
+n1          after   40.6 fF   13.8 fF   11.8 fF   6.8 fF          8.3 fF
+p4          before  38.0 fF   13.7 fF   12.7 fF   2.8 fF          8.9 fF
+p4          after   46.4 fF   11.6 fF   19.0 fF   5.7 fF          10.1 fF
+n4          before  36.8 fF   14.3 fF   9.3 fF    2.8 fF          10.5 fF
+n4          after   47.1 fF   14.0 fF   15.2 fF   5.7 fF          12.2 fF
 ==========  ======  ========  ========  ========  ==============  ========
 
-p2 and p3 carry 31.3 and 31.5 fF (43.1 and 42.9 fF before), n2 and n3 31.5 and 31.2 fF (40.6 and 40.5 fF).
-Each ring net carries its cell's output and 8 to 9 fF more (14 to 15 fF on p4 and n4): the input wiring of the
-next stage (inp 4.5 fF and inn 5.2 fF, against 6.7 and 7.4 fF before) and the Metal5 link with its via stacks.
-The outputs of a cell couple by 1.7 fF and its two inputs by 0.9 fF (1.9 fF before), and the tail couples 1.8
-fF to each output. The rest of the others column is mostly the diode-gate bar of segment 4 and the other
-stages' links. The ring nets stay well above the wire that the sizes assume (failure note Extracted core at
-half the schematic's frequency, section Still open).
+p2, p3, n2 and n3 carry 39.0 to 40.8 fF. The replica's outputs carry 31.0 and 31.9 fF, which
+``spice/core_wires.spice`` takes as a cell's own output, the rest of each ring net being the wire between
+stages. The outputs gained the switch rows' output lines, which run under each segment row to the output
+columns and lie over the substrate (vss). The two lines stand 1 um apart, and a cell's outputs couple by 6.8 fF
+(10.7 fF with the lines 0.5 um apart).
 
-The diode-gate nets keep their figures from the segment rows.
+The diode-gate nets of stage 1, in the order of segments 0 to 4 and the base units:
 
-==================================  ========================  =========================================
-Net                                 Extracted                 Largest parts
-==================================  ========================  =========================================
-delay_cell tail                     17.6 fF                   vss 11.4 fF
-stage 1 gp0 to gp4                  0.7, 0.9, 2.2, 2.6,       vdd 0.5 to 1.4 fF, the gn bar of the
-                                    3.1 fF                    same segment 0.8 fF (segments 2 to 4)
-stage 1 gn0 to gn4                  0.8, 1.0, 2.1, 2.5,       vdd 0.6 to 1.7 fF, the gp bar of the
-                                    3.4 fF                    same segment 0.8 fF (segments 2 to 4)
-==================================  ========================  =========================================
+==================================  ===========================================================
+Net                                 Extracted
+==================================  ===========================================================
+gp0 to gp4, gpb                     0.69, 0.92, 2.53, 2.78, 3.78, 4.91 fF
+gn0 to gn4, gnb                     0.70, 0.96, 2.24, 2.71, 3.30, 4.97 fF
+==================================  ===========================================================
 
-The drawing before the segment rows (commit 97349e0) had the switch and parking devices of every segment in
-one band between the diode rows, and its diode-gate nets carried 10.9 to 20.6 fF each (gp0 10.9 fF, gp4
-16.9 fF, gn4 21.0 fF), mostly to the neighbouring diode-gate nets. The first drawing had 69 fF on each cell
-output: 102 load fingers of 0.25 um a side, each with its own strip, spread over five bands. Stacked unit
-islands, lines over the rows and the loss of the n-channel switch row brought it to under half.
-``spice/core_wires.spice`` carries the extracted output figures for the benches that run the core's
-schematic: the cell's output, and the rest of the ring net as the wire between stages. The diode-gate nets are
-not carried there, because they are inside the cell.
+A unit of segment 4 or of the base carries 0.20 to 0.24 fF, a unit of segment 0 0.70 fF, because each bar and
+its drop to the switch have a length of their own whatever the group. The bars of the p and n sides of one
+group couple by about 0.8 fF in segments 2 to 4.
 
 Own extraction
 --------------
 
 Magic's netlist of the core (``signoff extract``, written to ``build/extracted/ring_core.spice``) has every
-finger as a device of its own, 1725 devices with the dummies. ``make extract`` runs ``layout/extract.py``,
+finger as a device of its own, 1840 devices with the dummies. ``make extract`` runs ``layout/extract.py``,
 which writes ``build/layout/ring_core.extracted.spice``: Magic's fingers merged where they are in parallel
 (same model, size, gate, bulk and diffusion nets) into one instance with m and the mean of their drawn
 junction areas and perimeters, the dummies left out, and every capacitor of Magic's netlist, summed where
-several join the same two nets. The result has the schematic's 270 devices. ``signoff/tauringtrim.toml``
+several join the same two nets. The result has the schematic's 290 devices. ``signoff/tauringtrim.toml``
 names it as the ``extracted`` netlist of ``ring_core``, and signoff matches it against the schematic and
 compares its capacitance with Magic's before each run.
 

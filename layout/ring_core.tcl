@@ -191,8 +191,8 @@ proc offsets {nets} {
 set gate_pad_drop 0.35
 
 # The diode gates of a segment are contacted on a Metal1 bar just below their row, which also takes
-# the strips of that segment's switches: gp on the upper bar, gn on the lower one. Every other gate
-# of such a row drops below both bars.
+# the strips of that segment's parking devices: gp on the upper bar, gn on the lower one. Every other
+# gate of such a row drops below both bars and the switches under them, by segment_drop (switch_drop).
 set bar_drops {gp 0.40 gn 0.86}
 set segment_drop 1.32
 
@@ -555,14 +555,11 @@ set vertical_reach 0.45
 # switch tops below the segment row, under both bars
 set switch_top 1.2
 set segment_rows_y [dict create]
-# where each diode-gate net drops to its switch: {x bar_y}, from the last drawing of its segment row,
-# relative to the row's start while planning
-set verticals [dict create]
 
 # draws the groups of a segment row side by side and joins each diode-gate net on its bar; returns
 # {width strips gates height} without the diode-gate nets
 proc draw_segments {groups x0 y name} {
-    global group_gap vertical_reach verticals dry
+    global group_gap vertical_reach dry
     set x $x0
     set strips {}
     set gates {}
@@ -612,7 +609,8 @@ proc draw_segments {groups x0 y name} {
     }
     set x [expr {$x - $group_gap + 0.3}]
 
-    # diode-gate bars, each reaching out to its vertical
+    # diode-gate bars, each reaching out to its switch
+    set bars [dict create]
     dict for {net xs} $bar_gates {
         set bar_y [expr {$y - [gate_drop $net]}]
         foreach strip [dict get $bar_strips $net] {
@@ -624,7 +622,7 @@ proc draw_segments {groups x0 y name} {
         lappend xs $vx
         rect m1 [expr {[tcl::mathfunc::min {*}$xs] - 0.08}] [expr {$bar_y - 0.13}] \
             [expr {[tcl::mathfunc::max {*}$xs] + 0.08}] [expr {$bar_y + 0.13}]
-        dict set verticals $net [list [expr {$dry ? $vx - $x0 : $vx}] $bar_y]
+        dict set bars $net $bar_y
     }
 
     # diode switches, top-aligned below the bars; each gate drops to the row's gate lines, the
@@ -656,7 +654,7 @@ proc draw_segments {groups x0 y name} {
             foreach strip $row_strips {
                 lassign $strip sx net
                 if {$net eq "g$side$k"} {
-                    set bar_y [lindex [dict get $verticals $net] 1]
+                    set bar_y [dict get $bars $net]
                     rect m1 [expr {$sx - 0.08}] [expr {$row_y + 0.02}] [expr {$sx + 0.08}] [expr {$bar_y + 0.13}]
                 } else {
                     set line_y [dict get $lines $net]

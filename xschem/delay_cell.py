@@ -35,7 +35,7 @@ sheet.mos('nmos', 'tb', x + 2 * pitch_x, y, 'tail', 'tailb', 'vss', 'vss', wt * 
 for i, side in enumerate(('outp', 'outn')):
     s = side[-1]
     sheet.mos('pmos', f'lb{s}', x + (3 + i) * pitch_x, y, side, 'vcp', 'vdd', 'vdd', wl * n0, ll, n0,
-              f'base load, {n0} units of {wl:g}/{ll:g},\nrange to span the corners')
+              f'base load, {n0} units of {wl:g}/{ll:g}, the narrowest unit that\nstacks; its length sets code 16 at tt near 1.3 GHz')
 
 # start-up kick
 y += pitch_y

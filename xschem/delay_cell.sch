@@ -69,8 +69,8 @@ N 1220 30 1220 60 {lab=outp}
 C {lab_pin.sym} 1220 60 0 1 {name=l40 sig_type=std_logic lab=outp}
 N 1220 0 1310 0 {lab=vdd}
 C {lab_pin.sym} 1310 0 0 1 {name=l41 sig_type=std_logic lab=vdd}
-T {base load, 24 units of 0.3/0.33,
-range to span the corners} 1160 70 0 0 0.25 0.25 {}
+T {base load, 24 units of 0.3/0.33, the narrowest unit that
+stacks; its length sets code 16 at tt near 1.3 GHz} 1160 70 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=lbn l=0.33u w=7.2u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1580 0 1560 0 {lab=vcp}
 C {lab_pin.sym} 1560 0 0 0 {name=l42 sig_type=std_logic lab=vcp}
@@ -80,8 +80,8 @@ N 1620 30 1620 60 {lab=outn}
 C {lab_pin.sym} 1620 60 0 1 {name=l44 sig_type=std_logic lab=outn}
 N 1620 0 1710 0 {lab=vdd}
 C {lab_pin.sym} 1710 0 0 1 {name=l45 sig_type=std_logic lab=vdd}
-T {base load, 24 units of 0.3/0.33,
-range to span the corners} 1560 70 0 0 0.25 0.25 {}
+T {base load, 24 units of 0.3/0.33, the narrowest unit that
+stacks; its length sets code 16 at tt near 1.3 GHz} 1560 70 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=kp l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -20 260 -40 260 {lab=kickp}
 C {lab_pin.sym} -40 260 0 0 {name=l46 sig_type=std_logic lab=kickp}

@@ -5,7 +5,8 @@ import sys
 TAIL_WIDTH = 4.0
 TAIL_LENGTH = 0.3
 
-# units of the trim that are always on; the Python model reads this count too
+# Units of the trim that are always on. With 24, the first unit's step stays under 4% and the window of 31
+# more units still spans the corners. The Python model reads this count too.
 BASE_UNITS = 24
 
 

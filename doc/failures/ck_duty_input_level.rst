@@ -17,14 +17,14 @@ at ss_cold), and at 1.26 V pair_p was nearly on before the crossing. The fall of
 diode to turn the mirror off by charging its own gate. The NAND and the driver, whose NMOS had half the width
 of its PMOS, delayed the falling edge of ck further.
 
-=============================  ============  ==========
+==============================  ============  ==========
 Delay after the input crossing  ss_cold_high  ss_cold
-=============================  ============  ==========
-single rises to vdd/2          75 ps         100 ps
-single falls to vdd/2          104 ps        96 ps
-ck rises to vdd/2              192 ps        243 ps
-ck falls to vdd/2              246 ps        251 ps
-=============================  ============  ==========
+==============================  ============  ==========
+single rises to vdd/2           75 ps         100 ps
+single falls to vdd/2           104 ps        96 ps
+ck rises to vdd/2               192 ps        243 ps
+ck falls to vdd/2               246 ps        251 ps
+==============================  ============  ==========
 
 Fix
 ---

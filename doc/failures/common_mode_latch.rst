@@ -303,3 +303,9 @@ At ss_bcs code 31 is the slower case with vcp at 0 V (12.04 ns, against 9.49 ns 
 30 mV under the highest level that started code 31 at ss_bcs and 34 mV over the lowest that started it at
 ff_hot. The window still moves with the delay cell's sizes, so the reference input must be held by a source
 again whenever they change.
+
+The runs above were made on a load unit 0.29 um long. The cell of the full run of commit 6049675 has
+0.33 um, and there startup_vcp0 is met at every corner, in 2.34 (ff_hot) to 9.41 ns (ss_cold), with startup at
+Vc 0.70 V in 1.76 to 4.37 ns and with vcp at 0.25 V in 1.36 to 3.64 ns. ``make crossings`` on that commit
+(482 s of CPU for its four benches) gives startup_vcp0 at 12.10 ns at ss_bcs, 6.80 ns at ss_cold_high, 2.69 ns
+at ff_hot_low and 1.88 ns at ff_wcs.

@@ -21,7 +21,7 @@ The runs below are ``signoff sim signoff/tauringtrim.toml trim --corner C --sche
 self-loading term r). The weights are per unit, against the base units.
 
 ===========================================  =======  ======  ======  ======  =================================
-Cell                                         Corner   Code 0  Code 16 Code 31 Weights, segment 0 to 4
+Cell                                         Corner   f(0)    f(16)   f(31)   Weights, segment 0 to 4
 ===========================================  =======  ======  ======  ======  =================================
 commit b93b27e, base units without switch    tt       1.360   2.194   2.751   0.79 0.91 0.93 0.93 0.93
 every unit with a p-channel switch           tt       1.252   2.030   2.576   0.86 0.88 0.90 0.90 0.90
@@ -51,7 +51,7 @@ Attempts
 
 Each attempt is the ``trim`` bench at five corners on the extracted core, ``signoff sim
 signoff/tauringtrim.toml trim -j 5 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`` on a copy of the tree with the
-change. Code 0, 16 and 31 are in GHz at Vc 0.80 V. The largest step is over codes 0 to 31, with its codes.
+change. f(0), f(16) and f(31) are the frequencies of codes 0, 16 and 31 in GHz at Vc 0.80 V. The largest step is over codes 0 to 31, with its codes.
 r and the weights are from the model's trim fit (0.007 to 0.015% rms for attempts 2 to 6). CPU is the user
 time of the whole command.
 
@@ -66,15 +66,16 @@ time of the whole command.
 6. As attempt 5 with the two output lines under each segment row 1 um apart instead of 0.5 um, which took
    the coupling between a cell's outputs from 10.7 to 6.7 fF (CPU 1457 s). The ring ran 7% faster, and code 16
    at tt rose to 1.381 GHz.
-7. As attempt 6 with a load unit 0.33 um long (CPU 1451 s). This is the cell of commit 4718c8b.
+7. As attempt 6 with a load unit 0.33 um long (CPU 1451 s). This is the delay cell of commit 4718c8b, whose
+   full run (commit 6049675, the same circuits) repeats these trim figures.
 
 Attempts 6 and 7 ran beside other simulations on the eight cores, so their CPU time is a little high.
 
 =======  =========  ======  ======  ======  ===================  =======  ==============================
-Attempt  Corner     Code 0  Code 16 Code 31 Largest step         r        Weights, segment 0 to 4
+Attempt  Corner     f(0)    f(16)   f(31)   Largest step         r        Weights, segment 0 to 4
 =======  =========  ======  ======  ======  ===================  =======  ==============================
 1        tt         0.767   1.277   1.620   4.77% (15 to 16)     0.0127   0.79 0.86 0.83 0.88 0.92
-1        ss_cold    no figure
+1        ss_cold    \-      \-      \-      \-                   \-       no figure (code 0 at 0.43 GHz)
 1        ss_hot     0.582   0.966   1.234   4.51% (1 to 2)       0.0117   0.77 0.84 0.82 0.86 0.89
 1        ff_cold    1.091   1.805   2.270   5.01% (15 to 16)     0.0141   0.80 0.87 0.83 0.89 0.94
 1        ff_hot     1.200   1.990   2.504   4.68% (1 to 2)       0.0145   0.80 0.90 0.86 0.91 0.95
@@ -126,6 +127,14 @@ length. With the current taken as W/L, the fit put code 16 at tt at 1.348 GHz fo
 (attempts 4 and 5), about 2% less frequency for each 0.01 um, and attempt 7 took 0.33 um from that slope after
 attempt 6 had made the ring faster. In attempt 7 the largest step is 3.51 to 3.92%, code 0 runs at most at
 1.179 GHz (ff_cold) and code 31 at least at 1.313 GHz (ss_hot), and code 16 at tt at 1.302 GHz.
+
+The spread of code 16 between ff_hot and ss_cold was 1.826 in attempt 2, 1.783, 1.762 and 1.744 with load units
+0.28, 0.29 and 0.30 um long (attempts 3 to 5), 1.739 in attempt 6 and 1.691 at 0.33 um (attempt 7), so the
+longer unit narrowed the spread that the window has to hold. In attempt 1 it was 2.06 between ff_hot and ss_hot
+already. The pair was left at 12.6 um by 0.13 um, since the spread no longer set the choice. No fixed load was
+added: a fixed capacitance and more units to keep 1.25 GHz move r N along the same trade of first step against
+window as the base count does, and cost current besides. The power at the trimmed code at tt is 3.60 mW in
+attempt 7.
 
 Still open
 ----------

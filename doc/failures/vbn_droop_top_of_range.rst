@@ -19,3 +19,11 @@ Fix
 
 None yet. Start-up is not held up by it: the startup bench with vcp at 0.25 V, the same top of the range, reaches
 full swing within 6.05 ns at every corner (full run of commit c58ba77). The case stands in the pending list.
+
+With 24 base units
+------------------
+
+The balance capacitor of the base tails now follows the base count (xschem/units.py). ``make standby`` on
+commit 4718c8b gives a fall of vbn of at most 1.04% at code 16 and Vc 0.80 V, and at code 31 with Vc 0.25 V
+below the supply 2.89% at tt, 2.49% at ss_cold, 0.50% at ss_hot, 6.67% at ff_cold and 6.55% at ff_hot, against
+the 5% budget. Standby current at code 16 and Vc 0.80 V is 0.66 to 1.20 mA. The run took 176 s of CPU.

@@ -34,63 +34,64 @@ that the ring also starts with vcp held at 0 V.
 
 Every row below except the mismatch rows runs on the drawn core, through the project's own extraction of its
 layout (see the document Layout of the ring core). The figures are from the clean-clone CI check of commit
-11ae853 (`bash .ci/run`, whose `signoff run signoff/tauringtrim.toml` ended in SIGNOFF OPEN); the mismatch rows
+6049675 (`bash .ci/run`, whose `signoff run signoff/tauringtrim.toml` ended in SIGNOFF OPEN); the mismatch rows
 run the core's schematic with the extracted wire loads of `spice/core_wires.spice`. The rows still missed stand
 in `signoff/pending` with their figures. The datasheet (`doc/datasheet.rst`) gives every row with its margin.
 
 | Row | Limit | Figure | Corners | Source |
 |---|---|---|---|---|
-| centred: code 16, Vc 0.80 V | 1.1875 to 1.3125 GHz | 1.432 GHz, unmet | tt | osc, extracted |
-| trimmed: error at the trimmed code | at most 3% | 0.02 to 2.04% (ff_cold) | all five | trim, extracted |
-| cover_low: trimmed code at Vc 0.70 V | at most 1.1 GHz | 0.70 to 0.91 GHz | all five | trim, extracted |
-| cover_high: trimmed code at vdd - 0.25 V | at least 1.4 GHz | 1.59 to 2.25 GHz | all five | trim, extracted |
-| monotonic: least step | at least 0% | 0.83% (ff_hot) | all five | trim, extracted |
-| trim_step: largest step | at most 4% | 4.50 to 5.27% (ff_cold), unmet | all five | trim, extracted |
-| supply: sensitivity | at most 0.5 | 0.414 (ss_hot) | all five | supply, extracted |
-| startup: full swing after en | at most 20 ns | 2.19 to 4.24 ns at Vc 0.70 V, but no figure while the vcp 0 V cases latch, unmet | all five | startup, extracted |
-| startup_vcp0 | at most 20 ns | latches in common mode, unmet | all five | startup, extracted |
-| startup_vcp025 | at most 20 ns | 1.13 to 6.05 ns, printed only with the other cases | all five | startup, extracted |
-| power at the trimmed code | at most 4.4 mW | 3.512 mW | tt | trim, extracted |
+| centred: code 16, Vc 0.80 V | 1.1875 to 1.3125 GHz | 1.302 GHz | tt | osc, extracted |
+| trimmed: error at the trimmed code | at most 3% | 0.20 to 1.18% (ff_cold) | all five | trim, extracted |
+| cover_low: trimmed code at Vc 0.70 V | at most 1.1 GHz | 0.75 to 0.96 GHz | all five | trim, extracted |
+| cover_high: trimmed code at vdd - 0.25 V | at least 1.4 GHz | 1.58 to 2.11 GHz | all five | trim, extracted |
+| monotonic: least step | at least 0% | 1.27% (ff_hot) | all five | trim, extracted |
+| trim_step: largest step | at most 4% | 3.51 to 3.92% (ss_cold) | all five | trim, extracted |
+| supply: sensitivity | at most 0.5 | 0.157 (ss_hot) | all five | supply, extracted |
+| startup: full swing after en, Vc 0.70 V | at most 20 ns | 1.76 to 4.37 ns (ss_cold) | all five | startup, extracted |
+| startup_vcp0 | at most 20 ns | 2.34 to 9.41 ns (ss_cold) | all five | startup, extracted |
+| startup_vcp025 | at most 20 ns | 1.36 to 3.64 ns (ss_cold) | all five | startup, extracted |
+| power at the trimmed code | at most 4.4 mW | 3.600 mW | tt | trim, extracted |
 | mc_oscillate | every sample | 60 of 60 | ss_cold at -40 and 105 C | mc, schematic |
 | mc_trim | 96.6% within 3% | 30 of 30 at -40 C and at 105 C | ss_cold at -40 and 105 C | mc, schematic |
-| replica_track | at most 20 mV | 0.31 to 8.96 mV (ff_hot) | all five | replica, extracted |
-| loop_stability | at least 60 deg | 79.5 deg (ff_cold) | all five | loop, extracted |
-| jitter (stretch), estimated from .noise | 1.5 ps | 0.198 to 0.406 ps | all five | jitter, extracted |
-| trim_step_stretch | 3% | 5.27%, unmet | all five | trim, extracted |
-| model against the transistors at Vc 0.70, 0.80, 0.85 V, codes 0, 16, 31 | at most 3% | 1.57 to 1.92% (ff_cold) | all five | model bench, model against extracted |
+| replica_track | at most 20 mV | 0.37 to 10.66 mV (ff_hot) | all five | replica, extracted |
+| loop_stability | at least 60 deg | 79.7 deg (ff_cold) | all five | loop, extracted |
+| jitter (stretch), estimated from .noise | 1.5 ps | 0.221 to 0.470 ps | all five | jitter, extracted |
+| trim_step_stretch | 3% | 3.92%, unmet | all five | trim, extracted |
+| model against the transistors at Vc 0.70, 0.80, 0.85 V, codes 0, 16, 31 | at most 3% | 0.27 to 0.59% (ss_cold) | all five | model bench, model against extracted |
 | logic_bench: cases more than one code from the best | 0 | 0 of 16 | every corner's model | logic, model |
 | logic_reset: unknown outputs after reset | 0 | 0 | | logic, Icarus |
 | flow_setup, flow_hold: slack at 200 MHz, 5% derate | at least 0 ns | 1.450 ns (slow), 0.097 ns (fast) | slow and fast | flow, routed |
 | flow_route: violations after routing | 0 | 0 | | flow, routed |
 
-Project rows in the same run: ck_duty 0.504 at tt (0.45 to 0.55); code 0 at most 1.235 GHz (ff_hot) against
-1.25 GHz; code 31 at least 1.292 GHz (ss_cold) against 1.25 GHz; vc_range met at every corner. The planted
-faults (replica inputs swapped, code bits 3 and 4 swapped at the pins, code 0 left uncounted by the logic) are
-each caught; the swapped bits move the model's error to 22.8 to 23.5%. The trimmed codes
-are 11 at tt, 28 at ss_cold, 22 at ss_hot, 2 at ff_cold and 0 at ff_hot. The cell is centred for this trim
-window rather than for code 16 at tt, because code 31 at ss_cold runs at most about 0.9 times code 16 at tt
-(failure note Trim window against the corner span). `doc/characterisation.rst` has the crossing runs on the
-extracted core and the earlier figures of the schematic core.
+Project rows in the same run: ck_duty 0.503 at tt (0.45 to 0.55); code 0 at most 1.179 GHz (ff_cold) against
+1.25 GHz; code 31 at least 1.313 GHz (ss_hot) against 1.25 GHz; vc_range met at every corner; the fitted weight
+of every trim segment within 3.4% (ss_cold) to 11.6% (ff_hot) of its unit count against 3%, unmet
+(segment_weights, failure note Diode switches that let go at the low level). The planted faults (replica inputs
+swapped, code bits 3 and 4 swapped at the pins, code 0 left uncounted by the logic) are each caught; the swapped
+bits move the model's error to 20.3 to 22.4%. The trimmed codes are 14 at tt, 26 at ss_cold, 28 at ss_hot, 2 at
+ff_cold and 3 at ff_hot. `doc/characterisation.rst` has the crossing runs on the extracted core and the earlier
+figures of the schematic core.
 
 The drawn core, from `signoff run signoff/ring_core.toml` (SIGNOFF PASS) and the own rule scripts (`make rules`),
-both in the clean-clone CI check of commit 11ae853:
+both in the clean-clone CI check of commit 6049675:
 
 | Item | Limit | Figure | Source |
 |---|---|---|---|
 | DRC, the kit's KLayout deck | no violation | none | layout |
-| LVS, delay_cell and ring_core | match | 54 and 270 devices match | layout |
-| area of ring_core | | 11536 um2 | layout |
+| LVS, delay_cell and ring_core | match | 58 and 290 devices match | layout |
+| area of ring_core | | 15523 um2 | layout |
 | LU.b, own script | at most 20 um | 9.65 um | layout |
-| wide-metal spacing, own script | margin at least 0 | 0.23 um (Metal2) | layout |
-| core_swing, core_track, ring biased by the replica amplifier | at least 1.0 V; at most 20 mV | 1.395 V and 4.69 mV at worst (ff_hot) | extracted |
-| wire on each ring net, each diode-gate net | | 31.1 to 37.9 fF; 0.7 to 3.4 fF | extracted, from the runs named in the document Layout of the ring core |
+| wide-metal spacing, own script | margin at least 0 | 0.13 um (Metal2) | layout |
+| core_swing, core_track, ring biased by the replica amplifier | at least 1.0 V; at most 20 mV | 1.372 V and 7.45 mV at worst (ff_hot) | extracted |
+| wire on each ring net, each diode-gate net | | 39.0 to 47.1 fF; 0.7 to 5.0 fF | extracted, ``make extract`` of commit 6049675 |
 
 ## Blocks
 
 | Block | Form | Contents |
 |---|---|---|
-| delay_cell | xschem (typed out by `xschem/delay_cell.py`) | NMOS pair 12.6/0.13 um, tail of 16 base units and binary segments of 4.0/0.3 um units, symmetric loads of 0.35/0.25 um units (a diode PMOS and a PMOS on vcp_k), p-channel diode-gate switches of 0.15 um a unit (0.3 um at least), start-up kick devices |
+| delay_cell | xschem (typed out by `xschem/delay_cell.py`) | NMOS pair 12.6/0.13 um, 24 base units and binary segments, each unit alike: a 4.0/0.3 um tail, symmetric loads of 0.3/0.33 um (a diode PMOS and a PMOS on vcp_k), an n-channel diode switch and a p-channel parking device of 0.15 um a unit, the base units' switch held on; start-up kick devices |
 | replica_amp | xschem (typed out by `xschem/replica_amp.py`) | PMOS-input folded cascode with its pair's n-well on the common source, bias mirror from ibias, 4.7 pF cap_cmim on vbn, no vbn limiter |
+| vcp_floor | xschem (typed out by `xschem/vcp_floor.py`) | a ladder of eight PMOS diodes and a comparator that pass a quarter of vdd to the amplifier's reference in place of vcp while vcp is below vdd/8 |
 | trim_gates | xschem (typed out by `xschem/trim_gates.py`) | transmission gates for vcp_k and the tail nets, enable gating of the ring tails, a cap_cmim from each ring enable line to vbn that returns the tail nets' charge at enable |
 | pin_buffer | xschem (typed out by `xschem/pin_buffer.py`) | inverters from the vdig pins into the vdd domain; the kick line, en_off with its fall delayed by about 2.6 ns |
 | output_buffer | xschem (typed out by `xschem/output_buffer.py`) | NMOS differential pair with both sides mirrored onto one output, a tail of three ring tail units on vbn, inverters, ck held low while disabled |
@@ -100,9 +101,10 @@ both in the clean-clone CI check of commit 11ae853:
 | trim_ctrl | SystemVerilog (`rtl/trim_ctrl.sv`), closed by `flow/` | counts ring/32 over 2048 cycles of the 200 MHz reference behind a two-flop synchroniser, 10-bit saturating counter, binary search of the code from its top bit, code 0 counted, fail flag |
 | model | Python (`tauringtrim/model.py`) | frequency against Vc and code: EKV load current, self-loading that grows with Vc, one parameter set a corner in `tauringtrim/model_parameters.json` (written by `tauringtrim/make_parameters.py`); the Vc-to-frequency response with the replica loop's pole and zero (`tauringtrim/response.py`) |
 
-The ring's tail unit of 4.0 by 0.3 um is set once, in `xschem/units.py`. The delay cell's tails, the trim gates'
-balance capacitors (their area in proportion to the tail gate area) and the output buffer's tail of three units
-follow it. A trial unit is given to all three generators alike, for example
+The ring's tail unit of 4.0 by 0.3 um and the count of 24 base units are set once, in `xschem/units.py`. The
+delay cell's tails, the trim gates' balance capacitors (their area in proportion to the tail gate area, the base
+one also to the base units) and the output buffer's tail of three units follow it, and the model reads the
+base count from it. A trial unit is given to all three generators alike, for example
 `python3 xschem/delay_cell.py wt=4.5` and the same `wt=4.5` to `xschem/trim_gates.py` and
 `xschem/output_buffer.py`, because each generator writes only its own schematic.
 
