@@ -85,7 +85,9 @@ Results
 -------
 
 On the drawn core, the CI check of commit 0640f68 (``make rules`` inside ``make test``) printed
-lu_b_max_distance_um = 16.730 and wide_space_margin_um = 0.230 (Metal2), with no violations. The other figures
+lu_b_max_distance_um = 16.730 and wide_space_margin_um = 0.230 (Metal2), with no violations. The clean-clone
+CI check of commit 6049675, on the core with its switch rows, printed 9.650 um and 0.130 um (Metal2), with no
+violations. The other figures
 below are from the command lines above, timed with ``/usr/bin/time`` at commit b9b7916 on a shared 8-core
 machine, before the core was drawn.
 

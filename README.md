@@ -156,9 +156,10 @@ its crossing, because ngspice has no periodic noise analysis and its devices are
 
 ## CPU time
 
-The whole CI check (`bash .ci/run` on a clean clone of commit 11ae853, with an empty HOME) took 17.9 minutes
-of wall time and 5726 s (1.59 hours) of user CPU on eight cores, and ended SIGNOFF PASS for ring_core and SIGNOFF
-OPEN for tauringtrim. The spec check of tauringtrim took 716 s of wall time and its three faults 296 s. One osc
+The whole CI check (`bash .ci/run` on a clean clone of commit 6049675, with an empty HOME) took 23.2 minutes
+of wall time and 7219 s (2.01 hours) of user CPU on eight cores, and ended SIGNOFF PASS for ring_core and SIGNOFF
+OPEN for tauringtrim. The spec check of tauringtrim took 924 s of wall time and its three faults 392 s. The same
+check of commit 3a0ffae, whose circuits are the same, took 20.5 minutes and 6408 s. One osc
 run at tt takes 19.8 s of CPU on the own extraction and 90.2 s on Magic's netlist (commit 901a38a), which is why
 the own extraction is signed off. The characterisation record gives each bench's share.
 
