@@ -65,6 +65,7 @@ def main():
         "f_code0_ghz": freqs[0] / 1e9, "f_code31_ghz": freqs[-1] / 1e9,
         "power_mw": supply * total * 1e3, "i_supply_ma": total * 1e3,
         "self_load": weights.self_load, "weight_error_pct": weights.weight_error_pct(), "fit_rms_pct": weights.rms_pct,
+        "unit_weight": weights.unit_weight(), "weight_spread_pct": weights.weight_spread_pct(),
     }
     figures |= {f"weight{bit}": weight / units for bit, (weight, units) in
                 enumerate(zip(weights.weights, model.SEGMENT_UNITS))}

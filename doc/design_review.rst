@@ -6,7 +6,8 @@ requirements and the plan only, worked concrete cases through it by hand, and re
 each with its failing case. A second set of cases (R1 to R3) was raised later against the same plan and
 was checked by simulation before the circuits were frozen. A review of the first schematic at five corners
 raised R4 to R14, the drawn core R15 to R22, the model, the trim logic and its flow R23 to R28, and the equal trim units, the trim's base count and the
-start-up with vcp at 0 V R29 to R38. Each row names the bench or run that covers it.
+start-up with vcp at 0 V R29 to R38, and the trim fit's weights R39 and R40. Each row names the bench or run
+that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -368,3 +369,25 @@ start-up with vcp at 0 V R29 to R38. Each row names the bench or run that covers
      - Run again at tt, ss_cold and ff_cold with the vcp floor: back within 1% in 37.9, 34.2 and 42.8 ns,
        against the 200 ns of the make target.
      - make vc-hold configuration on commit 6049675 (characterisation record, section vcp held at 0 V)
+   * - R39
+     - With the base count held at 24, the trim fit reads every segment as lighter than a base unit at the fast
+       corners (0.940 of a unit at ff_hot on the extracted core) although every unit is drawn alike, so the
+       segment_weights row misses by a factor common to the five segments.
+     - medium
+     - None in the circuit. Units written identical device for device, with ideal bias and on lines, still
+       weigh 0.920 (ff_hot) to 0.956 (ss_hot) of a base unit, and 0.964 to 0.970 with ideal switches, with 16
+       or 32 base units alike: over the codes the frequency rises less than f = a x / (1 + r x) says. The row
+       stays pending as out of reach, and the trim bench prints the unit weight and the spread between
+       segments beside it.
+     - 29 trim runs of the schematic at one corner on copies of commit 372c248; failure note Diode switches
+       that let go at the low level, section Weights against the base units
+   * - R40
+     - Segment 0's diode switch and parking device are single 0.15 um fingers with contact pads, twice the
+       junction a unit of the wider ones, and its diode-gate nets carry 0.69 fF of wire for one unit, so it
+       weighs 4 to 6% less than the other segments at tt and the fast corners (spread 3.5 to 6.0%).
+     - low
+     - Open. One switch and parking device a unit gives a spread of 0.4 to 0.8% on the schematic but costs 8 to
+       14% of frequency and about 20 um of cell width by estimate; not drawn. With every segment at the unit
+       weight the fit gives a largest step 0.06 to 0.13% smaller than the measured 3.51 to 3.92% (codes 1 to
+       2), so trim_step does not depend on it.
+     - the trim bench's weight_spread_pct at every corner in CI; runs 12 to 16 of the same section

@@ -164,6 +164,18 @@ class TrimFit:
         """Worst departure of a segment's fitted weight from its unit count."""
         return max(abs(weight / count - 1) * 100 for weight, count in zip(self.weights, SEGMENT_UNITS))
 
+    def unit_weight(self):
+        """Mean weight of one segment unit against one base unit: the sum of the weights over the 31 units."""
+        return sum(self.weights) / sum(SEGMENT_UNITS)
+
+    def weight_spread_pct(self):
+        """Worst departure of a segment's weight per unit from the mean unit weight of the five segments.
+
+        A factor common to all five segments cancels here. With identical units it is set by the trim law
+        rather than by the units, since f = scale x / (1 + self_load x) is not exact over the codes."""
+        unit = self.unit_weight()
+        return max(abs(weight / (count * unit) - 1) * 100 for weight, count in zip(self.weights, SEGMENT_UNITS))
+
 
 def fit_trim(freqs, base=BASE_UNITS):
     """Fits scale, self-loading and the five segment weights to the frequencies of codes 0..31."""

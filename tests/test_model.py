@@ -177,6 +177,21 @@ def test_trim_fit_of_equal_units_has_no_weight_error():
     assert fit.self_load == pytest.approx(0.008, rel=1e-4)
 
 
+def test_common_weight_factor_leaves_no_spread():
+    # every segment unit 0.92 of a base unit: each weight misses its count by 8%, the spread is nil
+    fit = model.fit_trim(trim_codes(50e6, 0.009, [0.92 * units for units in model.SEGMENT_UNITS]))
+    assert fit.weight_error_pct() == pytest.approx(8.0, rel=1e-3)
+    assert fit.unit_weight() == pytest.approx(0.92, rel=1e-4)
+    assert fit.weight_spread_pct() < 1e-3
+
+
+def test_light_first_segment_shows_in_the_spread():
+    weights = (0.9, 2, 4, 8, 16)
+    fit = model.fit_trim(trim_codes(50e6, 0.009, weights))
+    unit = 30.9 / 31
+    assert fit.weight_spread_pct() == pytest.approx((1 - 0.9 / unit) * 100, rel=1e-3)
+
+
 def test_trim_fit_sees_swapped_segments():
     # segments 3 and 4 swapped: the weights follow the circuit, not the code
     freqs = trim_codes(50e6, 0.01, (1, 2, 4, 16, 8))

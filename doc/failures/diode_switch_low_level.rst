@@ -136,13 +136,101 @@ added: a fixed capacitance and more units to keep 1.25 GHz move r N along the sa
 window as the base count does, and cost current besides. The power at the trimmed code at tt is 3.60 mW in
 attempt 7.
 
+Weights against the base units
+------------------------------
+
+The row compares each segment's fitted weight per unit with one base unit. Runs of the schematic core at one
+corner separate the terms: each is ``signoff sim signoff/tauringtrim.toml trim --corner C --schematic`` on a
+copy of commit 372c248 with one edit to the netlisted delay cell or to the macro, 145 to 205 s of CPU each
+(29 runs, 5258 s in all). In the edits, "identical units" means that every device of the trim, the base units'
+included, is written as its unit device times its unit count (ngspice ``m``), so that no unit has other
+junctions than another; "ideal" sources are ngspice B sources that give a net its level with no resistance.
+The weights are per unit against a base unit; the unit weight is the sum of the five weights over 31 units, and
+the spread is the worst departure of a segment's weight per unit from it (the trim bench prints both, as
+``unit_weight`` and ``weight_spread_pct``). The schematic has no wire loads of its own beyond the core's
+estimated ones, so it runs faster than the extracted core. The ss_cold run of identical units stopped at a
+code where ck ran 0.6% off the ring, so that corner is missing here.
+
+===  ==================================================  =======  ======  ===============================  ======  ======
+Run  Edit                                                Corner   f(16)   Weights, segment 0 to 4          Unit    Spread
+===  ==================================================  =======  ======  ===============================  ======  ======
+1    none, the drawn sizes                               ff_hot   2.875   0.893 0.954 0.953 0.945 0.936    0.940   5.0%
+1    none, the drawn sizes                               tt       2.222   0.941 0.996 0.991 0.979 0.966    0.974   3.3%
+2    vcp_k, ttail_k and tailb ideal                      ff_hot   2.878   0.894 0.954 0.954 0.945 0.936    0.941   4.9%
+3    identical units                                     ff_hot   2.440   0.921 0.921 0.921 0.921 0.920    0.920   0.1%
+3    identical units                                     ff_cold  2.540   0.948 0.947 0.948 0.948 0.947    0.948   0.1%
+3    identical units                                     tt       1.887   0.946 0.951 0.952 0.951 0.951    0.951   0.5%
+3    identical units                                     ss_hot   1.505   0.957 0.956 0.956 0.956 0.956    0.956   0.1%
+4    identical units, on lines ideal                     ff_hot   2.440   0.921 0.921 0.921 0.921 0.920    0.920   0.1%
+5    identical units, 16 base units                      ff_hot   2.225   0.912 0.912 0.912 0.910 0.909    0.910   0.3%
+6    identical units, 32 base units                      ff_hot   2.608   0.926 0.926 0.927 0.926 0.925    0.926   0.1%
+7    identical units, no kick devices                    ff_hot   2.453   0.921 0.921 0.921 0.921 0.920    0.920   0.1%
+8    identical units, pair twice as wide                 ff_hot   2.015   0.920 0.918 0.918 0.917 0.916    0.917   0.3%
+9    identical units, no stage loads or core wires       ff_hot   2.533   0.919 0.920 0.920 0.919 0.918    0.919   0.1%
+10   identical units, switch 0.6 um a unit               ff_hot   1.771   0.919 0.919 0.919 0.918 0.917    0.918   0.1%
+11   identical units, ideal 10 Ohm switches              ff_hot   2.200   0.962 0.962 0.962 0.963 0.965    0.964   0.3%
+11   identical units, ideal 10 Ohm switches              tt       1.653   0.963 0.965 0.965 0.966 0.967    0.966   0.3%
+11   identical units, ideal 10 Ohm switches              ss_hot   1.303   0.969 0.970 0.970 0.970 0.971    0.970   0.2%
+12   identical units, 0.5 fF on segment 0's gate nets    ff_hot   2.440   0.884 0.921 0.921 0.920 0.919    0.919   3.8%
+13   switch and parking device one 0.15 um device a      ff_hot   2.737   0.931 0.928 0.925 0.924 0.922    0.924   0.8%
+     unit, the rest as drawn
+13   the same                                            tt       2.152   0.958 0.956 0.955 0.954 0.953    0.954   0.4%
+14   switch one 0.15 um device a unit with segment 0's   ff_hot   2.651   0.930 0.926 0.925 0.923 0.925    0.925   0.6%
+     drawn junctions (1.005e-13 m2, 1.34 um)
+15   switch one 0.3 um device a unit with the drawn      ff_hot   2.462   0.929 0.926 0.925 0.923 0.924    0.924   0.5%
+     junctions of a 0.3 um switch (1.02e-13 m2,
+     1.28 um)
+16   as run 15, parking device too                       ff_hot   2.442   0.925 0.921 0.920 0.918 0.917    0.918   0.8%
+16   as run 15, parking device too                       tt       1.917   0.956 0.950 0.948 0.947 0.946    0.947   0.9%
+===  ==================================================  =======  ======  ===============================  ======  ======
+
+Frequencies are in GHz, at Vc 0.80 V. The fit's rms error is 0.006 to 0.022% in every run.
+
+Two terms are seen.
+
+* A factor common to the five segments, which is the trim law's and not the units'. With identical units and
+  ideal bias and on lines (runs 3 and 4) every segment weighs 0.920 of a base unit at ff_hot, 0.948 at
+  ff_cold, 0.951 at tt and 0.956 at ss_hot. It does not come from the kick devices, the pair, the stage loads or
+  the wires (runs 7 to 9), nor from a fixed conductance beside the units: such a term x0 would give a weight of
+  N / (N + x0), 0.886 with 16 base units and 0.940 with 32 for the x0 of 2.1 units that 24 need, where runs 5
+  and 6 give 0.910 and 0.926. So over the 32 codes the frequency rises less than f = a x / (1 + r x) says for
+  units that all weigh alike, more so at the fast corners, and a fit that holds the base count fixed reads
+  that as segments lighter than base units. The codes of runs 3 fit within 0.01% rms as well with every
+  weight at its unit count and the law f = a x^g / (1 + r x), g being 0.865 (ff_hot) to 0.929 (ss_hot). With
+  ideal switches in place of the n-channel ones (run 11) the factor is 0.964 at ff_hot, 0.966 at tt and 0.970
+  at ss_hot; a switch four times as wide a unit leaves it where it was (run 10). Since ideal switches still
+  leave every segment 3.1 to 3.8% off its unit count at those corners, no switch brings this row within 3% at
+  every corner on the schematic.
+* A spread between segments, from the switch and parking device, which are one device a segment and not one a
+  unit. Segment 0's switch is one 0.15 um finger with contact pads on both sides, twice the junction a unit of
+  the wider ones (1.005e-13 m2 against 0.51e-13 m2 a unit for segment 4 in the extraction), and its diode-gate
+  nets carry 0.69 fF of wire for one unit (against 0.21 to 0.24 fF a unit for segment 4 and the base units).
+  0.5 fF more on those nets takes 4% off segment 0's weight at ff_hot (run 12). With the switch and parking
+  device written as one device a unit the spread falls from 5.0 to 0.8% at ff_hot and from 3.3 to 0.4% at tt
+  (runs 1 and 13). On the extracted core of commit 372c248 (the model's fit of the codes printed by the trim bench in its
+  clean-clone CI check) the spread is 3.5% at tt, 3.4% at ss_cold, 2.6% at ss_hot, 6.0% at ff_cold and 5.9% at ff_hot, with
+  segment 0 the lightest at tt and the fast corners and segment 1 the heaviest at the slow ones; the unit weight
+  there is 0.970, 1.001, 0.971, 0.971 and 0.940.
+
+One device a unit costs frequency, since every unit then carries the junctions that segment 0's switch has
+today: 7.8% at code 16 at ff_hot with padded 0.15 um devices (run 14), 14.4% with 0.3 um ones (run 15) and
+13.7% at tt with the parking device as well (run 16). The layout script stands no finger narrower than 0.3 um
+in a column, since its contact pads are wider than the finger, and by the script's contact reach a padded
+0.15 um device takes 1.08 um of a row, so the 48 units on each side of the upper segment row would need 104 um
+against a cell 46.4 um wide. 0.3 um devices stand in columns of four, 1.02 um a column, but the twelve columns
+on each side of the upper row do not fit in the gaps between its groups; by the count of columns against the
+switches drawn now the cell would widen by about 20 um (an estimate, not drawn). The 14% would then have to come
+back from a load unit near 0.26 um long (at the 2% for each 0.01 um of attempts 4 and 5), whose corner span is
+wider. None of this was drawn or run on the extracted core.
+
 Still open
 ----------
 
-The weights of attempt 7 lie within 3.4% of the unit counts at ss_cold and 4.2% at ss_hot, but within 6.4% at
-tt, 8.8% at ff_cold and 11.5% at ff_hot (row segment_weights, pending). Two parts are seen. Segment 0
-weighs 4 to 5% less than segments 1 to 4 at every corner: its diode-gate net carries 0.68 fF of wire for one
-unit, against 0.19 to 0.23 fF a unit for segment 4 and the base units (``make extract`` of attempt 5), because a bar and
-its drop have a length of their own whatever the group. At the fast corners every segment also weighs 3 to 6%
-less per unit than the base units, a share common to all five, so it does not come from the wiring of one
-segment. The trim's steps do not need more: the largest step is the first unit's, as the formula gives.
+The row stays unmet with its best figure, the worst corner of the full run of commit 6049675: 3.44% at ss_cold,
+4.18% at ss_hot, 6.44% at tt, 8.76% at ff_cold and 11.55% at ff_hot. The common factor is the trim law's (runs 3
+to 11 above): identical units with ideal switches still leave 3.1 to 3.8% at tt, ss_hot and ff_hot, and the
+switch the cell needs leaves 5 to 8%. The spread between segments, which is what equal units can mend, is 2.6
+to 6.0% on the extracted core and 0.4 to 0.8% on the schematic with one switch and parking device a unit; the
+trim bench prints it beside the row's figure. The steps do not hang on it: with every segment of the same
+run at its unit weight, the fit gives a largest step of 3.41 to 3.84% (codes 0 to 1) against the measured 3.51
+to 3.92% (codes 1 to 2), on the weights printed in the clean-clone CI check of commit 372c248.
