@@ -384,10 +384,11 @@ that covers it.
    * - R40
      - Segment 0's diode switch and parking device are single 0.15 um fingers with contact pads, twice the
        junction a unit of the wider ones, and its diode-gate nets carry 0.69 fF of wire for one unit, so it
-       weighs 4 to 6% less than the other segments at tt and the fast corners (spread 3.5 to 6.0%).
+       weighs 4 to 6% less than the other segments at tt and the fast corners (spread 3.54 to 6.05%).
      - low
      - Open. One switch and parking device a unit gives a spread of 0.4 to 0.8% on the schematic but costs 8 to
        14% of frequency and about 20 um of cell width by estimate; not drawn. With every segment at the unit
-       weight the fit gives a largest step 0.06 to 0.13% smaller than the measured 3.51 to 3.92% (codes 1 to
-       2), so trim_step does not depend on it.
-     - the trim bench's weight_spread_pct at every corner in CI; runs 12 to 16 of the same section
+       weight the fit gives a largest step 0.07 to 0.13% smaller than the measured 3.51 to 3.92% (codes 1 to
+       2), so trim_step does not depend on it (clean-clone CI check of commit 8a193d7).
+     - the trim bench's weight_spread_pct at every corner in the clean-clone CI check of commit 8a193d7;
+       runs 12 to 16 of the same section

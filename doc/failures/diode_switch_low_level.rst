@@ -207,10 +207,10 @@ Two terms are seen.
   nets carry 0.69 fF of wire for one unit (against 0.21 to 0.24 fF a unit for segment 4 and the base units).
   0.5 fF more on those nets takes 4% off segment 0's weight at ff_hot (run 12). With the switch and parking
   device written as one device a unit the spread falls from 5.0 to 0.8% at ff_hot and from 3.3 to 0.4% at tt
-  (runs 1 and 13). On the extracted core of commit 372c248 (the model's fit of the codes printed by the trim bench in its
-  clean-clone CI check) the spread is 3.5% at tt, 3.4% at ss_cold, 2.6% at ss_hot, 6.0% at ff_cold and 5.9% at ff_hot, with
-  segment 0 the lightest at tt and the fast corners and segment 1 the heaviest at the slow ones; the unit weight
-  there is 0.970, 1.001, 0.971, 0.971 and 0.940.
+  (runs 1 and 13). On the extracted core (the trim bench's printed figures in the clean-clone CI check of commit
+  8a193d7, the circuits of commit 372c248) the spread is 3.54% at tt, 3.37% at ss_cold, 2.61% at ss_hot,
+  6.05% at ff_cold and 5.86% at ff_hot, with segment 0 the lightest at tt and the fast corners and segment 1
+  the heaviest at the slow ones; the unit weight there is 0.970, 1.001, 0.971, 0.971 and 0.940.
 
 One device a unit costs frequency, since every unit then carries the junctions that segment 0's switch has
 today: 7.8% at code 16 at ff_hot with padded 0.15 um devices (run 14), 14.4% with 0.3 um ones (run 15) and
@@ -229,8 +229,8 @@ Still open
 The row stays unmet with its best figure, the worst corner of the full run of commit 6049675: 3.44% at ss_cold,
 4.18% at ss_hot, 6.44% at tt, 8.76% at ff_cold and 11.55% at ff_hot. The common factor is the trim law's (runs 3
 to 11 above): identical units with ideal switches still leave 3.1 to 3.8% at tt, ss_hot and ff_hot, and the
-switch the cell needs leaves 5 to 8%. The spread between segments, which is what equal units can mend, is 2.6
-to 6.0% on the extracted core and 0.4 to 0.8% on the schematic with one switch and parking device a unit; the
+switch the cell needs leaves 5 to 8%. The spread between segments, which is what equal units can mend, is 2.61
+to 6.05% on the extracted core and 0.4 to 0.8% on the schematic with one switch and parking device a unit; the
 trim bench prints it beside the row's figure. The steps do not hang on it: with every segment of the same
 run at its unit weight, the fit gives a largest step of 3.41 to 3.84% (codes 0 to 1) against the measured 3.51
-to 3.92% (codes 1 to 2), on the weights printed in the clean-clone CI check of commit 372c248.
+to 3.92% (codes 1 to 2), on the codes printed in the clean-clone CI check of commit 8a193d7.
