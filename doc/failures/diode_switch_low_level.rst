@@ -147,8 +147,8 @@ included, is written as its unit device times its unit count (ngspice ``m``), so
 junctions than another; "ideal" sources are ngspice B sources that give a net its level with no resistance.
 The weights are per unit against a base unit; the unit weight is the sum of the five weights over 31 units, and
 the spread is the worst departure of a segment's weight per unit from it (the trim bench prints both, as
-``unit_weight`` and ``weight_spread_pct``). The schematic has no wire loads of its own beyond the core's
-estimated ones, so it runs faster than the extracted core. The ss_cold run of identical units stopped at a
+``unit_weight`` and ``weight_spread_pct``). The schematic runs carry no wire loads (the benches add the core's
+estimated ones only where signoff's netlist leaves the core out), so they run faster than the extracted core. The ss_cold run of identical units stopped at a
 code where ck ran 0.6% off the ring, so that corner is missing here.
 
 ===  ==================================================  =======  ======  ===============================  ======  ======
@@ -166,7 +166,7 @@ Run  Edit                                                Corner   f(16)   Weight
 6    identical units, 32 base units                      ff_hot   2.608   0.926 0.926 0.927 0.926 0.925    0.926   0.1%
 7    identical units, no kick devices                    ff_hot   2.453   0.921 0.921 0.921 0.921 0.920    0.920   0.1%
 8    identical units, pair twice as wide                 ff_hot   2.015   0.920 0.918 0.918 0.917 0.916    0.917   0.3%
-9    identical units, no stage loads or core wires       ff_hot   2.533   0.919 0.920 0.920 0.919 0.918    0.919   0.1%
+9    identical units, no dummy stage loads               ff_hot   2.533   0.919 0.920 0.920 0.919 0.918    0.919   0.1%
 10   identical units, switch 0.6 um a unit               ff_hot   1.771   0.919 0.919 0.919 0.918 0.917    0.918   0.1%
 11   identical units, ideal 10 Ohm switches              ff_hot   2.200   0.962 0.962 0.962 0.963 0.965    0.964   0.3%
 11   identical units, ideal 10 Ohm switches              tt       1.653   0.963 0.965 0.965 0.966 0.967    0.966   0.3%
@@ -190,8 +190,8 @@ Two terms are seen.
 
 * A factor common to the five segments, which is the trim law's and not the units'. With identical units and
   ideal bias and on lines (runs 3 and 4) every segment weighs 0.920 of a base unit at ff_hot, 0.948 at
-  ff_cold, 0.951 at tt and 0.956 at ss_hot. It does not come from the kick devices, the pair, the stage loads or
-  the wires (runs 7 to 9), nor from a fixed conductance beside the units: such a term x0 would give a weight of
+  ff_cold, 0.951 at tt and 0.956 at ss_hot. It does not come from the kick devices, the pair or the dummy stage
+  loads (runs 7 to 9), nor from a fixed conductance beside the units: such a term x0 would give a weight of
   N / (N + x0), 0.886 with 16 base units and 0.940 with 32 for the x0 of 2.1 units that 24 need, where runs 5
   and 6 give 0.910 and 0.926. So over the 32 codes the frequency rises less than f = a x / (1 + r x) says for
   units that all weigh alike, more so at the fast corners, and a fit that holds the base count fixed reads
