@@ -67,8 +67,7 @@ def main():
         "self_load": weights.self_load, "weight_error_pct": weights.weight_error_pct(), "fit_rms_pct": weights.rms_pct,
         "unit_weight": weights.unit_weight(), "weight_spread_pct": weights.weight_spread_pct(),
     }
-    figures |= {f"weight{bit}": weight / units for bit, (weight, units) in
-                enumerate(zip(weights.weights, model.SEGMENT_UNITS))}
+    figures |= {f"weight{bit}": share for bit, share in enumerate(weights.per_unit())}
     figures |= {name: period_average(runs[pick], vector) * 1e3 for name, vector in blocks.items()}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

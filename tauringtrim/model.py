@@ -57,8 +57,12 @@ def units(code):
     code = np.asarray(code)
     if np.any((code < 0) | (code > 31) | (code != np.round(code))):
         raise ModelError(f"code must be an integer 0..31, not {code}")
-    code = code.astype(int)
-    return BASE_UNITS + sum(weight * ((code >> bit) & 1) for bit, weight in enumerate(SEGMENT_UNITS))
+    return _conducting(BASE_UNITS, SEGMENT_UNITS, code.astype(int))
+
+
+def _conducting(base, weights, code):
+    """base plus the weight of every segment whose bit is set in the integer code."""
+    return base + sum(weight * ((code >> bit) & 1) for bit, weight in enumerate(weights))
 
 
 def thermal_voltage(temp):
@@ -153,16 +157,19 @@ class TrimFit:
     rms_pct: float
 
     def units(self, code):
-        code = np.asarray(code).astype(int)
-        return self.base + sum(weight * ((code >> bit) & 1) for bit, weight in enumerate(self.weights))
+        return _conducting(self.base, self.weights, np.asarray(code).astype(int))
 
     def frequency(self, code):
         x = self.units(code)
         return self.scale * x / (1 + self.self_load * x)
 
+    def per_unit(self):
+        """Each segment's fitted weight over its unit count."""
+        return tuple(weight / count for weight, count in zip(self.weights, SEGMENT_UNITS))
+
     def weight_error_pct(self):
         """Worst departure of a segment's fitted weight from its unit count."""
-        return max(abs(weight / count - 1) * 100 for weight, count in zip(self.weights, SEGMENT_UNITS))
+        return max(abs(share - 1) * 100 for share in self.per_unit())
 
     def unit_weight(self):
         """Mean weight of one segment unit against one base unit: the sum of the weights over the 31 units."""
@@ -174,7 +181,7 @@ class TrimFit:
         A factor common to all five segments cancels here. With identical units it is set by the trim law
         rather than by the units, since f = scale x / (1 + self_load x) is not exact over the codes."""
         unit = self.unit_weight()
-        return max(abs(weight / (count * unit) - 1) * 100 for weight, count in zip(self.weights, SEGMENT_UNITS))
+        return max(abs(share / unit - 1) * 100 for share in self.per_unit())
 
 
 def fit_trim(freqs, base=BASE_UNITS):
