@@ -371,11 +371,12 @@ that covers it.
      - make vc-hold configuration on commit 6049675 (characterisation record, section vcp held at 0 V)
    * - R39
      - With the base count held at 24, the trim fit reads every segment as lighter than a base unit at the fast
-       corners (0.940 of a unit at ff_hot on the extracted core) although every unit is drawn alike, so the
-       segment_weights row misses by a factor common to the five segments.
+       corners (0.940 of a unit at ff_hot on the extracted core, clean-clone CI check of commit 8a193d7)
+       although every unit is drawn alike, so the segment_weights row misses by a factor common to the five
+       segments.
      - medium
-     - None in the circuit. Units written identical device for device, with ideal bias and on lines, still
-       weigh 0.920 (ff_hot) to 0.956 (ss_hot) of a base unit, and 0.964 to 0.970 with ideal switches, with 16
+     - None in the circuit. On the schematic, units written identical device for device, with ideal bias and
+       on lines, still weigh 0.920 (ff_hot) to 0.956 (ss_hot) of a base unit, and 0.964 to 0.970 with ideal switches, with 16
        or 32 base units alike: over the codes the frequency rises less than f = a x / (1 + r x) says. The row
        stays pending as out of reach, and the trim bench prints the unit weight and the spread between
        segments beside it.
@@ -384,11 +385,13 @@ that covers it.
    * - R40
      - Segment 0's diode switch and parking device are single 0.15 um fingers with contact pads, twice the
        junction a unit of the wider ones, and its diode-gate nets carry 0.69 fF of wire for one unit, so it
-       weighs 4 to 6% less than the other segments at tt and the fast corners (spread 3.54 to 6.05%).
+       weighs 4 to 6% less than the other segments at tt and the fast corners (spread 3.54 to 6.05% on the
+       extracted core).
      - low
      - Open. One switch and parking device a unit gives a spread of 0.4 to 0.8% on the schematic but costs 8 to
-       14% of frequency and about 20 um of cell width by estimate; not drawn. With every segment at the unit
-       weight the fit gives a largest step 0.07 to 0.13% smaller than the measured 3.51 to 3.92% (codes 1 to
-       2), so trim_step does not depend on it (clean-clone CI check of commit 8a193d7).
+       14% of frequency there and about 20 um of cell width by estimate; not drawn. With every segment at the
+       unit weight the fit of the extracted core's codes gives a largest step 0.07 to 0.13% smaller than the
+       measured 3.51 to 3.92% (codes 1 to 2), so trim_step does not depend on it (clean-clone CI check of
+       commit 8a193d7).
      - the trim bench's weight_spread_pct at every corner in the clean-clone CI check of commit 8a193d7;
        runs 12 to 16 of the same section

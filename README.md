@@ -66,10 +66,11 @@ in `signoff/pending` with their figures. The datasheet (`doc/datasheet.rst`) giv
 Project rows in the same run: ck_duty 0.503 at tt (0.45 to 0.55); code 0 at most 1.179 GHz (ff_cold) against
 1.25 GHz; code 31 at least 1.313 GHz (ss_hot) against 1.25 GHz; vc_range met at every corner; the fitted weight
 of every trim segment within 3.4% (ss_cold) to 11.6% (ff_hot) of its unit count against 3%, unmet and out of
-reach: on the schematic, units identical device for device still weigh 0.920 to 0.956 of a base unit, as the
-trim law is not exact over the codes (segment_weights, failure note Diode switches that let go at the low level,
+reach: on the schematic (trim runs on copies of commit 372c248), units identical device for device still weigh
+0.920 to 0.956 of a base unit, as the trim law is not exact over the codes (segment_weights, failure note Diode switches that let go at the low level,
 section Weights against the base units). The spread between segments, which the trim bench prints beside it
-(weight_spread_pct), is 2.61% (ss_hot) to 6.05% (ff_cold) in the clean-clone CI check of commit 8a193d7. The planted faults (replica inputs
+(weight_spread_pct), is 2.61% (ss_hot) to 6.05% (ff_cold) on the extracted core in the clean-clone CI check of
+commit 8a193d7. The planted faults (replica inputs
 swapped, code bits 3 and 4 swapped at the pins, code 0 left uncounted by the logic) are each caught; the swapped
 bits move the model's error to 20.3 to 22.4%. The trimmed codes are 14 at tt, 26 at ss_cold, 28 at ss_hot, 2 at
 ff_cold and 3 at ff_hot. `doc/characterisation.rst` has the crossing runs on the extracted core and the earlier
