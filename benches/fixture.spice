@@ -4,9 +4,13 @@
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
 .param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)}
 
-* supply through 1 ohm
-vsup vsup 0 {vdd+dv}
+* supply through 1 ohm; with tup > 0, vdd and the vdig domain rise together from 0 V over tup (power-up, run
+* with uic), and with tup = 0 they stand from the start
+.param tup=0
+.param s0={tup > 0 ? 0 : 1} tr={max(tup, 1p)}
+vsup vsup 0 pwl(0 {s0*(vdd+dv)} {tr} {vdd+dv})
 rsup vsup vdd 1
+vdigs vdigs 0 pwl(0 {s0*vdig} {tr} {vdig})
 
 * loop filter node
 rctl vctl vcp 2k
@@ -20,17 +24,28 @@ vtie tie 0 pwl(0 {tied} 1.5n {tied} 1.6n 0)
 stie vctl vcp tie 0 tie_switch
 .model tie_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
-* bias current into the pin
-iib 0 ibias 10u
-rib 0 ibias 1meg
-cib 0 ibias 0.2p
+* sleep and wake: with twake = 0, pwr_on follows the vdig domain; with twake > 0 it is low (asleep) until twake
+* and then rises in 1 ns. The bias source rises with the supply, or is off in sleep and rises over tbias from
+* the wake.
+.param twake=0 tbias=100n
+.param follow={twake > 0 ? 0 : 1} tw={max(twake, 1p)}
+epwr pwra 0 vdigs 0 {follow}
+vpwr pwrx pwra pwl(0 0 {tw} 0 {tw+1n} {(1-follow)*vdig})
+rpwr pwrx pwr_on 1k
+
+* bias source: 10 uA with 1 MOhm and 0.2 pF of its own, into the pin through vibias, which reads the pin's current
+iib_up 0 ibx pwl(0 {s0*follow*10u} {tr} {follow*10u})
+iib_wake 0 ibx pwl(0 0 {tw} 0 {tw+tbias} {(1-follow)*10u})
+rib 0 ibx 1meg
+cib 0 ibx 0.2p
+vibias ibx ibias 0
 
 * code pins from the vdig domain
-vcode0 cd0 0 {b0*vdig}
-vcode1 cd1 0 {b1*vdig}
-vcode2 cd2 0 {b2*vdig}
-vcode3 cd3 0 {b3*vdig}
-vcode4 cd4 0 {b4*vdig}
+ecode0 cd0 0 vdigs 0 {b0}
+ecode1 cd1 0 vdigs 0 {b1}
+ecode2 cd2 0 vdigs 0 {b2}
+ecode3 cd3 0 vdigs 0 {b3}
+ecode4 cd4 0 vdigs 0 {b4}
 rcode0 cd0 code0 1k
 rcode1 cd1 code1 1k
 rcode2 cd2 code2 1k
@@ -38,9 +53,9 @@ rcode3 cd3 code3 1k
 rcode4 cd4 code4 1k
 ren enx en 1k
 
-xdut vdd 0 vcp ibias en code0 code1 code2 code3 code4 ck tauringtrim
+xdut vdd 0 vcp ibias en pwr_on code0 code1 code2 code3 code4 ck tauringtrim
 
 * ck load: a kit flip-flop toggling on its own supply, and wire
-vff vff 0 {vdd+dv}
+vff vff 0 pwl(0 {s0*(vdd+dv)} {tr} {vdd+dv})
 xff ffq ffqn ck ffqn vff vff 0 sg13g2_dfrbp_1
 xwire ck 0 cparasitic c=10f

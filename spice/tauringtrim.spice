@@ -1,15 +1,15 @@
 .include ring_core.spice
 
-.subckt tauringtrim vdd vss vcp ibias en code0 code1 code2 code3 code4 ck
+.subckt tauringtrim vdd vss vcp ibias en pwr_on code0 code1 code2 code3 code4 ck
 
-xpins en code0 code1 code2 code3 code4 en_on en_off kick on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 vdd vss
-+ pin_buffer
-xgates vcp vbn en_on en_off on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 vcp0 vcp1 vcp2 vcp3 vcp4
-+ rtail0 rtail1 rtail2 rtail3 rtail4 tailb ttail0 ttail1 ttail2 ttail3 ttail4 vdd vss trim_gates
+xpins en code0 code1 code2 code3 code4 pwr_on ready en_on en_off kick on0 on1 on2 on3 on4 off0 off1 off2 off3
++ off4 awake asleep vdd vss pin_buffer
+xgates vcp vbn en_on en_off awake asleep on0 on1 on2 on3 on4 off0 off1 off2 off3 off4 vcp_int vcp0 vcp1 vcp2
++ vcp3 vcp4 rtail0 rtail1 rtail2 rtail3 rtail4 tailb ttail0 ttail1 ttail2 ttail3 ttail4 vdd vss trim_gates
 * the amplifier holds the replica at vcp, or at a quarter of vdd while vcp is below vdd/8
-xfloor vcp ref vdd vss vcp_floor
-xamp ref rlow ibias vbn vdd vss replica_amp
-xcore vcp vcp0 vcp1 vcp2 vcp3 vcp4 vbn rtail0 rtail1 rtail2 rtail3 rtail4 tailb ttail0 ttail1 ttail2 ttail3
+xfloor vcp_int awake asleep ref vdd vss vcp_floor
+xamp ref rlow ibias awake asleep vbn ready vdd vss replica_amp
+xcore vcp_int vcp0 vcp1 vcp2 vcp3 vcp4 vbn rtail0 rtail1 rtail2 rtail3 rtail4 tailb ttail0 ttail1 ttail2 ttail3
 + ttail4 on0 on1 on2 on3 on4 kick rlow rhigh p1 n1 p2 n2 p3 n3 p4 n4 vdd vss ring_core
 
 * output and equal loading of stages 1 to 3
@@ -22,6 +22,10 @@ xload3 p3 n3 vdd vss buffer_load
 
 * estimated routing from the gate and pin blocks into the core
 xroute_vcp vcp vss cparasitic c=20f
+xroute_vcp_int vcp_int vss cparasitic c=20f
+xroute_awake awake vss cparasitic c=20f
+xroute_asleep asleep vss cparasitic c=20f
+xroute_ready ready vss cparasitic c=20f
 xroute_vbn vbn vss cparasitic c=20f
 xroute_tailb tailb vss cparasitic c=20f
 xroute_en_on en_on vss cparasitic c=20f

@@ -5,7 +5,8 @@ from sheet import PR, Sheet, num, symbol
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 
-PORTS = [('vcp', 'in'), ('rlow', 'in'), ('ibias', 'in'), ('vbn', 'out'), ('vdd', 'inout'), ('vss', 'inout')]
+PORTS = [('vcp', 'in'), ('rlow', 'in'), ('ibias', 'in'), ('awake', 'in'), ('asleep', 'in'), ('vbn', 'out'),
+         ('ready', 'out'), ('vdd', 'inout'), ('vss', 'inout')]
 
 sheet = Sheet()
 sheet.ports(PORTS, -500, -300, pitch=25)
@@ -55,6 +56,28 @@ sheet.mos('pmos', 'mp7', pitch_x, y, 'vbn', 'mirror', 'vdd', 'vdd', 4, 1, 2,
 y = section(6, 'compensation')
 sheet.cmim('cc', 20, y, 'vbn', 'vss', '56u', '56u',
            note='4.7 pF, dominant pole of the replica loop\nand reservoir for the ring tail gates at enable')
+
+# sleep
+# Every bias line is driven to its off rail, so that no mirror conducts and no gate floats while the bias
+# source is off. The ibias pin is grounded too, so a source left on flows into the pin and not from vdd.
+y = section(7, 'sleep')
+sheet.mos('nmos', 'off_ibias', 0, y, 'ibias', 'asleep', 'vss', 'vss', 1, 0.13, 1, 'pin to vss')
+sheet.mos('pmos', 'off_pbias', pitch_x, y, 'pbias', 'awake', 'vdd', 'vdd', 1, 0.13, 1, 'pmos mirrors off')
+sheet.mos('pmos', 'off_mirror', 2 * pitch_x, y, 'mirror', 'awake', 'vdd', 'vdd', 1, 0.13, 1, 'load mirror off')
+sheet.mos('nmos', 'off_vcasn', 3 * pitch_x, y, 'vcasn', 'asleep', 'vss', 'vss', 0.5, 0.13, 1, 'cascodes off')
+sheet.mos('nmos', 'off_vbn', 4 * pitch_x, y, 'vbn', 'asleep', 'vss', 'vss', 1, 0.13, 1, 'every tail off')
+
+# bias ready
+# A copy of the bias current charges a capacitor from the wake, so the ring is enabled only once vbn has
+# settled. In sleep the capacitor is held empty.
+y = section(8, 'bias ready')
+sheet.mos('pmos', 'ramp_source', 0, y, 'ramp', 'pbias', 'vdd', 'vdd', 0.5, 1, 1, 'one eighth of mp6, 1.25 uA')
+sheet.mos('nmos', 'ramp_reset', pitch_x, y, 'ramp', 'asleep', 'vss', 'vss', 0.5, 0.13, 1, 'empties the ramp')
+sheet.cmim('cramp', 2 * pitch_x, y, 'ramp', 'vss', '18u', '18u', note='0.5 pF, about 250 ns to the threshold')
+sheet.mos('nmos', 'n_ready_b', 3 * pitch_x, y, 'ready_b', 'ramp', 'vss', 'vss', 0.3, 0.13, 1, 'senses the ramp')
+sheet.mos('pmos', 'p_ready_b', 4 * pitch_x, y, 'ready_b', 'ramp', 'vdd', 'vdd', 0.6, 0.13, 1, 'senses the ramp')
+sheet.mos('nmos', 'n_ready', 5 * pitch_x, y, 'ready', 'ready_b', 'vss', 'vss', 0.5, 0.13, 1, 'squares the edge')
+sheet.mos('pmos', 'p_ready', 6 * pitch_x, y, 'ready', 'ready_b', 'vdd', 'vdd', 1, 0.13, 1, 'squares the edge')
 
 sheet.write(os.path.join(HERE, 'replica_amp.sch'))
 symbol(os.path.join(HERE, 'replica_amp.sym'), PORTS)

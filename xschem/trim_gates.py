@@ -9,9 +9,9 @@ from units import BASE_UNITS, tail_unit
 HERE = os.path.dirname(os.path.abspath(__file__))
 BITS = range(5)
 
-PORTS = [('vcp', 'in'), ('vbn', 'in'), ('en_on', 'in'), ('en_off', 'in')] + \
+PORTS = [('vcp', 'in'), ('vbn', 'in'), ('en_on', 'in'), ('en_off', 'in'), ('awake', 'in'), ('asleep', 'in')] + \
         [(f'on{k}', 'in') for k in BITS] + [(f'off{k}', 'in') for k in BITS] + \
-        [(f'vcp{k}', 'out') for k in BITS] + [(f'rtail{k}', 'out') for k in BITS] + [('tailb', 'out')] + \
+        [('vcp_int', 'out')] + [(f'vcp{k}', 'out') for k in BITS] + [(f'rtail{k}', 'out') for k in BITS] + [('tailb', 'out')] + \
         [(f'ttail{k}', 'out') for k in BITS] + [('vdd', 'inout'), ('vss', 'inout')]
 
 # finger widths in um. A bit k device has 2^k fingers, and a pass device has 3 more because the route to
@@ -50,9 +50,9 @@ for k in BITS:
     sheet.text(-300, y - 80, f'bit {k}', 0.4)
 
     # vcp_k is vcp while the bit is set, else vdd
-    sheet.mos('nmos', f'vcp_n{k}', 0, y, f'vcp{k}', f'on{k}', 'vcp', 'vss', VCP_PASS_N * npass, 0.13, npass,
+    sheet.mos('nmos', f'vcp_n{k}', 0, y, f'vcp{k}', f'on{k}', 'vcp_int', 'vss', VCP_PASS_N * npass, 0.13, npass,
               'passes vcp, carries the low end')
-    sheet.mos('pmos', f'vcp_p{k}', pitch_x, y, f'vcp{k}', f'off{k}', 'vcp', 'vdd', VCP_PASS_P * u, 0.13, u,
+    sheet.mos('pmos', f'vcp_p{k}', pitch_x, y, f'vcp{k}', f'off{k}', 'vcp_int', 'vdd', VCP_PASS_P * u, 0.13, u,
               'helps near vcp 0.6 V')
     sheet.mos('pmos', f'vcp_up{k}', 2 * pitch_x, y, f'vcp{k}', f'on{k}', 'vdd', 'vdd', VCP_PULLUP * half, 0.13,
               half, 'pull-up, full vsg')
@@ -102,6 +102,16 @@ sheet.mos('nmos', 'tb_dn', 2 * pitch_x, y, 'tailb', 'en_off', 'vss', 'vss', TTAI
 sheet.cpara('cw_tailb', 3 * pitch_x, y, 'tailb', 'vss', '2f', 'estimated wire load')
 side = f'{BALANCE_BASE}u'
 sheet.cmim('cbalb', 4 * pitch_x, y, 'vbn', 'en_on', side, side, note='charge balance of the base tails')
+
+# vcp pin, cut off in sleep
+# Every load gate sits on vcp_int. In sleep it is held at vss, where the loads' gate current and the parked
+# lines' leakage stay inside the macro, and only this switch's leakage reaches the loop filter.
+y = 6 * pitch_y
+sheet.text(-300, y - 80, 'vcp pin', 0.4)
+sheet.mos('nmos', 'pin_n', 0, y, 'vcp_int', 'awake', 'vcp', 'vss', 2, 0.13, 1, 'passes vcp, carries the low end')
+sheet.mos('pmos', 'pin_p', pitch_x, y, 'vcp_int', 'asleep', 'vcp', 'vdd', 2, 0.13, 1, 'passes vcp near vdd')
+sheet.mos('nmos', 'pin_park', 2 * pitch_x, y, 'vcp_int', 'asleep', 'vss', 'vss', 0.5, 0.13, 1, 'holds vcp_int in sleep')
+sheet.cpara('cw_vcp_int', 3 * pitch_x, y, 'vcp_int', 'vss', '2f', 'estimated wire load')
 
 sheet.write(os.path.join(HERE, 'trim_gates.sch'))
 symbol(os.path.join(HERE, 'trim_gates.sym'), PORTS)

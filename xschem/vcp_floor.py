@@ -5,7 +5,7 @@ from sheet import Sheet, symbol
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 
-PORTS = [('vcp', 'in'), ('ref', 'out'), ('vdd', 'inout'), ('vss', 'inout')]
+PORTS = [('vcp', 'in'), ('awake', 'in'), ('asleep', 'in'), ('ref', 'out'), ('vdd', 'inout'), ('vss', 'inout')]
 
 # ladder taps, in steps of vdd / RUNGS
 # The floor must start code 31 from the ss_bcs crossing at 1.14 V, where 0.31 V is the most that does, to
@@ -20,26 +20,36 @@ sheet.ports(PORTS, -400, -300, pitch=25)
 pitch_x, pitch_y = 400, 260
 
 # ladder
-# Every rung is the same pmos diode with its well on its own source, so the taps are exact shares of vdd.
-# The rungs run in weak inversion (13 pA at ss_cold, 0.68 uA at ff_hot), and their width holds the floor tap
-# within 5 mV of its share at vcp 0 V against the leakage of the gates on it. While the floor is idle it sags
-# to 0.265 V at ss_cold, still inside the start window there.
+# Every rung is the same pmos diode with its well on its own source, so the taps are exact shares of the
+# ladder's top. The rungs run in weak inversion (13 pA at ss_cold, 0.68 uA at ff_hot) and only hold the taps.
+# A capacitive divider in the same ratios sets them, from power-up and from every wake, as the top rises.
 for k in range(RUNGS):
-    top = 'vdd' if k == RUNGS - 1 else f'tap{k + 1}'
+    top = 'top' if k == RUNGS - 1 else f'tap{k + 1}'
     bottom = 'vss' if k == 0 else f'tap{k}'
     sheet.mos('pmos', f'rung{k}', k * pitch_x, 0, bottom, bottom, top, top, 10, 0.13, 4,
               'equal rungs, wide for ladder current' if k == 0 else '')
-sheet.cmim('chold', RUNGS * pitch_x, 0, f'tap{FLOOR_TAP}', 'vss', '36u', '36u',
-           note='about 2 pF, takes the charge of the\namplifier input gate at the switch')
+
+# divider, tap1 at 1/8 and tap2 at 1/4 of the top
+# Unit capacitors of about 0.5 pF, six below tap1, six between the taps and one above tap2, so that tap2 holds
+# 2 pF against the charge of the amplifier input gate at the switch.
+y = -pitch_y
+sheet.cmim('cdetect', 0, y, f'tap{DETECT_TAP}', 'vss', '18u', '18u', 6, '3 pF')
+sheet.cmim('cmiddle', pitch_x, y, f'tap{FLOOR_TAP}', f'tap{DETECT_TAP}', '18u', '18u', 6, '3 pF')
+sheet.cmim('cupper', 2 * pitch_x, y, 'top', f'tap{FLOOR_TAP}', '18u', '18u', 1, '0.5 pF')
+
+# ladder supply, off in sleep
+sheet.mos('pmos', 'top_on', 3 * pitch_x, y, 'top', 'asleep', 'vdd', 'vdd', 2, 0.13, 1, 'charges the divider at a wake')
+sheet.mos('nmos', 'top_off', 4 * pitch_x, y, 'top', 'asleep', 'vss', 'vss', 1, 0.13, 1, 'empties it in sleep')
 
 # comparator
 # vcp falling below the detect tap steers the tail into the diode side and pulls low_b down
 y = pitch_y
-sheet.mos('pmos', 'ctail', 0, y, 'csrc', 'vss', 'vdd', 'vdd', 0.5, 4, 1, 'long tail, 3 to 4 uA')
+sheet.mos('pmos', 'ctail', 0, y, 'csrc', 'asleep', 'vdd', 'vdd', 0.5, 4, 1, 'long tail, 3 to 4 uA, off in sleep')
 sheet.mos('pmos', 'cin', pitch_x, y, 'cdiode', 'vcp', 'csrc', 'csrc', 2, 0.5, 1, 'well on csrc, works at vcp 0 V')
 sheet.mos('pmos', 'cref', 2 * pitch_x, y, 'low_b', f'tap{DETECT_TAP}', 'csrc', 'csrc', 2, 0.5, 1, 'as cin')
 sheet.mos('nmos', 'cdiode', 3 * pitch_x, y, 'cdiode', 'cdiode', 'vss', 'vss', 1, 1, 1, 'mirror load')
 sheet.mos('nmos', 'cmirror', 4 * pitch_x, y, 'low_b', 'cdiode', 'vss', 'vss', 1, 1, 1, 'as cdiode')
+sheet.mos('nmos', 'csleep', 5 * pitch_x, y, 'low_b', 'asleep', 'vss', 'vss', 0.3, 0.13, 1, 'flag held in sleep')
 
 # flag and its complement
 # low_b only rises to about csrc, so the first inverter's pmos is kept weak
