@@ -20,7 +20,16 @@ BEFORE = 20e-9
 END_SPAN = 10e-9
 CELL_SETTLE = 0.5e-9
 LONGEST_LAG = 50e-12
-VECTORS = [*RING, "v(vcp)", "v(vctl)", "v(xdut.vbn)"]
+LONGEST_INPUT_LAG = 3e-9
+LAG_SPAN = 5e-9
+VECTORS = [*RING, "v(vcp)", "v(vctl)", "v(xdut.vbn)", "v(xdut.vcp_int)"]
+
+# the loop's own step, a series source at the break stepped with the ring running; the fit starts once the
+# loop's second pole (above 100 MHz) has gone
+PROBE = 2e-3
+LOOP_FROM = 5e-9
+PROBE_STEP = ["* series source at the break, stepped by probe at the time of the vcp step",
+              "vprobe xdut.vbn_amp xdut.vbn pwl(0 0 {at} 0 {at+edge} {probe})", ".param probe=0"]
 
 # vbn is still settling some 30 ns after the ring starts, so the step waits 40 ns
 STEP_AT = 40e-9
@@ -86,9 +95,48 @@ def replica_loop(folder):
         spice.close()
     margin, unity, dc_gain = loop.margin(*gain)
     pole = closed_loop_pole(*gain)
-    print(f"loop: dc gain {dc_gain:.1f} dB, unity gain at {unity / 1e6:.3f} MHz, phase margin {margin:.1f} deg, "
-          f"T/(1+T) down 3 dB at {pole / 1e6:.3f} MHz")
+    print(f"loop, ring stopped: dc gain {dc_gain:.1f} dB, unity gain at {unity / 1e6:.3f} MHz, "
+          f"phase margin {margin:.1f} deg, T/(1+T) down 3 dB at {pole / 1e6:.3f} MHz")
     return unity, pole
+
+
+def ring_marks(data):
+    time = measure.column(data, "time")
+    return measure.crossings(time, measure.column(data, RING[0]) - measure.column(data, RING[1]), 0.0, "rising",
+                             hysteresis=0.05)
+
+
+def period_means(data, name, marks):
+    """Mean of a vector over every whole ring period between marks, at the period's middle."""
+    if len(marks) < 2:
+        raise MeasureError(f"{len(marks)} crossings to average {name} over")
+    time, values = measure.column(data, "time"), measure.column(data, name)
+    means = [measure.window_mean(time, values, start, stop) for start, stop in zip(marks[:-1], marks[1:])]
+    return (marks[:-1] + marks[1:]) / 2, np.array(means)
+
+
+def vbn_settling(data):
+    """Time constant of vbn's settling after a step, from LOOP_FROM on."""
+    middles, vbn = period_means(data, "v(xdut.vbn)", ring_marks(data))
+    after = middles >= STEP_AT + EDGE / 2 + LOOP_FROM
+    return response.fit_settling(middles[after] - STEP_AT - EDGE / 2, vbn[after])
+
+
+# The loop bench's ac holds for the ring stopped at its operating point, where the ring's side of vbn carries
+# about 1.4 pF more than it does over a running ring's cycle, and the loop is some 20% slower there. The pole
+# therefore comes from a step at the break with the ring running.
+def running_loop(folder, stop):
+    with session.Session(deck(folder, "loop_step", "replica loop step", [*stepped_body(), *PROBE_STEP],
+                              loop.broken_at_vbn), folder / "loop_step" / "run.log") as spice:
+        session.start(spice, VECTORS)
+        stepped = timed(spice, f"loop step run ({stop * 1e9:.0f} ns)", session.ring_run, "loop_step.txt", VECTORS,
+                        f"{stop * 1e9:.1f}n", vc=VC, code=CODE, dvc=0, at=STEP_AT, probe=PROBE)
+        spice.close()
+    found = vbn_settling(stepped)
+    pole = 1 / (2 * math.pi * found["tau"])
+    print(f"loop, ring running: vbn returns with {found['tau'] * 1e9:.3f} ns after a {PROBE * 1e3:.0f} mV step at "
+          f"the break (rms {found['rms'] * 1e6:.1f} uV), closed-loop pole {pole / 1e6:.3f} MHz")
+    return pole
 
 
 # ring runs
@@ -131,12 +179,22 @@ def input_lag(time, vcp):
     return float(np.trapezoid((end - vcp[after]) / (end - start), time[after])) - EDGE / 2
 
 
+def load_lag(data):
+    """Time constant of vcp_int, the loads' gate node, over the whole periods in the LAG_SPAN after the step.
+
+    Means over whole periods keep the time constant of an exponential and lose the ring's ripple.
+    """
+    origin = STEP_AT + EDGE / 2
+    marks = ring_marks(data)
+    middles, means = period_means(data, "v(xdut.vcp_int)", marks[(marks >= origin) & (marks <= origin + LAG_SPAN)])
+    return response.fit_settling(middles - origin, means)["tau"]
+
+
 def step_record(data):
     """Frequency of every period from BEFORE ahead of the step, with time taken from the middle of the edge."""
     time = measure.column(data, "time")
     origin = STEP_AT + EDGE / 2
-    marks = measure.crossings(time, measure.column(data, RING[0]) - measure.column(data, RING[1]), 0.0, "rising",
-                              hysteresis=0.05)
+    marks = ring_marks(data)
     marks = marks[marks >= STEP_AT - BEFORE] - origin
     if len(marks) < 2:
         raise MeasureError(f"{len(marks)} crossings after {STEP_AT - BEFORE:.4g} s")
@@ -167,7 +225,9 @@ def main():
     folder = Path(env["dir"])
 
     # block figures
-    unity, pole = replica_loop(folder)
+    unity, stopped_pole = replica_loop(folder)
+    stopped_tau = 1 / (2 * math.pi * stopped_pole)
+    pole = running_loop(folder, STEP_AT + TIME_CONSTANTS * stopped_tau)
     tau = 1 / (2 * math.pi * pole)
     stepped, closed = step_and_levels(folder, STEP_AT + TIME_CONSTANTS * tau)
     time = measure.column(stepped, "time")
@@ -183,45 +243,55 @@ def main():
           f"vbn {vbn_closed[0]:.5f} and {vbn_closed[1]:.5f} V")
     print(f"vbn held at {vbn:.5f} V: {f_held[VC] / 1e9:.5f} and {f_held[VC + DVC] / 1e9:.5f} GHz")
     print(f"KVCO {kvco_runs / 1e9:.4f} GHz/V (closed-loop runs), K_direct {direct / 1e9:.4f} GHz/V, "
-          f"pole {pole / 1e6:.3f} MHz, tau {tau * 1e9:.3f} ns")
+          f"pole {pole / 1e6:.3f} MHz, tau {tau * 1e9:.3f} ns (ring running); "
+          f"{stopped_pole / 1e6:.3f} MHz, {stopped_tau * 1e9:.3f} ns (ring stopped)")
 
     # the step record
     lag = input_lag(time, measure.column(stepped, "v(vcp)"))
     if lag > LONGEST_LAG:
         raise MeasureError(f"vcp follows the step with a lag of {lag * 1e12:.0f} ps, not at once")
+    loads = load_lag(stepped)
     middles, freqs = step_record(stepped)
-    found = response.fit_step(middles, freqs, DVC)
+    found = response.fit_lagged_step(middles, freqs, DVC, LONGEST_INPUT_LAG)
     start = float(np.mean(freqs[middles < 0]))
     end = float(np.mean(freqs[middles >= middles[-1] - END_SPAN]))
+    vbn_tail = vbn_settling(stepped)
     print(f"held at Vc {VC:.2f} V against the step run before the step: {agreement(f_held[VC], start):+.3f}%")
-    print(f"step record: {len(freqs)} periods, vcp lag {lag * 1e12:.1f} ps, fit rms {found['rms'] / 1e6:.3f} MHz")
+    print(f"step record: {len(freqs)} periods, vcp lag {lag * 1e12:.1f} ps, vcp_int lag {loads * 1e12:.0f} ps, "
+          f"fit rms {found['rms'] / 1e6:.3f} MHz, vbn settles with {vbn_tail['tau'] * 1e9:.3f} ns")
     figures = {
         "kvco_runs_ghz_v": kvco_runs / 1e9, "k_direct_ghz_v": direct / 1e9, "unity_gain_mhz": unity / 1e6,
-        "pole_mhz": pole / 1e6, "tau_ns": tau * 1e9, "vcp_lag_ps": lag * 1e12, "f_before_ghz": start / 1e9,
-        "held_offset_pct": agreement(f_held[VC], start), "final_step_mhz": found["kvco"] * DVC / 1e6,
-        "end_step_mhz": (end - start) / 1e6, "immediate_step_mhz": found["direct"] * DVC / 1e6,
-        "tau_fit_ns": found["tau"] * 1e9, "final_vs_runs_pct": agreement(found["kvco"], kvco_runs),
+        "stopped_pole_mhz": stopped_pole / 1e6, "stopped_tau_ns": stopped_tau * 1e9,
+        "pole_mhz": pole / 1e6, "tau_ns": tau * 1e9, "vcp_lag_ps": lag * 1e12, "load_lag_ns": loads * 1e9,
+        "f_before_ghz": start / 1e9, "held_offset_pct": agreement(f_held[VC], start),
+        "final_step_mhz": found["kvco"] * DVC / 1e6, "end_step_mhz": (end - start) / 1e6,
+        "immediate_step_mhz": found["direct"] * DVC / 1e6, "tau_fit_ns": found["tau"] * 1e9,
+        "input_lag_fit_ns": found["input_tau"] * 1e9, "vbn_tau_ns": vbn_tail["tau"] * 1e9,
+        "final_vs_runs_pct": agreement(found["kvco"], kvco_runs),
         "immediate_vs_direct_pct": agreement(found["direct"], direct), "tau_vs_pole_pct": agreement(found["tau"], tau),
+        "tau_vs_stopped_pole_pct": agreement(found["tau"], stopped_tau),
+        "input_lag_vs_loads_pct": agreement(found["input_tau"], loads),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
     # against the model's response
     kvco = model_kvco(env["corner"])
-    predicted = found["f_start"] + response.step(kvco, direct, pole, DVC, middles)
+    predicted = found["f_start"] + response.step(kvco, direct, pole, DVC, middles, input_tau=loads)
     print(f"final step: fitted {found['kvco'] * DVC / 1e6:.3f} MHz, last {END_SPAN * 1e9:.0f} ns "
           f"{(end - start) / 1e6:.3f} MHz; KVCO dVc {kvco * DVC / 1e6:.3f} MHz (model), "
           f"{kvco_runs * DVC / 1e6:.3f} MHz (closed-loop runs)")
     print(f"immediate step: fitted {found['direct'] * DVC / 1e6:.3f} MHz; K_direct dVc {direct * DVC / 1e6:.3f} MHz")
-    print(f"time constant: fitted {found['tau'] * 1e9:.3f} ns; 1/wp {tau * 1e9:.3f} ns, "
-          f"1/(2 pi unity gain) {1e9 / (2 * math.pi * unity):.3f} ns")
+    print(f"time constant: fitted {found['tau'] * 1e9:.3f} ns; 1/wp {tau * 1e9:.3f} ns with the ring running, "
+          f"{stopped_tau * 1e9:.3f} ns from the loop bench's ac, 1/(2 pi unity gain) {1e9 / (2 * math.pi * unity):.3f} ns")
+    print(f"input lag: fitted {found['input_tau'] * 1e12:.0f} ps; vcp_int {loads * 1e12:.0f} ps")
     print(f"rms of the record from the model's response: {np.sqrt(np.mean((predicted - freqs) ** 2)) / 1e6:.3f} MHz")
     zero = response.zero_hz(kvco, direct, pole)
     points = np.array([1e6, 10e6, pole, zero, 100e6, 1e9])
-    for point, magnitude, phase in zip(points, *response.bode(kvco, direct, pole, points)):
+    for point, magnitude, phase in zip(points, *response.bode(kvco, direct, pole, points, loads)):
         print(f"H at {point / 1e6:8.3f} MHz: {magnitude / 1e9:.4f} GHz/V, {phase:+.2f} deg")
     figures = {
-        "kvco_model_ghz_v": kvco / 1e9, "zero_mhz": zero / 1e6,
+        "kvco_model_ghz_v": kvco / 1e9, "zero_mhz": zero / 1e6, "input_pole_mhz": 1e-6 / (2 * math.pi * loads),
         "final_vs_model_pct": agreement(found["kvco"], kvco),
     }
     for name, value in figures.items():

@@ -51,7 +51,7 @@ def trim_record(run, corner):
 
 def response_figures(run):
     found = figures(bench_log(run, "response", "tt"))
-    for name in ("k_direct_ghz_v", "pole_mhz", "kvco_model_ghz_v"):
+    for name in ("k_direct_ghz_v", "pole_mhz", "kvco_model_ghz_v", "load_lag_ns"):
         if name not in found:
             raise PlotError(f"the response log has no {name}")
     return found
@@ -98,7 +98,7 @@ def kvco_against_vc(corners, records):
 def vc_to_frequency(found):
     kvco, direct, pole = found["kvco_model_ghz_v"] * 1e9, found["k_direct_ghz_v"] * 1e9, found["pole_mhz"] * 1e6
     points = np.logspace(5, 9.5, 200)
-    magnitude, phase = response.bode(kvco, direct, pole, points)
+    magnitude, phase = response.bode(kvco, direct, pole, points, found["load_lag_ns"] * 1e-9)
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(SIZE[0], SIZE[1] * 1.3), sharex=True)
     upper.semilogx(points, magnitude / 1e9)
     upper.set(ylabel="|H| (GHz/V)", title="Vc to frequency at tt, code 16, Vc 0.80 V")

@@ -3,7 +3,7 @@ RESPONSE_CELLS := "ring_core", "delay_cell", "replica_amp", "vcp_floor", "trim_g
 
 .PHONY: response
 
-# outside CI: the replica loop's gain, four ring runs and a 73 ns step run at tt, about 2 minutes of CPU.
+# outside CI: the replica loop's gain, a loop step run, a vcp step run and four ring runs at tt, about 4 minutes of CPU.
 # The bench gets a configuration of its own under build/, so that no signoff run of the project starts it.
 response: all
 	@mkdir -p build/response

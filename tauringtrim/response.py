@@ -44,22 +44,27 @@ def zero_hz(kvco, direct, pole_hz):
     return pole_hz * kvco / direct
 
 
-def transfer(kvco, direct, pole_hz, freq_hz):
+def transfer(kvco, direct, pole_hz, freq_hz, input_tau=0.0):
     """H(j 2 pi f) in Hz/V, with wp = 2 pi pole_hz.
 
-    H(s) = KVCO (1 + s/wz) / (1 + s/wp) = (KVCO + K_direct s/wp) / (1 + s/wp)
+    H(s) = KVCO (1 + s/wz) / ((1 + s/wp) (1 + s input_tau)) = (KVCO + K_direct s/wp) / ((1 + s/wp) (1 + s input_tau))
+
+    input_tau is the lag of the loads' gate node behind the Vc pin, which every path from Vc passes.
     """
     kvco, direct, pole_hz = _positive("kvco", kvco), _finite("direct", direct), _positive("pole_hz", pole_hz)
+    input_tau = _finite("input_tau", input_tau)
+    if input_tau < 0:
+        raise ResponseError(f"input_tau must be zero or positive, not {input_tau}")
     freq_hz = _array("frequency", freq_hz)
     if np.any(freq_hz < 0):
         raise ResponseError("frequencies must be zero or positive")
     s_over_wp = 1j * freq_hz / pole_hz
-    return (kvco + direct * s_over_wp) / (1 + s_over_wp)
+    return (kvco + direct * s_over_wp) / ((1 + s_over_wp) * (1 + 2j * math.pi * freq_hz * input_tau))
 
 
-def bode(kvco, direct, pole_hz, freq_hz):
+def bode(kvco, direct, pole_hz, freq_hz, input_tau=0.0):
     """Magnitude (Hz/V) and phase (degrees) of H over frequency."""
-    h = transfer(kvco, direct, pole_hz, freq_hz)
+    h = transfer(kvco, direct, pole_hz, freq_hz, input_tau)
     return np.abs(h), np.degrees(np.angle(h))
 
 
@@ -120,11 +125,34 @@ def period_frequency(marks):
 
 # step response fitted to a record
 
+def _golden(error, low, high, steps=60):
+    """The point of [low, high] where a function with one minimum there is least."""
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(steps):
+        inner_low, inner_high = high - ratio * (high - low), low + ratio * (high - low)
+        if error(inner_low) < error(inner_high):
+            high = inner_high
+        else:
+            low = inner_low
+    return (low + high) / 2
+
+
+def _log_search(error, shortest, longest, what):
+    """The time constant between shortest and longest with the least error: a log grid, then golden sections."""
+    grid = np.geomspace(shortest, longest, 121)
+    errors = [error(tau) for tau in grid]
+    best = int(np.argmin(errors))
+    if best in (0, len(grid) - 1):
+        raise ResponseError(f"best {what} {grid[best]:.4g} s lies at the end of the search")
+    return math.exp(_golden(lambda log_tau: error(math.exp(log_tau)), math.log(grid[best - 1]),
+                            math.log(grid[best + 1])))
+
+
 def fit_step(time, freq, dvc, input_tau=0.0, shortest_tau=1e-10, longest_tau=1e-6):
     """KVCO, K_direct and tau of the step response that fits a frequency record best.
 
     time is taken from the step, so the periods before it give the frequency it starts from.
-    For each tau the rest is linear, so tau alone is searched: a log grid, then golden sections.
+    For each tau the rest is linear, so tau alone is searched.
     """
     time, freq = _array("time", time), _array("frequency", freq)
     if time.ndim != 1 or time.shape != freq.shape:
@@ -147,19 +175,44 @@ def fit_step(time, freq, dvc, input_tau=0.0, shortest_tau=1e-10, longest_tau=1e-
         coefficients, *_ = np.linalg.lstsq(basis, freq, rcond=None)
         return coefficients, float(np.sqrt(np.mean((basis @ coefficients - freq) ** 2)))
 
-    grid = np.geomspace(shortest_tau, longest_tau, 121)
-    errors = [solve(tau)[1] for tau in grid]
-    best = int(np.argmin(errors))
-    if best in (0, len(grid) - 1):
-        raise ResponseError(f"best tau {grid[best]:.4g} s lies at the end of the search")
-    low, high = math.log(grid[best - 1]), math.log(grid[best + 1])
-    ratio = (math.sqrt(5) - 1) / 2
-    for _ in range(60):
-        inner_low, inner_high = high - ratio * (high - low), low + ratio * (high - low)
-        if solve(math.exp(inner_low))[1] < solve(math.exp(inner_high))[1]:
-            high = inner_high
-        else:
-            low = inner_low
-    tau = math.exp((low + high) / 2)
+    tau = _log_search(lambda tau: solve(tau)[1], shortest_tau, longest_tau, "tau")
     (start, kvco, direct), rms = solve(tau)
-    return {"f_start": start, "kvco": kvco, "direct": direct, "tau": tau, "rms": rms}
+    return {"f_start": start, "kvco": kvco, "direct": direct, "tau": tau, "input_tau": input_tau, "rms": rms}
+
+
+def fit_lagged_step(time, freq, dvc, longest_input_tau, shortest_tau=1e-10, longest_tau=1e-6):
+    """fit_step with the input lag searched as well, from 0 to longest_input_tau."""
+    longest_input_tau = _positive("longest_input_tau", longest_input_tau)
+
+    # a lag far from the record's can leave no tau inside the search, which counts as the worst fit
+    def error(input_tau):
+        try:
+            return fit_step(time, freq, dvc, input_tau, shortest_tau, longest_tau)["rms"]
+        except ResponseError:
+            return math.inf
+
+    grid = np.linspace(0, longest_input_tau, 41)
+    errors = [error(lag) for lag in grid]
+    best = int(np.argmin(errors))
+    if best == len(grid) - 1:
+        raise ResponseError(f"best input lag {grid[best]:.4g} s lies at the end of the search")
+    input_tau = _golden(error, grid[max(best - 1, 0)], grid[best + 1])
+    return fit_step(time, freq, dvc, input_tau, shortest_tau, longest_tau)
+
+
+def fit_settling(time, values, shortest_tau=1e-10, longest_tau=1e-6):
+    """Final level, amplitude and time constant of values = final + amplitude exp(-time/tau)."""
+    time, values = _array("time", time), _array("values", values)
+    if time.ndim != 1 or time.shape != values.shape:
+        raise ResponseError(f"{time.size} times against {values.size} values, in one series each")
+    if time.size < 4:
+        raise ResponseError(f"{time.size} points to fit a settling to, at least 4 needed")
+
+    def solve(tau):
+        basis = np.column_stack([np.ones_like(time), np.exp(-(time - time[0]) / tau)])
+        coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
+        return coefficients, float(np.sqrt(np.mean((basis @ coefficients - values) ** 2)))
+
+    tau = _log_search(lambda tau: solve(tau)[1], shortest_tau, longest_tau, "tau")
+    (final, amplitude), rms = solve(tau)
+    return {"final": final, "amplitude": amplitude * math.exp(time[0] / tau), "tau": tau, "rms": rms}

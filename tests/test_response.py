@@ -44,6 +44,16 @@ def test_transfer_ends_and_pole():
     assert phase[0] == pytest.approx(-45)
 
 
+def test_input_lag_is_a_pole_on_every_path():
+    # with K_direct equal to KVCO only the input's pole is left
+    lag = 1e-9
+    corner = 1 / (2 * math.pi * lag)
+    magnitude, phase = response.bode(KVCO, KVCO, POLE, [corner], input_tau=lag)
+    assert magnitude[0] == pytest.approx(KVCO / math.sqrt(2))
+    assert phase[0] == pytest.approx(-45)
+    assert response.transfer(KVCO, DIRECT, POLE, [0], input_tau=lag)[0] == pytest.approx(KVCO)
+
+
 def test_zero_from_direct_gain():
     assert response.zero_hz(KVCO, DIRECT, POLE) == pytest.approx(POLE * KVCO / DIRECT)
     assert response.zero_hz(KVCO, 0.0, POLE) == math.inf
@@ -114,6 +124,32 @@ def test_fit_recovers_the_step():
     assert found["tau"] == pytest.approx(TAU, rel=0.01)
 
 
+def test_lagged_fit_finds_the_lag_as_well():
+    start, lag, at = 1.4e9, 3e-9, 20e-9
+
+    def rate(time):
+        return start + response.step(KVCO, DIRECT, POLE, DVC, time - at, input_tau=lag)
+
+    middles, freqs = response.period_frequency(ring_crossings(rate, at + 5 * TAU))
+    found = response.fit_lagged_step(middles - at, freqs, DVC, 10e-9)
+    assert found["input_tau"] == pytest.approx(lag, rel=0.02)
+    assert found["direct"] == pytest.approx(DIRECT, rel=0.01)
+    assert found["tau"] == pytest.approx(TAU, rel=0.01)
+
+    # a record with no lag gives none
+    middles, freqs = response.period_frequency(ring_crossings(lambda time: start + response.step(
+        KVCO, DIRECT, POLE, DVC, time - at), at + 5 * TAU))
+    assert response.fit_lagged_step(middles - at, freqs, DVC, 10e-9)["input_tau"] < 0.05 * lag
+
+
+def test_settling_fit():
+    time = np.linspace(2e-9, 40e-9, 50)
+    found = response.fit_settling(time, 0.38 - 2e-3 * np.exp(-time / 6e-9))
+    assert found["final"] == pytest.approx(0.38)
+    assert found["amplitude"] == pytest.approx(-2e-3, rel=1e-4)
+    assert found["tau"] == pytest.approx(6e-9, rel=1e-4)
+
+
 # the bench's record of the step run
 
 def stepped_ring(time):
@@ -126,6 +162,23 @@ def test_step_record_gives_the_step_from_the_edge():
     found = response.fit_step(middles, freqs, DVC)
     assert found["direct"] == pytest.approx(DIRECT, rel=0.01)
     assert found["tau"] == pytest.approx(TAU, rel=0.01)
+
+
+def test_load_lag_reads_the_lag_of_vcp_int_through_the_ripple():
+    lag, origin = 0.7e-9, bench.STEP_AT + bench.EDGE / 2
+    record = ring_record(lambda time: np.full_like(time, 1.3e9), bench.STEP_AT + 30e-9)
+    time = record["time"]
+    settled = np.where(time > origin, 1 - np.exp(-(time - origin) / lag), 0)
+    record["v(xdut.vcp_int)"] = 0.4 - DVC * settled + 3e-4 * np.sin(2 * math.pi * 2.6e9 * time)
+    assert bench.load_lag(record) == pytest.approx(lag, rel=0.03)
+
+
+def test_vbn_settling_from_the_period_means():
+    record = ring_record(lambda time: np.full_like(time, 1.3e9), bench.STEP_AT + 40e-9)
+    time = record["time"]
+    after = np.maximum(time - bench.STEP_AT - bench.EDGE / 2, 0)
+    record["v(xdut.vbn)"] = 0.38 - 1e-3 * np.exp(-after / 6e-9) + 5e-5 * np.sin(2 * math.pi * 2.6e9 * time)
+    assert bench.vbn_settling(record)["tau"] == pytest.approx(6e-9, rel=0.01)
 
 
 def test_step_record_of_a_ring_that_stops_or_is_missing_raises():
