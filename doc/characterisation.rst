@@ -508,7 +508,8 @@ flow       one, no corner                          87 s        105 s
 
 The fault that swaps two code bits reruns the model bench at every corner, and its run folder spans 295 s of wall
 time with the five corners side by side. The standby bench, which no row uses, takes about 35 s of CPU a corner
-(``make standby``, 176 s for five on commit 4718c8b), and ``make response`` 127 s.
+(``make standby``, 176 s for five on commit 4718c8b), and ``make response`` 127 s on commit 4718c8b and 227 s
+on commit c148cda, which added the loop step run.
 
 ``signoff run signoff/ring_core.toml`` (DRC, LVS, extraction, the ``core_ring`` bench at three corners and the
 layout fault) takes about 2.5 minutes of CPU, and pytest and the own rule scripts under a minute. The whole CI

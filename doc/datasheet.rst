@@ -158,34 +158,42 @@ bench on commit 4718c8b (the same circuit), written by ``python3 -m tauringtrim.
 Response from Vc to frequency
 -----------------------------
 
-When vcp moves, the loads' gates move at once while the tail current is still the one the old vbn sets, so a
-part of the frequency change is immediate. The rest follows as the replica loop moves vbn. A PLL around the
-macro sees
+The loads' gates (vcp_int) follow the vcp pin with a lag tau_in through the switch that parts them from the pin
+in sleep. While they move, the tail current is still the one the old vbn sets, so a part of the frequency change
+follows vcp_int at once. The rest follows as the replica loop moves vbn. A PLL around the macro sees
 
-    H(s) = KVCO (1 + s/wz) / (1 + s/wp),  wz = wp KVCO / K_direct
+    H(s) = KVCO (1 + s/wz) / ((1 + s/wp) (1 + s tau_in)),  wz = wp KVCO / K_direct
 
-with wp the closed-loop pole of the replica loop (the -3 dB point of T/(1 + T)) and K_direct the slope with vbn
-held. ``make response`` finds both at tt, code 16, Vc 0.80 V, and compares them with one run of a 10 mV step of
-vcp on transistors (73 ns, with the fixture's 2 kOhm shorted so that vcp follows the step within 2.3 ps, because
-the fixture's own 4.9 ns lag lies near the loop's time constant).
+with wp the closed-loop pole of the replica loop with the ring running and K_direct the slope with vbn held.
+``make response`` finds them at tt, code 16, Vc 0.80 V. wp comes from a 2 mV step of a series source at the
+loop's break, read from the return of vbn from 5 ns after the step on, K_direct from two runs with vbn held by a
+source, and tau_in from the settling of vcp_int in the step run. They are compared with one run of a 10 mV step
+of vcp on transistors (70 ns, with the fixture's 2 kOhm shorted so that the pin follows the step within 2.4 ps,
+because the fixture's own 4.9 ns lag lies near the loop's time constant). The fit of the step run leaves all four
+terms free.
 
 ====================================  ==============  ==============  ==========
 Quantity                              Step run        Prediction      Agreement
 ====================================  ==============  ==============  ==========
-final step                            42.20 MHz       42.05 MHz       +0.37%
+final step                            42.18 MHz       42.05 MHz       +0.31%
                                                       (KVCO, model)
-immediate step                        31.37 MHz       31.56 MHz       -0.61%
+immediate step                        32.35 MHz       31.56 MHz       +2.5%
                                                       (K_direct)
-time constant                         6.422 ns        7.546 ns        -14.9%
+time constant                         6.109 ns        5.997 ns        +1.9%
                                                       (1/wp)
+input lag                             0.798 ns        0.753 ns        +6.0%
+                                                      (vcp_int)
 ====================================  ==============  ==============  ==========
 
-The loop's gain at tt there is 49.8 dB at low frequency with unity gain at 18.3 MHz, wp/2pi is 21.09 MHz and
-wz/2pi 28.10 MHz, and K_direct is 3.156 GHz/V, 75% of KVCO. The step settles 15% faster than the closed-loop
-pole of the loop bench says, which the earlier cell did not show (+0.44%); the cause was not looked for, and
-a PLL's design should take the time constant as 6.4 to 7.5 ns. Over the corners the loop bench gives unity gain
-between 3.43 MHz (ff_hot, code 31, Vc = vdd - 0.25 V) and 29.95 MHz (ff_cold, code 0) in the full run. The
-figures of this section are from ``make response`` on commit 4718c8b.
+At tt wp/2pi is 26.54 MHz, wz/2pi 35.36 MHz and 1/(2pi tau_in) 211 MHz, and K_direct is 3.156 GHz/V, 75% of KVCO.
+These are the figures a PLL's design should take. The loop bench's ac analysis linearises the loop about the ring
+stopped at its operating point, where the ring's side of vbn carries 6.3 pF against 4.9 pF over a running
+ring's cycle. There the loop reaches unity gain at 18.16 MHz and T/(1 + T) falls by 3 dB at 21.43 MHz, which
+reads as a time constant of 7.43 ns, 24% longer than the running loop's (failure note Response time constant
+taken from the stopped ring). Those figures judge the loop's stability and do not give the response. Over the
+corners the loop bench gives unity gain between 3.43 MHz (ff_hot, code 31, Vc = vdd - 0.25 V) and 29.95 MHz
+(ff_cold, code 0) in the full run, with the ring stopped. The running loop was measured at tt only. The figures
+of this section are from ``make response`` on commit c148cda.
 
 .. image:: datasheet_response.png
 

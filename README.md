@@ -103,7 +103,7 @@ both in the clean-clone CI check of commit 6049675:
 | ring_core | SPICE (`spice/ring_core.spice`), drawn by `layout/ring_core.tcl` | four ring cells and the replica cell |
 | tauringtrim | SPICE (`spice/tauringtrim.spice`) | the macro, estimated routing loads and 20 pF of supply decoupling |
 | trim_ctrl | SystemVerilog (`rtl/trim_ctrl.sv`), closed by `flow/` | counts ring/32 over 2048 cycles of the 200 MHz reference behind a two-flop synchroniser, 10-bit saturating counter, binary search of the code from its top bit, code 0 counted, fail flag |
-| model | Python (`tauringtrim/model.py`) | frequency against Vc and code: EKV load current, self-loading that grows with Vc, one parameter set a corner in `tauringtrim/model_parameters.json` (written by `tauringtrim/make_parameters.py`); the Vc-to-frequency response with the replica loop's pole and zero (`tauringtrim/response.py`) |
+| model | Python (`tauringtrim/model.py`) | frequency against Vc and code: EKV load current, self-loading that grows with Vc, one parameter set a corner in `tauringtrim/model_parameters.json` (written by `tauringtrim/make_parameters.py`); the Vc-to-frequency response with the replica loop's pole and zero and the lag of the loads' gate node (`tauringtrim/response.py`) |
 
 The ring's tail unit of 4.0 by 0.3 um and the count of 24 base units are set once, in `xschem/units.py`. The
 delay cell's tails, the trim gates' balance capacitors (their area in proportion to the tail gate area, the base
