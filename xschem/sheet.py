@@ -55,6 +55,11 @@ class Sheet:
                           f'{{name={name} model=cap_cmim w={w} l={l} m={count} spiceprefix=X}}')
         self.terminals(x, y, plus, minus, note)
 
+    def rhigh(self, name, x, y, plus, minus, w, l, note=''):
+        self.items.append(f'C {{{PR}/rhigh.sym}} {num(x)} {num(y)} 0 0 '
+                          f'{{name={name} model=rhigh w={w} l={l} m=1 b=0 body=vss spiceprefix=X}}')
+        self.terminals(x, y, plus, minus, note)
+
     def cpara(self, name, x, y, plus, minus, c, note=''):
         self.items.append(f'C {{{PR}/cap_cpara.sym}} {num(x)} {num(y)} 0 0 {{name={name} model=cparasitic C={c} spiceprefix=X}}')
         self.terminals(x, y, plus, minus, note)
