@@ -26,17 +26,16 @@ TTAIL_PULLDOWN = 0.3
 TAILB_FINGERS = 24
 EXTRA = 3
 
-# The ring's tail gate nets draw their charge from vbn when en rises, 16% of vbn at code 31 with tail units of
-# 2 um (startup bench, tt, Vc 0.70 V) and more with the present 4 um. Each balance capacitor is driven by the
-# same edge and hands vbn back about that charge, so its area follows the tail units it serves: 2^k unit
-# squares for bit k, and one square for the base tail, the output buffer's tail and the routes. The sides
-# were set to 2.3 and 8.64 um for tail units of 2 by 0.3 um and 16 base units. They scale with the square
-# root of the unit's gate area, and the base square with the square root of the base units and the output
-# buffer's three, rounded to 10 nm.
+# The ring's tail gate nets draw their charge from vbn when en rises, and more through the gate-drain overlap as
+# the tails' drains fall by about 0.8 V once the ring starts. Each balance capacitor is driven by the same edge
+# and hands vbn back most of that charge. It is built of unit squares, 2^k for bit k and one per base unit.
+# With vbn held at its level before enable (code 31, Vc 0.25 V below the supply), four 4 um tail units draw
+# 23.5 fC at ff_cold and 18.7 fC at ss_hot. The unit square returns 90% of the first and 125% of the second,
+# since the budget limits only a fall of vbn. Its area is 1.15 times that of the earlier 2.3 um square for tail
+# units of 2 by 0.3 um and follows the tail unit's gate area. The side is rounded to 10 nm.
 TAIL_WIDTH, TAIL_LENGTH = tail_unit(sys.argv[1:])
-BALANCE_SCALE = math.sqrt(TAIL_WIDTH * TAIL_LENGTH / (2.0 * 0.3))
-BALANCE_UNIT = round(2.3 * BALANCE_SCALE, 2)
-BALANCE_BASE = round(8.64 * BALANCE_SCALE * math.sqrt((BASE_UNITS + 3) / (16 + 3)), 2)
+BALANCE_UNIT = round(2.3 * math.sqrt(1.15 * TAIL_WIDTH * TAIL_LENGTH / (2.0 * 0.3)), 2)
+BALANCE_SIDE = f'{BALANCE_UNIT}u'
 
 sheet = Sheet()
 sheet.ports(PORTS, -400, -1000, pitch=25)
@@ -82,8 +81,7 @@ for k in BITS:
               u, 'pull-down')
 
     # charge balance of the ring tail units at enable
-    side = f'{BALANCE_UNIT}u'
-    sheet.cmim(f'cbal{k}', 15 * pitch_x, y - 120, 'vbn', f'ring_on{k}', side, side, u)
+    sheet.cmim(f'cbal{k}', 15 * pitch_x, y - 120, 'vbn', f'ring_on{k}', BALANCE_SIDE, BALANCE_SIDE, u)
 
     # local wire loads
     for i, net in enumerate((f'vcp{k}', f'rtail{k}', f'ttail{k}', f'ring_on{k}', f'ring_off{k}')):
@@ -100,8 +98,8 @@ sheet.mos('pmos', 'tb_p', pitch_x, y, 'tailb', 'en_off', 'vbn', 'vbn', TTAIL_PAS
 sheet.mos('nmos', 'tb_dn', 2 * pitch_x, y, 'tailb', 'en_off', 'vss', 'vss', TTAIL_PULLDOWN * TAILB_FINGERS, 0.13,
           TAILB_FINGERS, 'pull-down')
 sheet.cpara('cw_tailb', 3 * pitch_x, y, 'tailb', 'vss', '2f', 'estimated wire load')
-side = f'{BALANCE_BASE}u'
-sheet.cmim('cbalb', 4 * pitch_x, y, 'vbn', 'en_on', side, side, note='charge balance of the base tails')
+sheet.cmim('cbalb', 4 * pitch_x, y, 'vbn', 'en_on', BALANCE_SIDE, BALANCE_SIDE, BASE_UNITS,
+           note='charge balance of the base tails')
 
 # vcp pin, cut off in sleep
 # Every load gate sits on vcp_int. In sleep it is held at vss, where the loads' gate current and the parked
