@@ -7,7 +7,6 @@ import numpy as np
 from benches import session
 from benches.session import SimulationError
 
-AMP_OUTPUT = 3
 PROBED = ["vctl vctl 0 {vdd-vc}", "ven enx 0 {vdig}", "* series voltage and shunt current injection at the break",
           "vprobe xdut.vbn_amp xdut.vbn dc 0 ac 0", "iprobe 0 xdut.vbn dc 0 ac 0"]
 
@@ -21,9 +20,10 @@ def broken_at_vbn(text):
             owner = words[1].lower() if words[0].lower() == ".subckt" else None
         nodes = [word for word in words[1:] if "=" not in word]
         if owner == "tauringtrim" and words and words[0][0].lower() == "x" and nodes[-1].lower() == "replica_amp":
-            if nodes[AMP_OUTPUT].lower() != "vbn":
-                raise SimulationError(f"replica_amp output is {nodes[AMP_OUTPUT]}, not vbn: {line}")
-            words[1 + AMP_OUTPUT] = "vbn_amp"
+            on_vbn = [k for k, word in enumerate(words) if word.lower() == "vbn"]
+            if len(on_vbn) != 1:
+                raise SimulationError(f"replica_amp meets vbn on {len(on_vbn)} pins, expected its output only: {line}")
+            words[on_vbn[0]] = "vbn_amp"
             line, found = " ".join(words), found + 1
         out.append(line)
     if found != 1:
