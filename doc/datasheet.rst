@@ -200,17 +200,20 @@ rises, in percent of its level before.
 Corner    Standby, code 16, Vc 0.80   Droop, code 16   Code 31, Vc = vdd - 0.25 V:
                                                        standby, droop
 ========  ==========================  ===============  ==================================
-tt        0.861 mA                    0.60%            1.762 mA, 2.89%
-ss_cold   0.669 mA                    0.95%            1.234 mA, 2.49%
-ss_hot    0.658 mA                    0.58%            1.125 mA, 0.50%
-ff_cold   1.202 mA                    1.04%            2.837 mA, 6.67%
-ff_hot    1.144 mA                    0.78%            2.436 mA, 6.55%
+tt        0.861 mA                    0.60%            1.762 mA, 0.49%
+ss_cold   0.669 mA                    0.46%            1.234 mA, 0.42%
+ss_hot    0.658 mA                    0.55%            1.125 mA, 0.47%
+ff_cold   1.202 mA                    0.67%            2.837 mA, 2.13%
+ff_hot    1.144 mA                    0.86%            2.436 mA, 1.16%
 ========  ==========================  ===============  ==================================
 
 The standby current is mostly the replica cell, which carries one ring cell's current at every code and Vc. The
-design budget of 5% for the droop is missed at the fast corners at the top of the Vc range (failure note vbn droop
-at enable at the top of the Vc range), where start-up is still met. These figures are from ``make standby`` on
-commit 4718c8b. No row of the sign-off uses them.
+droop stays inside the design budget of 5% at every corner, with 2.13% at ff_cold at the top of the Vc range as the
+largest. The balance capacitors are sized for the fast corners, so at most operating points vbn rises after en
+instead, by up to 13% of its level before. At code 16 and Vc 0.80 V it is back within 1% of its settled level 24 ns
+after en at ff_hot and 28 ns after at ss_hot, and the ring runs fast until then (failure note vbn droop at enable
+at the top of the Vc range). These figures are from the standby bench run with ``signoff sim`` one corner at a time
+on commit 3dc96ee, as ``make standby`` runs it. No row of the sign-off uses them.
 
 Trim logic
 ----------
