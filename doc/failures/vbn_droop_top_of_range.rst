@@ -136,8 +136,9 @@ run on the fix only. The CPU column is for the run with the fix. The runs before
 (ss_cold) and 100 s (ff_hot) for startup, 28 s for loop at ff_hot, 17 and 19 s for loop at tt and ss_cold, and
 22 s for osc.
 
-The loop bench's operating point, with en high, fails at tt and ss_cold on both commits (gmin stepping, source
-stepping and the transient operating point all fail, 83 to 129 s of CPU before the error). The tt and ss_cold
+The loop bench's operating point, with en high, fails at tt and ss_cold on both commits and at ss_hot and
+ff_cold on commit b7d4181, where those two were also run (gmin stepping, source stepping and the transient
+operating point all fail, 80 to 129 s of CPU before the error). The tt and ss_cold
 loop figures above are therefore from copies of the two trees with the pin buffer's ready input tied to vdd.
 With en high the bias-ready timer holds ready at vdd, and ready drives only the pin buffer's enable gate, whose
 outputs stand at the rails, so the operating point and the loop gain are those of the macro. At ff_hot the
