@@ -5,12 +5,15 @@
 .param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)}
 
 * supply through 1 ohm; with tup > 0, vdd and the vdig domain rise together from 0 V over tup (power-up, run
-* with uic), and with tup = 0 they stand from the start
+* with uic), and with tup = 0 they stand from the start. The ramp is a separate source in series, at 0 V
+* when unused, because source stepping at the operating point does not scale a pwl source.
 .param tup=0
 .param s0={tup > 0 ? 0 : 1} tr={max(tup, 1p)}
-vsup vsup 0 pwl(0 {s0*(vdd+dv)} {tr} {vdd+dv})
+vsup vsup vsupr {s0*(vdd+dv)}
+vsupr vsupr 0 pwl(0 0 {tr} {(1-s0)*(vdd+dv)})
 rsup vsup vdd 1
-vdigs vdigs 0 pwl(0 {s0*vdig} {tr} {vdig})
+vdigs vdigs vdigr {s0*vdig}
+vdigr vdigr 0 pwl(0 0 {tr} {(1-s0)*vdig})
 
 * loop filter node
 rctl vctl vcp 2k
@@ -56,6 +59,7 @@ ren enx en 1k
 xdut vdd 0 vcp ibias en pwr_on code0 code1 code2 code3 code4 ck tauringtrim
 
 * ck load: a kit flip-flop toggling on its own supply, and wire
-vff vff 0 pwl(0 {s0*(vdd+dv)} {tr} {vdd+dv})
+vff vff vffr {s0*(vdd+dv)}
+vffr vffr 0 pwl(0 0 {tr} {(1-s0)*(vdd+dv)})
 xff ffq ffqn ck ffqn vff vff 0 sg13g2_dfrbp_1
 xwire ck 0 cparasitic c=10f

@@ -10,6 +10,13 @@ from benches.session import SimulationError
 PROBED = ["vctl vctl 0 {vdd-vc}", "ven enx 0 {vdig}", "* series voltage and shunt current injection at the break",
           "vprobe xdut.vbn_amp xdut.vbn dc 0 ac 0", "iprobe 0 xdut.vbn dc 0 ac 0"]
 
+# Aids for the operating point, tried in turn where the stepping to it fails; each leaves the same solution.
+# ready and kick are logic lines held at their settled levels with en high, so the loop's small-signal path
+# is the same, and a nodeset only starts the iteration.
+RING_GUESS = " ".join(f"v(xdut.{side}{stage})={{vdd-0.35}}" for stage in range(1, 5) for side in "pn")
+AIDS = [[], ["vready xdut.ready 0 {vdd}", "vkick xdut.kick 0 0"],
+        ["vready xdut.ready 0 {vdd}", "vkick xdut.kick 0 0", f".nodeset {RING_GUESS}"]]
+
 
 def broken_at_vbn(text):
     """Move the replica amplifier's output to its own node vbn_amp, for a probe between it and vbn."""
@@ -65,19 +72,32 @@ def margin(freq, gain_db, phase_deg):
 def main():
     env = session.environment()
     folder, supply = Path(env["dir"]), float(env["vdd"])
-    deck, _ = session.write_deck(folder, "tauringtrim replica loop", PROBED, Path.cwd(), broken_at_vbn)
-    with session.Session(deck, folder / "run.log") as spice:
-        spice.run("set num_threads=1", "set wr_singlescale", "set wr_vecnames")
-        for vc in (0.7, round(supply - 0.25, 4)):
-            for code in (0, 31):
-                spice.run(f"alterparam vc={vc}", f"alterparam code={code}", "reset")
-                pm, unity, dc = margin(*loop_gain(spice, f"loop_vc{vc}_code{code}.txt"))
-                print(f"vc {vc} code {code}: phase margin {pm:.2f} deg at {unity / 1e6:.4g} MHz, dc gain {dc:.1f} dB")
-                print(f"phase_margin_deg = {pm:.6g}")
-                print(f"unity_gain_mhz = {unity / 1e6:.6g}")
-                print(f"dc_gain_db = {dc:.6g}")
-        spice.close()
+    for vc in (0.7, round(supply - 0.25, 4)):
+        for code in (0, 31):
+            pm, unity, dc = case_margin(folder, vc, code)
+            print(f"vc {vc} code {code}: phase margin {pm:.2f} deg at {unity / 1e6:.4g} MHz, dc gain {dc:.1f} dB")
+            print(f"phase_margin_deg = {pm:.6g}")
+            print(f"unity_gain_mhz = {unity / 1e6:.6g}")
+            print(f"dc_gain_db = {dc:.6g}")
 
+
+def case_margin(folder, vc, code):
+    """Margin of one case, each from a deck and ngspice of its own, with the aids tried in turn."""
+    failures = []
+    for number, aid in enumerate(AIDS):
+        deck, _ = session.write_deck(folder, "tauringtrim replica loop", [*PROBED, *aid, f".param vc={vc} code={code}"],
+                                     Path.cwd(), broken_at_vbn)
+        try:
+            with session.Session(deck, folder / f"run_vc{vc}_code{code}_aid{number}.log") as spice:
+                spice.run("set num_threads=1", "set wr_singlescale", "set wr_vecnames")
+                found = margin(*loop_gain(spice, f"loop_vc{vc}_code{code}.txt"))
+                spice.close()
+            if failures:
+                print(f"vc {vc} code {code}: operating point found with aid {number} after {'; '.join(failures)}")
+            return found
+        except SimulationError as error:
+            failures.append(f"aid {number}: {str(error).splitlines()[0]}")
+    raise SimulationError(f"vc {vc} code {code}: no operating point ({'; '.join(failures)})")
 
 if __name__ == "__main__":
     try:
