@@ -12,6 +12,7 @@ include mk/rules.mk
 include mk/crossings.mk
 include mk/vc_hold.mk
 include mk/response.mk
+include mk/powerup.mk
 include mk/layout.mk
 include mk/logic.mk
 include mk/flow.mk

@@ -1,13 +1,18 @@
+import os
+
 from benches import post
 from benches.starts import fine_record, print_worst, start_time
 from tauringtrim.measure import MeasureError
 
-RAMP = 200e-9
+# make powerup-slow runs the same cases on a 10 us ramp
+RAMP = float(os.environ.get("POWERUP_RAMP_NS", "200")) * 1e-9
 LEAST_SUPPLY = 1.14
+WINDOW = 8e-9
 
 # name: en rise (None where en follows the vdig domain), run's shortest end
-CASES = {"vcp0_late": (400e-9, 408e-9), "vctop_late": (400e-9, 408e-9), "vcp0_asleep": (1400e-9, 1408e-9),
-         "vcp0_tied": (None, 250e-9)}
+EN_LATE = RAMP + 200e-9
+CASES = {"vcp0_late": (EN_LATE, EN_LATE + WINDOW), "vctop_late": (EN_LATE, EN_LATE + WINDOW),
+         "vcp0_asleep": (EN_LATE + 1e-6, EN_LATE + 1e-6 + WINDOW), "vcp0_tied": (None, RAMP + 50e-9)}
 
 
 def main():

@@ -23,7 +23,8 @@ def currents(name):
         return measure.window_mean(time, measure.column(data, column), *WINDOW)
 
     ck, ibias = measure.column(data, "v(ck)"), measure.column(data, "v(ibias)")
-    return mean("i(vibias)") - mean("i(vsup)"), mean("i(vctl)"), ck.max(), ibias.min(), ibias.max()
+    return (mean("i(vibias)") - mean("i(vsup)"), mean("i(vctl)"), ck.max(), ibias.min(), ibias.max(),
+            mean("i(vibias)"))
 
 
 def main():
@@ -41,6 +42,7 @@ def main():
     post.figure("ck_mv", max(value[2] for value in values) * 1e3)
     post.figure("ibias_low_mv", min(value[3] for value in values) * 1e3)
     post.figure("ibias_high_mv", max(value[4] for value in values) * 1e3)
+    post.figure("ibias_pin_na", max(abs(value[5]) for value in values) * 1e9)
     moves = [max(abs(runs[case, ""][0] - runs[case, "_shunt"][0]) / SUPPLY_SCALE,
                  abs(runs[case, ""][1] - runs[case, "_shunt"][1]) / VCP_SCALE) for case in CASES]
     post.figure("shunt_move_pct", 100 * max(moves))

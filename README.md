@@ -7,20 +7,24 @@ control range at every corner. Four delay cells with symmetric loads form the ri
 folded-cascode amplifier set the tail bias so that the low level of every cell equals the control node vcp,
 which makes the swing equal to Vc = vdd - vcp and the delay insensitive to the supply.
 While vcp is below vdd/8, under the control range, the amplifier holds the replica at a quarter of vdd instead, so
-that the ring also starts with vcp held at 0 V.
+that the ring also starts with vcp held at 0 V, and above vdd/2 at half of vdd, where the replica could not reach
+vcp. pwr_on low puts the macro to sleep, and a vdig domain that is off keeps it asleep. The ring's tails and its
+start-up kick follow an internal enable that rises once en is high and a timer has let the bias settle after a
+wake.
 
 ```
-  vcp ---+-------------------------------+            code[4:0]  en   (vdig domain)
-         |                               |                |       |
-         v                     vcp_floor v           +--------------------+
-  +----------------+   vbn   +------------------+    |     pin_buffer     |
-  |   trim_gates   |<--------|   replica_amp    |<-- ibias (10 uA)        |
-  | vcp_k, tails   |         | folded cascode,  |    +--------------------+
-  +----------------+         | 4.7 pF on vbn    |         |  on/off, en_on/en_off, kick
-         |                   +------------------+         |
-         v                      ^ rlow                     |
+  vcp --[sleep switch]--+ vcp_int ----------------+        code[4:0]  en  pwr_on   (vdig domain)
+                        |                         |             |      |     |
+                        v               vcp_floor v          +-------------------+
+  +----------------+   vbn   +--------------------+  ready   |    pin_buffer     |
+  |   trim_gates   |<--------|    replica_amp     |--------->| en_on = en.ready  |
+  | vcp_k, tails   |         | folded cascode,    |          | awake, asleep     |
+  +----------------+         | 4.7 pF on vbn,     |<-- ibias +-------------------+
+         |                   | bias-ready timer   |    awake/asleep to every block
+         v                   +--------------------+         | on/off, en_on/en_off, kick
+         |                      ^ rlow                      |
   +--------------------------------------------------------------------+
-  | ring_core: replica delay_cell (inp = vdd, inn = vcp)                |
+  | ring_core: replica delay_cell (inp = vdd, inn = vcp_int)            |
   |            four delay_cells, stage 4 crossed into stage 1           |
   +--------------------------------------------------------------------+
          | p4/n4                        | p1/n1 .. p3/n3
@@ -94,10 +98,10 @@ both in the clean-clone CI check of commit 6049675:
 | Block | Form | Contents |
 |---|---|---|
 | delay_cell | xschem (typed out by `xschem/delay_cell.py`) | NMOS pair 12.6/0.13 um, 24 base units and binary segments, each unit alike: a 4.0/0.3 um tail, symmetric loads of 0.3/0.33 um (a diode PMOS and a PMOS on vcp_k), an n-channel diode switch and a p-channel parking device of 0.15 um a unit, the base units' switch held on; start-up kick devices |
-| replica_amp | xschem (typed out by `xschem/replica_amp.py`) | PMOS-input folded cascode with its pair's n-well on the common source, bias mirror from ibias, 4.7 pF cap_cmim on vbn, no vbn limiter |
-| vcp_floor | xschem (typed out by `xschem/vcp_floor.py`) | a ladder of eight PMOS diodes and a comparator that pass a quarter of vdd to the amplifier's reference in place of vcp while vcp is below vdd/8 |
-| trim_gates | xschem (typed out by `xschem/trim_gates.py`) | transmission gates for vcp_k and the tail nets, enable gating of the ring tails, a cap_cmim from each ring enable line to vbn that returns the tail nets' charge at enable |
-| pin_buffer | xschem (typed out by `xschem/pin_buffer.py`) | inverters from the vdig pins into the vdd domain; the kick line, en_off with its fall delayed by about 2.6 ns |
+| replica_amp | xschem (typed out by `xschem/replica_amp.py`) | PMOS-input folded cascode with its pair's n-well on the common source, bias mirror from ibias, 4.7 pF cap_cmim on vbn, no vbn limiter; every bias line and the ibias pin driven to its off rail in sleep; a bias-ready timer (a copy of the bias current into 0.5 pF, about 250 to 320 ns from a wake) |
+| vcp_floor | xschem (typed out by `xschem/vcp_floor.py`) | a ladder of eight 100 kOhm high-resistance poly rungs with a capacitive divider that sets its lower taps at once from a wake; one comparator passes a quarter of vdd to the amplifier's reference in place of vcp while vcp is below vdd/8, another half of vdd while vcp is above it; all off in sleep |
+| trim_gates | xschem (typed out by `xschem/trim_gates.py`) | transmission gates for vcp_k and the tail nets, enable gating of the ring tails, unit-square cap_cmim from each ring enable line to vbn that return the tail nets' charge at enable, and the sleep switch between the vcp pin and vcp_int, which is held at vss in sleep |
+| pin_buffer | xschem (typed out by `xschem/pin_buffer.py`) | inverters from the vdig pins into the vdd domain; awake and asleep from pwr_on; en_on as en and ready; the kick line, en_on inverted with its fall delayed by about 2.6 ns and off in sleep |
 | output_buffer | xschem (typed out by `xschem/output_buffer.py`) | NMOS differential pair with both sides mirrored onto one output, a tail of three ring tail units on vbn, inverters, ck held low while disabled |
 | buffer_load | xschem | a pair with no current, sized to take the charge of the output_buffer's loaded inputs, for stages 1 to 3 |
 | ring_core | SPICE (`spice/ring_core.spice`), drawn by `layout/ring_core.tcl` | four ring cells and the replica cell |
@@ -118,9 +122,10 @@ base count from it. A trial unit is given to all three generators alike, for exa
 |---|---|---|---|
 | vdd | supply | 1.14 to 1.26 V | regulated VCO domain |
 | vss | supply | 0 V | substrate |
-| vcp | input | vdd - Vc | Vc from 0.70 V to vdd - 0.25 V; from 0 V to vdd the ring keeps running |
-| ibias | input | 10 uA into the macro | replica amplifier bias |
-| en | input | vdig, 1.08 to 1.32 V | high runs the ring; low stops it and keeps the bias loop settled |
+| vcp | input | vdd - Vc | Vc from 0.70 V to vdd - 0.25 V; the ring keeps running with vcp from vdd - 0.70 V to 0 V (vc_range); falling from vdd - 0.05 V at 10 mV/ns with en high it reaches full swing by Vc 0.70 V at tt and the fast corners, not at the slow ones (top_start, pending) |
+| ibias | input | 10 uA into the macro | replica amplifier bias; the source may be off in sleep, and the pin is then held at vss |
+| en | input | vdig, 1.08 to 1.32 V | high runs the ring once the bias is ready; low stops it and keeps the bias loop settled |
+| pwr_on | input | vdig | low, or a vdig domain that is off, puts the macro to sleep; rise it before en, or with en already high |
 | code[4:0] | input | vdig | trim code, static while running |
 | ck | output | vdd CMOS | low while disabled |
 
@@ -146,6 +151,8 @@ make vc-hold     # vcp held at 0 V for 1 us and released, outside CI
 make logic       # the trim logic's cocotb bench around the model and its Icarus reset test
 make flow        # the trim logic through the kit's OpenROAD flow at 200 MHz, timed at slow and fast
 make response    # the Vc-to-frequency response against a 10 mV vcp step on transistors at tt, outside CI
+make powerup-slow  # the power-up bench on a 10 us supply ramp at tt, outside CI
+make powerup-fine  # the power-up bench at a 10 ps step throughout at tt, outside CI
 make pinned-code # the code that the logic picks from the model, on the macro's pins at ss_cold and ff_hot
 make test        # pytest, then signoff run on every configuration, then the pending list
 
