@@ -12,7 +12,8 @@ cctl vcp 0 2p
 
 * replica amplifier from its schematic, its bias current into the pin
 .include build/xschem/replica_amp.spice
-xamp vcp rlow ibias vbn vdd 0 replica_amp
+* awake, ready output unused
+xamp vcp rlow ibias vdd 0 vbn ready vdd 0 replica_amp
 iib 0 ibias 10u
 rib 0 ibias 1meg
 cib 0 ibias 0.2p

@@ -4,6 +4,10 @@ tauringtrim jitter: .noise of a loaded cell held at its crossing, and the ring a
 
 vctl vctl 0 {vdd-vc}
 ven enx 0 {vdig}
+
+* ready and kick held where they stand with en high, as a fixed start for the operating point
+vready xdut.ready 0 {vdd+dv}
+vkick xdut.kick 0 0
 .ic v(xdut.p1)={vdd-0.2} v(xdut.n1)={vdd-0.5}
 
 * a twin with inputs tied to outputs finds the crossing level; a low-pass brings it to the cell

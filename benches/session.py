@@ -13,9 +13,13 @@ STEPPED = re.compile(r"(gmin|source) stepping completed", re.IGNORECASE)
 OUR_CELLS = ("delay_cell", "replica_amp", "vcp_floor", "trim_gates", "pin_buffer", "output_buffer", "buffer_load",
              "ring_core")
 SETTLE = 2e-9
+
+# With en high from the start, ready and kick stand still at vdd and 0 V. Held there by sources, they give the
+# operating point's stepping a fixed start; the stepping otherwise misses it at some corners.
+HELD_LOGIC = ["vready xdut.ready 0 {vdd+dv}", "vkick xdut.kick 0 0"]
 MIN_PERIODS = 4
 RING = ("v(xdut.p4)", "v(xdut.n4)")
-FREE_RUNNING = [".param tied=1", "vctl vctl 0 {vdd+dv-vc}", "ven enx 0 {vdig}",
+FREE_RUNNING = [".param tied=1", "vctl vctl 0 {vdd+dv-vc}", "ven enx 0 {vdig}", *HELD_LOGIC,
                 "* stage 1 off balance, so the ring starts without relying on numerical noise",
                 ".ic v(xdut.p1)={vdd+dv-0.2} v(xdut.n1)={vdd+dv-0.5}"]
 

@@ -6,6 +6,10 @@ tauringtrim supply: codes 0, 16, 31 at vc 0.80 v, supply stepped by 30 mv
 .param step={vdd > 1.23 ? -0.03 : 0.03} dv={sup*step}
 vctl vctl 0 {vdd+dv-vc}
 ven enx 0 {vdig}
+
+* ready and kick held where they stand with en high, as a fixed start for the operating point
+vready xdut.ready 0 {vdd+dv}
+vkick xdut.kick 0 0
 .ic v(xdut.p1)={vdd+dv-0.2} v(xdut.n1)={vdd+dv-0.5}
 
 .control

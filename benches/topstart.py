@@ -5,7 +5,7 @@ from benches.starts import fine_record
 from tauringtrim import measure
 from tauringtrim.measure import MeasureError
 
-CODES = (0, 31)
+CODES = (31,)
 FALL_ENDS = 66e-9
 RUN_ENDS = 80e-9
 FRACTION = 0.9

@@ -6,7 +6,8 @@ requirements and the plan only, worked concrete cases through it by hand, and re
 each with its failing case. A second set of cases (R1 to R3) was raised later against the same plan and
 was checked by simulation before the circuits were frozen. A review of the first schematic at five corners
 raised R4 to R14, the drawn core R15 to R22, the model, the trim logic and its flow R23 to R28, and the equal trim units, the trim's base count and the
-start-up with vcp at 0 V R29 to R38, and the trim fit's weights R39 and R40. Each row names the bench or run
+start-up with vcp at 0 V R29 to R38, the trim fit's weights R39 and R40, and the power-up, sleep and wake
+work DR11 to DR17 and R41 to R43. Each row names the bench or run
 that covers it.
 
 .. list-table::
@@ -90,6 +91,60 @@ that covers it.
        (see the note on the trim step). The range, first step and needed range are recorded from the ring
        at every corner.
      - ``trim`` bench at every corner
+   * - DR11
+     - Power-up with vcp at 0 V. The floor's 2 pF hold capacitor charged only through eight weak-inversion
+       rungs, so after a supply ramp its tap stood at 17 to 37 mV at every corner but ff_hot, and the ring
+       latched in common mode after en. Every start-up bench began from an operating point.
+     - high
+     - The floor's rungs are high-resistance poly carrying 1.5 uA, and a capacitive divider in the same ratios
+       sets the taps as the ladder's top rises (failure note Floor tap set by leakage at power-up). The ring's
+       tails wait for a bias-ready timer.
+     - ``powerup`` bench at every corner from zero state with a 200 ns ramp, code 31: vcp 0 V with en late and
+       with en tied, vcp at vdd - 0.70 V, asleep through the ramp; make powerup-slow (10 us ramp) and make
+       powerup-fine (10 ps throughout) at tt; CIRUN
+   * - DR12
+     - Wake with en already high. The kick fired only on an en edge, so the ring would come up from a
+       symmetric state while the floor recharged.
+     - high
+     - The ring's tails and the kick follow en_on, which rises once en is high and the bias-ready timer (a copy
+       of the bias current into 0.5 pF, 250 to 320 ns from a wake) has run, so a wake with en high kicks the
+       ring as an en edge does.
+     - ``wake`` bench, pwr_on rising with en high, vcp 0 V, 0.25 V and vdd - 0.70 V, every corner; CIRUN
+   * - DR13
+     - Sleep measured after microseconds keeps every node's running charge and hides both a slow drift into a
+       crowbar current and the wake from discharged capacitors.
+     - high
+     - The sleep figures come from a 20 ns transient started at the operating point with pwr_on low, and every
+       wake starts from that state. The same runs are repeated with the node shunt at 100 TOhm.
+     - ``sleep`` bench (en low and high, codes 0 and 31, vcp 0 V and vdd - 0.70 V, both shunts) and ``wake``
+       bench, every corner; CIRUN
+   * - DR14
+     - With en low the kick device held stage 1 off balance against its loads, tens of uA that a sleep bench
+       entered with en high would never see.
+     - high
+     - The kick is gated by awake and re-armed by the next rise of en_on.
+     - ``sleep`` bench with en low as well as high; CIRUN
+   * - DR15
+     - The parked vcp_k lines let current leave the vcp pin in sleep, and no bench started the ring with vcp
+       near vdd.
+     - high
+     - A switch cuts the vcp pin from vcp_int in sleep and holds vcp_int at vss, so only that switch's leakage
+       reaches the loop filter, counted in both directions. The port table claims what vc_range and the
+       top_start row show. top_start is met at tt and the fast corners and pending at the slow ones (failure
+       note Ring late from the top of vcp).
+     - ``sleep`` bench (vcp pin current both ways) and ``topstart`` bench at every corner; CIRUN
+   * - DR16
+     - The bench's 10 uA source into 1 MOhm would drive the ibias pin toward 10 V if the macro cut its path,
+       and a sunk bias current would not show in the vdd current.
+     - medium
+     - In sleep the amplifier grounds the ibias pin, the fixture's source is off and rises over 100 ns after a
+       wake, and the sleep row counts the vdd and ibias pin currents together.
+     - ``sleep`` bench (ibias pin voltage and current); CIRUN
+   * - DR17
+     - An active-high sleep pin in the vdig domain reads 0 when that domain is off and leaves the macro awake.
+     - medium
+     - The pin is pwr_on, so low or an unpowered vdig domain is asleep.
+     - ``powerup`` bench, case held asleep through the ramp; CIRUN
    * - R1
      - No bench looks at ck, so an output buffer that stops switching at a corner passes every row.
      - medium
@@ -276,8 +331,11 @@ that covers it.
      - vbn falls by 8.99% at ff_cold and 12.68% at ff_hot when en rises at code 31 with Vc 0.25 V below the supply,
        against the plan's 5%.
      - medium
-     - Not fixed, and listed as pending. Start-up at that Vc is still met within 6.05 ns at every corner.
-     - make standby on commit 77a0fc3; failure note vbn droop at enable at the top of the Vc range
+     - Fixed. The balance capacitors are unit squares 1.15 times the earlier area, 2^k per bit and one per base
+       unit, sized from the charge the tails draw at enable. vbn then falls at most 2.13% (ff_cold) and 1.16%
+       (ff_hot) there. vbn rises after en instead by up to 13% and is back within 1% 24 to 28 ns later.
+     - make standby on commit 77a0fc3; the standby bench with signoff sim at every corner on commit 3dc96ee;
+       failure note vbn droop at enable at the top of the Vc range
    * - R27
      - The clock tree of the trim logic put 16 loads on its root buffer against the kit's fanout limit of 8 with a
        buffer every 100 um.
@@ -395,3 +453,30 @@ that covers it.
        commit 8a193d7).
      - the trim bench's weight_spread_pct at every corner in the clean-clone CI check of commit 8a193d7;
        runs 12 to 16 of the same section
+   * - R41
+     - The Vc step on transistors settled with 6.42 ns at tt against 7.55 ns from the -3 dB point of T/(1 + T)
+       in the loop bench (-14.9%, make response on commit 4718c8b), and after the sleep pin with 4.04 ns
+       against 7.43 ns and an immediate step 23% low (commit d45f37f).
+     - medium
+     - The loop bench's ac holds for the ring stopped at its operating point, where the ring's side of vbn
+       carries 6.32 pF against 4.88 pF over a running ring's cycle, so the running loop is about 20% faster.
+       The sleep switch also puts a lag of 0.75 ns on vcp_int. The model takes wp from a step at the loop's
+       break with the ring running (26.54 MHz, 6.00 ns) and the lag as an input pole. The step run then agrees
+       within +1.9% on the time constant, +2.5% on the immediate step, +0.31% on the final step and +6.0% on
+       the lag.
+     - make response on commit c148cda; failure note Response time constant taken from the stopped ring
+   * - R42
+     - After the sleep pin the loop bench found no operating point at four corners, and the replica, trim,
+       supply, model, jitter and mismatch benches lost theirs at some corners and samples.
+     - high
+     - The fixture's supply ramps are pwl sources in series with dc sources and stand at 0 V unless a bench
+       ramps them, since source stepping does not scale a pwl source. The free-running benches hold ready and
+       kick where they stand with en high, the loop bench runs every case in a fresh ngspice with aids tried
+       in turn, and a PMOS that gave the ready timer's edge positive feedback was removed.
+     - failure note Loop bench without an operating point; CIRUN
+   * - R43
+     - vbn rises by up to 13% after enable since the balance capacitors were sized for the fast corners, and
+       takes 24 to 28 ns to return within 1%, while the ring runs fast.
+     - low
+     - None. No row limits it, and the start-up rows hold.
+     - the standby bench with signoff sim at every corner on commit 3dc96ee

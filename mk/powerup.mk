@@ -7,7 +7,7 @@ POWERUP_LATE := 400 404 406 408 422 1400 1404 1406 1408 1422
 # must match the CI bench's. Each gets a configuration of its own under build/.
 powerup-slow: all
 	@mkdir -p build/powerup
-	sed -e 's/tup=200n/tup=10u/' $(foreach t,$(POWERUP_LATE),-e 's/\b$(t)n\b/$(shell echo $$(($(t) + 9800)))n/g') \
+	sed -e 's/tup=200n/tup=10u/' -e 's#^\.include fixture.spice#.include ../../benches/fixture.spice#' $(foreach t,$(POWERUP_LATE),-e 's/\b$(t)n\b/$(shell echo $$(($(t) + 9800)))n/g') \
 		benches/powerup.sp > build/powerup/powerup_slow.sp
 	printf '%s\n' 'include = "signoff/tauringtrim.toml"' '' '[[bench]]' 'name = "powerup_slow"' \
 		'deck = "build/powerup/powerup_slow.sp"' 'post = "env POWERUP_RAMP_NS=10000 python3 -m benches.powerup"' \
@@ -16,7 +16,7 @@ powerup-slow: all
 
 powerup-fine: all
 	@mkdir -p build/powerup
-	sed -e 's/ 0 1n uic$$/ 0 10p uic/' benches/powerup.sp > build/powerup/powerup_fine.sp
+	sed -e 's/ 0 1n uic$$/ 0 10p uic/' -e 's#^\.include fixture.spice#.include ../../benches/fixture.spice#' benches/powerup.sp > build/powerup/powerup_fine.sp
 	printf '%s\n' 'include = "signoff/tauringtrim.toml"' '' '[[bench]]' 'name = "powerup_fine"' \
 		'deck = "build/powerup/powerup_fine.sp"' 'post = "python3 -m benches.powerup"' \
 		'minutes = 120' > $(POWERUP_CONFIG:.toml=_fine.toml)

@@ -7,27 +7,25 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 
 PORTS = [('vcp', 'in'), ('awake', 'in'), ('asleep', 'in'), ('ref', 'out'), ('vdd', 'inout'), ('vss', 'inout')]
 
-# ladder taps, in steps of vdd / RUNGS
+# ladder taps, tap1 at vdd/8 and tap2 at vdd/4
 # The floor must start code 31 from the ss_bcs crossing at 1.14 V, where 0.31 V is the most that does, to
 # ff_hot at 1.26 V, where 0.28 V is the least. A quarter of vdd lies in the middle with the present delay cell,
 # so the ratio has to be measured again whenever the cell's sizes change.
-RUNGS = 8
 DETECT_TAP = 1
 FLOOR_TAP = 2
-CEILING_TAP = 4
 
 sheet = Sheet()
 sheet.ports(PORTS, -400, -300, pitch=25)
 pitch_x, pitch_y = 400, 260
 
 # ladder
-# Equal high-resistance poly rungs of about 100 kOhm set the taps as shares of the ladder's top with 1.5 uA at
-# every corner. A capacitive divider in the same ratios sets them at once as the top rises, from power-up and
-# from every wake, and the rungs take out the error of the gates and wells on the taps within about 0.3 us.
-for k in range(RUNGS):
-    top = 'top' if k == RUNGS - 1 else f'tap{k + 1}'
-    bottom = 'vss' if k == 0 else f'tap{k}'
-    sheet.rhigh(f'rung{k}', k * pitch_x, 0, top, bottom, '0.5e-6', '34e-6', 'equal rungs, 100 kOhm' if k == 0 else '')
+# High-resistance poly rungs of about 100 kOhm a unit set tap1 and tap2 at an eighth and a quarter of the ladder's
+# top with 1.5 uA at every corner, the upper rung being six units in series. A capacitive divider in the same
+# ratios sets the taps at once as the top rises, from power-up and from every wake, and the rungs take out the
+# error of the gates and wells on the taps within about 0.3 us.
+sheet.rhigh('rung0', 0, 0, f'tap{DETECT_TAP}', 'vss', '0.5e-6', '34e-6', 'one unit, 100 kOhm')
+sheet.rhigh('rung1', pitch_x, 0, f'tap{FLOOR_TAP}', f'tap{DETECT_TAP}', '0.5e-6', '34e-6', 'one unit')
+sheet.rhigh('rung_upper', 2 * pitch_x, 0, 'top', f'tap{FLOOR_TAP}', '0.5e-6', '204e-6', 'six units')
 
 # divider, tap1 at 1/8 and tap2 at 1/4 of the top
 # Unit capacitors of about 0.5 pF, six below tap1, six between the taps and one above tap2, so that tap2 holds
@@ -59,40 +57,13 @@ sheet.mos('nmos', 'flag_n', pitch_x, y, 'low', 'low_b', 'vss', 'vss', 1, 0.13, 1
 sheet.mos('pmos', 'pass_p', 2 * pitch_x, y, 'high', 'low', 'vdd', 'vdd', 1, 0.13, 1, 'plain inverter')
 sheet.mos('nmos', 'pass_n', 3 * pitch_x, y, 'high', 'low', 'vss', 'vss', 0.5, 0.13, 1, 'plain inverter')
 
-# ceiling comparator
-# Above vdd - |Vtp| the replica's low level cannot reach vcp, so the loop would sit with vbn on its floor
-# and lag once vcp falls into range. vcp rising above half of vdd steers this tail away from the diode side,
-# over rises to about tsrc, and the ceiling tap then stands in for vcp.
-y = 4 * pitch_y
-sheet.mos('pmos', 'ttail', 0, y, 'tsrc', 'asleep', 'vdd', 'vdd', 0.5, 4, 1, 'long tail, as ctail')
-sheet.mos('pmos', 'tin', pitch_x, y, 'tdiode', 'vcp', 'tsrc', 'tsrc', 2, 0.5, 1, 'well on tsrc')
-sheet.mos('pmos', 'tref', 2 * pitch_x, y, 'over', f'tap{CEILING_TAP}', 'tsrc', 'tsrc', 2, 0.5, 1, 'as tin')
-sheet.mos('nmos', 'tdiode', 3 * pitch_x, y, 'tdiode', 'tdiode', 'vss', 'vss', 1, 1, 1, 'mirror load')
-sheet.mos('nmos', 'tmirror', 4 * pitch_x, y, 'over', 'tdiode', 'vss', 'vss', 1, 1, 1, 'as tdiode')
-sheet.mos('nmos', 'tsleep', 5 * pitch_x, y, 'over', 'asleep', 'vss', 'vss', 0.3, 0.13, 1, 'no ceiling in sleep')
-y = 5 * pitch_y
-sheet.mos('pmos', 'ceil_b_p', 0, y, 'ceil_b', 'over', 'vdd', 'vdd', 0.3, 0.5, 1, 'weak, off with its gate at tsrc')
-sheet.mos('nmos', 'ceil_b_n', pitch_x, y, 'ceil_b', 'over', 'vss', 'vss', 1, 0.13, 1, 'overcomes ceil_b_p')
-sheet.mos('pmos', 'ceil_p', 2 * pitch_x, y, 'ceil', 'ceil_b', 'vdd', 'vdd', 1, 0.13, 1, 'plain inverter')
-sheet.mos('nmos', 'ceil_n', 3 * pitch_x, y, 'ceil', 'ceil_b', 'vss', 'vss', 0.5, 0.13, 1, 'plain inverter')
-
-# vcp passes only between the floor and the ceiling
-sheet.mos('pmos', 'nor_low', 4 * pitch_x, y, 'nor_mid', 'low', 'vdd', 'vdd', 2, 0.13, 1, 'nor2, stacked pull-up')
-sheet.mos('pmos', 'nor_ceil', 5 * pitch_x, y, 'inside', 'ceil', 'nor_mid', 'vdd', 2, 0.13, 1, 'nor2, stacked pull-up')
-sheet.mos('nmos', 'nor_low_n', 6 * pitch_x, y, 'inside', 'low', 'vss', 'vss', 0.5, 0.13, 1, 'nor2')
-sheet.mos('nmos', 'nor_ceil_n', 7 * pitch_x, y, 'inside', 'ceil', 'vss', 'vss', 0.5, 0.13, 1, 'nor2')
-sheet.mos('pmos', 'outside_p', 8 * pitch_x, y, 'outside', 'inside', 'vdd', 'vdd', 1, 0.13, 1, 'plain inverter')
-sheet.mos('nmos', 'outside_n', 9 * pitch_x, y, 'outside', 'inside', 'vss', 'vss', 0.5, 0.13, 1, 'plain inverter')
-
 # reference select
 # ref feeds only the amplifier's input gate, so the closed gate adds no offset to the replica loop
 y = 3 * pitch_y
-sheet.mos('nmos', 'vcp_n', 0, y, 'ref', 'inside', 'vcp', 'vss', 2, 0.13, 1, 'passes vcp in normal operation,\nwide, in series with the input gate')
-sheet.mos('pmos', 'vcp_p', pitch_x, y, 'ref', 'outside', 'vcp', 'vdd', 2, 0.13, 1, 'as vcp_n, passes vcp near vdd')
+sheet.mos('nmos', 'vcp_n', 0, y, 'ref', 'high', 'vcp', 'vss', 2, 0.13, 1, 'passes vcp in normal operation,\nwide, in series with the input gate')
+sheet.mos('pmos', 'vcp_p', pitch_x, y, 'ref', 'low', 'vcp', 'vdd', 2, 0.13, 1, 'as vcp_n, passes vcp near vdd')
 sheet.mos('nmos', 'floor_n', 2 * pitch_x, y, 'ref', 'low', f'tap{FLOOR_TAP}', 'vss', 0.3, 0.13, 1, 'passes the floor, narrow:\nit charges only the input gate')
 sheet.mos('pmos', 'floor_p', 3 * pitch_x, y, 'ref', 'high', f'tap{FLOOR_TAP}', 'vdd', 0.3, 0.13, 1, 'as floor_n')
-sheet.mos('nmos', 'ceiling_n', 4 * pitch_x, y, 'ref', 'ceil', f'tap{CEILING_TAP}', 'vss', 0.3, 0.13, 1, 'passes the ceiling, as floor_n')
-sheet.mos('pmos', 'ceiling_p', 5 * pitch_x, y, 'ref', 'ceil_b', f'tap{CEILING_TAP}', 'vdd', 0.3, 0.13, 1, 'as ceiling_n')
 
 sheet.write(os.path.join(HERE, 'vcp_floor.sch'))
 symbol(os.path.join(HERE, 'vcp_floor.sym'), PORTS)
