@@ -24,12 +24,14 @@ Port       Direction  Level                     Notes
 =========  =========  ========================  ==============================================================
 vdd        supply     1.14 to 1.26 V            regulated VCO domain
 vss        supply     0 V                       substrate
-vcp        input      vdd - Vc                  Vc from 0.70 V to vdd - 0.25 V in operation; from 0 V to vdd
-                                                the ring keeps running and its frequency never falls as Vc
-                                                rises
-ibias      input      10 uA into the macro      replica amplifier bias
-en         input      vdig, 1.08 to 1.32 V      high runs the ring; low stops it and keeps the bias loop
-                                                settled
+vcp        input      vdd - Vc                  Vc from 0.70 V to vdd - 0.25 V in operation; from vdd - 0.70 V
+                                                down to 0 V the ring keeps running and its frequency never
+                                                falls as Vc rises (vc_range); see Start from the top of vcp
+ibias      input      10 uA into the macro      replica amplifier bias; held at vss in sleep, where the source
+                                                may be off
+en         input      vdig, 1.08 to 1.32 V      high runs the ring once the bias is ready; low stops it and
+                                                keeps the bias loop settled
+pwr_on     input      vdig                      low, or a vdig domain that is off, puts the macro to sleep
 code[4:0]  input      vdig                      trim code, static while the ring runs
 ck         output     vdd CMOS                  low while disabled
 =========  =========  ========================  ==============================================================
@@ -222,6 +224,26 @@ instead, by up to 13% of its level before. At code 16 and Vc 0.80 V it is back w
 after en at ff_hot and 28 ns after at ss_hot, and the ring runs fast until then (failure note vbn droop at enable
 at the top of the Vc range). These figures are from the standby bench run with ``signoff sim`` one corner at a time
 on commit 3dc96ee, as ``make standby`` runs it. No row of the sign-off uses them.
+
+Power-up, sleep and wake
+------------------------
+
+pwr_on low puts the macro to sleep: the ring, the replica amplifier and its bias mirror, the floor, the kick,
+the trim gates and the output buffer are off, ck is low, the ibias pin is held at vss and the vcp pin is cut
+from the loads' gates. A vdig domain that is off reads as pwr_on low. After pwr_on rises, a copy of the bias
+current charges 0.5 pF and raises ready 250 to 320 ns later, and the ring's tails and its start-up kick follow
+en_on, which is en and ready together. So en may rise at any time after pwr_on, and a wake with en already high
+kicks the ring as an en edge does. The power-up order is therefore vdd, then the vdig domain and the bias source
+with pwr_on, then en. A trim search must start only after the wake, once the ring runs, since the counts of a
+search begun before en_on rises would read a stopped ring.
+
+The floor's taps come from a ladder of high-resistance poly (100, 100 and 600 kOhm, 1.5 uA) and a capacitive
+divider in the same ratios, which sets them as soon as the ladder's top rises at power-up or at a wake. The
+floor therefore holds the replica at a quarter of vdd from the first nanoseconds with vcp at 0 V.
+
+FIGTABLE
+
+SLEEPTEXT
 
 Trim logic
 ----------

@@ -7,8 +7,7 @@ control range at every corner. Four delay cells with symmetric loads form the ri
 folded-cascode amplifier set the tail bias so that the low level of every cell equals the control node vcp,
 which makes the swing equal to Vc = vdd - vcp and the delay insensitive to the supply.
 While vcp is below vdd/8, under the control range, the amplifier holds the replica at a quarter of vdd instead, so
-that the ring also starts with vcp held at 0 V, and above vdd/2 at half of vdd, where the replica could not reach
-vcp. pwr_on low puts the macro to sleep, and a vdig domain that is off keeps it asleep. The ring's tails and its
+that the ring also starts with vcp held at 0 V. pwr_on low puts the macro to sleep, and a vdig domain that is off keeps it asleep. The ring's tails and its
 start-up kick follow an internal enable that rises once en is high and a timer has let the bias settle after a
 wake.
 
@@ -99,7 +98,7 @@ both in the clean-clone CI check of commit 6049675:
 |---|---|---|
 | delay_cell | xschem (typed out by `xschem/delay_cell.py`) | NMOS pair 12.6/0.13 um, 24 base units and binary segments, each unit alike: a 4.0/0.3 um tail, symmetric loads of 0.3/0.33 um (a diode PMOS and a PMOS on vcp_k), an n-channel diode switch and a p-channel parking device of 0.15 um a unit, the base units' switch held on; start-up kick devices |
 | replica_amp | xschem (typed out by `xschem/replica_amp.py`) | PMOS-input folded cascode with its pair's n-well on the common source, bias mirror from ibias, 4.7 pF cap_cmim on vbn, no vbn limiter; every bias line and the ibias pin driven to its off rail in sleep; a bias-ready timer (a copy of the bias current into 0.5 pF, about 250 to 320 ns from a wake) |
-| vcp_floor | xschem (typed out by `xschem/vcp_floor.py`) | a ladder of eight 100 kOhm high-resistance poly rungs with a capacitive divider that sets its lower taps at once from a wake; one comparator passes a quarter of vdd to the amplifier's reference in place of vcp while vcp is below vdd/8, another half of vdd while vcp is above it; all off in sleep |
+| vcp_floor | xschem (typed out by `xschem/vcp_floor.py`) | a ladder of high-resistance poly rungs (100 kOhm, 100 kOhm and 600 kOhm) with a capacitive divider in the same ratios that sets its taps at once from a wake, and a comparator that passes a quarter of vdd to the amplifier's reference in place of vcp while vcp is below vdd/8; off in sleep |
 | trim_gates | xschem (typed out by `xschem/trim_gates.py`) | transmission gates for vcp_k and the tail nets, enable gating of the ring tails, unit-square cap_cmim from each ring enable line to vbn that return the tail nets' charge at enable, and the sleep switch between the vcp pin and vcp_int, which is held at vss in sleep |
 | pin_buffer | xschem (typed out by `xschem/pin_buffer.py`) | inverters from the vdig pins into the vdd domain; awake and asleep from pwr_on; en_on as en and ready; the kick line, en_on inverted with its fall delayed by about 2.6 ns and off in sleep |
 | output_buffer | xschem (typed out by `xschem/output_buffer.py`) | NMOS differential pair with both sides mirrored onto one output, a tail of three ring tail units on vbn, inverters, ck held low while disabled |
