@@ -72,13 +72,29 @@ def margin(freq, gain_db, phase_deg):
 def main():
     env = session.environment()
     folder, supply = Path(env["dir"]), float(env["vdd"])
-    for vc in (0.7, round(supply - 0.25, 4)):
-        for code in (0, 31):
-            pm, unity, dc = case_margin(folder, vc, code)
-            print(f"vc {vc} code {code}: phase margin {pm:.2f} deg at {unity / 1e6:.4g} MHz, dc gain {dc:.1f} dB")
-            print(f"phase_margin_deg = {pm:.6g}")
-            print(f"unity_gain_mhz = {unity / 1e6:.6g}")
-            print(f"dc_gain_db = {dc:.6g}")
+    cases = [(vc, code) for vc in (0.7, round(supply - 0.25, 4)) for code in (0, 31)]
+    found, missed = {}, []
+
+    # one ngspice for every case first; a case whose operating point it misses gets a deck of its own
+    deck, _ = session.write_deck(folder, "tauringtrim replica loop", PROBED, Path.cwd(), broken_at_vbn)
+    with session.Session(deck, folder / "run.log") as spice:
+        spice.run("set num_threads=1", "set wr_singlescale", "set wr_vecnames")
+        for vc, code in cases:
+            try:
+                spice.run(f"alterparam vc={vc}", f"alterparam code={code}", "reset")
+                found[vc, code] = margin(*loop_gain(spice, f"loop_vc{vc}_code{code}.txt"))
+            except SimulationError as error:
+                missed.append(f"vc {vc} code {code}: {str(error).splitlines()[0]}")
+                break
+        spice.close()
+    for line in missed:
+        print(f"{line}; the remaining cases run on decks of their own")
+    for vc, code in cases:
+        pm, unity, dc = found[vc, code] if (vc, code) in found else case_margin(folder, vc, code)
+        print(f"vc {vc} code {code}: phase margin {pm:.2f} deg at {unity / 1e6:.4g} MHz, dc gain {dc:.1f} dB")
+        print(f"phase_margin_deg = {pm:.6g}")
+        print(f"unity_gain_mhz = {unity / 1e6:.6g}")
+        print(f"dc_gain_db = {dc:.6g}")
 
 
 def case_margin(folder, vc, code):

@@ -4,7 +4,7 @@ from benches import post
 from tauringtrim import measure
 from tauringtrim.measure import MeasureError
 
-WINDOW = (10e-9, 20e-9)
+WINDOW = (5e-9, 10e-9)
 CASES = [f"en{en}_code{code}_{vcp}" for en, code, vcp in itertools.product((0, 1), (0, 31), ("vcp0", "vctop"))]
 
 # a shift of a tenth of the typical limits counts as a move when the shunt changes

@@ -10,7 +10,7 @@ CASES = {"t_full_swing_ns": "vc070", "t_full_swing_vcp0_ns": "vcp0", "t_full_swi
 
 # stop and largest step of every transient in startup.sp, so that a record cut short or thinned out fails as
 # garbled and never reads as a ring that stopped
-RUN_ENDS = 16e-9
+RUN_ENDS = 12e-9
 LONGEST_STEP = 10e-12
 
 

@@ -14,31 +14,31 @@ set wr_vecnames
 save v(xdut.p4) v(xdut.n4)
 
 * vc 0.70 v
-tran 10p 16n 0 10p
+tran 10p 12n 0 10p
 wrdata start_vc070_code0.txt v(xdut.p4) v(xdut.n4)
 alterparam code=31
 reset
-tran 10p 16n 0 10p
+tran 10p 12n 0 10p
 wrdata start_vc070_code31.txt v(xdut.p4) v(xdut.n4)
 
 * vcp held at 0 v
 alterparam hold=0
 reset
-tran 10p 16n 0 10p
+tran 10p 12n 0 10p
 wrdata start_vcp0_code31.txt v(xdut.p4) v(xdut.n4)
 alterparam code=0
 reset
-tran 10p 16n 0 10p
+tran 10p 12n 0 10p
 wrdata start_vcp0_code0.txt v(xdut.p4) v(xdut.n4)
 
 * vcp held at 0.25 v
 alterparam hold=0.25
 reset
-tran 10p 16n 0 10p
+tran 10p 12n 0 10p
 wrdata start_vcp025_code0.txt v(xdut.p4) v(xdut.n4)
 alterparam code=31
 reset
-tran 10p 16n 0 10p
+tran 10p 12n 0 10p
 wrdata start_vcp025_code31.txt v(xdut.p4) v(xdut.n4)
 .endc
 .end

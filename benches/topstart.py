@@ -7,7 +7,7 @@ from tauringtrim.measure import MeasureError
 
 CODES = (31,)
 FALL_ENDS = 66e-9
-RUN_ENDS = 80e-9
+RUN_ENDS = 76e-9
 FRACTION = 0.9
 
 

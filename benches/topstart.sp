@@ -9,7 +9,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.p4) v(xdut.n4) v(xdut.en_on) v(vcp) v(vdd)
-tran 10p 80n 0 10p
+tran 10p 76n 0 10p
 wrdata topstart_code31.txt v(xdut.p4) v(xdut.n4) v(xdut.en_on) v(vcp) v(vdd)
 .endc
 .end

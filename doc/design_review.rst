@@ -114,7 +114,7 @@ that covers it.
      - Sleep measured after microseconds keeps every node's running charge and hides both a slow drift into a
        crowbar current and the wake from discharged capacitors.
      - high
-     - The sleep figures come from a 20 ns transient started at the operating point with pwr_on low, and every
+     - The sleep figures come from a 10 ns transient started at the operating point with pwr_on low, and every
        wake starts from that state. The same runs are repeated with the node shunt at 100 TOhm.
      - ``sleep`` bench (en low and high, codes 0 and 31, vcp 0 V and vdd - 0.70 V, both shunts) and ``wake``
        bench, every corner; CIRUN

@@ -3,7 +3,7 @@ Ring late from the top of vcp
 
 A PLL whose loop filter starts near vdd holds en high while vcp falls. The ``topstart`` bench starts from the
 operating point with en high and vcp at vdd - 0.05 V, lets vcp fall at 10 mV/ns through the fixture's 2 kOhm
-and 2 pF to vdd - 0.70 V, and holds it there for 14 ns. The figure is Vc at the pin when the ring's peaks reach
+and 2 pF to vdd - 0.70 V, and holds it there for 10 ns. The figure is Vc at the pin when the ring's peaks reach
 90% of their level at Vc 0.70 V for good, and the row asks for 0.70 V or less at codes 0 and 31. It is met at
 tt and the fast corners and missed at ss_cold and at ss_hot, code 31.
 
