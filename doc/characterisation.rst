@@ -14,6 +14,29 @@ sections on the frequency measurement, the stage loads and the cuts were measure
 stronger stack (pair 13.5 um by 0.3 um, tail unit 1.5 um, load unit 0.26 um), as the note on the replica loop
 at fast and hot describes.
 
+Power-up, sleep and wake
+------------------------
+
+From the clean-clone CI check of commit 97b67d4, code 31, times in ns. Power-up counts from en, or from the
+supply reaching 1.14 V where en is tied; wake counts the bias from pwr_on's rise, en low from en 1 us later and
+en high from pwr_on's rise. The droop is vbn's largest fall after en in the en-low wake, in percent.
+
+========  ======  ======  ======  ======  =====  =====  =====  =====  =====  =====  =====  ======
+Corner    Power-up                        Wake, vcp 0 V        Wake, 0.25 V  Wake, vdd - 0.70 V
+--------  ------------------------------  -------------------  ------------  --------------------
+\         vcp 0   top     asleep  tied    bias   en     droop  bias   en     bias   en     en high
+========  ======  ======  ======  ======  =====  =====  =====  =====  =====  =====  =====  ======
+tt        2.38    2.01    2.38    148     159    2.39   0.46   150    2.16   131    2.01   277
+ss_cold   5.08    3.07    5.12    179     193    5.18   0.77   183    3.74   168    3.18   315
+ss_hot    3.53    2.89    3.54    172     171    3.55   0.42   157    3.06   142    2.93   311
+ff_cold   1.67    1.39    1.68    119     161    1.69   3.73   155    1.59   123    1.40   240
+ff_hot    1.57    1.45    1.57    122     187    1.57   2.48   169    1.43   108    1.45   246
+========  ======  ======  ======  ======  =====  =====  =====  =====  =====  =====  =====  ======
+
+"top" is vcp at vdd - 0.70 V with en late. The en-high column is the worst of the three vcp levels, which
+differ by less than 2 ns. The sleep figures are in the datasheet. The top start reached full swing by Vc
+0.672 V at ff_hot and not by Vc 0.70 V elsewhere (failure note Ring late from the top of vcp).
+
 Extracted core
 --------------
 
@@ -512,17 +535,40 @@ time with the five corners side by side. The standby bench, which no row uses, t
 on commit c148cda, which added the loop step run.
 
 ``signoff run signoff/ring_core.toml`` (DRC, LVS, extraction, the ``core_ring`` bench at three corners and the
-layout fault) takes about 2.5 minutes of CPU, and pytest and the own rule scripts under a minute. The whole CI
-check of commit 6049675 on a clean clone (``bash .ci/run`` with an empty HOME, both configurations) took 23.2
-minutes of wall time and 7219 s (2.01 hours) of user CPU on eight cores, and ended SIGNOFF PASS for ring_core
-and SIGNOFF OPEN for tauringtrim, every failure in the pending list. The check of commit 11ae853 on a clean clone (``bash .ci/run`` with an empty HOME, both configurations) took 17.9
-minutes of wall time and 5726 s (1.59 hours) of user CPU on eight cores, and ended SIGNOFF PASS for ring_core
-and SIGNOFF OPEN for tauringtrim, every failure in the pending list. The check of commit 4122196 on a clean clone (``bash .ci/run`` with an empty HOME, both configurations) took 16.4
-minutes of wall time and 6490 s (1.80 hours) of user CPU on eight cores, and ended SIGNOFF PASS for ring_core
-and SIGNOFF OPEN for tauringtrim, every failure in the pending list. The check of commit ddfddcb on a clean clone (``bash .ci/run`` with an empty HOME, both configurations) took
-20.4 minutes of wall time and 7794 s (2.17 hours) of user CPU on eight cores, and ended SIGNOFF PASS for
-ring_core and SIGNOFF OPEN for tauringtrim, every failure in the pending list. The check of commit 0640f68,
-on the schematic core, took 17.2 minutes and 6777 s.
+layout fault) takes about 2.5 minutes of CPU, and pytest and the own rule scripts under a minute. Each CI check
+below is ``bash .ci/run`` on a clean clone with an empty HOME, on eight cores, both configurations.
+
+=========  ===============================================  ==========  ============  ===========  ============
+Commit     Circuit                                          Wall        User CPU      ring_core    tauringtrim
+=========  ===============================================  ==========  ============  ===========  ============
+11ae853    16 base units, p-channel switches                17.9 min    5726 s        PASS         OPEN
+4122196                                                     16.4 min    6490 s        PASS         OPEN
+ddfddcb                                                     20.4 min    7794 s        PASS         OPEN
+0640f68    schematic core                                   17.2 min    6777 s
+6049675    24 base units, n-channel switches, vcp floor     23.2 min    7219 s        PASS         OPEN
+3be39ab    as 6049675, trim fit weights                     25.6 min    7861 s        PASS         OPEN
+e85c850    sleep pin, ceiling comparator                    29.2 min    12814 s       FAIL         FAIL
+97b67d4    sleep pin, three-rung floor, no ceiling          26.7 min    9155 s        PASS         OPEN
+ed16f6b    as 97b67d4, shorter start-up and sleep runs      CI3WALL     CI3CPU        CI3RC        CI3TT
+=========  ===============================================  ==========  ============  ===========  ============
+
+The check of commit e85c850 failed because the ceiling comparator left the replica, trim, supply, model,
+jitter and mismatch benches without an operating point at some corners and samples, the ``core_ring`` bench
+still had the amplifier's old ports, and the code-bits fault no longer applied; the failure note Loop bench
+without an operating point covers the first. OPEN means that every failure stood in the pending list. The checks of commits 97b67d4 and ed16f6b ran
+beside ``make powerup-fine`` and ``make powerup-slow`` at the lowest priority, which lengthens their wall time
+a little and leaves their user CPU alone.
+
+Benches of the check of commit 97b67d4, as the time between the first and the last file of each run folder
+summed over its runs: ``osc`` 14 s, ``startup`` 488 s, ``trim`` 1425 s, ``supply`` 281 s, ``mc`` 2063 s,
+``replica`` 27 s, ``loop`` 201 s, ``jitter`` 108 s, ``vc_range`` 1113 s, ``model`` 817 s, ``logic`` 7 s,
+``flow`` 95 s, ``powerup`` 448 s, ``sleep`` 121 s, ``topstart`` 250 s and ``wake`` 789 s, and the four faults
+465 s of wall time. The four new benches cost 1608 s. With the circuit's added devices the older benches took
+about 7% more than in the check of commit 3be39ab, and the loop bench, which now writes its decks afresh, about
+125 s more. The check was 155 s over the budget of 2.5 CPU-hours, so commit ed16f6b cut the ``startup`` runs
+from 16 to 12 ns (worst figure 5.520 to 5.595 ns at ss_hot and 5.307 to 5.240 ns at ss_cold with vcp at 0 V,
+against a margin of 14.4 ns), the ``sleep`` transients from 20 to 10 ns and the ``topstart`` hold from 14 to
+10 ns, and runs the loop bench's four cases in one ngspice where it finds their operating points.
 
 Cuts
 ~~~~

@@ -11,7 +11,8 @@ the trim logic picks the code that places 1.25 GHz at Vc 0.80 V. Every unit of t
 included, is the same drawn unit with an n-channel diode switch. While vcp is below vdd/8, under the control
 range, a floor holds the replica at a quarter of vdd, so that the ring also starts with vcp at 0 V.
 
-Unless a line says otherwise, every figure below is from the clean-clone CI check of commit 6049675 (``bash
+Unless a line says otherwise, every figure below is from the clean-clone CI check of commit 6049675; the rows of
+power-up, sleep, wake and the start from the top, and the section on them, are from that of commit 97b67d4 (``bash
 .ci/run``, which ends in ``signoff run signoff/tauringtrim.toml``), called the full run here. Its benches run
 the drawn core through the project's own extraction of its layout. The mismatch bench runs the core's schematic
 with the extracted wire loads, and the other blocks are schematics with estimated wire loads.
@@ -84,6 +85,17 @@ flow_route        0 violations         0                       0           route
 jitter (stretch)  1.5 ps, estimate     0.470 ps (ss_hot)       1.030 ps    extracted, jitter      met
 trim_step         3%                   3.92% (ss_cold)         -0.92%      extracted, trim        unmet
 (stretch)
+powerup_en        at most 20 ns        5.12 ns (ss_cold)       14.88 ns    power-up, powerup      met
+powerup_tied      at most 1 us         179 ns (ss_cold)        821 ns      power-up, powerup      met
+sleep_current     at most 30 uA;       25.8 uA (ff_hot);       4.2 uA;     sleep                  met
+                  1 uA at tt           0.258 uA (tt)           0.74 uA
+sleep_vcp_leak    at most 50 nA;       4.74 nA (ff_hot);       45 nA;      sleep                  met
+                  1 nA at tt           0.034 nA (tt)           0.97 nA
+wake_bias         at most 1 us         193 ns (ss_cold)        807 ns      wake                   met
+wake_en_low       at most 20 ns        5.18 ns (ss_cold)       14.82 ns    wake                   met
+wake_en_high      at most 1 us         315 ns (ss_cold)        685 ns      wake                   met
+top_start         Vc at most 0.70 V    not at full swing       -           topstart               unmet
+                                       (tt, ss, ff_cold)
 ================  ===================  ======================  ==========  =====================  ==============
 
 The jitter figure is an estimate from .noise of one loaded cell held at its crossing, because ngspice has no
@@ -241,9 +253,38 @@ The floor's taps come from a ladder of high-resistance poly (100, 100 and 600 kO
 divider in the same ratios, which sets them as soon as the ladder's top rises at power-up or at a wake. The
 floor therefore holds the replica at a quarter of vdd from the first nanoseconds with vcp at 0 V.
 
-FIGTABLE
+The figures below are from the clean-clone CI check of commit 97b67d4 (``bash .ci/run``, SIGNOFF OPEN for
+tauringtrim with every miss pending), at code 31. Power-up ramps vdd, the vdig domain and the bias source from
+0 V over 200 ns from zero state; en rises 200 ns after the ramp, or follows the vdig domain (tied), or the macro
+is held asleep through the ramp, woken 200 ns after it and enabled 1 us later. Wake starts from the long-sleep
+operating point; the bias settles when vbn stays within 1% of its awake operating point.
 
-SLEEPTEXT
+========  ===========  ===========  =========  =========  =========  =========  =========
+Corner    Power-up,    Power-up,    Sleep      vcp pin    Wake:      Wake: en   Wake: en
+          from en      en tied      current    asleep     bias       later      high
+========  ===========  ===========  =========  =========  =========  =========  =========
+tt        2.38 ns      148 ns       0.258 uA   0.034 nA   159 ns     2.39 ns    277 ns
+ss_cold   5.12 ns      179 ns       0.002 uA   0.001 nA   193 ns     5.18 ns    315 ns
+ss_hot    3.54 ns      172 ns       1.43 uA    0.072 nA   172 ns     3.55 ns    311 ns
+ff_cold   1.68 ns      119 ns       0.064 uA   0.007 nA   161 ns     1.69 ns    240 ns
+ff_hot    1.57 ns      122 ns       25.8 uA    4.74 nA    187 ns     1.57 ns    246 ns
+========  ===========  ===========  =========  =========  =========  =========  =========
+
+Power-up with en tied counts from the supply reaching 1.14 V. The limits are 20 ns from en, 1 us from the supply
+or the wake, 1 uA and 1 nA asleep at tt and 30 uA and 50 nA at every corner. The sleep current is the vdd and
+ibias pin currents together, worst over en low and high, codes 0 and 31 and vcp at 0 V and vdd - 0.70 V. At
+ff_hot it is mostly the off ring tails' leakage. The ibias pin stays within 0.11 uV of vss asleep, ck within
+6 uV of vss, and no figure moves by more than 0.11% of the typical limits when the node shunt rises from 1 to
+100 TOhm.
+
+Start from the top of vcp
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With en high and the ring quiet at vcp = vdd - 0.05 V, vcp falling at 10 mV/ns brings the ring to full swing
+by Vc 0.672 V at ff_hot, code 31, but not by Vc 0.70 V at the other corners (row top_start, pending): near vdd
+the replica cannot reach vcp, the amplifier holds vbn at its lowest level, and the loop lags once vcp comes into
+range (failure note Ring late from the top of vcp). A PLL should start its loop filter at or below vdd - 0.70 V,
+or hold en low until vcp is there.
 
 Trim logic
 ----------

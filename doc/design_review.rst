@@ -130,8 +130,8 @@ that covers it.
      - high
      - A switch cuts the vcp pin from vcp_int in sleep and holds vcp_int at vss, so only that switch's leakage
        reaches the loop filter, counted in both directions. The port table claims what vc_range and the
-       top_start row show. top_start is met at tt and the fast corners and pending at the slow ones (failure
-       note Ring late from the top of vcp).
+       top_start row show. top_start is met only at ff_hot and stands pending (failure note Ring late from
+       the top of vcp).
      - ``sleep`` bench (vcp pin current both ways) and ``topstart`` bench at every corner; CIRUN
    * - DR16
      - The bench's 10 uA source into 1 MOhm would drive the ibias pin toward 10 V if the macro cut its path,

@@ -53,6 +53,12 @@ in `signoff/pending` with their figures. The datasheet (`doc/datasheet.rst`) giv
 | startup: full swing after en, Vc 0.70 V | at most 20 ns | 1.76 to 4.37 ns (ss_cold) | all five | startup, extracted |
 | startup_vcp0 | at most 20 ns | 2.34 to 9.41 ns (ss_cold) | all five | startup, extracted |
 | startup_vcp025 | at most 20 ns | 1.36 to 3.64 ns (ss_cold) | all five | startup, extracted |
+| powerup_en: full swing after en from power-up, code 31 | at most 20 ns | 1.57 to 5.12 ns (ss_cold) | all five | powerup, extracted, commit 97b67d4 |
+| powerup_tied: after the supply reaches 1.14 V, en tied | at most 1 us | 119 to 179 ns (ss_cold) | all five | powerup, extracted, commit 97b67d4 |
+| sleep_current: vdd and ibias asleep | at most 30 uA; 1 uA at tt | 25.8 uA (ff_hot); 0.258 uA at tt | all five | sleep, commit 97b67d4 |
+| sleep_vcp_leak: vcp pin asleep, either way | at most 50 nA; 1 nA at tt | 4.74 nA (ff_hot); 0.034 nA at tt | all five | sleep, commit 97b67d4 |
+| wake_bias, wake_en_low, wake_en_high | 1 us, 20 ns, 1 us | 193 ns, 5.18 ns, 315 ns (ss_cold) | all five | wake, extracted, commit 97b67d4 |
+| top_start: Vc at full swing as vcp falls from the top | at most 0.70 V | 0.672 V at ff_hot, unmet elsewhere | all five | topstart, extracted, commit 97b67d4 |
 | power at the trimmed code | at most 4.4 mW | 3.600 mW | tt | trim, extracted |
 | mc_oscillate | every sample | 60 of 60 | ss_cold at -40 and 105 C | mc, schematic |
 | mc_trim | 96.6% within 3% | 30 of 30 at -40 C and at 105 C | ss_cold at -40 and 105 C | mc, schematic |
@@ -121,7 +127,7 @@ base count from it. A trial unit is given to all three generators alike, for exa
 |---|---|---|---|
 | vdd | supply | 1.14 to 1.26 V | regulated VCO domain |
 | vss | supply | 0 V | substrate |
-| vcp | input | vdd - Vc | Vc from 0.70 V to vdd - 0.25 V; the ring keeps running with vcp from vdd - 0.70 V to 0 V (vc_range); falling from vdd - 0.05 V at 10 mV/ns with en high it reaches full swing by Vc 0.70 V at tt and the fast corners, not at the slow ones (top_start, pending) |
+| vcp | input | vdd - Vc | Vc from 0.70 V to vdd - 0.25 V; the ring keeps running with vcp from vdd - 0.70 V to 0 V (vc_range); falling from vdd - 0.05 V at 10 mV/ns with en high it reaches full swing by Vc 0.70 V only at ff_hot (top_start, pending) |
 | ibias | input | 10 uA into the macro | replica amplifier bias; the source may be off in sleep, and the pin is then held at vss |
 | en | input | vdig, 1.08 to 1.32 V | high runs the ring once the bias is ready; low stops it and keeps the bias loop settled |
 | pwr_on | input | vdig | low, or a vdig domain that is off, puts the macro to sleep; rise it before en, or with en already high |
@@ -166,12 +172,12 @@ its crossing, because ngspice has no periodic noise analysis and its devices are
 
 ## CPU time
 
-The whole CI check (`bash .ci/run` on a clean clone of commit 6049675, with an empty HOME) took 23.2 minutes
-of wall time and 7219 s (2.01 hours) of user CPU on eight cores, and ended SIGNOFF PASS for ring_core and SIGNOFF
-OPEN for tauringtrim. The spec check of tauringtrim took 924 s of wall time and its three faults 392 s. The same
-check of commit 3a0ffae, whose circuits are the same, took 20.5 minutes and 6408 s. One osc
-run at tt takes 19.8 s of CPU on the own extraction and 90.2 s on Magic's netlist (commit 901a38a), which is why
-the own extraction is signed off. The characterisation record gives each bench's share.
+The clean-clone CI check of commit 97b67d4 (`bash .ci/run` with an empty HOME, both configurations) took 26.7
+minutes of wall time and 9155 s of user CPU on eight cores, 155 s over the budget of 2.5 CPU-hours, and ended
+SIGNOFF PASS for ring_core and SIGNOFF OPEN for tauringtrim. Commit ed16f6b shortened the start-up and sleep runs
+and the loop bench's sessions; its check took CI3WALL and CI3CPU s. One osc run at tt takes 19.8 s of CPU on
+the own extraction and 90.2 s on Magic's netlist (commit 901a38a), which is why the own extraction is signed
+off. The characterisation record gives every CI check and each bench's share.
 
 ## Documents
 
