@@ -75,8 +75,9 @@ def main():
     cases = [(vc, code) for vc in (0.7, round(supply - 0.25, 4)) for code in (0, 31)]
     found, missed = {}, []
 
-    # one ngspice for every case first; a case whose operating point it misses gets a deck of its own
-    deck, _ = session.write_deck(folder, "tauringtrim replica loop", PROBED, Path.cwd(), broken_at_vbn)
+    # one ngspice for every case first, with ready and kick held; a case whose operating point it misses gets
+    # a deck of its own
+    deck, _ = session.write_deck(folder, "tauringtrim replica loop", [*PROBED, *AIDS[1]], Path.cwd(), broken_at_vbn)
     with session.Session(deck, folder / "run.log") as spice:
         spice.run("set num_threads=1", "set wr_singlescale", "set wr_vecnames")
         for vc, code in cases:

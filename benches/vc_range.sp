@@ -11,6 +11,10 @@ vctl vctl 0 pwl(0 {top} {first} {top} {first+ramp} {top/2} {first+hold+ramp} {to
 + {first+2*hold+2*ramp} 0 {first+2*hold+3*ramp} {top/2} {first+3*hold+3*ramp} {top/2} {first+3*hold+4*ramp} {top}
 + {first+4*hold+4*ramp} {top})
 ven enx 0 {vdig}
+
+* ready and kick held where they stand with en high, as a fixed start for the operating point
+vready xdut.ready 0 {vdd}
+vkick xdut.kick 0 0
 .ic v(xdut.p1)={vdd-0.2} v(xdut.n1)={vdd-0.5}
 
 .control

@@ -33,6 +33,11 @@ ff_cold   1.67    1.39    1.68    119     161    1.69   3.73   155    1.59   123
 ff_hot    1.57    1.45    1.57    122     187    1.57   2.48   169    1.43   108    1.45   246
 ========  ======  ======  ======  ======  =====  =====  =====  =====  =====  =====  =====  ======
 
+``make powerup-fine`` runs the same power-up cases at tt with a 10 ps step throughout, on the circuit of commit
+97b67d4: 2.377, 2.013, 2.379 and 148.11 ns against 2.376, 2.014, 2.377 and 148.05 ns above, so the pacing
+source's fine window changes no figure by more than 0.06 ns. ``make powerup-slow`` runs them on a 10 us ramp
+at tt: 2.38, 2.01 and 2.38 ns from en, but with en tied the bias-ready timer fired at 4.18 us with the supply
+near 0.50 V and the run ended 10 ns later, so that case was not shown (pending list, powerup_slow).
 "top" is vcp at vdd - 0.70 V with en late. The en-high column is the worst of the three vcp levels, which
 differ by less than 2 ns. The sleep figures are in the datasheet. The top start reached full swing by Vc
 0.672 V at ff_hot and not by Vc 0.70 V elsewhere (failure note Ring late from the top of vcp).
@@ -549,7 +554,7 @@ ddfddcb                                                     20.4 min    7794 s  
 3be39ab    as 6049675, trim fit weights                     25.6 min    7861 s        PASS         OPEN
 e85c850    sleep pin, ceiling comparator                    29.2 min    12814 s       FAIL         FAIL
 97b67d4    sleep pin, three-rung floor, no ceiling          26.7 min    9155 s        PASS         OPEN
-ed16f6b    as 97b67d4, shorter start-up and sleep runs      CI3WALL     CI3CPU        CI3RC        CI3TT
+ed16f6b    as 97b67d4, shorter start-up and sleep runs      26.5 min    9038 s        PASS         OPEN 
 =========  ===============================================  ==========  ============  ===========  ============
 
 The check of commit e85c850 failed because the ceiling comparator left the replica, trim, supply, model,
@@ -568,7 +573,12 @@ about 7% more than in the check of commit 3be39ab, and the loop bench, which now
 125 s more. The check was 155 s over the budget of 2.5 CPU-hours, so commit ed16f6b cut the ``startup`` runs
 from 16 to 12 ns (worst figure 5.520 to 5.595 ns at ss_hot and 5.307 to 5.240 ns at ss_cold with vcp at 0 V,
 against a margin of 14.4 ns), the ``sleep`` transients from 20 to 10 ns and the ``topstart`` hold from 14 to
-10 ns, and runs the loop bench's four cases in one ngspice where it finds their operating points.
+10 ns, and runs the loop bench's four cases in one ngspice where it finds their operating points. Its check was still
+38 s over (``startup`` 378 s, ``loop`` 208 s, ``sleep`` 115 s, ``topstart`` 241 s), so the next commit holds
+ready and kick in the loop bench's shared session and in ``vc_range``, which then find their operating points
+without gmin and source stepping: the loop bench takes 72 s of CPU for five corners instead of about 200 s with
+the same margins (least 77.88 degrees, ff_cold), and ``vc_range`` 208 and 194 s at tt and ss_cold instead of
+217 and 215 s with the same figures (least step 21.907% at tt).
 
 Cuts
 ~~~~

@@ -100,8 +100,9 @@ that covers it.
        sets the taps as the ladder's top rises (failure note Floor tap set by leakage at power-up). The ring's
        tails wait for a bias-ready timer.
      - ``powerup`` bench at every corner from zero state with a 200 ns ramp, code 31: vcp 0 V with en late and
-       with en tied, vcp at vdd - 0.70 V, asleep through the ramp; make powerup-slow (10 us ramp) and make
-       powerup-fine (10 ps throughout) at tt; CIRUN
+       with en tied, vcp at vdd - 0.70 V, asleep through the ramp; make powerup-fine at tt (10 ps throughout, no figure
+       moved by more than 0.06 ns); make powerup-slow at tt (10 us ramp, the tied case not shown, pending);
+       clean-clone CI check of commit 97b67d4
    * - DR12
      - Wake with en already high. The kick fired only on an en edge, so the ring would come up from a
        symmetric state while the floor recharged.
@@ -109,7 +110,7 @@ that covers it.
      - The ring's tails and the kick follow en_on, which rises once en is high and the bias-ready timer (a copy
        of the bias current into 0.5 pF, 250 to 320 ns from a wake) has run, so a wake with en high kicks the
        ring as an en edge does.
-     - ``wake`` bench, pwr_on rising with en high, vcp 0 V, 0.25 V and vdd - 0.70 V, every corner; CIRUN
+     - ``wake`` bench, pwr_on rising with en high, vcp 0 V, 0.25 V and vdd - 0.70 V, every corner; clean-clone CI check of commit 97b67d4
    * - DR13
      - Sleep measured after microseconds keeps every node's running charge and hides both a slow drift into a
        crowbar current and the wake from discharged capacitors.
@@ -117,13 +118,13 @@ that covers it.
      - The sleep figures come from a 10 ns transient started at the operating point with pwr_on low, and every
        wake starts from that state. The same runs are repeated with the node shunt at 100 TOhm.
      - ``sleep`` bench (en low and high, codes 0 and 31, vcp 0 V and vdd - 0.70 V, both shunts) and ``wake``
-       bench, every corner; CIRUN
+       bench, every corner; clean-clone CI check of commit 97b67d4
    * - DR14
      - With en low the kick device held stage 1 off balance against its loads, tens of uA that a sleep bench
        entered with en high would never see.
      - high
      - The kick is gated by awake and re-armed by the next rise of en_on.
-     - ``sleep`` bench with en low as well as high; CIRUN
+     - ``sleep`` bench with en low as well as high; clean-clone CI check of commit 97b67d4
    * - DR15
      - The parked vcp_k lines let current leave the vcp pin in sleep, and no bench started the ring with vcp
        near vdd.
@@ -132,19 +133,19 @@ that covers it.
        reaches the loop filter, counted in both directions. The port table claims what vc_range and the
        top_start row show. top_start is met only at ff_hot and stands pending (failure note Ring late from
        the top of vcp).
-     - ``sleep`` bench (vcp pin current both ways) and ``topstart`` bench at every corner; CIRUN
+     - ``sleep`` bench (vcp pin current both ways) and ``topstart`` bench at every corner; clean-clone CI check of commit 97b67d4
    * - DR16
      - The bench's 10 uA source into 1 MOhm would drive the ibias pin toward 10 V if the macro cut its path,
        and a sunk bias current would not show in the vdd current.
      - medium
      - In sleep the amplifier grounds the ibias pin, the fixture's source is off and rises over 100 ns after a
        wake, and the sleep row counts the vdd and ibias pin currents together.
-     - ``sleep`` bench (ibias pin voltage and current); CIRUN
+     - ``sleep`` bench (ibias pin voltage and current); clean-clone CI check of commit 97b67d4
    * - DR17
      - An active-high sleep pin in the vdig domain reads 0 when that domain is off and leaves the macro awake.
      - medium
      - The pin is pwr_on, so low or an unpowered vdig domain is asleep.
-     - ``powerup`` bench, case held asleep through the ramp; CIRUN
+     - ``powerup`` bench, case held asleep through the ramp; clean-clone CI check of commit 97b67d4
    * - R1
      - No bench looks at ck, so an output buffer that stops switching at a corner passes every row.
      - medium
@@ -473,7 +474,7 @@ that covers it.
        ramps them, since source stepping does not scale a pwl source. The free-running benches hold ready and
        kick where they stand with en high, the loop bench runs every case in a fresh ngspice with aids tried
        in turn, and a PMOS that gave the ready timer's edge positive feedback was removed.
-     - failure note Loop bench without an operating point; CIRUN
+     - failure note Loop bench without an operating point; clean-clone CI check of commit 97b67d4
    * - R43
      - vbn rises by up to 13% after enable since the balance capacitors were sized for the fast corners, and
        takes 24 to 28 ns to return within 1%, while the ring runs fast.
