@@ -554,7 +554,8 @@ ddfddcb                                                     20.4 min    7794 s  
 3be39ab    as 6049675, trim fit weights                     25.6 min    7861 s        PASS         OPEN
 e85c850    sleep pin, ceiling comparator                    29.2 min    12814 s       FAIL         FAIL
 97b67d4    sleep pin, three-rung floor, no ceiling          26.7 min    9155 s        PASS         OPEN
-ed16f6b    as 97b67d4, shorter start-up and sleep runs      26.5 min    9038 s        PASS         OPEN 
+ed16f6b    as 97b67d4, shorter start-up and sleep runs      26.5 min    9038 s        PASS         OPEN
+9a334c8    as 97b67d4, ready and kick held in two benches   25.9 min    8841 s        PASS         OPEN
 =========  ===============================================  ==========  ============  ===========  ============
 
 The check of commit e85c850 failed because the ceiling comparator left the replica, trim, supply, model,

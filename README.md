@@ -175,8 +175,8 @@ its crossing, because ngspice has no periodic noise analysis and its devices are
 The clean-clone CI check of commit 97b67d4 (`bash .ci/run` with an empty HOME, both configurations) took 26.7
 minutes of wall time and 9155 s of user CPU on eight cores, 155 s over the budget of 2.5 CPU-hours, and ended
 SIGNOFF PASS for ring_core and SIGNOFF OPEN for tauringtrim. Commit ed16f6b shortened the start-up and sleep runs
-and the loop bench's sessions; its check took 26.5 minutes and 9038 s, and the next commit holds the ready and kick lines in the loop and
-vc_range benches, which saves about 200 s more. One osc run at tt takes 19.8 s of CPU on
+and the loop bench's sessions; its check took 26.5 minutes and 9038 s. Commit 9a334c8 holds the ready and kick lines in the loop and
+vc_range benches; its check took 25.9 minutes and 8841 s (2.46 CPU-hours), with the same verdicts. One osc run at tt takes 19.8 s of CPU on
 the own extraction and 90.2 s on Magic's netlist (commit 901a38a), which is why the own extraction is signed
 off. The characterisation record gives every CI check and each bench's share.
 
