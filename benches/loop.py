@@ -14,8 +14,7 @@ PROBED = ["vctl vctl 0 {vdd-vc}", "ven enx 0 {vdig}", "* series voltage and shun
 # ready and kick are logic lines held at their settled levels with en high, so the loop's small-signal path
 # is the same, and a nodeset only starts the iteration.
 RING_GUESS = " ".join(f"v(xdut.{side}{stage})={{vdd-0.35}}" for stage in range(1, 5) for side in "pn")
-AIDS = [[], ["vready xdut.ready 0 {vdd}", "vkick xdut.kick 0 0"],
-        ["vready xdut.ready 0 {vdd}", "vkick xdut.kick 0 0", f".nodeset {RING_GUESS}"]]
+AIDS = [[], session.HELD_LOGIC, [*session.HELD_LOGIC, f".nodeset {RING_GUESS}"]]
 
 
 def broken_at_vbn(text):
