@@ -8,8 +8,9 @@ on the control node vcp, and a replica cell with a folded-cascode amplifier sets
 level of every cell equals vcp. The swing is then Vc = vdd - vcp, and the frequency follows the load current
 at Vsg = Vc. A 5-bit code switches binary segments of load and tail in every cell and in the replica alike, and
 the trim logic picks the code that places 1.25 GHz at Vc 0.80 V. Every unit of the trim, the 24 base units
-included, is the same drawn unit with an n-channel diode switch. While vcp is below vdd/8, under the control
-range, a floor holds the replica at a quarter of vdd, so that the ring also starts with vcp at 0 V.
+included, is the same drawn unit with an n-channel diode switch. With vcp well below vdd/8, under the control
+range, a floor holds the replica at a quarter of vdd, so that the ring also starts with vcp at 0 V. Close under
+vdd/8 at the fast corners the floor does not take over, and the replica follows vcp.
 
 Unless a line says otherwise, every figure below is from the clean-clone CI check of commit 6049675; the rows of
 power-up, sleep, wake and the start from the top, and the section on them, are from that of commit 97b67d4 (``bash
@@ -26,8 +27,11 @@ Port       Direction  Level                     Notes
 vdd        supply     1.14 to 1.26 V            regulated VCO domain
 vss        supply     0 V                       substrate
 vcp        input      vdd - Vc                  Vc from 0.70 V to vdd - 0.25 V in operation; from vdd - 0.70 V
-                                                down to 0 V the ring keeps running and its frequency never
-                                                falls as Vc rises (vc_range); see Start from the top of vcp
+                                                down to 0 V a running ring keeps running and its frequency
+                                                never falls as Vc rises (vc_range); en rising with vcp held
+                                                just below vdd/8 latched the ring at ff_cold and ff_hot, so
+                                                raise en with vcp at 0 V or inside the control range; see
+                                                Start from the top of vcp
 ibias      input      10 uA into the macro      replica amplifier bias; held at vss in sleep, where the source
                                                 may be off
 en         input      vdig, 1.08 to 1.32 V      high runs the ring once the bias is ready; low stops it and

@@ -7,7 +7,7 @@ each with its failing case. A second set of cases (R1 to R3) was raised later ag
 was checked by simulation before the circuits were frozen. A review of the first schematic at five corners
 raised R4 to R14, the drawn core R15 to R22, the model, the trim logic and its flow R23 to R28, and the equal trim units, the trim's base count and the
 start-up with vcp at 0 V R29 to R38, the trim fit's weights R39 and R40, and the power-up, sleep and wake
-work DR11 to DR17 and R41 to R43. Each row names the bench or run
+work DR11 to DR17 and R41 to R43, and cases found later on the extracted core R44 onwards. Each row names the bench or run
 that covers it.
 
 .. list-table::
@@ -481,3 +481,9 @@ that covers it.
      - low
      - None. No row limits it, and the start-up rows hold.
      - the standby bench with signoff sim at every corner on commit 3dc96ee
+   * - R44
+     - en rising with vcp held at 0.13 V latched the ring at ff_cold and ff_hot, as the floor's comparator did
+       not decide.
+     - low
+     - None, outside the control range. The port tables say where en may rise.
+     - no bench

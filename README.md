@@ -6,8 +6,9 @@ multiplier of a 2.5 Gb/s optical-link transceiver. It runs at 1.25 GHz on the re
 control range at every corner. Four delay cells with symmetric loads form the ring. A replica cell and a
 folded-cascode amplifier set the tail bias so that the low level of every cell equals the control node vcp,
 which makes the swing equal to Vc = vdd - vcp and the delay insensitive to the supply.
-While vcp is below vdd/8, under the control range, the amplifier holds the replica at a quarter of vdd instead, so
-that the ring also starts with vcp held at 0 V. pwr_on low puts the macro to sleep, and a vdig domain that is off keeps it asleep. The ring's tails and its
+With vcp well below vdd/8, under the control range, the amplifier holds the replica at a quarter of vdd instead,
+so that the ring also starts with vcp held at 0 V. Close under vdd/8 at the fast corners the floor does not take
+over, and the replica follows vcp. pwr_on low puts the macro to sleep, and a vdig domain that is off keeps it asleep. The ring's tails and its
 start-up kick follow an internal enable that rises once en is high and a timer has let the bias settle after a
 wake.
 
@@ -127,7 +128,7 @@ base count from it. A trial unit is given to all three generators alike, for exa
 |---|---|---|---|
 | vdd | supply | 1.14 to 1.26 V | regulated VCO domain |
 | vss | supply | 0 V | substrate |
-| vcp | input | vdd - Vc | Vc from 0.70 V to vdd - 0.25 V; the ring keeps running with vcp from vdd - 0.70 V to 0 V (vc_range); falling from vdd - 0.05 V at 10 mV/ns with en high it reaches full swing by Vc 0.70 V only at ff_hot (top_start, pending) |
+| vcp | input | vdd - Vc | Vc from 0.70 V to vdd - 0.25 V; a running ring keeps running with vcp from vdd - 0.70 V down to 0 V (vc_range); en rising with vcp held just below vdd/8 latched the ring at ff_cold and ff_hot, so raise en with vcp at 0 V or inside the control range; falling from vdd - 0.05 V at 10 mV/ns with en high it reaches full swing by Vc 0.70 V only at ff_hot (top_start, pending) |
 | ibias | input | 10 uA into the macro | replica amplifier bias; the source may be off in sleep, and the pin is then held at vss |
 | en | input | vdig, 1.08 to 1.32 V | high runs the ring once the bias is ready; low stops it and keeps the bias loop settled |
 | pwr_on | input | vdig | low, or a vdig domain that is off, puts the macro to sleep; rise it before en, or with en already high |
