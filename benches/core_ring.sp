@@ -5,8 +5,8 @@ tauringtrim core_ring: the drawn core at code 16 and vc 0.80 v, biased by the re
 vsup vsup 0 {vdd}
 rsup vsup vdd 1
 
-* control node through the loop filter's resistance
-vctl vctl 0 {vdd-vc}
+* control node through the loop filter's resistance, vc below the vdd pin
+vctl vdd vctl {vc}
 rctl vctl vcp 2k
 cctl vcp 0 2p
 

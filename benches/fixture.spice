@@ -15,6 +15,11 @@ rsup vsup vdd 1
 vdigs vdigs vdigr {s0*vdig}
 vdigr vdigr 0 pwl(0 0 {tr} {(1-s0)*vdig})
 
+* Vc is referred to the vdd pin. The control source stands on vref, which follows the pin's drop through rsup
+* below vsup, so a level of vdd - vc is Vc below the pin. A bench that holds vcp at a fixed level sets sensed=0.
+.param sensed=1
+esense vref 0 vdd vsup {sensed}
+
 * loop filter node
 rctl vctl vcp 2k
 cctl vcp 0 2p

@@ -2,7 +2,7 @@ tauringtrim jitter: .noise of a loaded cell held at its crossing, and the ring a
 .include fixture.spice
 .param code=16 vc=0.8
 
-vctl vctl 0 {vdd-vc}
+vctl vctl vref {vdd-vc}
 ven enx 0 {vdig}
 
 * ready and kick held where they stand with en high, as a fixed start for the operating point

@@ -7,7 +7,7 @@ import numpy as np
 from benches import session
 from benches.session import SimulationError
 
-PROBED = ["vctl vctl 0 {vdd-vc}", "ven enx 0 {vdig}", "* series voltage and shunt current injection at the break",
+PROBED = ["vctl vctl vref {vdd-vc}", "ven enx 0 {vdig}", "* series voltage and shunt current injection at the break",
           "vprobe xdut.vbn_amp xdut.vbn dc 0 ac 0", "iprobe 0 xdut.vbn dc 0 ac 0"]
 
 # Aids for the operating point, tried in turn where the stepping to it fails; each leaves the same solution.

@@ -3,7 +3,7 @@ tauringtrim power-up: from zero state, vdd, the vdig pins and ibias rise from 0 
 .param code=31 tup=200n ten=400n entie=0 vcptop=0 tpace=400n
 
 * vcp held at 0 V (a discharged loop filter), or at vdd - 0.70 V once the supply passes 0.70 V
-vctl vctl 0 pwl(0 0 {vcptop*0.7/(vdd+dv)*tup} 0 {tup} {vcptop*(vdd+dv-0.7)})
+bctl vctl 0 v={vcptop}*max(v(vdd)-0.7, 0)
 
 * en rises at ten, or with entie = 1 follows the vdig domain through the ramp
 een enb 0 vdigs 0 {entie}

@@ -4,7 +4,7 @@ tauringtrim replica: ring disabled, vc from 0.70 v to vdd - 0.25 v, codes 0 and 
 
 * sweep runs 0 to 1 across the vc range of the corner
 vsweep sweep 0 0
-bctl vctl 0 v={vdd}-0.7-v(sweep)*({vdd}-0.95)
+bctl vctl 0 v=v(vdd)-0.7-v(sweep)*(v(vdd)-0.95)
 ven enx 0 0
 
 .control

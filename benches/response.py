@@ -33,7 +33,7 @@ PROBE_STEP = ["* series source at the break, stepped by probe at the time of the
 
 # vbn is still settling some 30 ns after the ring starts, so the step waits 40 ns
 STEP_AT = 40e-9
-STEPPED = "vctl vctl 0 pwl(0 {vdd-vc} {at} {vdd-vc} {at+edge} {vdd-vc-dvc})"
+STEPPED = "vctl vctl vref pwl(0 {vdd-vc} {at} {vdd-vc} {at+edge} {vdd-vc-dvc})"
 STEP_PARAMS = f".param dvc=0 at=1 edge={EDGE}"
 
 STIFF = ["* the fixture's 2 kOhm shorted, so that vcp takes the step at once; its 4 ns lag is near the loop's",

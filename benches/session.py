@@ -19,7 +19,7 @@ SETTLE = 2e-9
 HELD_LOGIC = ["vready xdut.ready 0 {vdd+dv}", "vkick xdut.kick 0 0"]
 MIN_PERIODS = 4
 RING = ("v(xdut.p4)", "v(xdut.n4)")
-FREE_RUNNING = [".param tied=1", "vctl vctl 0 {vdd+dv-vc}", "ven enx 0 {vdig}", *HELD_LOGIC,
+FREE_RUNNING = [".param tied=1", "vctl vctl vref {vdd+dv-vc}", "ven enx 0 {vdig}", *HELD_LOGIC,
                 "* stage 1 off balance, so the ring starts without relying on numerical noise",
                 ".ic v(xdut.p1)={vdd+dv-0.2} v(xdut.n1)={vdd+dv-0.5}"]
 

@@ -1,7 +1,7 @@
 tauringtrim sleep: the long-sleep state, an operating point with pwr_on low, and 10 ns from it
 .include fixture.spice
-.param code=0 enable=0 vcptop=0 twake=1
-vctl vctl 0 {vcptop*(vdd+dv-0.7)}
+.param code=0 enable=0 vcptop=0 twake=1 sensed={vcptop}
+vctl vctl vref {vcptop*(vdd+dv-0.7)}
 ven enx 0 {enable*vdig}
 
 .control

@@ -1,9 +1,9 @@
 tauringtrim standby: en low from a settled state, then rising at 2 ns
 .include fixture.spice
-.param code=16 vc=0.8 top=0
+.param code=16 vc=0.8 top=0 sensed={top > 0 ? 0 : 1}
 
 * top = 1 sets Vc to vdd - 0.25 V
-vctl vctl 0 {top > 0 ? 0.25 : vdd-vc}
+vctl vctl vref {top > 0 ? 0.25 : vdd-vc}
 ven enx 0 pwl(0 0 2n 0 2.1n {vdig})
 
 .control

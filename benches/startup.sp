@@ -1,9 +1,9 @@
 tauringtrim startup: en rises at 1 ns from a disabled, settled state
 .include fixture.spice
-.param code=0 vc=0.7 hold=-1
+.param code=0 vc=0.7 hold=-1 sensed={hold < 0 ? 1 : 0}
 
 * hold >= 0 pins vcp there in place of vdd - vc
-vctl vctl 0 {hold < 0 ? vdd-vc : hold}
+vctl vctl vref {hold < 0 ? vdd-vc : hold}
 ven enx 0 pwl(0 0 1n 0 1.1n {vdig})
 
 .control

@@ -4,7 +4,7 @@ tauringtrim supply: codes 0, 16, 31 at vc 0.80 v, supply stepped by 30 mv
 
 * the step stays inside 1.14 to 1.26 v, and vcp follows the supply
 .param step={vdd > 1.23 ? -0.03 : 0.03} dv={sup*step}
-vctl vctl 0 {vdd+dv-vc}
+vctl vctl vref {vdd+dv-vc}
 ven enx 0 {vdig}
 
 * ready and kick held where they stand with en high, as a fixed start for the operating point

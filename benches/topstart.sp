@@ -1,7 +1,7 @@
 tauringtrim top start: en high and the ring quiet at vcp = vdd - 0.05 V, then vcp falls at 10 mV/ns to vdd - 0.70 V, code 31
 .include fixture.spice
 .param code=31
-vctl vctl 0 pwl(0 {vdd+dv-0.05} 1n {vdd+dv-0.05} 66n {vdd+dv-0.7})
+vctl vctl vref pwl(0 {vdd+dv-0.05} 1n {vdd+dv-0.05} 66n {vdd+dv-0.7})
 ven enx 0 {vdig}
 
 .control

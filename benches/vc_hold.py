@@ -54,7 +54,7 @@ def main():
         data = post.load("hold.txt")
         time = measure.column(data, "time")
         plus, minus = measure.column(data, "v(xdut.p4)"), measure.column(data, "v(xdut.n4)")
-        start, release = hold_window(time, measure.column(data, "v(vctl)"))
+        start, release = hold_window(time, measure.column(data, "v(level)"))
         before = time <= start
         reference = measure.frequency(time[before], plus[before], minus[before], post.SETTLE, min_periods=4)
 

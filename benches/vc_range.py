@@ -26,7 +26,7 @@ def holds(time, control):
 def level_frequencies(data):
     time = measure.column(data, "time")
     plus, minus = measure.column(data, "v(xdut.p4)"), measure.column(data, "v(xdut.n4)")
-    windows, levels = holds(time, measure.column(data, "v(vctl)"))
+    windows, levels = holds(time, measure.column(data, "v(level)"))
     # every level is read over the same span, the shortest hold, because the ring still settles after a ramp
     span = min(end - start for start, end in windows)
     freqs = []

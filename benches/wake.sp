@@ -1,7 +1,7 @@
 tauringtrim wake: from the long-sleep state, pwr_on rises at 10 ns with en low (en 1 us later) or en high
 .include fixture.spice
-.param code=31 twake=10n ten=1010n enhigh=0 vcpv=0 vcptop=0 tpace=1010n
-vctl vctl 0 {vcptop > 0 ? vdd+dv-0.7 : vcpv}
+.param code=31 twake=10n ten=1010n enhigh=0 vcpv=0 vcptop=0 tpace=1010n sensed={vcptop > 0 ? 1 : 0}
+vctl vctl vref {vcptop > 0 ? vdd+dv-0.7 : vcpv}
 ven enx 0 pwl(0 {enhigh*vdig} {ten} {enhigh*vdig} {ten+0.1n} {vdig})
 
 * corners every 18 ps from tpace on keep every step below 10 ps where the ring may start

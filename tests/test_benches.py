@@ -150,7 +150,7 @@ def ring_steps(freqs, stop_at=None):
     phase = 2 * math.pi * np.concatenate([[0], np.cumsum(rate[1:] * np.diff(time))])
     amplitude = np.where(time < stop_at, 0.3, 0.0) if stop_at else 0.3
     return {"time": time, "v(xdut.p4)": 0.8 + amplitude * np.sin(phase), "v(xdut.n4)": 0.8 - amplitude * np.sin(phase),
-            "v(vctl)": np.interp(time, knots, np.repeat(LEVELS, 2))}
+            "v(level)": np.interp(time, knots, np.repeat(LEVELS, 2))}
 
 
 def test_level_frequencies_follow_steps():
@@ -187,18 +187,33 @@ def run_post(module, folder, vdd="1.2"):
                           capture_output=True, text=True)
 
 
-def test_osc_post_prints_figures(tmp_path):
+def ring_and_clock(freq):
     time = np.linspace(0, 10e-9, 20001)
-    phase = 2 * math.pi * 1.25e9 * time
-    clock = 1.2 * (np.sin(phase) > 0)
-    write_wrdata(tmp_path / "osc.txt", {"time": time, "v(xdut.p4)": 0.8 + 0.2 * np.sin(phase),
-                                        "v(xdut.n4)": 0.8 - 0.2 * np.sin(phase), "v(ck)": clock})
+    phase = 2 * math.pi * freq * time
+    return {"time": time, "v(xdut.p4)": 0.8 + 0.2 * np.sin(phase), "v(xdut.n4)": 0.8 - 0.2 * np.sin(phase),
+            "v(ck)": 1.2 * (np.sin(phase) > 0)}
+
+
+@pytest.mark.parametrize("gear", [1.24e9, 1.26e9])
+def test_osc_post_prints_figures(tmp_path, gear):
+    write_wrdata(tmp_path / "osc.txt", ring_and_clock(1.25e9))
+    write_wrdata(tmp_path / "osc_gear.txt", ring_and_clock(gear))
     done = run_post("benches.osc", tmp_path)
     assert done.returncode == 0, done.stderr
     figures = dict(line.split(" = ") for line in done.stdout.splitlines())
     assert float(figures["freq_ghz"]) == pytest.approx(1.25, rel=1e-3)
     assert float(figures["ck_freq_ghz"]) == pytest.approx(1.25, rel=1e-3)
     assert float(figures["ck_duty"]) == pytest.approx(0.5, abs=0.01)
+    assert float(figures["gear_freq_ghz"]) == pytest.approx(gear / 1e9, rel=1e-3)
+    assert float(figures["gear_offset_pct"]) == pytest.approx(100 * (gear / 1.25e9 - 1), abs=0.05)
+
+
+def test_osc_post_fails_without_the_gear_run(tmp_path):
+    write_wrdata(tmp_path / "osc.txt", ring_and_clock(1.25e9))
+    done = run_post("benches.osc", tmp_path)
+    assert done.returncode != 0
+    assert "osc_gear.txt" in done.stderr
+    assert "gear_offset_pct" not in done.stdout
 
 
 def test_osc_post_fails_on_stopped_ring(tmp_path):
@@ -347,3 +362,4 @@ def test_startup_post_matches_the_transients_of_its_deck():
                   for words in re.findall(r"(?m)^tran\s+\S+\s+(\S+)\s+0\s+(\S+)$", deck)}
     assert len(transients) == 1
     assert transients.pop() == pytest.approx((startup.RUN_ENDS, startup.LONGEST_STEP))
+
