@@ -5,15 +5,15 @@
 .subckt core_wires p1 n1 p2 n2 p3 n3 p4 n4 rlow rhigh vss
 
 * each cell's own output
-xcell1p p1 vss cparasitic c=31.0f
+xcell1p p1 vss cparasitic c=31.1f
 xcell1n n1 vss cparasitic c=31.9f
-xcell2p p2 vss cparasitic c=31.0f
+xcell2p p2 vss cparasitic c=31.1f
 xcell2n n2 vss cparasitic c=31.9f
-xcell3p p3 vss cparasitic c=31.0f
+xcell3p p3 vss cparasitic c=31.1f
 xcell3n n3 vss cparasitic c=31.9f
-xcell4p p4 vss cparasitic c=31.0f
+xcell4p p4 vss cparasitic c=31.1f
 xcell4n n4 vss cparasitic c=31.9f
-xreplicap rlow vss cparasitic c=31.0f
+xreplicap rlow vss cparasitic c=31.1f
 xreplican rhigh vss cparasitic c=31.9f
 
 * wire between stages, stage 4 back to stage 1 the longest

@@ -11,7 +11,7 @@ PORTS = [('inp', 'in'), ('inn', 'in'), ('outp', 'out'), ('outn', 'out'), ('vdd',
          ('vcp', 'in')] + [(f'vcp{k}', 'in') for k in range(5)] + [('tailb', 'in')] + \
         [(f'tail{k}', 'in') for k in range(5)] + [(f'on{k}', 'in') for k in range(5)] + [('kickp', 'in'), ('kickn', 'in')]
 
-size = dict(wl=0.3, ll=0.33, n0=BASE_UNITS, wt=TAIL_WIDTH, lt=TAIL_LENGTH, wp=12.6, lp=0.13, ngp=6, wk=0.5, ws=0.15)
+size = dict(wl=0.3, ll=0.34, n0=BASE_UNITS, wt=TAIL_WIDTH, lt=TAIL_LENGTH, wp=12.6, lp=0.13, ngp=6, wk=0.5, ws=0.15)
 for arg in sys.argv[1:]:
     key, value = arg.split('=')
     if key not in size:
@@ -35,7 +35,7 @@ sheet.mos('nmos', 'tb', x + 2 * pitch_x, y, 'tail', 'tailb', 'vss', 'vss', wt * 
 for i, side in enumerate(('outp', 'outn')):
     s = side[-1]
     sheet.mos('pmos', f'lb{s}', x + (3 + i) * pitch_x, y, side, 'vcp', 'vdd', 'vdd', wl * n0, ll, n0,
-              f'base load, {n0} units of {wl:g}/{ll:g}, the narrowest unit that\nstacks; its length sets code 16 at tt near 1.3 GHz')
+              f'base load, {n0} units of {wl:g}/{ll:g}, the narrowest unit that\nstacks; its length sets code 16 at tt near 1.29 GHz')
 
 # start-up kick
 y += pitch_y

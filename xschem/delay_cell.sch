@@ -60,7 +60,7 @@ N 820 0 910 0 {lab=vss}
 C {lab_pin.sym} 910 0 0 1 {name=l37 sig_type=std_logic lab=vss}
 T {base tail, 24 units of 4/0.3, small vdsat
 at the crossing and at a 0.25 V low level} 760 70 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=lbp l=0.33u w=7.2u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=lbp l=0.34u w=7.2u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1180 0 1160 0 {lab=vcp}
 C {lab_pin.sym} 1160 0 0 0 {name=l38 sig_type=std_logic lab=vcp}
 N 1220 -30 1220 -50 {lab=vdd}
@@ -69,9 +69,9 @@ N 1220 30 1220 60 {lab=outp}
 C {lab_pin.sym} 1220 60 0 1 {name=l40 sig_type=std_logic lab=outp}
 N 1220 0 1310 0 {lab=vdd}
 C {lab_pin.sym} 1310 0 0 1 {name=l41 sig_type=std_logic lab=vdd}
-T {base load, 24 units of 0.3/0.33, the narrowest unit that
-stacks; its length sets code 16 at tt near 1.3 GHz} 1160 70 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=lbn l=0.33u w=7.2u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {base load, 24 units of 0.3/0.34, the narrowest unit that
+stacks; its length sets code 16 at tt near 1.29 GHz} 1160 70 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=lbn l=0.34u w=7.2u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1580 0 1560 0 {lab=vcp}
 C {lab_pin.sym} 1560 0 0 0 {name=l42 sig_type=std_logic lab=vcp}
 N 1620 -30 1620 -50 {lab=vdd}
@@ -80,8 +80,8 @@ N 1620 30 1620 60 {lab=outn}
 C {lab_pin.sym} 1620 60 0 1 {name=l44 sig_type=std_logic lab=outn}
 N 1620 0 1710 0 {lab=vdd}
 C {lab_pin.sym} 1710 0 0 1 {name=l45 sig_type=std_logic lab=vdd}
-T {base load, 24 units of 0.3/0.33, the narrowest unit that
-stacks; its length sets code 16 at tt near 1.3 GHz} 1560 70 0 0 0.25 0.25 {}
+T {base load, 24 units of 0.3/0.34, the narrowest unit that
+stacks; its length sets code 16 at tt near 1.29 GHz} 1560 70 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=kp l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -20 260 -40 260 {lab=kickp}
 C {lab_pin.sym} -40 260 0 0 {name=l46 sig_type=std_logic lab=kickp}
@@ -103,7 +103,7 @@ N 420 260 510 260 {lab=vss}
 C {lab_pin.sym} 510 260 0 1 {name=l53 sig_type=std_logic lab=vss}
 T {weak kick, 50 mV off balance} 360 330 0 0 0.25 0.25 {}
 T {base} -300 440 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 520 0 0 {name=dpb l=0.33u w=7.2u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 520 0 0 {name=dpb l=0.34u w=7.2u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 780 520 760 520 {lab=gpb}
 C {lab_pin.sym} 760 520 0 0 {name=l54 sig_type=std_logic lab=gpb}
 N 820 490 820 470 {lab=vdd}
@@ -134,7 +134,7 @@ C {lab_pin.sym} 1620 580 0 1 {name=l64 sig_type=std_logic lab=gpb}
 N 1620 520 1710 520 {lab=vdd}
 C {lab_pin.sym} 1710 520 0 1 {name=l65 sig_type=std_logic lab=vdd}
 T {parks the diode gate at vdd, the same width a unit} 1560 590 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 520 0 0 {name=dnb l=0.33u w=7.2u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 520 0 0 {name=dnb l=0.34u w=7.2u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2380 520 2360 520 {lab=gnb}
 C {lab_pin.sym} 2360 520 0 0 {name=l66 sig_type=std_logic lab=gnb}
 N 2420 490 2420 470 {lab=vdd}
@@ -176,7 +176,7 @@ C {lab_pin.sym} 20 840 0 1 {name=l80 sig_type=std_logic lab=vss}
 N 20 780 110 780 {lab=vss}
 C {lab_pin.sym} 110 780 0 1 {name=l81 sig_type=std_logic lab=vss}
 T {1 unit of tail} -40 850 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 780 0 0 {name=lp0 l=0.33u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 780 0 0 {name=lp0 l=0.34u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 380 780 360 780 {lab=vcp0}
 C {lab_pin.sym} 360 780 0 0 {name=l82 sig_type=std_logic lab=vcp0}
 N 420 750 420 730 {lab=vdd}
@@ -186,7 +186,7 @@ C {lab_pin.sym} 420 840 0 1 {name=l84 sig_type=std_logic lab=outp}
 N 420 780 510 780 {lab=vdd}
 C {lab_pin.sym} 510 780 0 1 {name=l85 sig_type=std_logic lab=vdd}
 T {1 unit of load on vcp0} 360 850 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 780 0 0 {name=dp0 l=0.33u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 780 0 0 {name=dp0 l=0.34u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 780 780 760 780 {lab=gp0}
 C {lab_pin.sym} 760 780 0 0 {name=l86 sig_type=std_logic lab=gp0}
 N 820 750 820 730 {lab=vdd}
@@ -217,7 +217,7 @@ C {lab_pin.sym} 1620 840 0 1 {name=l96 sig_type=std_logic lab=gp0}
 N 1620 780 1710 780 {lab=vdd}
 C {lab_pin.sym} 1710 780 0 1 {name=l97 sig_type=std_logic lab=vdd}
 T {parks the diode gate at vdd, the same width a unit} 1560 850 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 780 0 0 {name=ln0 l=0.33u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 780 0 0 {name=ln0 l=0.34u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1980 780 1960 780 {lab=vcp0}
 C {lab_pin.sym} 1960 780 0 0 {name=l98 sig_type=std_logic lab=vcp0}
 N 2020 750 2020 730 {lab=vdd}
@@ -227,7 +227,7 @@ C {lab_pin.sym} 2020 840 0 1 {name=l100 sig_type=std_logic lab=outn}
 N 2020 780 2110 780 {lab=vdd}
 C {lab_pin.sym} 2110 780 0 1 {name=l101 sig_type=std_logic lab=vdd}
 T {1 unit of load on vcp0} 1960 850 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 780 0 0 {name=dn0 l=0.33u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 780 0 0 {name=dn0 l=0.34u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2380 780 2360 780 {lab=gn0}
 C {lab_pin.sym} 2360 780 0 0 {name=l102 sig_type=std_logic lab=gn0}
 N 2420 750 2420 730 {lab=vdd}
@@ -269,7 +269,7 @@ C {lab_pin.sym} 20 1100 0 1 {name=l116 sig_type=std_logic lab=vss}
 N 20 1040 110 1040 {lab=vss}
 C {lab_pin.sym} 110 1040 0 1 {name=l117 sig_type=std_logic lab=vss}
 T {2 units of tail} -40 1110 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1040 0 0 {name=lp1 l=0.33u w=0.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1040 0 0 {name=lp1 l=0.34u w=0.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 380 1040 360 1040 {lab=vcp1}
 C {lab_pin.sym} 360 1040 0 0 {name=l118 sig_type=std_logic lab=vcp1}
 N 420 1010 420 990 {lab=vdd}
@@ -279,7 +279,7 @@ C {lab_pin.sym} 420 1100 0 1 {name=l120 sig_type=std_logic lab=outp}
 N 420 1040 510 1040 {lab=vdd}
 C {lab_pin.sym} 510 1040 0 1 {name=l121 sig_type=std_logic lab=vdd}
 T {2 units of load on vcp1} 360 1110 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1040 0 0 {name=dp1 l=0.33u w=0.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1040 0 0 {name=dp1 l=0.34u w=0.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 780 1040 760 1040 {lab=gp1}
 C {lab_pin.sym} 760 1040 0 0 {name=l122 sig_type=std_logic lab=gp1}
 N 820 1010 820 990 {lab=vdd}
@@ -310,7 +310,7 @@ C {lab_pin.sym} 1620 1100 0 1 {name=l132 sig_type=std_logic lab=gp1}
 N 1620 1040 1710 1040 {lab=vdd}
 C {lab_pin.sym} 1710 1040 0 1 {name=l133 sig_type=std_logic lab=vdd}
 T {parks the diode gate at vdd, the same width a unit} 1560 1110 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1040 0 0 {name=ln1 l=0.33u w=0.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1040 0 0 {name=ln1 l=0.34u w=0.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1980 1040 1960 1040 {lab=vcp1}
 C {lab_pin.sym} 1960 1040 0 0 {name=l134 sig_type=std_logic lab=vcp1}
 N 2020 1010 2020 990 {lab=vdd}
@@ -320,7 +320,7 @@ C {lab_pin.sym} 2020 1100 0 1 {name=l136 sig_type=std_logic lab=outn}
 N 2020 1040 2110 1040 {lab=vdd}
 C {lab_pin.sym} 2110 1040 0 1 {name=l137 sig_type=std_logic lab=vdd}
 T {2 units of load on vcp1} 1960 1110 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1040 0 0 {name=dn1 l=0.33u w=0.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1040 0 0 {name=dn1 l=0.34u w=0.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2380 1040 2360 1040 {lab=gn1}
 C {lab_pin.sym} 2360 1040 0 0 {name=l138 sig_type=std_logic lab=gn1}
 N 2420 1010 2420 990 {lab=vdd}
@@ -362,7 +362,7 @@ C {lab_pin.sym} 20 1360 0 1 {name=l152 sig_type=std_logic lab=vss}
 N 20 1300 110 1300 {lab=vss}
 C {lab_pin.sym} 110 1300 0 1 {name=l153 sig_type=std_logic lab=vss}
 T {4 units of tail} -40 1370 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1300 0 0 {name=lp2 l=0.33u w=1.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1300 0 0 {name=lp2 l=0.34u w=1.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 380 1300 360 1300 {lab=vcp2}
 C {lab_pin.sym} 360 1300 0 0 {name=l154 sig_type=std_logic lab=vcp2}
 N 420 1270 420 1250 {lab=vdd}
@@ -372,7 +372,7 @@ C {lab_pin.sym} 420 1360 0 1 {name=l156 sig_type=std_logic lab=outp}
 N 420 1300 510 1300 {lab=vdd}
 C {lab_pin.sym} 510 1300 0 1 {name=l157 sig_type=std_logic lab=vdd}
 T {4 units of load on vcp2} 360 1370 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1300 0 0 {name=dp2 l=0.33u w=1.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1300 0 0 {name=dp2 l=0.34u w=1.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 780 1300 760 1300 {lab=gp2}
 C {lab_pin.sym} 760 1300 0 0 {name=l158 sig_type=std_logic lab=gp2}
 N 820 1270 820 1250 {lab=vdd}
@@ -403,7 +403,7 @@ C {lab_pin.sym} 1620 1360 0 1 {name=l168 sig_type=std_logic lab=gp2}
 N 1620 1300 1710 1300 {lab=vdd}
 C {lab_pin.sym} 1710 1300 0 1 {name=l169 sig_type=std_logic lab=vdd}
 T {parks the diode gate at vdd, the same width a unit} 1560 1370 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1300 0 0 {name=ln2 l=0.33u w=1.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1300 0 0 {name=ln2 l=0.34u w=1.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1980 1300 1960 1300 {lab=vcp2}
 C {lab_pin.sym} 1960 1300 0 0 {name=l170 sig_type=std_logic lab=vcp2}
 N 2020 1270 2020 1250 {lab=vdd}
@@ -413,7 +413,7 @@ C {lab_pin.sym} 2020 1360 0 1 {name=l172 sig_type=std_logic lab=outn}
 N 2020 1300 2110 1300 {lab=vdd}
 C {lab_pin.sym} 2110 1300 0 1 {name=l173 sig_type=std_logic lab=vdd}
 T {4 units of load on vcp2} 1960 1370 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1300 0 0 {name=dn2 l=0.33u w=1.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1300 0 0 {name=dn2 l=0.34u w=1.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2380 1300 2360 1300 {lab=gn2}
 C {lab_pin.sym} 2360 1300 0 0 {name=l174 sig_type=std_logic lab=gn2}
 N 2420 1270 2420 1250 {lab=vdd}
@@ -455,7 +455,7 @@ C {lab_pin.sym} 20 1620 0 1 {name=l188 sig_type=std_logic lab=vss}
 N 20 1560 110 1560 {lab=vss}
 C {lab_pin.sym} 110 1560 0 1 {name=l189 sig_type=std_logic lab=vss}
 T {8 units of tail} -40 1630 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1560 0 0 {name=lp3 l=0.33u w=2.4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1560 0 0 {name=lp3 l=0.34u w=2.4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 380 1560 360 1560 {lab=vcp3}
 C {lab_pin.sym} 360 1560 0 0 {name=l190 sig_type=std_logic lab=vcp3}
 N 420 1530 420 1510 {lab=vdd}
@@ -465,7 +465,7 @@ C {lab_pin.sym} 420 1620 0 1 {name=l192 sig_type=std_logic lab=outp}
 N 420 1560 510 1560 {lab=vdd}
 C {lab_pin.sym} 510 1560 0 1 {name=l193 sig_type=std_logic lab=vdd}
 T {8 units of load on vcp3} 360 1630 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1560 0 0 {name=dp3 l=0.33u w=2.4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1560 0 0 {name=dp3 l=0.34u w=2.4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 780 1560 760 1560 {lab=gp3}
 C {lab_pin.sym} 760 1560 0 0 {name=l194 sig_type=std_logic lab=gp3}
 N 820 1530 820 1510 {lab=vdd}
@@ -496,7 +496,7 @@ C {lab_pin.sym} 1620 1620 0 1 {name=l204 sig_type=std_logic lab=gp3}
 N 1620 1560 1710 1560 {lab=vdd}
 C {lab_pin.sym} 1710 1560 0 1 {name=l205 sig_type=std_logic lab=vdd}
 T {parks the diode gate at vdd, the same width a unit} 1560 1630 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1560 0 0 {name=ln3 l=0.33u w=2.4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1560 0 0 {name=ln3 l=0.34u w=2.4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1980 1560 1960 1560 {lab=vcp3}
 C {lab_pin.sym} 1960 1560 0 0 {name=l206 sig_type=std_logic lab=vcp3}
 N 2020 1530 2020 1510 {lab=vdd}
@@ -506,7 +506,7 @@ C {lab_pin.sym} 2020 1620 0 1 {name=l208 sig_type=std_logic lab=outn}
 N 2020 1560 2110 1560 {lab=vdd}
 C {lab_pin.sym} 2110 1560 0 1 {name=l209 sig_type=std_logic lab=vdd}
 T {8 units of load on vcp3} 1960 1630 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1560 0 0 {name=dn3 l=0.33u w=2.4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1560 0 0 {name=dn3 l=0.34u w=2.4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2380 1560 2360 1560 {lab=gn3}
 C {lab_pin.sym} 2360 1560 0 0 {name=l210 sig_type=std_logic lab=gn3}
 N 2420 1530 2420 1510 {lab=vdd}
@@ -548,7 +548,7 @@ C {lab_pin.sym} 20 1880 0 1 {name=l224 sig_type=std_logic lab=vss}
 N 20 1820 110 1820 {lab=vss}
 C {lab_pin.sym} 110 1820 0 1 {name=l225 sig_type=std_logic lab=vss}
 T {16 units of tail} -40 1890 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1820 0 0 {name=lp4 l=0.33u w=4.8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1820 0 0 {name=lp4 l=0.34u w=4.8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 380 1820 360 1820 {lab=vcp4}
 C {lab_pin.sym} 360 1820 0 0 {name=l226 sig_type=std_logic lab=vcp4}
 N 420 1790 420 1770 {lab=vdd}
@@ -558,7 +558,7 @@ C {lab_pin.sym} 420 1880 0 1 {name=l228 sig_type=std_logic lab=outp}
 N 420 1820 510 1820 {lab=vdd}
 C {lab_pin.sym} 510 1820 0 1 {name=l229 sig_type=std_logic lab=vdd}
 T {16 units of load on vcp4} 360 1890 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1820 0 0 {name=dp4 l=0.33u w=4.8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1820 0 0 {name=dp4 l=0.34u w=4.8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 780 1820 760 1820 {lab=gp4}
 C {lab_pin.sym} 760 1820 0 0 {name=l230 sig_type=std_logic lab=gp4}
 N 820 1790 820 1770 {lab=vdd}
@@ -589,7 +589,7 @@ C {lab_pin.sym} 1620 1880 0 1 {name=l240 sig_type=std_logic lab=gp4}
 N 1620 1820 1710 1820 {lab=vdd}
 C {lab_pin.sym} 1710 1820 0 1 {name=l241 sig_type=std_logic lab=vdd}
 T {parks the diode gate at vdd, the same width a unit} 1560 1890 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1820 0 0 {name=ln4 l=0.33u w=4.8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1820 0 0 {name=ln4 l=0.34u w=4.8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1980 1820 1960 1820 {lab=vcp4}
 C {lab_pin.sym} 1960 1820 0 0 {name=l242 sig_type=std_logic lab=vcp4}
 N 2020 1790 2020 1770 {lab=vdd}
@@ -599,7 +599,7 @@ C {lab_pin.sym} 2020 1880 0 1 {name=l244 sig_type=std_logic lab=outn}
 N 2020 1820 2110 1820 {lab=vdd}
 C {lab_pin.sym} 2110 1820 0 1 {name=l245 sig_type=std_logic lab=vdd}
 T {16 units of load on vcp4} 1960 1890 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1820 0 0 {name=dn4 l=0.33u w=4.8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1820 0 0 {name=dn4 l=0.34u w=4.8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2380 1820 2360 1820 {lab=gn4}
 C {lab_pin.sym} 2360 1820 0 0 {name=l246 sig_type=std_logic lab=gn4}
 N 2420 1790 2420 1770 {lab=vdd}
