@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import jitter, loop, session, startup, trim, vc_range
+from benches import jitter, loop, restart, session, startup, trim, vc_range
 from benches.session import SimulationError
 from tauringtrim.measure import MeasureError
 
@@ -362,4 +362,74 @@ def test_startup_post_matches_the_transients_of_its_deck():
                   for words in re.findall(r"(?m)^tran\s+\S+\s+(\S+)\s+0\s+(\S+)$", deck)}
     assert len(transients) == 1
     assert transients.pop() == pytest.approx((startup.RUN_ENDS, startup.LONGEST_STEP))
+
+
+# en from restart.sp's short windows: rises at 1, 11 and 34 ns, falls at 9 and 24 ns
+RESTART_EN = [(0, 0), (1e-9, 0), (1.1e-9, 1.2), (9e-9, 1.2), (9.1e-9, 0), (11e-9, 0), (11.1e-9, 1.2), (24e-9, 1.2),
+              (24.1e-9, 0), (34e-9, 0), (34.1e-9, 1.2), (47e-9, 1.2)]
+
+
+def restart_record(taus, vbn_at_rises, stop=47e-9, rises=None):
+    # the ring restarts from zero at each of the last two rises with envelope 1 - exp(-t / tau), and stops at
+    # each fall
+    time = np.arange(0, stop + 1e-15, 5e-12)
+    knots, levels = zip(*RESTART_EN)
+    en = np.interp(time, knots, levels)
+    half = np.zeros(time.size)
+    vbn = np.full(time.size, 0.4)
+    starts = rises or [11e-9, 34e-9]
+    for start, end, tau, level in zip(starts, (24e-9, stop), taus, vbn_at_rises):
+        running = time - start
+        after = (running >= 0) & (time < end)
+        half[after] = 0.2 * (1 - np.exp(-running[after] / tau)) * np.sin(2 * math.pi * 1.25e9 * running[after])
+        vbn[(time > start - 1e-9) & (time <= start + 1e-9)] = level
+    return {"time": time, "v(xdut.p4)": 0.8 + half, "v(xdut.n4)": 0.8 - half, "v(enx)": en,
+            "v(xdut.en_on)": en, "v(xdut.vbn)": vbn}
+
+
+@pytest.mark.parametrize("taus", [(1.5e-9, 0.8e-9), (0.8e-9, 1.5e-9)])
+def test_restart_post_reads_each_rise(tmp_path, taus):
+    write_wrdata(tmp_path / "restart.txt", restart_record(taus, (0.36, 0.38)))
+    done = run_post("benches.restart", tmp_path)
+    assert done.returncode == 0, done.stderr
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.splitlines())}
+    # counted from the start of each en edge, 50 ps ahead of its half-swing point
+    low2, low10 = (tau * math.log(10) * 1e9 + 0.05 for tau in taus)
+    assert figures["t_full_swing_low2_ns"] == pytest.approx(low2, abs=0.2)
+    assert figures["t_full_swing_low10_ns"] == pytest.approx(low10, abs=0.2)
+    assert figures["t_full_swing_ns"] == pytest.approx(max(low2, low10), abs=0.2)
+    assert figures["vbn_at_rise_low2_pct"] == pytest.approx(-10, rel=1e-6)
+    assert figures["vbn_at_rise_low10_pct"] == pytest.approx(-5, rel=1e-6)
+
+
+def test_restart_post_leaves_out_the_worst_where_a_case_stays_still(tmp_path):
+    write_wrdata(tmp_path / "restart.txt", restart_record((0.8e-9,), (0.36, 0.38), rises=[11e-9]))
+    done = run_post("benches.restart", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert "t_full_swing_low2_ns =" in done.stdout
+    assert "t_full_swing_low10_ns" not in done.stdout and "t_full_swing_ns" not in done.stdout
+    assert "rise at 34 ns never reached full swing" in done.stdout
+
+
+@pytest.mark.parametrize("stop, message", [(40e-9, "record runs from 0 to"), (50e-9, "not at one of the deck's runs")])
+def test_restart_post_fails_on_a_record_of_another_length(tmp_path, stop, message):
+    write_wrdata(tmp_path / "restart.txt", restart_record((0.8e-9, 0.8e-9), (0.36, 0.38), stop=stop))
+    done = run_post("benches.restart", tmp_path)
+    assert done.returncode != 0
+    assert message in done.stderr
+
+
+def test_restart_post_fails_without_the_second_fall(tmp_path):
+    columns = restart_record((0.8e-9, 0.8e-9), (0.36, 0.38))
+    columns["v(enx)"] = np.where(columns["time"] > 20e-9, 1.2, columns["v(enx)"])
+    write_wrdata(tmp_path / "restart.txt", columns)
+    done = run_post("benches.restart", tmp_path)
+    assert done.returncode != 0
+    assert "en rises 2 and falls 1 times" in done.stderr
+
+
+def test_restart_post_fails_without_its_file(tmp_path):
+    done = run_post("benches.restart", tmp_path)
+    assert done.returncode != 0
+    assert "no such file" in done.stderr
 
