@@ -32,12 +32,12 @@ def test_committed_sheets_are_what_their_generator_writes(tmp_path, generator):
 
 
 def test_tail_unit_override_reaches_balance_and_buffer(tmp_path):
-    # 3.02 um is 2.3 um scaled by the root of 1.15 and of the 3 um unit's gate area; the base has one square a base unit
+    # 3.57 um is 2.3 um scaled by the root of 1.61 and of the 3 um unit's gate area; the base has one square a base unit
     for generator in ("delay_cell", "trim_gates", "output_buffer"):
         generate(tmp_path, generator, "wt=3")
     assert device(tmp_path / "delay_cell.sch", "t2").items() >= {"w": "12u", "l": "0.3u", "ng": "4"}.items()
-    assert device(tmp_path / "trim_gates.sch", "cbal0").items() >= {"w": "3.02u", "l": "3.02u", "m": "1"}.items()
-    assert device(tmp_path / "trim_gates.sch", "cbalb").items() >= {"w": "3.02u", "l": "3.02u", "m": "24"}.items()
+    assert device(tmp_path / "trim_gates.sch", "cbal0").items() >= {"w": "3.57u", "l": "3.57u", "m": "1"}.items()
+    assert device(tmp_path / "trim_gates.sch", "cbalb").items() >= {"w": "3.57u", "l": "3.57u", "m": "24"}.items()
     assert device(tmp_path / "output_buffer.sch", "tail").items() >= {"w": "9u", "l": "0.3u", "ng": "6"}.items()
 
 

@@ -27,15 +27,22 @@ TAILB_FINGERS = 24
 EXTRA = 3
 
 # The ring's tail gate nets draw their charge from vbn when en rises, and more through the gate-drain overlap as
-# the tails' drains fall by about 0.8 V once the ring starts. Each balance capacitor is driven by the same edge
-# and hands vbn back most of that charge. It is built of unit squares, 2^k for bit k and one per base unit.
-# With vbn held at its level before enable (code 31, Vc 0.25 V below the supply), four 4 um tail units draw
-# 23.5 fC at ff_cold and 18.7 fC at ss_hot. The unit square returns 90% of the first and 125% of the second,
-# since the budget limits only a fall of vbn. Its area is 1.15 times that of the earlier 2.3 um square for tail
-# units of 2 by 0.3 um and follows the tail unit's gate area. The side is rounded to 10 nm.
+# the tails' drains fall by about 0.8 V once the ring starts. A balance capacitor on each switched tail net, of
+# unit squares (2^k for bit k, one per base unit), returns that charge. Its bal line rises with the enable line
+# while the pass gates open, and falls slowly after they have closed, into the pull-down. So the capacitor gives
+# vbn its charge at a rise and takes none back at a fall, and an enable soon after a fall finds vbn settled.
+# Its top plate starts at vss, so a square gives C (vdd - vbn). Squares of 1.15 times the earlier 2.3 um square
+# left vbn 0.26 pC short at tt with vbn held (code 31, Vc 0.25 V below the supply); at 1.61 times vbn falls by at
+# most 3.6% (ff_cold) and rises by at most 16% (ff_hot) after enable. The area follows the tail unit's gate
+# area, and the side is rounded to 10 nm.
 TAIL_WIDTH, TAIL_LENGTH = tail_unit(sys.argv[1:])
-BALANCE_UNIT = round(2.3 * math.sqrt(1.15 * TAIL_WIDTH * TAIL_LENGTH / (2.0 * 0.3)), 2)
+BALANCE_UNIT = round(2.3 * math.sqrt(1.61 * TAIL_WIDTH * TAIL_LENGTH / (2.0 * 0.3)), 2)
 BALANCE_SIDE = f'{BALANCE_UNIT}u'
+
+# bal drivers, a finger a unit
+BAL_RISE_W = 1.0
+BAL_FALL_W = 0.15
+BAL_FALL_L = 1.0
 
 sheet = Sheet()
 sheet.ports(PORTS, -400, -1000, pitch=25)
@@ -81,10 +88,14 @@ for k in BITS:
               u, 'pull-down')
 
     # charge balance of the ring tail units at enable
-    sheet.cmim(f'cbal{k}', 15 * pitch_x, y - 120, 'vbn', f'ring_on{k}', BALANCE_SIDE, BALANCE_SIDE, u)
+    sheet.mos('nmos', f'bl_n{k}', 16 * pitch_x, y, f'bal{k}', f'ring_off{k}', 'vss', 'vss', BAL_FALL_W * u, BAL_FALL_L,
+              u, 'slow fall')
+    sheet.mos('pmos', f'bl_p{k}', 17 * pitch_x, y, f'bal{k}', f'ring_off{k}', 'vdd', 'vdd', BAL_RISE_W * u, 0.13, u,
+              'rises with ring_on')
+    sheet.cmim(f'cbal{k}', 15 * pitch_x, y - 120, f'ttail{k}', f'bal{k}', BALANCE_SIDE, BALANCE_SIDE, u)
 
     # local wire loads
-    for i, net in enumerate((f'vcp{k}', f'rtail{k}', f'ttail{k}', f'ring_on{k}', f'ring_off{k}')):
+    for i, net in enumerate((f'vcp{k}', f'rtail{k}', f'ttail{k}', f'ring_on{k}', f'ring_off{k}', f'bal{k}')):
         sheet.cpara(f'cw_{net}', (15 + i) * pitch_x - 200 * i, y, net, 'vss', '2f' if i < 3 else '1f',
                     'estimated wire load' if i == 0 else '')
 
@@ -98,8 +109,13 @@ sheet.mos('pmos', 'tb_p', pitch_x, y, 'tailb', 'en_off', 'vbn', 'vbn', TTAIL_PAS
 sheet.mos('nmos', 'tb_dn', 2 * pitch_x, y, 'tailb', 'en_off', 'vss', 'vss', TTAIL_PULLDOWN * TAILB_FINGERS, 0.13,
           TAILB_FINGERS, 'pull-down')
 sheet.cpara('cw_tailb', 3 * pitch_x, y, 'tailb', 'vss', '2f', 'estimated wire load')
-sheet.cmim('cbalb', 4 * pitch_x, y, 'vbn', 'en_on', BALANCE_SIDE, BALANCE_SIDE, BASE_UNITS,
+sheet.mos('nmos', 'bl_nb', 5 * pitch_x, y, 'balb', 'en_off', 'vss', 'vss', BAL_FALL_W * BASE_UNITS, BAL_FALL_L,
+          BASE_UNITS, 'slow fall')
+sheet.mos('pmos', 'bl_pb', 6 * pitch_x, y, 'balb', 'en_off', 'vdd', 'vdd', BAL_RISE_W * BASE_UNITS, 0.13, BASE_UNITS,
+          'rises with en_on')
+sheet.cmim('cbalb', 4 * pitch_x, y, 'tailb', 'balb', BALANCE_SIDE, BALANCE_SIDE, BASE_UNITS,
            note='charge balance of the base tails')
+sheet.cpara('cw_balb', 7 * pitch_x, y, 'balb', 'vss', '1f')
 
 # vcp pin, cut off in sleep
 # Every load gate sits on vcp_int. In sleep it is held at vss, where the loads' gate current and the parked
