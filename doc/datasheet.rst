@@ -35,7 +35,8 @@ vcp        input      vdd - Vc                  Vc from 0.70 V to vdd - 0.25 V i
 ibias      input      10 uA into the macro      replica amplifier bias; held at vss in sleep, where the source
                                                 may be off
 en         input      vdig, 1.08 to 1.32 V      high runs the ring once the bias is ready; low stops it and
-                                                keeps the bias loop settled
+                                                keeps the bias loop settled, so en may rise again at any
+                                                time after it falls (restart)
 pwr_on     input      vdig                      low, or a vdig domain that is off, puts the macro to sleep
 code[4:0]  input      vdig                      trim code, static while the ring runs
 ck         output     vdd CMOS                  low while disabled

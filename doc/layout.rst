@@ -25,7 +25,7 @@ is one n-well with a tie and strap of vdd at its bottom, above the load row and 
 
 Unit devices keep their size. A row whose devices all have a multiple of four (or two) fingers stands them in
 columns of four (or two) islands under one gate, 0.21 um apart, so a segment of 16 units of 0.3 um by
-0.33 um is four columns long and each finger is still the unit the schematic simulates.
+0.34 um is four columns long and each finger is still the unit the schematic simulates.
 
 ==============  ==========================================  ====================  ============================
 Band            Devices                                     Finger W/L            Arrangement
@@ -34,7 +34,7 @@ tail            tb, t1 to t4                                4.0/0.3 um          
 tail            t0                                          4.0/0.3 um            a row of its own
 pair            m1, m2 (6 fingers each)                     2.1/0.13 um           A B B A ..., common centroid
 pair            kp, kn                                      0.5/0.13 um           kp left of the pair, kn right
-load0           lbp, lp2 to lp4 and their n twins           0.3/0.33 um           columns of 4, A A B B B B A A
+load0           lbp, lp2 to lp4 and their n twins           0.3/0.34 um           columns of 4, A A B B B B A A
 upper segments  segment 4, the base units, segment 3        see below             one segment row
 lower segments  segments 2, 1 and 0, then lp1, lp0, ln1,    see below             one segment row
                 ln0
@@ -135,7 +135,7 @@ The script was also run on copies of commit 1b8010a with the schematic written b
 xschem/delay_cell.py`` at n0=14, at n0=18 wl=0.32, at n0=20 wl=0.45 and at n0=14 wl=0.3, then ``make``.
 ``signoff run signoff/ring_core.toml --only drc,lvs`` passed on each, with cells 40.0 to 43.6 um wide and
 55.3 to 57.1 um high. The present script passed the same check with 16 base units of 0.35 by 0.25 um and with
-24 base units of 0.3 um by 0.28, 0.29, 0.30 and 0.33 um (the attempts of the failure note Diode switches that
+24 base units of 0.3 um by 0.28, 0.29, 0.30, 0.33 and 0.34 um (the attempts of the failure note Diode switches that
 let go at the low level). A unit narrower than 0.3 um cannot stand in columns, and at 0.255 um the cell was
 76.6 um wide.
 
@@ -159,7 +159,8 @@ n4          before  36.8 fF   14.3 fF   9.3 fF    2.8 fF          10.5 fF
 n4          after   47.1 fF   14.0 fF   15.2 fF   5.7 fF          12.2 fF
 ==========  ======  ========  ========  ========  ==============  ========
 
-p2, p3, n2 and n3 carry 39.0 to 40.8 fF. The replica's outputs carry 31.0 and 31.9 fF, which
+p2, p3, n2 and n3 carry 39.0 to 40.8 fF. The replica's outputs carry 31.0 and 31.9 fF. With the loads of
+0.34 um of commit 57249bd every net carries 0.05 to 0.06 fF more, and the replica's 31.1 and 31.9 fF are what
 ``spice/core_wires.spice`` takes as a cell's own output, the rest of each ring net being the wire between
 stages. The outputs gained the switch rows' output lines, which run under each segment row to the output
 columns and lie over the substrate (vss). The two lines stand 1 um apart, and a cell's outputs couple by 6.8 fF

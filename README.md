@@ -103,10 +103,10 @@ both in the clean-clone CI check of commit 6049675:
 
 | Block | Form | Contents |
 |---|---|---|
-| delay_cell | xschem (typed out by `xschem/delay_cell.py`) | NMOS pair 12.6/0.13 um, 24 base units and binary segments, each unit alike: a 4.0/0.3 um tail, symmetric loads of 0.3/0.33 um (a diode PMOS and a PMOS on vcp_k), an n-channel diode switch and a p-channel parking device of 0.15 um a unit, the base units' switch held on; start-up kick devices |
+| delay_cell | xschem (typed out by `xschem/delay_cell.py`) | NMOS pair 12.6/0.13 um, 24 base units and binary segments, each unit alike: a 4.0/0.3 um tail, symmetric loads of 0.3/0.34 um (a diode PMOS and a PMOS on vcp_k), an n-channel diode switch and a p-channel parking device of 0.15 um a unit, the base units' switch held on; start-up kick devices |
 | replica_amp | xschem (typed out by `xschem/replica_amp.py`) | PMOS-input folded cascode with its pair's n-well on the common source, bias mirror from ibias, 4.7 pF cap_cmim on vbn, no vbn limiter; every bias line and the ibias pin driven to its off rail in sleep; a bias-ready timer (a copy of the bias current into 0.5 pF, about 250 to 320 ns from a wake) |
 | vcp_floor | xschem (typed out by `xschem/vcp_floor.py`) | a ladder of high-resistance poly rungs (100 kOhm, 100 kOhm and 600 kOhm) with a capacitive divider in the same ratios that sets its taps at once from a wake, and a comparator that passes a quarter of vdd to the amplifier's reference in place of vcp while vcp is below vdd/8; off in sleep |
-| trim_gates | xschem (typed out by `xschem/trim_gates.py`) | transmission gates for vcp_k and the tail nets, enable gating of the ring tails, unit-square cap_cmim from each ring enable line to vbn that return the tail nets' charge at enable, and the sleep switch between the vcp pin and vcp_int, which is held at vss in sleep |
+| trim_gates | xschem (typed out by `xschem/trim_gates.py`) | transmission gates for vcp_k and the tail nets, enable gating of the ring tails, unit-square cap_cmim on each switched tail net that return the tail nets' charge at enable and, driven by a line that falls only after the pass gates have closed, take none back when en falls, and the sleep switch between the vcp pin and vcp_int, which is held at vss in sleep |
 | pin_buffer | xschem (typed out by `xschem/pin_buffer.py`) | inverters from the vdig pins into the vdd domain; awake and asleep from pwr_on; en_on as en and ready; the kick line, en_on inverted with its fall delayed by about 2.6 ns and off in sleep |
 | output_buffer | xschem (typed out by `xschem/output_buffer.py`) | NMOS differential pair with both sides mirrored onto one output, a tail of three ring tail units on vbn, inverters, ck held low while disabled |
 | buffer_load | xschem | a pair with no current, sized to take the charge of the output_buffer's loaded inputs, for stages 1 to 3 |
@@ -130,7 +130,7 @@ base count from it. A trial unit is given to all three generators alike, for exa
 | vss | supply | 0 V | substrate |
 | vcp | input | vdd - Vc | Vc from 0.70 V to vdd - 0.25 V; a running ring keeps running with vcp from vdd - 0.70 V down to 0 V (vc_range); en rising with vcp held just below vdd/8 latched the ring at ff_cold and ff_hot, so raise en with vcp at 0 V or inside the control range; falling from vdd - 0.05 V at 10 mV/ns with en high it reaches full swing by Vc 0.70 V only at ff_hot (top_start, pending) |
 | ibias | input | 10 uA into the macro | replica amplifier bias; the source may be off in sleep, and the pin is then held at vss |
-| en | input | vdig, 1.08 to 1.32 V | high runs the ring once the bias is ready; low stops it and keeps the bias loop settled |
+| en | input | vdig, 1.08 to 1.32 V | high runs the ring once the bias is ready; low stops it and keeps the bias loop settled, so en may rise again at any time after it falls (restart) |
 | pwr_on | input | vdig | low, or a vdig domain that is off, puts the macro to sleep; rise it before en, or with en already high |
 | code[4:0] | input | vdig | trim code, static while running |
 | ck | output | vdd CMOS | low while disabled |
