@@ -226,8 +226,9 @@ def test_osc_post_fails_on_stopped_ring(tmp_path):
     assert "freq_ghz" not in done.stdout
 
 
-def test_post_fails_without_its_file(tmp_path):
-    done = run_post("benches.supply", tmp_path)
+@pytest.mark.parametrize("module", ["benches.supply", "benches.restart"])
+def test_post_fails_without_its_file(tmp_path, module):
+    done = run_post(module, tmp_path)
     assert done.returncode != 0
     assert "no such file" in done.stderr
 
@@ -426,10 +427,3 @@ def test_restart_post_fails_without_the_second_fall(tmp_path):
     done = run_post("benches.restart", tmp_path)
     assert done.returncode != 0
     assert "en rises 2 and falls 1 times" in done.stderr
-
-
-def test_restart_post_fails_without_its_file(tmp_path):
-    done = run_post("benches.restart", tmp_path)
-    assert done.returncode != 0
-    assert "no such file" in done.stderr
-
