@@ -33,12 +33,15 @@ PROBE_STEP = ["* series source at the break, stepped by probe at the time of the
 
 # vbn is still settling some 30 ns after the ring starts, so the step waits 40 ns
 STEP_AT = 40e-9
-STEPPED = "vctl vctl vref pwl(0 {vdd-vc} {at} {vdd-vc} {at+edge} {vdd-vc-dvc})"
+STEPPED = "vctl vctl vslow pwl(0 {vdd-vc} {at} {vdd-vc} {at+edge} {vdd-vc-dvc})"
 STEP_PARAMS = f".param dvc=0 at=1 edge={EDGE}"
 
 STIFF = ["* the fixture's 2 kOhm shorted, so that vcp takes the step at once; its 4 ns lag is near the loop's",
          "* own time constant and would hide the immediate share",
-         "rstiff vctl vcp 1"]
+         "rstiff vctl vcp 1",
+         "* with the filter shorted, vcp stands on the pin's drop at the operating point, held by a 1 us low-pass,",
+         "* so that neither the ring's ripple nor the drop's move after the step reaches it",
+         "rslow vref vslow_rc 100k", "cslow vslow_rc 0 10p", "eslow vslow 0 vslow_rc 0 1"]
 HELD = ["* vbn forced by a source, with the amplifier's output moved off it", ".param vbn_held=0.4",
         "vheld xdut.vbn 0 {vbn_held}"]
 
@@ -154,7 +157,7 @@ def step_and_levels(folder, stop):
 
 
 def held_levels(folder, vbn):
-    with session.Session(deck(folder, "held", "vbn held", [*session.FREE_RUNNING, *HELD, *STIFF], loop.broken_at_vbn),
+    with session.Session(deck(folder, "held", "vbn held", [*stepped_body(), *HELD], loop.broken_at_vbn),
                          folder / "held" / "run.log") as spice:
         session.start(spice, VECTORS)
         held = {vc: timed(spice, f"ring run at Vc {vc:.2f} V, vbn held", session.ring_run, f"held_vc{vc:.2f}.txt",
