@@ -1,8 +1,9 @@
 Characterisation record
 =======================
 
-The first section gives the figures of the drawn core, from the clean-clone CI check of commit 6049675 (``bash
-.ci/run``, the full run of the extracted core), read from its report and logs. Every bench but ``mc`` ran
+The first sections give the figures of the drawn core, from the clean-clone CI check of commit 68d7fec (``bash
+.ci/run``, the full run of the extracted core, with Vc referred to the macro's vdd pin), read from its report and
+logs. Every bench but ``mc`` ran
 the core through the project's own extraction of its layout, as the document Layout of the ring core describes.
 
 The later sections come from the schematic of the core before it was redrawn (pair 16 um by 0.25 um, load unit
@@ -17,7 +18,7 @@ at fast and hot describes.
 Power-up, sleep and wake
 ------------------------
 
-From the clean-clone CI check of commit 97b67d4, code 31, times in ns. Power-up counts from en, or from the
+From the full run of commit 68d7fec, code 31, times in ns. Power-up counts from en, or from the
 supply reaching 1.14 V where en is tied; wake counts the bias from pwr_on's rise, en low from en 1 us later and
 en high from pwr_on's rise. The droop is vbn's largest fall after en in the en-low wake, in percent.
 
@@ -26,45 +27,53 @@ Corner    Power-up                        Wake, vcp 0 V        Wake, 0.25 V  Wak
 --------  ------------------------------  -------------------  ------------  --------------------
 \         vcp 0   top     asleep  tied    bias   en     droop  bias   en     bias   en     en high
 ========  ======  ======  ======  ======  =====  =====  =====  =====  =====  =====  =====  ======
-tt        2.38    2.01    2.38    148     159    2.39   0.46   150    2.16   131    2.01   277
-ss_cold   5.08    3.07    5.12    179     193    5.18   0.77   183    3.74   168    3.18   315
-ss_hot    3.53    2.89    3.54    172     171    3.55   0.42   157    3.06   142    2.93   311
-ff_cold   1.67    1.39    1.68    119     161    1.69   3.73   155    1.59   123    1.40   240
-ff_hot    1.57    1.45    1.57    122     187    1.57   2.48   169    1.43   108    1.45   246
+tt        1.41    1.02    1.42    147     144    1.42   3.28   137    1.11   121    1.03   277
+ss_cold   6.71    1.23    7.17    179     174    8.19   4.03   165    1.55   153    1.33   318
+ss_hot    1.77    1.34    1.78    171     153    1.79   2.50   142    1.40   130    1.33   309
+ff_cold   1.19    0.82    1.20    119     146    1.21   4.94   141    0.90   115    0.82   240
+ff_hot    1.06    0.89    1.06    122     160    1.06   3.37   148    0.90   101    0.89   246
 ========  ======  ======  ======  ======  =====  =====  =====  =====  =====  =====  =====  ======
 
-``make powerup-fine`` runs the same power-up cases at tt with a 10 ps step throughout, on the circuit of commit
-97b67d4: 2.377, 2.013, 2.379 and 148.11 ns against 2.376, 2.014, 2.377 and 148.05 ns above, so the pacing
+On the circuit of commit 97b67d4, with the balance capacitors on vbn, power-up took 2.38, 2.01, 2.38 and 148
+ns at tt and 5.12 ns from en at ss_cold, and the droop in the en-low wake was at most 3.73% (ff_cold); the
+capacitors on the tail nets raise it to 4.94% there, against the 5% budget. ``make powerup-fine`` runs the same
+power-up cases at tt with a 10 ps step throughout, on the circuit of commit 97b67d4: 2.377, 2.013, 2.379 and 148.11 ns against 2.376, 2.014, 2.377 and 148.05 ns above, so the pacing
 source's fine window changes no figure by more than 0.06 ns. ``make powerup-slow`` runs them on a 10 us ramp
 at tt: 2.38, 2.01 and 2.38 ns from en, but with en tied the bias-ready timer fired at 4.18 us with the supply
 near 0.50 V and the run ended 10 ns later, so that case was not shown (pending list, powerup_slow).
 "top" is vcp at vdd - 0.70 V with en late. The en-high column is the worst of the three vcp levels, which
-differ by less than 2 ns. The sleep figures are in the datasheet. The top start reached full swing by Vc
-0.672 V at ff_hot and not by Vc 0.70 V elsewhere (failure note Ring late from the top of vcp).
+differ by less than 7 ns. The sleep figures are in the datasheet. The top start reached full swing by Vc
+0.678 V at ff_hot and not by Vc 0.70 V elsewhere (failure note Ring late from the top of vcp).
 
 Extracted core
 --------------
 
-Full run of the extracted core (tail unit 4 um, load unit 0.3 um by 0.33 um, pair 12.6 um by 0.13 um, 24 base
-units, n-channel diode switches, the vcp floor).
+Full run of the extracted core (tail unit 4 um, load unit 0.3 um by 0.34 um, pair 12.6 um by 0.13 um, 24 base
+units, n-channel diode switches, the vcp floor, balance capacitors on the switched tail nets).
 
 ========  ==========  ==========  =====  ========  ==========  ==========  ======  ======  ==========
 Corner    f(0)        f(31)       Code   Error     Least step  Most step   Supply  Track   vc_range
 ========  ==========  ==========  =====  ========  ==========  ==========  ======  ======  ==========
-tt        0.8402 GHz  1.6926 GHz  14     0.20%     1.40%       3.72%       0.104   2.30    met
-ss_cold   0.6467 GHz  1.3486 GHz  26     0.58%     1.40%       3.92%       0.155   0.38    met
-ss_hot    0.6517 GHz  1.3127 GHz  28     0.35%     1.45%       3.71%       0.157   5.39    met
-ff_cold   1.1793 GHz  2.3425 GHz  2      1.18%     1.33%       3.73%       0.080   1.55    met
-ff_hot    1.1437 GHz  2.2012 GHz  3      0.71%     1.27%       3.51%       0.065   10.66   met
+tt        0.8301 GHz  1.6824 GHz  14     0.75%     1.43%       3.76%       0.105   2.32    met
+ss_cold   0.6417 GHz  1.3469 GHz  27     0.93%     1.41%       3.92%       0.157   0.38    met
+ss_hot    0.6417 GHz  1.2985 GHz  29     0.73%     1.46%       3.73%       0.158   5.44    met
+ff_cold   1.1692 GHz  2.3411 GHz  2      0.37%     1.36%       3.73%       0.082   1.55    met
+ff_hot    1.1256 GHz  2.1784 GHz  3      0.85%     1.28%       3.53%       0.065   10.67   met
 ========  ==========  ==========  =====  ========  ==========  ==========  ======  ======  ==========
 
 Track is the worst replica tracking error in mV over codes 0 and 31 and the Vc range. At tt code 16 runs at
-1.3023 GHz with ck's duty cycle 0.503, and the power at the trimmed code is 3.600 mW. The replica loop's least
-phase margin is 79.7 degrees (ff_cold). Start-up takes 1.76 to 4.37 ns at Vc 0.70 V, 2.34 to 9.41 ns with vcp
-held at 0 V and 1.36 to 3.64 ns with vcp at 0.25 V (ss_cold the slowest each time). The jitter estimate is 0.221
-to 0.470 ps. The mismatch bench, on the schematic core with the extracted wire loads, found 60 of 60 samples
-oscillating and 30 of 30 within 3% at both -40 C and 105 C. The fitted segment weights depart from the unit
-counts by 6.44% at tt, 3.44% at ss_cold, 4.18% at ss_hot, 8.76% at ff_cold and 11.55% at ff_hot.
+1.2940 GHz with trapezoidal integration at 5 ps and 1.2905 GHz with gear at 10 ps, as the other benches run,
+with ck's duty cycle 0.503, and the power at the trimmed code is 3.583 mW. The replica loop's least phase margin
+is 77.7 degrees (ff_cold). Start-up takes 1.06 to 5.77 ns at Vc 0.70 V, 1.09 to 6.34 ns with vcp held at 0 V and
+0.91 to 1.58 ns with vcp at 0.25 V, and a re-enable after en has been low for 2 ns or 10 ns 0.83 to 5.32 ns
+(ss_cold the slowest each time). The jitter estimate is 0.218 to 0.463 ps. The mismatch bench, on the schematic
+core with the extracted wire loads, found 60 of 60 samples oscillating and 30 of 30 within 3% at both -40 C and
+105 C. The fitted segment weights depart from the unit counts by 6.33% at tt, 3.58% at ss_cold, 4.11% at ss_hot,
+8.13% at ff_cold and 11.66% at ff_hot.
+
+The full run of commit 6049675, with loads 0.33 um long, the balance capacitors on vbn and Vc referred to the
+supply source, gave code 16 at 1.3023 GHz (gear), codes 14, 26, 28, 2 and 3, steps up to 3.92% (ss_cold) and
+3.600 mW (failure note Vc referred to the supply source, not to the vdd pin).
 
 The full run of commit c58ba77 (16 base units of 0.35 um by 0.25 um with p-channel diode switches) gave code 16
 at tt at 1.4324 GHz, steps up to 5.27% (ff_cold), 3.512 mW and no start with vcp held at 0 V; the failure notes
@@ -556,6 +565,9 @@ e85c850    sleep pin, ceiling comparator                    29.2 min    12814 s 
 97b67d4    sleep pin, three-rung floor, no ceiling          26.7 min    9155 s        PASS         OPEN
 ed16f6b    as 97b67d4, shorter start-up and sleep runs      26.5 min    9038 s        PASS         OPEN
 9a334c8    as 97b67d4, ready and kick held in two benches   25.9 min    8841 s        PASS         OPEN
+af0ea15    as 9a334c8, run again in a later session         36.0 min    11754 s       PASS         OPEN
+68d7fec    loads 0.34 um, balance capacitors on the tail    32.8 min    11311 s       PASS         OPEN
+           nets, Vc at the vdd pin, restart bench
 =========  ===============================================  ==========  ============  ===========  ============
 
 The check of commit e85c850 failed because the ceiling comparator left the replica, trim, supply, model,
@@ -580,6 +592,18 @@ ready and kick in the loop bench's shared session and in ``vc_range``, which the
 without gmin and source stepping: the loop bench takes 72 s of CPU for five corners instead of about 200 s with
 the same margins (least 77.88 degrees, ff_cold), and ``vc_range`` 208 and 194 s at tt and ss_cold instead of
 217 and 215 s with the same figures (least step 21.907% at tt).
+
+The checks of commits af0ea15 and 68d7fec ran on the same machine on the same day, af0ea15 with ``make
+response``, ``make standby`` and ``make pinned-code`` beside it for part of its first quarter hour. Their bench
+sums, af0ea15 first: ``osc`` 26 and 36 s (the trapezoidal run added), ``startup`` 658 and 415 s, ``trim`` 1973 and
+1735 s, ``supply`` 359 and 343 s, ``mc`` 2678 and 2546 s, ``replica`` 35 and 30 s, ``loop`` 111 and 82 s,
+``jitter`` 154 and 133 s, ``vc_range`` 1411 and 1290 s, ``model`` 1169 and 997 s, ``logic`` 7 and 7 s, ``flow``
+121 and 102 s, ``powerup`` 605 and 739 s, ``sleep`` 170 and 161 s, ``topstart`` 367 and 273 s, ``wake`` 1152 and
+1107 s, and ``restart`` 227 s in 68d7fec alone; the faults took 642 and 532 s of wall time. The same benches ran
+about a third slower than in the check of commit 9a334c8, so both checks are over the budget of 2.5 CPU-hours and
+30 minutes. Run side by side at tt with ``signoff sim`` (four at once), af0ea15 and 68d7fec took 62.9 and 67.6 s
+for ``supply``, 115.1 and 115.0 s for ``powerup`` and 243 and 248 s for ``wake``, so the circuit changes cost
+at most 7% a bench.
 
 Cuts
 ~~~~
@@ -611,6 +635,10 @@ at tt and at ss_cold. Before and after are this branch with and without the cut,
    * - ``startup`` at 20 ps
      - 151 to 97 s at ss_cold
      - Rejected. At tt the ring with vcp at 0 V and code 31 stopped in the simulation.
+   * - ``vc_range`` holds of 7 ns in place of 10 ns, runs of 97 ns (commit 68d7fec)
+     - 868 s for tt, ss_cold and ff_hot
+     - Rejected. At ss_cold a hold held one whole period, too few to measure, and at tt the least step moved
+       from 21.28 to 18.61%, more than a tenth of its distance to the limit.
    * - reltol 2e-3 in place of 1e-3
      - none
      - Rejected. The same 3720 Newton iterations and the same frequencies in six 10 ns runs at tt.

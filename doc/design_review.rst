@@ -487,3 +487,14 @@ that covers it.
      - low
      - None, outside the control range. The port tables say where en may rise.
      - no bench
+   * - R45
+     - A re-enable 2 ns after en fell found vbn 18 to 64% low and reached full swing after 15 to over 23 ns.
+     - high
+     - Balance capacitors on the switched tail nets, on lines that fall after the pass gates close.
+     - restart row
+   * - R46
+     - The fixture referred Vc to the supply source, so the pins saw Vc 0.797 V and the benches read code 16
+       1.3% slow.
+     - medium
+     - Vc referred to the vdd pin; loads 0.34 um long.
+     - osc bench, centred and integration rows

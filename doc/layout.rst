@@ -113,7 +113,7 @@ Sign-off
 (``benches/core_ring.sp``) runs the extracted core at code 16 and Vc 0.80 V, biased by the replica amplifier
 from its schematic and loaded by four ``buffer_load`` cells, for 8 ns at tt, ss_cold and ff_hot. Its planted
 fault, ``tests/faults/stage4_tails_open.patch``, leaves stage 4's tail lines unjoined. The figures below are
-from ``signoff run signoff/ring_core.toml`` in the clean-clone CI check of commit 6049675, which ended in SIGNOFF
+from ``signoff run signoff/ring_core.toml`` in the clean-clone CI check of commit 68d7fec, which ended in SIGNOFF
 PASS, and from ``make rules`` in the same check.
 
 ================  =====================================  ===========================================
@@ -122,11 +122,11 @@ Check             Item                                   Result
 drc               kit KLayout deck, both cells           no violation
 lvs               delay_cell                             58 devices and 25 ports match
 lvs               ring_core                              290 devices and 36 ports match
-pex               delay_cell, ring_core                  341.6 fF, 1722 fF of wiring
+pex               delay_cell, ring_core                  342.2 fF, 1725 fF of wiring
 area              delay_cell, ring_core                  3105 um2, 15523 um2
 faults            stage 4 tails open                     caught by lvs
-spec              core_swing                             1.372 to 1.488 V (least at ff_hot)
-spec              core_track                             0.37 to 7.45 mV (most at ff_hot)
+spec              core_swing                             1.376 to 1.490 V (least at ff_hot)
+spec              core_track                             0.39 to 7.39 mV (most at ff_hot)
 rules             LU.b, own script                       9.65 um at most
 rules             wide-metal spacing, own script         0.13 um margin (Metal2)
 ================  =====================================  ===========================================

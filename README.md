@@ -38,56 +38,59 @@ wake.
 
 Every row below except the mismatch rows runs on the drawn core, through the project's own extraction of its
 layout (see the document Layout of the ring core). The figures are from the clean-clone CI check of commit
-6049675 (`bash .ci/run`, whose `signoff run signoff/tauringtrim.toml` ended in SIGNOFF OPEN); the mismatch rows
-run the core's schematic with the extracted wire loads of `spice/core_wires.spice`. The rows still missed stand
-in `signoff/pending` with their figures. The datasheet (`doc/datasheet.rst`) gives every row with its margin.
+68d7fec (`bash .ci/run`, whose `signoff run signoff/tauringtrim.toml` ended in SIGNOFF OPEN); the mismatch rows
+run the core's schematic with the extracted wire loads of `spice/core_wires.spice`. Vc is referred to the
+macro's vdd pin in every bench. The rows still missed stand in `signoff/pending` with their figures. The
+datasheet (`doc/datasheet.rst`) gives every row with its margin.
 
 | Row | Limit | Figure | Corners | Source |
 |---|---|---|---|---|
-| centred: code 16, Vc 0.80 V | 1.1875 to 1.3125 GHz | 1.302 GHz | tt | osc, extracted |
-| trimmed: error at the trimmed code | at most 3% | 0.20 to 1.18% (ff_cold) | all five | trim, extracted |
-| cover_low: trimmed code at Vc 0.70 V | at most 1.1 GHz | 0.75 to 0.96 GHz | all five | trim, extracted |
-| cover_high: trimmed code at vdd - 0.25 V | at least 1.4 GHz | 1.58 to 2.11 GHz | all five | trim, extracted |
-| monotonic: least step | at least 0% | 1.27% (ff_hot) | all five | trim, extracted |
-| trim_step: largest step | at most 4% | 3.51 to 3.92% (ss_cold) | all five | trim, extracted |
-| supply: sensitivity | at most 0.5 | 0.157 (ss_hot) | all five | supply, extracted |
-| startup: full swing after en, Vc 0.70 V | at most 20 ns | 1.76 to 4.37 ns (ss_cold) | all five | startup, extracted |
-| startup_vcp0 | at most 20 ns | 2.34 to 9.41 ns (ss_cold) | all five | startup, extracted |
-| startup_vcp025 | at most 20 ns | 1.36 to 3.64 ns (ss_cold) | all five | startup, extracted |
-| powerup_en: full swing after en from power-up, code 31 | at most 20 ns | 1.57 to 5.12 ns (ss_cold) | all five | powerup, extracted, commit 97b67d4 |
-| powerup_tied: after the supply reaches 1.14 V, en tied | at most 1 us | 119 to 179 ns (ss_cold) | all five | powerup, extracted, commit 97b67d4 |
-| sleep_current: vdd and ibias asleep | at most 30 uA; 1 uA at tt | 25.8 uA (ff_hot); 0.258 uA at tt | all five | sleep, commit 97b67d4 |
-| sleep_vcp_leak: vcp pin asleep, either way | at most 50 nA; 1 nA at tt | 4.74 nA (ff_hot); 0.034 nA at tt | all five | sleep, commit 97b67d4 |
-| wake_bias, wake_en_low, wake_en_high | 1 us, 20 ns, 1 us | 193 ns, 5.18 ns, 315 ns (ss_cold) | all five | wake, extracted, commit 97b67d4 |
-| top_start: Vc at full swing as vcp falls from the top | at most 0.70 V | 0.672 V at ff_hot, unmet elsewhere | all five | topstart, extracted, commit 97b67d4 |
-| power at the trimmed code | at most 4.4 mW | 3.600 mW | tt | trim, extracted |
+| centred: code 16, Vc 0.80 V | 1.1875 to 1.3125 GHz | 1.294 GHz | tt | osc, extracted, trapezoidal at 5 ps |
+| trimmed: error at the trimmed code | at most 3% | 0.37 to 0.93% (ss_cold) | all five | trim, extracted |
+| cover_low: trimmed code at Vc 0.70 V | at most 1.1 GHz | 0.76 to 0.95 GHz | all five | trim, extracted |
+| cover_high: trimmed code at vdd - 0.25 V | at least 1.4 GHz | 1.58 to 2.09 GHz | all five | trim, extracted |
+| monotonic: least step | at least 0% | 1.28% (ff_hot) | all five | trim, extracted |
+| trim_step: largest step | at most 4% | 3.53 to 3.92% (ss_cold) | all five | trim, extracted |
+| supply: sensitivity | at most 0.5 | 0.158 (ss_hot) | all five | supply, extracted |
+| startup: full swing after en, Vc 0.70 V | at most 20 ns | 1.06 to 5.77 ns (ss_cold) | all five | startup, extracted |
+| startup_vcp0 | at most 20 ns | 1.09 to 6.34 ns (ss_cold) | all five | startup, extracted |
+| startup_vcp025 | at most 20 ns | 0.91 to 1.58 ns (ss_cold) | all five | startup, extracted |
+| restart: full swing after en low for 2 ns and for 10 ns after a run, code 16, Vc 0.80 V | at most 20 ns | 0.83 to 5.32 ns (ss_cold) | all five | restart, extracted |
+| powerup_en: full swing after en from power-up, code 31 | at most 20 ns | 1.06 to 7.17 ns (ss_cold) | all five | powerup, extracted |
+| powerup_tied: after the supply reaches 1.14 V, en tied | at most 1 us | 119 to 179 ns (ss_cold) | all five | powerup, extracted |
+| sleep_current: vdd and ibias asleep | at most 30 uA; 1 uA at tt | 26.3 uA (ff_hot); 0.269 uA at tt | all five | sleep, extracted |
+| sleep_vcp_leak: vcp pin asleep, either way | at most 50 nA; 1 nA at tt | 4.74 nA (ff_hot); 0.034 nA at tt | all five | sleep, extracted |
+| wake_bias, wake_en_low, wake_en_high | 1 us, 20 ns, 1 us | 174 ns, 8.19 ns, 318 ns (ss_cold) | all five | wake, extracted |
+| top_start: Vc at full swing as vcp falls from the top | at most 0.70 V | 0.678 V at ff_hot, unmet elsewhere | all five | topstart, extracted |
+| power at the trimmed code | at most 4.4 mW | 3.583 mW | tt | trim, extracted |
 | mc_oscillate | every sample | 60 of 60 | ss_cold at -40 and 105 C | mc, schematic |
 | mc_trim | 96.6% within 3% | 30 of 30 at -40 C and at 105 C | ss_cold at -40 and 105 C | mc, schematic |
-| replica_track | at most 20 mV | 0.37 to 10.66 mV (ff_hot) | all five | replica, extracted |
-| loop_stability | at least 60 deg | 79.7 deg (ff_cold) | all five | loop, extracted |
-| jitter (stretch), estimated from .noise | 1.5 ps | 0.221 to 0.470 ps | all five | jitter, extracted |
+| replica_track | at most 20 mV | 0.37 to 10.67 mV (ff_hot) | all five | replica, extracted |
+| loop_stability | at least 60 deg | 77.7 deg (ff_cold) | all five | loop, extracted |
+| jitter (stretch), estimated from .noise | 1.5 ps | 0.218 to 0.463 ps | all five | jitter, extracted |
 | trim_step_stretch | 3% | 3.92%, unmet | all five | trim, extracted |
-| model against the transistors at Vc 0.70, 0.80, 0.85 V, codes 0, 16, 31 | at most 3% | 0.27 to 0.59% (ss_cold) | all five | model bench, model against extracted |
+| model against the transistors at Vc 0.70, 0.80, 0.85 V, codes 0, 16, 31 | at most 3% | 0.25 to 0.67% (ss_cold) | all five | model bench, model against extracted |
 | logic_bench: cases more than one code from the best | 0 | 0 of 16 | every corner's model | logic, model |
 | logic_reset: unknown outputs after reset | 0 | 0 | | logic, Icarus |
 | flow_setup, flow_hold: slack at 200 MHz, 5% derate | at least 0 ns | 1.450 ns (slow), 0.097 ns (fast) | slow and fast | flow, routed |
 | flow_route: violations after routing | 0 | 0 | | flow, routed |
 
-Project rows in the same run: ck_duty 0.503 at tt (0.45 to 0.55); code 0 at most 1.179 GHz (ff_cold) against
-1.25 GHz; code 31 at least 1.313 GHz (ss_hot) against 1.25 GHz; vc_range met at every corner; the fitted weight
-of every trim segment within 3.4% (ss_cold) to 11.6% (ff_hot) of its unit count against 3%, unmet and out of
-reach: on the schematic (trim runs on copies of commit 372c248), units identical device for device still weigh
-0.920 to 0.956 of a base unit, as the trim law is not exact over the codes (segment_weights, failure note Diode switches that let go at the low level,
-section Weights against the base units). The spread between segments, which the trim bench prints beside it
-(weight_spread_pct), is 2.61% (ss_hot) to 6.05% (ff_cold) on the extracted core in the clean-clone CI check of
-commit 8a193d7. The planted faults (replica inputs
-swapped, code bits 3 and 4 swapped at the pins, code 0 left uncounted by the logic) are each caught; the swapped
-bits move the model's error to 20.3 to 22.4%. The trimmed codes are 14 at tt, 26 at ss_cold, 28 at ss_hot, 2 at
-ff_cold and 3 at ff_hot. `doc/characterisation.rst` has the crossing runs on the extracted core and the earlier
-figures of the schematic core.
+Project rows in the same run: the osc bench's gear run at 10 ps reads 0.27% below its trapezoidal run at 5 ps
+(integration, at most 0.5% either way); ck_duty 0.503 at tt (0.45 to 0.55); code 0 at most 1.169 GHz (ff_cold)
+against 1.25 GHz; code 31 at least 1.2985 GHz (ss_hot) against 1.25 GHz; vc_range met at every corner; the
+fitted weight of every trim segment within 3.58% (ss_cold) to 11.66% (ff_hot) of its unit count against 3%,
+unmet and out of reach: on the schematic (trim runs on copies of commit 372c248), units identical device for
+device still weigh 0.920 to 0.956 of a base unit, as the trim law is not exact over the codes (segment_weights,
+failure note Diode switches that let go at the low level, section Weights against the base units). The spread
+between segments, which the trim bench prints beside it (weight_spread_pct), is 2.80% (ss_hot) to 5.87%
+(ff_hot). The planted faults (replica inputs swapped, code bits 3 and 4 swapped at the pins, code 0 left
+uncounted by the logic, the floor's ladder left on in sleep) are each caught; the swapped bits move the model's
+error to 20.4 to 22.5%. The trimmed codes are 14 at tt, 27 at ss_cold, 29 at ss_hot, 2 at ff_cold and 3 at
+ff_hot. `doc/characterisation.rst` has the crossing runs on the extracted core and the earlier figures of the
+schematic core.
 
 The drawn core, from `signoff run signoff/ring_core.toml` (SIGNOFF PASS) and the own rule scripts (`make rules`),
-both in the clean-clone CI check of commit 6049675:
+both in the clean-clone CI check of commit 68d7fec:
 
 | Item | Limit | Figure | Source |
 |---|---|---|---|
@@ -96,8 +99,8 @@ both in the clean-clone CI check of commit 6049675:
 | area of ring_core | | 15523 um2 | layout |
 | LU.b, own script | at most 20 um | 9.65 um | layout |
 | wide-metal spacing, own script | margin at least 0 | 0.13 um (Metal2) | layout |
-| core_swing, core_track, ring biased by the replica amplifier | at least 1.0 V; at most 20 mV | 1.372 V and 7.45 mV at worst (ff_hot) | extracted |
-| wire on each ring net, each diode-gate net | | 39.0 to 47.1 fF; 0.7 to 5.0 fF | extracted, ``make extract`` of commit 6049675 |
+| core_swing, core_track, ring biased by the replica amplifier | at least 1.0 V; at most 20 mV | 1.376 V and 7.39 mV at worst (ff_hot) | extracted |
+| wire on each ring net, each diode-gate net | | 39.0 to 47.1 fF; 0.7 to 5.0 fF | extracted, ``make extract`` of commit 68d7fec |
 
 ## Blocks
 
@@ -173,13 +176,16 @@ its crossing, because ngspice has no periodic noise analysis and its devices are
 
 ## CPU time
 
-The clean-clone CI check of commit 97b67d4 (`bash .ci/run` with an empty HOME, both configurations) took 26.7
-minutes of wall time and 9155 s of user CPU on eight cores, 155 s over the budget of 2.5 CPU-hours, and ended
-SIGNOFF PASS for ring_core and SIGNOFF OPEN for tauringtrim. Commit ed16f6b shortened the start-up and sleep runs
-and the loop bench's sessions; its check took 26.5 minutes and 9038 s. Commit 9a334c8 holds the ready and kick lines in the loop and
-vc_range benches; its check took 25.9 minutes and 8841 s (2.46 CPU-hours), with the same verdicts. One osc run at tt takes 19.8 s of CPU on
-the own extraction and 90.2 s on Magic's netlist (commit 901a38a), which is why the own extraction is signed
-off. The characterisation record gives every CI check and each bench's share.
+The clean-clone CI check of commit 68d7fec (`bash .ci/run` with an empty HOME, both configurations) took 32.8
+minutes of wall time and 11311 s of user CPU on eight cores, and ended SIGNOFF PASS for ring_core and SIGNOFF OPEN
+for tauringtrim. That is over the budget of 30 minutes and 2.5 CPU-hours. On the same machine and day the same
+check of commit af0ea15, before the restart bench, the trapezoidal osc run and the circuit changes, took 36.0
+minutes and 11754 s (with ``make response``, ``make standby`` and ``make pinned-code`` beside it for part of its
+first quarter hour), against 25.9 minutes and 8841 s for its parent 9a334c8 in an earlier session, so the excess
+comes from the machine more than from the change. The restart bench takes 227 s for five corners and the osc bench's
+trapezoidal run about 20 s. One osc run at tt takes 19.8 s of CPU on the own extraction and 90.2 s on Magic's
+netlist (commit 901a38a), which is why the own extraction is signed off. The characterisation record gives every
+CI check and each bench's share.
 
 ## Documents
 
