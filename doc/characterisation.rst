@@ -568,6 +568,7 @@ ed16f6b    as 97b67d4, shorter start-up and sleep runs      26.5 min    9038 s  
 af0ea15    as 9a334c8, run again in a later session         36.0 min    11754 s       PASS         OPEN
 68d7fec    loads 0.34 um, balance capacitors on the tail    32.8 min    11311 s       PASS         OPEN
            nets, Vc at the vdd pin, restart bench
+ca08f95    as 68d7fec, documents and the response bench     39.6 min    13843 s       PASS         OPEN
 =========  ===============================================  ==========  ============  ===========  ============
 
 The check of commit e85c850 failed because the ceiling comparator left the replica, trim, supply, model,
@@ -601,7 +602,8 @@ sums, af0ea15 first: ``osc`` 26 and 36 s (the trapezoidal run added), ``startup`
 121 and 102 s, ``powerup`` 605 and 739 s, ``sleep`` 170 and 161 s, ``topstart`` 367 and 273 s, ``wake`` 1152 and
 1107 s, and ``restart`` 227 s in 68d7fec alone; the faults took 642 and 532 s of wall time. The same benches ran
 about a third slower than in the check of commit 9a334c8, so both checks are over the budget of 2.5 CPU-hours and
-30 minutes. Run side by side at tt with ``signoff sim`` (four at once), af0ea15 and 68d7fec took 62.9 and 67.6 s
+30 minutes. The check of commit ca08f95, whose circuits and CI benches are those of 68d7fec and which gave the same
+figures, took 39.6 minutes and 13843 s about an hour later with nothing else running. Run side by side at tt with ``signoff sim`` (four at once), af0ea15 and 68d7fec took 62.9 and 67.6 s
 for ``supply``, 115.1 and 115.0 s for ``powerup`` and 243 and 248 s for ``wake``, so the circuit changes cost
 at most 7% a bench.
 

@@ -182,7 +182,8 @@ for tauringtrim. That is over the budget of 30 minutes and 2.5 CPU-hours. On the
 check of commit af0ea15, before the restart bench, the trapezoidal osc run and the circuit changes, took 36.0
 minutes and 11754 s (with ``make response``, ``make standby`` and ``make pinned-code`` beside it for part of its
 first quarter hour), against 25.9 minutes and 8841 s for its parent 9a334c8 in an earlier session, so the excess
-comes from the machine more than from the change. The restart bench takes 227 s for five corners and the osc bench's
+comes from the machine more than from the change. The check of commit ca08f95, with the same circuits and CI
+benches and the same figures, took 39.6 minutes and 13843 s an hour later with nothing else running. The restart bench takes 227 s for five corners and the osc bench's
 trapezoidal run about 20 s. One osc run at tt takes 19.8 s of CPU on the own extraction and 90.2 s on Magic's
 netlist (commit 901a38a), which is why the own extraction is signed off. The characterisation record gives every
 CI check and each bench's share.
