@@ -1,7 +1,7 @@
 import numpy as np
 
 from benches import post
-from benches.starts import fine_record, start_time
+from benches.starts import fine_record, print_worst, start_time
 from tauringtrim import measure
 from tauringtrim.measure import MeasureError
 
@@ -51,8 +51,7 @@ def main():
         if full is not None:
             post.figure(f"t_full_swing_{case}_ns", full)
         post.figure(f"vbn_at_rise_{case}_pct", vbn_move)
-    if all(full is not None for full, _ in figures.values()):
-        post.figure("t_full_swing_ns", max(full for full, _ in figures.values()))
+    print_worst("t_full_swing_ns", [full for full, _ in figures.values()])
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import jitter, loop, restart, session, startup, trim, vc_range
+from benches import jitter, loop, session, startup, trim, vc_range
 from benches.session import SimulationError
 from tauringtrim.measure import MeasureError
 
